@@ -1,0 +1,2 @@
+.subckt fill_x1 VDD VSS
+.ends fill_x1

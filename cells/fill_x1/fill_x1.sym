@@ -1,0 +1,2 @@
+cell fill_x1
+sites 1

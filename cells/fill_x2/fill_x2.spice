@@ -1,0 +1,2 @@
+.subckt fill_x2 VDD VSS
+.ends fill_x2

@@ -1,0 +1,2 @@
+cell fill_x2
+sites 2

@@ -1,0 +1,2 @@
+cell fill_x4
+sites 4

@@ -1,0 +1,7 @@
+// Inverter of the row library.
+module inv_x1 (
+    input  A,
+    output Y
+);
+    assign Y = ~A;
+endmodule

@@ -1,0 +1,2 @@
+.subckt tap VDD VSS
+.ends tap

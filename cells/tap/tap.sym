@@ -1,0 +1,3 @@
+cell tap
+sites 1
+ties

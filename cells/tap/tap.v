@@ -1,0 +1,3 @@
+// Well and substrate ties, with no logic.
+module tap ();
+endmodule

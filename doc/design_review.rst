@@ -1,0 +1,241 @@
+Design review findings
+======================
+
+We keep here every finding raised against "CISLA architecture", with the
+case that fails, how the design answers it and the test or run that
+covers it. A finding is closed only when that test has run and passed.
+Until then the row names the part that brings the test. Only the
+template row points at checks on cells that are being built now.
+
+Review of the plan
+------------------
+
+These are the findings of "Design review of the CISLA architecture", with
+the closed vertical budget of its section "Budgets that closed" as row T.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 7 23 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - Full match read as MISS
+     - At tt, with all eight search pairs active and the word equal to the
+       key, the clocked reference device injects 0.25 to 0.3 fC onto MLR
+       with nothing to match it on ML. The full match hangs near 0.58 V for
+       about 400 ps and then resolves as MISS.
+     - high
+     - A non-conducting replica of the reference stack on ML. The
+       search-gated device sits next to the line in both the compare pair
+       and the dummy pair.
+     - Not built yet. Comes with ``dcsl_sense_ph`` (schematic word, full
+       match first) and the ``ph_word`` bench on ``cam_word`` (rows
+       ``ph_eval`` and ``ph_margin``).
+   * - 2
+     - CI budget does not close
+     - Characterising the macro, the word, the comparator and the latch
+       with 5 by 5 tables and bisected constraints costs about 1,550
+       core-minutes, and the planned ``signoff run`` about 460 more,
+       against 45 minutes on 8 cores.
+     - high
+     - Budget in core-minutes from measured run costs. One thread per run
+       and one ngspice process per table. Mismatch samples and macro
+       constraints on the word. The upset campaign on the smallest netlist
+       behind a 100 fC screen.
+     - Not built yet. Comes with ``cam_word`` (measured cost of one
+       ``ph_word`` run and of the word's characterisation, predicted cost
+       of the macro) and with ``cam8x8`` (measured macro cost, one CI run
+       held to 2 cores).
+   * - 3
+     - ``dcsl_mag3`` current difference vanishes
+     - At ss with minimum-length unit legs, A = B = 7 compares 7.5 units
+       with 7. The saturated T5 and T9 set the branch current and cut the
+       7.4% leg difference to between 0.84% and 3.1%, so about one mismatch
+       sample in five resolves wrongly.
+     - high
+     - Long narrow unit legs whose full-scale current is at most a fifth of
+       what T5 and T9 pass. Legs of L = 1 um gave 3.6% at ss, so they are
+       longer still.
+     - Not built yet. Comes with ``dcsl_mag3`` (row ``mag3_diff`` on
+       ``mag3_paths.min_diff_pct`` at tt and ss, then ``mag3_margin``).
+   * - 4
+     - Reference path ratio is 1.74, not 2
+     - At ss the bare stacks conduct 53.3 and 27.1 uA, but the four-high
+       paths through T5 and T9 or T8 and T11 conduct 36.9 and 21.2 uA. The
+       one-bit mismatch then steers with 15.7 uA against 21.2 uA for the
+       match.
+     - medium
+     - The margin is defined on the whole paths, and the reference is
+       sized for a path ratio of 1.8 to 2.2 at tt and ss.
+     - Not built yet. Comes with ``dcsl_sense_ph`` (path currents in its
+       sizing record) and the ``ph_paths`` bench on ``cam_word`` (row
+       ``ph_path_ratio``).
+   * - 5
+     - Latch decides on charge sharing, not on the tree
+     - At ss the clamped 28 fF match line pulls OUT and OUTB equally to
+       about 0.62 V within 50 ps, while the tree has steered about 30 mV.
+       Against a latch offset sigma near 25 mV the result is left to
+       mismatch.
+     - medium
+     - ENL enables the latch foot after the tree. T2, T3, T6 and T7 are
+       sized for an offset sigma below a quarter of the steered difference
+       at ENL. The capacitances of ML and MLR are compared.
+     - Not built yet. ``steer_mv`` and ``resolve_ps`` come with
+       ``dcsl_sense_ph`` and the ``ph_word`` bench. ``ml_balance`` comes
+       with the balance check and its study.
+   * - 6
+     - Clamp overlaps the enabled tree on slow CLK edges
+     - With the clamp on CLKB and the tree and latch foot on CLK, at ss
+       both conduct together for about 120 ps at a 0.5 ns CLK slew and
+       about 0.5 ns at 2.5 ns. The outputs droop by 0.3 to 0.5 V with no
+       difference and the latch resolves on its offset.
+     - medium
+     - Local phase generator (CLKB releases the clamp, then ENT, then ENL).
+       The gate states its largest CLK slew, which caps the Liberty index
+       and ``max_transition``.
+     - Not built yet. Comes with ``dcsl_sense_ph`` (CLK slew study on the
+       schematic word under mismatch, slews of 0.05, 0.5 and 2.5 ns at tt
+       and ss).
+   * - 7
+     - Balance tolerance set from one side only
+     - Extra capacitance on OUT helps the full match, so a study that steps
+       OUT alone finds its threshold in the one-bit mismatch. A layout with
+       OUTB heavier by that tolerance passes the check and fails the full
+       match, and a stub on OUT alone does not show it.
+     - medium
+     - Step each output in turn, take a quarter of the smallest failing
+       imbalance, and plant a stub on each output. The plan's section
+       "Balance of OUT and OUTB" names the harmed cases the wrong way round
+       (S1).
+     - Not built yet. Comes with the balance check and its study in
+       ``doc/balance.md`` at tt and ss, and the faults ``output_stub`` and
+       ``output_stub_b``, each failing ``spec:ph_balance``.
+   * - 8
+     - Critical charge undefined without strike times
+     - A DICE node gating the data device of a matching bit's active
+       compare stack survives 100 fC struck upward 1 ns before CLK rises,
+       but 3 to 5 fC struck 30 ps before the edge locks in MISS. Both
+       strikes are "before evaluation".
+     - medium
+     - Fixed strike offsets from both CLK edges. The least bracketed charge
+       is reported with its offset, and storage flips apart from
+       search-result flips.
+     - Not built yet. Comes with the upset campaign (one DICE node at two
+       offsets).
+   * - T
+     - Template vertical budget
+     - The stack closes at exactly 5.04 um with no slack, so any
+       rule-driven item that grows comes out of device width. pSD.i and
+       pSD.j already cost more than first counted, and PMOS fingers stop at
+       1.00 um.
+     - closed
+     - None needed. The plan's template table carries the probe's numbers
+       (NMOS fingers up to 1.06 um, PMOS up to 1.00 um), and wider devices
+       are folded.
+     - signoff's ``drc``, ``abutment`` (every pair and flip) and ``lvs`` on
+       ``inv_x1``, ``tie``, ``tap`` and the fill cells, run by CI on every
+       landing.
+
+Second review of the plan
+-------------------------
+
+These cases came from reading the plan and the specification, with nothing
+simulated. We checked each by working the circuit through against the
+plan's sections "DCSL sense gates" and "The CAM bit" and against
+"Differential Current Switch Logic: A Low Power DCVS Logic Family",
+section "Differential Current Switch Logic". All five hold. Each belongs to
+a part not built yet, so the fix column gives the rule that part must
+follow and the test column the check it brings and its key on the pending
+list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 7 23 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - S1
+     - The balance study pairs each step with the case it helps
+     - Holds. OUT and OUTB start at VDD and the faster-falling one wins, so
+       extra capacitance on OUT keeps T8 on longer and lets OUTB fall first.
+       That harms the one-bit mismatch (OUT must fall), not the full match
+       as the plan's section "Balance of OUT and OUTB" says, and a study
+       paired that way lets a heavy OUT pass with little margin against a
+       false MATCH.
+     - high
+     - At every step on each output, run both the full match and the
+       one-bit mismatch at tt and ss. The tolerance is a quarter of the
+       smallest imbalance that fails either case. The study states that
+       the plan's sentence naming the harmed case is wrong.
+     - Not built yet. Comes with the balance check and its study in
+       ``doc/balance.md``. Pending ``unbuilt:case:balance_both_cases``.
+   * - S2
+     - No row fails when one strike flips the stored bit
+     - Holds. A ``cam_bit`` whose schematic forms two ordinary latches (X0
+       with X1, X2 with X3) still writes, compares and passes LVS against
+       its layout. Its storage flips at a few fC, cleanly bracketed, so
+       ``upset_bracketed`` passes.
+     - high
+     - The project's own row ``upset_storage`` (figure
+       ``upset.storage_flips_100fc``, max 0) counts ``cam_bit`` storage
+       nodes whose stored bit flips at or below 100 fC at any offset and
+       corner. The bit is read back on all four nodes X0 to X3.
+     - Not built yet. Comes with the upset campaign, whose tests include a
+       two-latch ``cam_bit`` that must fail the row. Pending
+       ``unbuilt:case:upset_storage_limit``.
+   * - S3
+     - No strike during the sensing race
+     - Holds. The offsets stop at the rising CLK edge and resume 300 ps
+       before it falls, while the race runs from ENT to ENL and on until
+       the latch resolves. At ENL the outputs differ by 50 to 90 mV, and
+       about 1 fC on the 12 fF of OUT moves it by 80 mV, yet a strike at
+       0 ps has mostly decayed or been drained by the clamp by then.
+     - medium
+     - A third window with offsets taken from the gate's own ENT and ENL,
+       at ENT, midway between ENT and ENL, at ENL and shortly after it
+       while the latch is still resolving. Each node's least charge is
+       taken over this window too.
+     - Not built yet. Comes with the upset campaign (window on the output,
+       tree and DICE nodes). Pending
+       ``unbuilt:case:upset_evaluation_window``.
+   * - S4
+     - The word bench tests a full match only from rest
+     - Holds. After a mismatch OUT is low and only T1 restores it during
+       the low phase, since nothing equalises OUT with OUTB. At the
+       shortest CLK low phase OUT can still lag OUTB when CLK rises,
+       which favours MISS and eats the steered difference of a following
+       full match.
+     - high
+     - The case list, run in order in one transient, holds a full match
+       directly after a full mismatch and directly after a one-bit
+       mismatch, at the shortest CLK low and high phases the Liberty file
+       allows. The converse, a one-bit mismatch right after the full
+       match, is already the list's second case.
+     - Not built yet. Comes with the ``ph_word`` bench, and ``pl_word``
+       repeats it. Pending ``unbuilt:case:match_after_mismatch``.
+   * - S5
+     - Neighbouring DICE nodes of opposite polarity
+     - Holds. With the PMOS of each node gated by the node before it and
+       the NMOS by the node after it, X0 to X3 at 0101, one particle that
+       lifts X0 through its off PMOS and pulls X1 down through its off
+       NMOS turns off both restoring devices. X2 and X3 follow and the cell
+       settles at 1010, and across the template's zones these drains lie
+       only about 2 um apart.
+     - medium
+     - The PMOS drain of each node and the NMOS drain of the node that
+       gates its NMOS form a sensitive pair, four pairs in all, each one
+       exposed in one of the two stored states. They are placed apart like
+       X0 and X2, mostly sideways because the zones are fixed, and the
+       spacing measurement reports them.
+     - Not built yet. Comes with ``cam_bit`` (spacing from the drawn
+       diffusions in ``measure``). Pending
+       ``unbuilt:case:dice_opposite_pairs``.

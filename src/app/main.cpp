@@ -1,0 +1,91 @@
+#include "gds/gds_writer.hpp"
+#include "lef/lef_writer.hpp"
+#include "rules/rules.hpp"
+#include "symbolic/symbolic.hpp"
+#include "template/template.hpp"
+
+#include <cstdio>
+#include <iostream>
+#include <map>
+#include <string>
+#include <vector>
+
+using namespace cisla;
+
+namespace {
+
+const char* usage =
+    "usage: cisla cell --rules FILE --layers FILE --gds FILE [--lef FILE] SOURCE.sym\n"
+    "       cisla site --rules FILE --lef FILE\n";
+
+struct Arguments {
+    std::string command;
+    std::map<std::string, std::string> options;
+    std::vector<std::string> inputs;
+};
+
+Arguments parse(int argc, char** argv) {
+    Arguments args;
+    if (argc < 2) throw std::invalid_argument("no command");
+    args.command = argv[1];
+    for (int k = 2; k < argc; ++k) {
+        std::string word = argv[k];
+        if (word.rfind("--", 0) == 0) {
+            if (k + 1 >= argc) throw std::invalid_argument("option " + word + " needs a value");
+            args.options[word.substr(2)] = argv[++k];
+        } else {
+            args.inputs.push_back(word);
+        }
+    }
+    return args;
+}
+
+std::string required(const Arguments& args, const std::string& name) {
+    auto it = args.options.find(name);
+    if (it == args.options.end()) throw std::invalid_argument("missing --" + name);
+    return it->second;
+}
+
+int build_cell(const Arguments& args) {
+    if (args.inputs.size() != 1) throw std::invalid_argument("one symbolic source expected");
+    const std::string gds = required(args, "gds");
+    const auto lef = args.options.find("lef");
+
+    // A failed run leaves no view of the cell behind
+    std::remove(gds.c_str());
+    if (lef != args.options.end()) std::remove(lef->second.c_str());
+
+    const RuleTable rules = RuleTable::load(required(args, "rules"));
+    const LayerTable layers = LayerTable::load(required(args, "layers"));
+    const Template tmpl = Template::from_rules(rules);
+    const CellSource source = load_symbolic(args.inputs.front());
+    const Cell cell = compile_cell(source, rules, tmpl);
+
+    write_gds(gds, {&cell}, layers);
+    if (lef != args.options.end()) write_text_file(lef->second, cell_lef(cell));
+    return 0;
+}
+
+int build_site(const Arguments& args) {
+    const RuleTable rules = RuleTable::load(required(args, "rules"));
+    const Template tmpl = Template::from_rules(rules);
+    write_text_file(required(args, "lef"), site_lef({"cisla_site", tmpl.site_width, tmpl.height}));
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        const Arguments args = parse(argc, argv);
+        if (args.command == "cell") return build_cell(args);
+        if (args.command == "site") return build_site(args);
+        throw std::invalid_argument("unknown command '" + args.command + "'");
+    } catch (const std::invalid_argument& e) {
+        std::cerr << "cisla: " << e.what() << "\n" << usage;
+        return 2;
+    } catch (const std::exception& e) {
+        std::cerr << "cisla: " << e.what() << "\n";
+        return 1;
+    }
+}

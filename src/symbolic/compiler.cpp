@@ -1,0 +1,399 @@
+#include "symbolic/symbolic.hpp"
+
+#include <algorithm>
+#include <map>
+#include <optional>
+#include <set>
+
+namespace cisla {
+
+namespace {
+
+struct Element {
+    std::string net;
+    bool gate = false;
+    Coord x = 0;                      // centre
+    std::optional<Coord> pad_x;       // centre of the poly pad's contact
+    Rect contacts;                    // bounding box of the diffusion contacts
+};
+
+struct PlacedRow {
+    const RowSource* source = nullptr;
+    bool pmos = false;
+    Rect activ;
+    std::vector<Element> elements;
+};
+
+class Compiler {
+public:
+    Compiler(const CellSource& source, const RuleTable& rules, const Template& tmpl)
+        : src_(source), rules_(rules), t_(tmpl) {}
+
+    Cell run() {
+        cell_.name = src_.name;
+        cell_.row = src_.row;
+        cell_.site = src_.row ? "cisla_site" : "";
+        draw_template(cell_, src_.sites, t_);
+        rail_nets();
+
+        if (src_.ties_line) draw_ties();
+        for (const auto& row : src_.rows) place_row(row);
+        for (const auto& pad : src_.pads) place_pad(pad);
+        for (const auto& strap : src_.straps) draw_strap(strap);
+        for (auto& [name, row] : rows_) draw_row(row);
+        for (const auto& wire : src_.wires) draw_wire(wire);
+        check_spacing();
+        draw_pins();
+        return std::move(cell_);
+    }
+
+private:
+    [[noreturn]] void fail(int line, const std::string& message) const {
+        throw SourceError(src_.file, line, message);
+    }
+
+    Coord rule(const std::string& name, int line) const {
+        try {
+            return rules_.dbu(name);
+        } catch (const RuleError& e) {
+            fail(line, e.what());
+        }
+    }
+
+    // RAILS
+    void rail_nets() {
+        const Coord half = t_.rail_width / 2;
+        net_metal_["VSS"].insert(make_rect(0, -half, cell_.width, half));
+        net_metal_["VDD"].insert(make_rect(0, t_.height - half, cell_.width, t_.height + half));
+        net_lines_["VSS"] = 0;
+        net_lines_["VDD"] = 0;
+    }
+
+    // TAP CONTACT COLUMNS
+    void draw_ties() {
+        const int line = src_.ties_line;
+        if (src_.sites != 1) fail(line, "contact columns are drawn in a one-site cell, whose taps fill each zone");
+        if (!src_.rows.empty()) fail(line, "a tie cell holds no devices");
+        const Coord contact = rule("Cnt_a", line);
+        const Coord pitch = contact + rule("Cnt_b", line);
+        const Coord enclosure = rule("Cnt_c", line);
+        const Coord end = rule("M1_c1", line);
+        const Coord x = t_.site_width / 2;
+
+        Coord top = 0;
+        for (Coord y = 0; y + contact / 2 + enclosure <= t_.ptap_middle.high; y += pitch) {
+            cell_.shapes.add(layer::cont, make_rect(x - contact / 2, y - contact / 2, x + contact / 2, y + contact / 2));
+            top = y + contact / 2;
+        }
+        add_metal("VSS", make_rect(x - contact / 2, 0, x + contact / 2, top + end));
+
+        Coord bottom = t_.height;
+        for (Coord y = t_.height; y - contact / 2 - enclosure >= t_.ntap_middle.low; y -= pitch) {
+            cell_.shapes.add(layer::cont, make_rect(x - contact / 2, y - contact / 2, x + contact / 2, y + contact / 2));
+            bottom = y - contact / 2;
+        }
+        add_metal("VDD", make_rect(x - contact / 2, bottom - end, x + contact / 2, t_.height));
+    }
+
+    // DEVICE ROWS
+    void place_row(const RowSource& row) {
+        PlacedRow placed;
+        placed.source = &row;
+        placed.pmos = row.type == "pmos";
+        const Coord contact = rule("Cnt_a", row.line);
+        const Coord gate_length = rule("Gat_a", row.line);
+        const Coord pitch = contact / 2 + rule("Cnt_f", row.line) + gate_length / 2;
+        const Coord enclosure = rule("Cnt_c", row.line);
+        const Coord width = to_dbu(row.width);
+        const Band zone = placed.pmos ? t_.pmos_gate : t_.nmos_gate;
+
+        if (width > zone.high - zone.low) {
+            fail(row.line, "channel width " + std::to_string(row.width) + " exceeds the " + row.type +
+                               " zone of " + std::to_string(to_um(zone.high - zone.low)) + " um; fold the device");
+        }
+        if (width < contact + 2 * enclosure) fail(row.line, "channel width under one contact with its enclosure (Cnt_c)");
+        if (width < rule("Act_a", row.line)) fail(row.line, "channel width under Act_a");
+
+        Coord x = to_dbu(row.at);
+        for (size_t k = 0; k < row.elements.size(); ++k) {
+            Element e;
+            e.net = row.elements[k];
+            e.gate = k % 2 == 1;
+            e.x = x;
+            placed.elements.push_back(e);
+            x += pitch;
+        }
+        const Coord left = placed.elements.front().x - contact / 2 - enclosure;
+        const Coord right = placed.elements.back().x + contact / 2 + enclosure;
+        placed.activ = make_rect(left, zone.low, right, zone.low + width);
+
+        if (left < t_.device_inset || right > cell_.width - t_.device_inset) {
+            fail(row.line, "row '" + row.name + "' leaves the device zone between the ring bars (Act_b)");
+        }
+        for (const auto& [name, other] : rows_) {
+            if (other.pmos == placed.pmos) {
+                Region a, b;
+                a.insert(placed.activ);
+                b.insert(other.activ);
+                if (closer_than(a, b, rule("Act_b", row.line))) {
+                    fail(row.line, "row '" + row.name + "' is closer than Act_b to row '" + name + "'");
+                }
+            }
+        }
+        for (const auto& e : placed.elements) net_lines_.emplace(e.net, row.line);
+        rows_.emplace(row.name, placed);
+    }
+
+    Element& element(const std::string& ref, int line, bool want_gate) {
+        const auto dot = ref.find('.');
+        if (dot == std::string::npos) fail(line, "'" + ref + "' is not row.element");
+        auto it = rows_.find(ref.substr(0, dot));
+        if (it == rows_.end()) fail(line, "unknown row in '" + ref + "'");
+        size_t index = 0;
+        try {
+            size_t used = 0;
+            index = std::stoul(ref.substr(dot + 1), &used);
+            if (used != ref.size() - dot - 1) throw std::invalid_argument(ref);
+        } catch (const std::exception&) {
+            fail(line, "bad element index in '" + ref + "'");
+        }
+        if (index >= it->second.elements.size()) fail(line, "row '" + it->first + "' has no element " + std::to_string(index));
+        Element& e = it->second.elements[index];
+        if (want_gate && !e.gate) fail(line, "'" + ref + "' is a diffusion, not a gate");
+        return e;
+    }
+
+    PlacedRow& row_of(const std::string& ref) { return rows_.at(ref.substr(0, ref.find('.'))); }
+
+    Band pad_band(const PlacedRow& row) const { return row.pmos ? t_.pmos_pad : t_.nmos_pad; }
+
+    void place_pad(const PadSource& pad) {
+        Element& e = element(pad.gate, pad.line, true);
+        if (e.pad_x) fail(pad.line, "gate '" + pad.gate + "' has a pad already");
+        e.pad_x = to_dbu(pad.at);
+        const PlacedRow& row = row_of(pad.gate);
+        const Band band = pad_band(row);
+        const Coord enclosure = rule("Cnt_d", pad.line);
+        const Coord contact = rule("Cnt_a", pad.line);
+        const Coord half_gate = rule("Gat_a", pad.line) / 2;
+        const Coord x = *e.pad_x;
+
+        // Poly from the gate to the pad along the pad band
+        cell_.shapes.add(layer::poly, make_rect(std::min(x - contact / 2 - enclosure, e.x - half_gate), band.low,
+                                                std::max(x + contact / 2 + enclosure, e.x + half_gate), band.high));
+        const Coord yc = (band.low + band.high) / 2;
+        cell_.shapes.add(layer::cont, make_rect(x - contact / 2, yc - contact / 2, x + contact / 2, yc + contact / 2));
+        const Coord end = rule("M1_c1", pad.line);
+        add_metal(e.net, make_rect(x - contact / 2, yc - contact / 2 - end, x + contact / 2, yc + contact / 2 + end));
+
+        // Pad contact to the nearest device Activ, wherever the pad sits
+        for (const auto& [name, other] : rows_) {
+            Region a, b;
+            a.insert(make_rect(x - contact / 2, yc - contact / 2, x + contact / 2, yc + contact / 2));
+            b.insert(other.activ);
+            if (closer_than(a, b, rule("Cnt_e", pad.line))) fail(pad.line, "pad contact closer than Cnt_e to row '" + name + "'");
+        }
+    }
+
+    void draw_strap(const StrapSource& strap) {
+        Element& a = element(strap.from, strap.line, true);
+        Element& b = element(strap.to, strap.line, true);
+        const PlacedRow& row = row_of(strap.from);
+        if (&row != &row_of(strap.to)) fail(strap.line, "a strap joins gates of one row");
+        if (a.net != b.net) fail(strap.line, "strap joins gates of nets '" + a.net + "' and '" + b.net + "'");
+        const Coord half_gate = rule("Gat_a", strap.line) / 2;
+        const Band band = pad_band(row);
+        cell_.shapes.add(layer::poly, make_rect(std::min(a.x, b.x) - half_gate, band.low, std::max(a.x, b.x) + half_gate, band.high));
+        strapped_.insert(strap.from);
+        strapped_.insert(strap.to);
+        strap_groups_.push_back({strap.from, strap.to});
+    }
+
+    bool gate_reaches_pad(const std::string& ref) {
+        if (element(ref, 0, true).pad_x) return true;
+        // Follow straps to a padded gate
+        std::set<std::string> seen{ref};
+        std::vector<std::string> todo{ref};
+        while (!todo.empty()) {
+            const std::string at = todo.back();
+            todo.pop_back();
+            for (const auto& [from, to] : strap_groups_) {
+                for (const auto& [here, there] : {std::pair{from, to}, std::pair{to, from}}) {
+                    if (here == at && seen.insert(there).second) {
+                        if (element(there, 0, true).pad_x) return true;
+                        todo.push_back(there);
+                    }
+                }
+            }
+        }
+        return false;
+    }
+
+    void draw_row(PlacedRow& row) {
+        const RowSource& src = *row.source;
+        const Coord contact = rule("Cnt_a", src.line);
+        const Coord space = rule("Cnt_b", src.line);
+        const Coord enclosure = rule("Cnt_c", src.line);
+        const Coord end = rule("M1_c1", src.line);
+        const Coord half_gate = rule("Gat_a", src.line) / 2;
+        const Coord endcap = rule("Gat_c", src.line);
+        cell_.shapes.add(layer::activ, row.activ);
+
+        const Coord height = height_of(row.activ);
+        const int count = std::max<Coord>(1, (height - 2 * enclosure + space) / (contact + space));
+        const Coord span = count * contact + (count - 1) * space;
+        const Coord first = gtl_low_y(row.activ) + (height - span) / 2;
+
+        for (size_t k = 0; k < row.elements.size(); ++k) {
+            Element& e = row.elements[k];
+            const std::string ref = src.name + "." + std::to_string(k);
+            if (e.gate) {
+                if (!gate_reaches_pad(ref)) fail(src.line, "gate '" + ref + "' has no pad and no strap to one");
+                const Band band = pad_band(row);
+                const Coord low = row.pmos ? band.low : gtl_low_y(row.activ) - endcap;
+                const Coord high = row.pmos ? gtl_high_y(row.activ) + endcap : band.high;
+                cell_.shapes.add(layer::poly, make_rect(e.x - half_gate, low, e.x + half_gate, high));
+                continue;
+            }
+            for (int c = 0; c < count; ++c) {
+                const Coord y = first + c * (contact + space);
+                cell_.shapes.add(layer::cont, make_rect(e.x - contact / 2, y, e.x + contact / 2, y + contact));
+            }
+            e.contacts = make_rect(e.x - contact / 2, first, e.x + contact / 2, first + span);
+            add_metal(e.net, make_rect(e.x - contact / 2, first - end, e.x + contact / 2, first + span + end));
+        }
+    }
+
+    static Coord gtl_low_y(const Rect& r) { return boost::polygon::yl(r); }
+    static Coord gtl_high_y(const Rect& r) { return boost::polygon::yh(r); }
+
+    // WIRES
+    std::pair<Coord, Coord> resolve(const PointRef& p, int line) {
+        if (p.anchor.empty()) return {to_dbu(p.x), to_dbu(p.y)};
+        const Element& e = element(p.anchor, line, false);
+        Coord x = e.x;
+        Coord y = 0;
+        const PlacedRow& row = row_of(p.anchor);
+        if (e.gate) {
+            if (!e.pad_x) fail(line, "gate '" + p.anchor + "' has no pad to reach");
+            x = *e.pad_x;
+            const Band band = pad_band(row);
+            y = (band.low + band.high) / 2;
+        } else {
+            y = (boost::polygon::yl(e.contacts) + boost::polygon::yh(e.contacts)) / 2;
+        }
+        if (p.rail == "vss") y = 0;
+        if (p.rail == "vdd") y = t_.height;
+        if (p.has_y) y = to_dbu(p.y);
+        return {x, y};
+    }
+
+    void draw_wire(const WireSource& wire) {
+        if (!net_lines_.count(wire.net) && !declared_pin(wire.net)) fail(wire.line, "unknown net '" + wire.net + "'");
+        const Coord width = to_dbu(wire.width);
+        const Coord least = rule("M1_a", wire.line);
+        if (width < least) {
+            fail(wire.line, "wire width " + std::to_string(wire.width) + " under M1_a (" + std::to_string(to_um(least)) + ")");
+        }
+        if (width % 2 != 0) fail(wire.line, "wire width is not a whole number of 2 nm");
+
+        Region drawn;
+        std::vector<std::pair<Coord, Coord>> points;
+        for (const auto& p : wire.points) {
+            auto xy = resolve(p, wire.line);
+            if (p.anchor.size()) {
+                const Element& e = element(p.anchor, wire.line, false);
+                if (e.net != wire.net) fail(wire.line, "wire of net '" + wire.net + "' reaches '" + p.anchor + "' of net '" + e.net + "'");
+            }
+            points.push_back(xy);
+        }
+        const Coord half = width / 2;
+        for (size_t k = 1; k < points.size(); ++k) {
+            const auto [x1, y1] = points[k - 1];
+            const auto [x2, y2] = points[k];
+            if (x1 != x2 && y1 != y2) fail(wire.line, "wire segment " + std::to_string(k) + " is neither horizontal nor vertical");
+            drawn.insert(make_rect(std::min(x1, x2) - half, std::min(y1, y2) - half, std::max(x1, x2) + half, std::max(y1, y2) + half));
+        }
+        wires_.push_back({wire.line, wire.net, drawn});
+        net_metal_[wire.net].insert(drawn);
+        cell_.shapes.add(layer::metal1, drawn);
+    }
+
+    bool declared_pin(const std::string& net) const {
+        return std::any_of(src_.pins.begin(), src_.pins.end(), [&](const PinSource& p) { return p.net == net; });
+    }
+
+    void add_metal(const std::string& net, const Rect& r) {
+        net_metal_[net].insert(r);
+        cell_.shapes.add(layer::metal1, r);
+    }
+
+    // Nets of different names keep M1_b apart; the wire named is the first in source order that comes too close
+    void check_spacing() {
+        const Coord space = rule("M1_b", src_.name_line);
+        for (const auto& wire : wires_) {
+            for (const auto& [net, region] : net_metal_) {
+                if (net == wire.net) continue;
+                if (closer_than(wire.region, region, space)) {
+                    fail(wire.line, "wire of net '" + wire.net + "' is closer than M1_b (" + std::to_string(to_um(space)) +
+                                        ") to net '" + net + "'");
+                }
+            }
+        }
+        for (auto a = net_metal_.begin(); a != net_metal_.end(); ++a) {
+            for (auto b = std::next(a); b != net_metal_.end(); ++b) {
+                if (closer_than(a->second, b->second, space)) {
+                    fail(src_.name_line, "nets '" + a->first + "' and '" + b->first + "' come closer than M1_b on Metal1");
+                }
+            }
+        }
+    }
+
+    // PINS
+    void draw_pins() {
+        for (const auto& pin : src_.pins) {
+            auto it = net_metal_.find(pin.net);
+            if (it == net_metal_.end() || it->second.empty()) fail(pin.line, "pin '" + pin.net + "' has no Metal1");
+            std::vector<Rect> rects;
+            Region merged = it->second;
+            merged.clean();
+            merged.get_rectangles(rects);
+            std::string direction = pin.direction == "input" ? "INPUT" : pin.direction == "output" ? "OUTPUT" : "INOUT";
+            cell_.pins.push_back({pin.net, direction, "SIGNAL", "Metal1", rects});
+            cell_.shapes.add(layer::metal1_pin, merged);
+
+            // Label the widest piece at its centre
+            const Rect* best = &rects.front();
+            for (const auto& r : rects) {
+                if (height_of(r) * width_of(r) > height_of(*best) * width_of(*best)) best = &r;
+            }
+            cell_.labels.push_back({layer::metal1_text, (boost::polygon::xl(*best) + boost::polygon::xh(*best)) / 2,
+                                    (boost::polygon::yl(*best) + boost::polygon::yh(*best)) / 2, pin.net});
+        }
+    }
+
+    struct DrawnWire {
+        int line;
+        std::string net;
+        Region region;
+    };
+
+    const CellSource& src_;
+    const RuleTable& rules_;
+    const Template& t_;
+    Cell cell_;
+    std::map<std::string, PlacedRow> rows_;
+    std::map<std::string, Region> net_metal_;
+    std::map<std::string, int> net_lines_;
+    std::vector<DrawnWire> wires_;
+    std::set<std::string> strapped_;
+    std::vector<std::pair<std::string, std::string>> strap_groups_;
+};
+
+}  // namespace
+
+Cell compile_cell(const CellSource& source, const RuleTable& rules, const Template& tmpl) {
+    return Compiler(source, rules, tmpl).run();
+}
+
+}  // namespace cisla

@@ -1,0 +1,228 @@
+#include "symbolic/symbolic.hpp"
+
+#include <cmath>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+namespace cisla {
+
+SourceError::SourceError(const std::string& file_name, int line_number, const std::string& message)
+    : std::runtime_error(file_name + ":" + std::to_string(line_number) + ": " + message),
+      file(file_name),
+      line(line_number) {}
+
+namespace {
+
+std::vector<std::string> split_words(const std::string& line) {
+    std::istringstream in(line);
+    std::vector<std::string> words;
+    std::string word;
+    while (in >> word) words.push_back(word);
+    return words;
+}
+
+class LineReader {
+public:
+    LineReader(const std::string& file, int line, std::vector<std::string> words)
+        : file_(file), line_(line), words_(std::move(words)) {}
+
+    [[noreturn]] void fail(const std::string& message) const { throw SourceError(file_, line_, message); }
+
+    bool done() const { return next_ >= words_.size(); }
+
+    std::string word(const std::string& what) {
+        if (done()) fail("missing " + what);
+        return words_[next_++];
+    }
+
+    void expect(const std::string& keyword) {
+        const std::string got = word("'" + keyword + "'");
+        if (got != keyword) fail("expected '" + keyword + "', found '" + got + "'");
+    }
+
+    double number(const std::string& what) {
+        return to_number(word(what), what);
+    }
+
+    double to_number(const std::string& text, const std::string& what) const {
+        size_t used = 0;
+        double value = 0;
+        try {
+            value = std::stod(text, &used);
+        } catch (const std::exception&) {
+            fail(what + " '" + text + "' is not a number");
+        }
+        if (used != text.size() || !std::isfinite(value)) fail(what + " '" + text + "' is not a number");
+        return value;
+    }
+
+    int whole(const std::string& what) {
+        const std::string text = word(what);
+        const double value = to_number(text, what);
+        if (value != std::floor(value) || value < 1 || value > 10000) fail(what + " '" + text + "' is not a positive whole number");
+        return static_cast<int>(value);
+    }
+
+    void finish() const {
+        if (!done()) fail("unexpected '" + words_[next_] + "'");
+    }
+
+    int line() const { return line_; }
+
+private:
+    std::string file_;
+    int line_;
+    std::vector<std::string> words_;
+    size_t next_ = 0;
+};
+
+bool is_name(const std::string& text) {
+    if (text.empty() || !(std::isalpha(static_cast<unsigned char>(text[0])) || text[0] == '_')) return false;
+    for (char c : text) {
+        if (!(std::isalnum(static_cast<unsigned char>(c)) || c == '_')) return false;
+    }
+    return true;
+}
+
+PointRef parse_point(LineReader& reader, const std::string& text) {
+    PointRef point;
+    const auto comma = text.find(',');
+    if (comma != std::string::npos) {
+        point.has_x = point.has_y = true;
+        point.x = reader.to_number(text.substr(0, comma), "x");
+        point.y = reader.to_number(text.substr(comma + 1), "y");
+        return point;
+    }
+    const auto colon = text.find(':');
+    point.anchor = text.substr(0, colon);
+    if (point.anchor.find('.') == std::string::npos) reader.fail("point '" + text + "' is neither x,y nor row.element");
+    if (colon != std::string::npos) {
+        const std::string y = text.substr(colon + 1);
+        if (y == "vss" || y == "vdd") {
+            point.rail = y;
+        } else {
+            point.has_y = true;
+            point.y = reader.to_number(y, "y");
+        }
+    }
+    return point;
+}
+
+}  // namespace
+
+CellSource parse_symbolic(const std::string& text, const std::string& file) {
+    CellSource cell;
+    cell.file = file;
+    std::set<std::string> row_names;
+    std::set<std::string> pin_names;
+
+    std::istringstream in(text);
+    std::string raw;
+    int number = 0;
+    while (std::getline(in, raw)) {
+        ++number;
+        const auto hash = raw.find('#');
+        if (hash != std::string::npos) raw.erase(hash);
+        auto words = split_words(raw);
+        if (words.empty()) continue;
+
+        LineReader reader(file, number, words);
+        const std::string keyword = reader.word("statement");
+
+        if (keyword == "cell") {
+            if (!cell.name.empty()) reader.fail("second 'cell' statement");
+            cell.name = reader.word("cell name");
+            if (!is_name(cell.name)) reader.fail("bad cell name '" + cell.name + "'");
+            cell.name_line = number;
+        } else if (keyword == "sites") {
+            cell.sites = reader.whole("site count");
+        } else if (keyword == "class") {
+            const std::string kind = reader.word("class");
+            if (kind == "row") cell.row = true;
+            else if (kind == "block") cell.row = false;
+            else reader.fail("class is row or block, not '" + kind + "'");
+        } else if (keyword == "ties") {
+            if (cell.ties_line) reader.fail("second 'ties' statement");
+            cell.ties_line = number;
+        } else if (keyword == "row") {
+            RowSource row;
+            row.line = number;
+            row.name = reader.word("row name");
+            if (!is_name(row.name)) reader.fail("bad row name '" + row.name + "'");
+            if (!row_names.insert(row.name).second) reader.fail("row '" + row.name + "' defined twice");
+            row.type = reader.word("device type");
+            if (row.type != "nmos" && row.type != "pmos") reader.fail("device type is nmos or pmos, not '" + row.type + "'");
+            reader.expect("at");
+            row.at = reader.number("row position");
+            reader.expect("width");
+            row.width = reader.number("channel width");
+            if (row.width <= 0) reader.fail("channel width must be positive");
+            reader.expect(":");
+            while (!reader.done()) {
+                const std::string net = reader.word("net");
+                if (!is_name(net)) reader.fail("bad net name '" + net + "'");
+                row.elements.push_back(net);
+            }
+            if (row.elements.size() < 3 || row.elements.size() % 2 == 0) {
+                reader.fail("a row is diffusion, gate, diffusion, ... and ends on a diffusion");
+            }
+            cell.rows.push_back(row);
+        } else if (keyword == "pad") {
+            PadSource pad;
+            pad.line = number;
+            pad.gate = reader.word("gate");
+            reader.expect("at");
+            pad.at = reader.number("pad position");
+            cell.pads.push_back(pad);
+        } else if (keyword == "strap") {
+            StrapSource strap;
+            strap.line = number;
+            strap.from = reader.word("gate");
+            strap.to = reader.word("gate");
+            cell.straps.push_back(strap);
+        } else if (keyword == "wire") {
+            WireSource wire;
+            wire.line = number;
+            wire.net = reader.word("net");
+            if (!is_name(wire.net)) reader.fail("bad net name '" + wire.net + "'");
+            wire.layer = reader.word("layer");
+            if (wire.layer != "Metal1") reader.fail("cell wires are drawn on Metal1, not '" + wire.layer + "'");
+            wire.width = reader.number("wire width");
+            if (wire.width <= 0) reader.fail("wire width must be positive");
+            reader.expect(":");
+            while (!reader.done()) wire.points.push_back(parse_point(reader, reader.word("point")));
+            if (wire.points.size() < 2) reader.fail("a wire needs two points or more");
+            cell.wires.push_back(wire);
+        } else if (keyword == "pin") {
+            PinSource pin;
+            pin.line = number;
+            pin.net = reader.word("pin net");
+            if (!is_name(pin.net)) reader.fail("bad pin name '" + pin.net + "'");
+            if (pin.net == "VDD" || pin.net == "VSS") reader.fail("the rails are pins of the template");
+            if (!pin_names.insert(pin.net).second) reader.fail("pin '" + pin.net + "' declared twice");
+            pin.direction = reader.word("pin direction");
+            if (pin.direction != "input" && pin.direction != "output" && pin.direction != "inout") {
+                reader.fail("pin direction is input, output or inout, not '" + pin.direction + "'");
+            }
+            cell.pins.push_back(pin);
+        } else {
+            reader.fail("unknown statement '" + keyword + "'");
+        }
+        reader.finish();
+    }
+
+    if (cell.name.empty()) throw SourceError(file, number, "no 'cell' statement");
+    if (cell.sites == 0) throw SourceError(file, cell.name_line, "no 'sites' statement");
+    return cell;
+}
+
+CellSource load_symbolic(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw SourceError(path, 0, "cannot open the symbolic source");
+    std::ostringstream text;
+    text << in.rdbuf();
+    return parse_symbolic(text.str(), path);
+}
+
+}  // namespace cisla
