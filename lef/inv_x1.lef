@@ -9,6 +9,22 @@ MACRO inv_x1
   SIZE 2.400 BY 5.040 ;
   SYMMETRY X Y ;
   SITE cisla_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.640 1.630 0.800 3.410 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.120 0.550 1.280 3.910 ;
+    END
+  END Y
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
@@ -27,22 +43,6 @@ MACRO inv_x1
         RECT 0.000 -0.220 2.400 0.220 ;
     END
   END VSS
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.640 1.630 0.800 3.410 ;
-    END
-  END A
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 1.120 0.550 1.280 3.910 ;
-    END
-  END Y
   OBS
     LAYER Metal1 ;
       RECT 0.610 0.220 0.770 1.150 ;

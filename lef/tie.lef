@@ -9,6 +9,22 @@ MACRO tie
   SIZE 1.920 BY 5.040 ;
   SYMMETRY X Y ;
   SITE cisla_site ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.150 1.630 1.310 3.880 ;
+    END
+  END HI
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.640 0.600 0.800 3.410 ;
+    END
+  END LO
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
@@ -27,22 +43,6 @@ MACRO tie
         RECT 0.000 -0.220 1.920 0.220 ;
     END
   END VSS
-  PIN HI
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 1.150 1.630 1.310 3.880 ;
-    END
-  END HI
-  PIN LO
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.640 0.600 0.800 3.410 ;
-    END
-  END LO
   OBS
     LAYER Metal1 ;
       RECT 1.150 0.220 1.310 0.860 ;

@@ -44,6 +44,9 @@ public:
         for (const auto& wire : src_.wires) draw_wire(wire);
         check_spacing();
         draw_pins();
+
+        // Signal pins first, then the rails, as on each schematic's .subckt line
+        std::stable_partition(cell_.pins.begin(), cell_.pins.end(), [](const Pin& p) { return p.use == "SIGNAL"; });
         return std::move(cell_);
     }
 

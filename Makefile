@@ -1,0 +1,57 @@
+CELLS := inv_x1 tie tap fill_x1 fill_x2 fill_x4
+BUILD := build
+CISLA := $(BUILD)/cisla/cisla
+JOBS ?= $(shell nproc)
+PYTHON ?= python3
+RULES := rules/sg13g2.rules
+LAYERS := rules/sg13g2.layers
+
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/cisla_site.lef
+
+# Runs a stage and prints its wall time, keeping its exit status
+define stage
+	@echo "== $(1)"; start=$$(date +%s.%N); $(2); status=$$?; \
+	awk -v s=$$start -v e=$$(date +%s.%N) 'BEGIN { printf "stage %s: %.1f s\n", "$(1)", e - s }'; exit $$status
+endef
+
+.PHONY: all cisla tables layouts unit signoff check update-lef clean
+
+all: layouts
+
+# BUILD
+cisla:
+	$(call stage,build,cmake -S . -B $(BUILD)/cisla -DCMAKE_BUILD_TYPE=Release > /dev/null && cmake --build $(BUILD)/cisla -j $(JOBS))
+
+tables:
+	$(call stage,tables,$(PYTHON) rules/make_tables.py --check)
+
+# LAYOUTS AND LEF
+layouts: cisla tables
+	$(call stage,layouts,$(MAKE) --no-print-directory $(GDS) $(LEF))
+
+.SECONDEXPANSION:
+$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: cells/$$*/$$*.sym $(CISLA) $(RULES) $(LAYERS)
+	@mkdir -p $(BUILD)/gds $(BUILD)/lef
+	$(CISLA) cell --rules $(RULES) --layers $(LAYERS) --gds $(BUILD)/gds/$*.gds --lef $(BUILD)/lef/$*.lef $<
+
+$(BUILD)/lef/cisla_site.lef: $(CISLA) $(RULES)
+	@mkdir -p $(BUILD)/lef
+	$(CISLA) site --rules $(RULES) --lef $@
+
+# Committed LEF follows the rebuilt one only on request; signoff's rebuilt check compares the two
+update-lef: layouts
+	cp $(LEF) lef/
+
+# TESTS
+unit: cisla
+	$(call stage,unit,ctest --test-dir $(BUILD)/cisla -j $(JOBS) --output-on-failure)
+
+signoff: layouts
+	$(call stage,signoff,signoff run signoff/cisla.toml)
+
+check: layouts unit signoff
+	@echo "== pending"; cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

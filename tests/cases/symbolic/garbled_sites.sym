@@ -1,0 +1,2 @@
+cell probe
+sites three

@@ -1,0 +1,194 @@
+#include "rules/rules.hpp"
+#include "symbolic/symbolic.hpp"
+#include "template/template.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+using namespace cisla;
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string root = CISLA_SOURCE_DIR;
+
+const RuleTable& rules() {
+    static const RuleTable table = RuleTable::load(root + "/rules/sg13g2.rules");
+    return table;
+}
+
+Cell compile_case(const std::string& name, const RuleTable& table = rules()) {
+    const Template tmpl = Template::from_rules(table);
+    return compile_cell(load_symbolic(root + "/tests/cases/symbolic/" + name), table, tmpl);
+}
+
+// The message of the SourceError that compiling the case throws
+std::string refusal(const std::string& name, const RuleTable& table = rules()) {
+    try {
+        compile_case(name, table);
+    } catch (const SourceError& e) {
+        return e.what();
+    }
+    return "accepted";
+}
+
+RuleTable rules_without(const std::string& dropped) {
+    std::ifstream in(root + "/rules/sg13g2.rules");
+    std::ostringstream kept;
+    std::string line;
+    while (std::getline(in, line)) {
+        if (line.rfind(dropped + " ", 0) != 0) kept << line << "\n";
+    }
+    return RuleTable::parse(kept.str(), "short.rules");
+}
+
+}  // namespace
+
+// WIDTH AND SPACING AT THE RULE
+
+TEST(Symbolic, WireNarrowerThanRuleIsRefusedNamingIt) {
+    const std::string message = refusal("width_under.sym");
+    EXPECT_NE(message.find("width_under.sym:6:"), std::string::npos) << message;
+    EXPECT_NE(message.find("M1_a"), std::string::npos) << message;
+}
+
+TEST(Symbolic, WireAtRuleWidthIsAccepted) {
+    EXPECT_EQ(refusal("width_at.sym"), "accepted");
+}
+
+TEST(Symbolic, WiresCloserThanRuleAreRefusedNamingIt) {
+    const std::string message = refusal("space_under.sym");
+    EXPECT_NE(message.find("space_under.sym:5:"), std::string::npos) << message;
+    EXPECT_NE(message.find("M1_b"), std::string::npos) << message;
+}
+
+TEST(Symbolic, WiresAtRuleSpacingAreAccepted) {
+    EXPECT_EQ(refusal("space_at.sym"), "accepted");
+}
+
+// SOURCE ERRORS NAME FILE AND LINE
+
+TEST(Symbolic, UnknownStatementNamesFileAndLine) {
+    const std::string message = refusal("unknown_statement.sym");
+    EXPECT_NE(message.find("unknown_statement.sym:5: unknown statement 'via'"), std::string::npos) << message;
+}
+
+TEST(Symbolic, UnknownNameIsRefused) {
+    EXPECT_NE(refusal("unknown_net.sym").find("unknown_net.sym:5: unknown net 'Z'"), std::string::npos);
+}
+
+TEST(Symbolic, GarbledSiteCountIsRefused) {
+    EXPECT_NE(refusal("garbled_sites.sym").find("garbled_sites.sym:2:"), std::string::npos);
+}
+
+TEST(Symbolic, BentSegmentIsRefused) {
+    EXPECT_NE(refusal("bent_segment.sym").find("bent_segment.sym:3:"), std::string::npos);
+}
+
+TEST(Symbolic, DeviceWiderThanItsZoneIsRefused) {
+    const std::string message = refusal("wide_pmos.sym");
+    EXPECT_NE(message.find("wide_pmos.sym:3:"), std::string::npos) << message;
+    EXPECT_NE(message.find("fold"), std::string::npos) << message;
+}
+
+TEST(Symbolic, RowPastTheRingBarsIsRefused) {
+    const std::string message = refusal("row_off_zone.sym");
+    EXPECT_NE(message.find("row_off_zone.sym:3:"), std::string::npos) << message;
+    EXPECT_NE(message.find("Act_b"), std::string::npos) << message;
+}
+
+TEST(Symbolic, GateWithoutPadIsRefused) {
+    EXPECT_NE(refusal("gate_without_pad.sym").find("has no pad"), std::string::npos);
+}
+
+TEST(Symbolic, MissingSourceFileIsRefused) {
+    EXPECT_THROW(load_symbolic(root + "/tests/cases/symbolic/absent.sym"), SourceError);
+}
+
+// RULES THE CODE NEEDS
+
+TEST(Symbolic, RuleMissingFromTableIsNamed) {
+    const RuleTable table = rules_without("Cnt_f");
+    ASSERT_FALSE(table.has("Cnt_f"));
+    const std::string message = refusal("gate_without_pad.sym", table);
+    EXPECT_NE(message.find("Cnt_f"), std::string::npos) << message;
+}
+
+TEST(Template, RuleMissingFromTableIsNamed) {
+    try {
+        Template::from_rules(rules_without("NW_e"));
+        FAIL() << "template built without NW_e";
+    } catch (const RuleError& e) {
+        EXPECT_NE(std::string(e.what()).find("NW_e"), std::string::npos) << e.what();
+    }
+}
+
+// TEMPLATE NUMBERS
+
+TEST(Template, NumbersFollowTheRuleTable) {
+    const Template t = Template::from_rules(rules());
+    EXPECT_EQ(t.height, 5040);
+    EXPECT_EQ(t.site_width, 480);
+    EXPECT_EQ(t.bar, 300);
+    EXPECT_EQ(t.ptap_middle.low, 1980);
+    EXPECT_EQ(t.ptap_middle.high, 2280);
+    EXPECT_EQ(t.ntap_middle.low, 2760);
+    EXPECT_EQ(t.ntap_middle.high, 3060);
+    EXPECT_EQ(t.nwell.low, 2520);
+    EXPECT_EQ(t.nwell.high, 5430);
+    EXPECT_EQ(t.nwell_overhang, 390);
+    EXPECT_EQ(t.nmos_gate.low, 480);
+    EXPECT_EQ(t.nmos_gate.high, 1540);
+    EXPECT_EQ(t.pmos_gate.low, 3500);
+    EXPECT_EQ(t.pmos_gate.high, 4560);
+    EXPECT_EQ(t.nmos_pad.low, 1610);
+    EXPECT_EQ(t.pmos_pad.low, 3130);
+    EXPECT_EQ(t.pmos_psd.low, 3200);
+    EXPECT_EQ(t.pmos_psd.high, 4860);
+    EXPECT_EQ(t.pmos_psd_inset, 180);
+    EXPECT_EQ(t.device_inset, 360);
+}
+
+TEST(Template, InverterTakesFiveSites) {
+    const Cell cell = compile_cell(load_symbolic(root + "/cells/inv_x1/inv_x1.sym"), rules(), Template::from_rules(rules()));
+    EXPECT_EQ(cell.width, 2400);
+    ASSERT_EQ(cell.pins.size(), 4u);
+    EXPECT_EQ(cell.pins[0].name, "A");
+    EXPECT_EQ(cell.pins[3].name, "VSS");
+}
+
+// COMMAND LINE
+
+TEST(Command, SourceErrorLeavesNoGds) {
+    const fs::path folder = fs::path(CISLA_BINARY_DIR) / "command_test";
+    fs::create_directories(folder);
+    const fs::path gds = folder / "probe.gds";
+    std::ofstream(gds) << "stale";
+
+    const std::string command = std::string(CISLA_BINARY_DIR) + "/cisla cell --rules " + root +
+                                "/rules/sg13g2.rules --layers " + root + "/rules/sg13g2.layers --gds " + gds.string() + " " +
+                                root + "/tests/cases/symbolic/space_under.sym 2> " + (folder / "stderr.txt").string();
+    EXPECT_NE(std::system(command.c_str()), 0);
+    EXPECT_FALSE(fs::exists(gds));
+    EXPECT_FALSE(fs::exists(gds.string() + ".part"));
+
+    std::ifstream err(folder / "stderr.txt");
+    std::string text((std::istreambuf_iterator<char>(err)), std::istreambuf_iterator<char>());
+    EXPECT_NE(text.find("space_under.sym:5:"), std::string::npos) << text;
+}
+
+TEST(Command, CleanSourceWritesGds) {
+    const fs::path folder = fs::path(CISLA_BINARY_DIR) / "command_test";
+    fs::create_directories(folder);
+    const fs::path gds = folder / "inv_x1.gds";
+    fs::remove(gds);
+    const std::string command = std::string(CISLA_BINARY_DIR) + "/cisla cell --rules " + root +
+                                "/rules/sg13g2.rules --layers " + root + "/rules/sg13g2.layers --gds " + gds.string() + " " +
+                                root + "/cells/inv_x1/inv_x1.sym";
+    EXPECT_EQ(std::system(command.c_str()), 0);
+    EXPECT_TRUE(fs::exists(gds));
+}
