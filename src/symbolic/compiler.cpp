@@ -361,6 +361,10 @@ private:
             Region merged = it->second;
             merged.clean();
             merged.get_rectangles(rects);
+            if (!covers_pin_track(rects)) {
+                fail(pin.line, "pin '" + pin.net + "' covers no pin track (x = " + std::to_string(to_um(t_.site_width / 2)) +
+                                   " + k " + std::to_string(to_um(t_.site_width)) + " um)");
+            }
             std::string direction = pin.direction == "input" ? "INPUT" : pin.direction == "output" ? "OUTPUT" : "INOUT";
             cell_.pins.push_back({pin.net, direction, "SIGNAL", "Metal1", rects});
             cell_.shapes.add(layer::metal1_pin, merged);
@@ -373,6 +377,16 @@ private:
             cell_.labels.push_back({layer::metal1_text, (boost::polygon::xl(*best) + boost::polygon::xh(*best)) / 2,
                                     (boost::polygon::yl(*best) + boost::polygon::yh(*best)) / 2, pin.net});
         }
+    }
+
+    // A pin track runs up the middle of each site, where the router's Metal2 tracks reach down
+    bool covers_pin_track(const std::vector<Rect>& rects) const {
+        for (const auto& r : rects) {
+            for (Coord x = t_.site_width / 2; x < cell_.width; x += t_.site_width) {
+                if (boost::polygon::xl(r) <= x && x <= boost::polygon::xh(r)) return true;
+            }
+        }
+        return false;
     }
 
     struct DrawnWire {

@@ -192,3 +192,14 @@ TEST(Command, CleanSourceWritesGds) {
     EXPECT_EQ(std::system(command.c_str()), 0);
     EXPECT_TRUE(fs::exists(gds));
 }
+
+// PIN TRACKS
+
+TEST(Symbolic, PinClearOfEveryTrackIsRefused) {
+    const std::string message = refusal("pin_off_track.sym");
+    EXPECT_NE(message.find("pin_off_track.sym:3: pin 'P' covers no pin track"), std::string::npos) << message;
+}
+
+TEST(Symbolic, PinReachingATrackWithItsEdgeIsAccepted) {
+    EXPECT_EQ(refusal("pin_at_track_edge.sym"), "accepted");
+}

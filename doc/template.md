@@ -1,0 +1,59 @@
+# Cell template
+
+Every row cell and array leaf is drawn on one template of 12 Metal1 tracks. Each cell is ringed by two tap rings, a ptap1 ring around the NMOS zone and an ntap1 ring around the PMOS zone. The rings' vertical bars are centred on the cell edges, so abutted cells share them, and the horizontal bars run under the rails. CISLA's `template` module draws all of it from the rule table, and only the first four rows below are free choices.
+
+## Numbers
+
+All values are in um, with y measured from the VSS rail's centre line and x from the cell's left edge. W is the cell width.
+
+| Item | Value | Set by |
+|---|---|---|
+| Height | 5.04 | 12 tracks |
+| Track pitch | 0.42 | choice |
+| Site `cisla_site` | 0.48 by 5.04, CLASS CORE, SYMMETRY Y | choice |
+| Rails, Metal1 | 0.44 wide, centred on y = 0 (VSS) and y = 5.04 (VDD), x 0 to W | choice |
+| Ring bar width, Activ | 0.30 | Cnt_a + 2 Cnt_c |
+| ptap1 bottom bar | y -0.15 to 0.15 | centred on VSS |
+| ptap1 middle bar | y 1.98 to 2.28 | NW_f below the well edge |
+| ntap1 middle bar | y 2.76 to 3.06 | NW_e above the well edge |
+| ntap1 top bar | y 4.89 to 5.19 | centred on VDD |
+| Horizontal bars | x -0.15 to W + 0.15 | reach the neighbour's vertical bar |
+| Vertical bars | x -0.15 to 0.15 and W - 0.15 to W + 0.15, over the height of each ring | centred on the edges |
+| pSD over the ptap1 ring | the bars grown by 0.03 | pSD_c1 |
+| NWell | y 2.52 to 5.43, x -0.39 to W + 0.39 | edge at half height, NW_e around the ntap1 bars |
+| Ring contacts | one per site at x = 0.24 + 0.48 k, on y = 0 and y = 5.04 | under the rails |
+| NMOS gate zone | y 0.48 to 1.54, so fingers up to 1.06 | pSD_j from the ring's pSD, Cnt_e below the pad contact |
+| PMOS gate zone | y 3.50 to 4.56, so fingers up to 1.06 | Cnt_e above the pad contact, pSD_i inside the pSD |
+| PMOS pSD | y 3.20 to 4.86, x 0.18 to W - 0.18 | pSD_i around the gates, pSD_d1 from the ntap1 bars |
+| NMOS poly pad | y 1.61 to 1.91 | Gat_d below the ptap1 middle bar |
+| PMOS poly pad | y 3.13 to 3.43 | Gat_d above the ntap1 middle bar |
+| Device Activ | x 0.36 to W - 0.36 | Act_b from the vertical bars |
+| Pin tracks | Metal1 signal pins cover some x = 0.24 + 0.48 k | the Metal2 grid above |
+| Boundary | `prBoundary` over x 0 to W, y 0 to 5.04 | |
+
+A poly pad is 0.30 square with its contact in the middle, and it may sit beside its gate along the pad band. The NMOS and PMOS pads of one input are joined on Metal1 across the middle bars. No poly crosses a ring, since poly over a tap bar would form a gate.
+
+One-site cells (`tap`, `fill_x1`) have no room for two vertical bars 0.21 apart, so their tap Activ fills each zone from x -0.15 to 0.63, and they carry no PMOS pSD.
+
+## Differences from the plan's template
+
+We keep the plan's vertical stack and change three numbers.
+
+- The NMOS pad faces the middle bar at Gat_d, mirroring the PMOS pad, instead of sitting right above a 0.74 um device. The NMOS zone then ends at 1.54 for every cell, as the plan's zone limit already assumed.
+- The PMOS pSD ends pSD_d1 below the ntap1 top bar, at 4.86 instead of 4.80, so the PMOS zone ends at 4.56 and holds 1.06 um like the NMOS zone.
+- `inv_x1` takes 5 sites instead of 4 (below).
+
+## Cells
+
+| Cell | Sites | Area (um2) | Devices |
+|---|---|---|---|
+| `inv_x1` | 5 | 12.10 | NMOS 0.74/0.13, PMOS 1.12/0.13 folded into two fingers of 0.56 |
+| `tie` | 4 | 9.68 | NMOS 0.50/0.13 and PMOS 0.50/0.13, each holding the other's gate |
+| `tap` | 1 | 2.42 | none; contact columns from each rail across its tap zone |
+| `fill_x1`, `fill_x2`, `fill_x4` | 1, 2, 4 | 2.42, 4.84, 9.68 | none |
+
+The areas are the `*.area_um2` figures of `make check` (its `signoff run signoff/cisla.toml`).
+
+The folded PMOS of `inv_x1` needs 1.32 um of Activ in x (two end diffusions of 0.34, two gates of 0.13 and a shared drain of 0.38), while 4 sites leave 1.20 between the vertical bars. At 5 sites the inverter takes 12.10 um2 against 5.44 um2 for the kit's `sg13g2_inv_1`, 2.2 times, where the plan expected 1.8 times. A narrower single PMOS of 1.06 um would fit 4 sites, but we keep the kit's device sizes so that the two inverters compare at equal drive.
+
+The tie cell has no gate on a rail. Its NMOS drain (LO) drives the PMOS gate and its PMOS drain (HI) drives the NMOS gate, so the pair holds HI at VDD and LO at VSS.
