@@ -113,7 +113,7 @@ the closed vertical budget of its section "Budgets that closed" as row T.
        "Balance of OUT and OUTB" names the harmed cases the wrong way round
        (S1).
      - Not built yet. Comes with the balance check and its study in
-       ``doc/balance.md`` at tt and ss, and the faults ``output_stub`` and
+       the design notes at tt and ss, and the faults ``output_stub`` and
        ``output_stub_b``, each failing ``spec:ph_balance``.
    * - 8
      - Critical charge undefined without strike times
@@ -131,15 +131,15 @@ the closed vertical budget of its section "Budgets that closed" as row T.
      - Template vertical budget
      - The stack closes at exactly 5.04 um with no slack, so any
        rule-driven item that grows comes out of device width. pSD.i and
-       pSD.j already cost more than first counted, and PMOS fingers stop at
-       1.00 um.
+       pSD.j cost more than first counted.
      - closed
-     - None needed. The plan's template table carries the probe's numbers
-       (NMOS fingers up to 1.06 um, PMOS up to 1.00 um), and wider devices
-       are folded.
-     - signoff's ``drc``, ``abutment`` (every pair and flip) and ``lvs`` on
-       ``inv_x1``, ``tie``, ``tap`` and the fill cells, run by CI on every
-       landing.
+     - None needed. The template puts both poly pads against the middle
+       bars and ends the PMOS pSD at pSD_d1 from the top bar, which leaves
+       1.06 um for fingers in both zones. Wider devices are folded, and
+       ``inv_x1`` takes 5 sites for its folded PMOS.
+     - signoff's ``drc``, ``abutment`` (every pair and flip), ``lvs`` and
+       ``lef`` on ``inv_x1``, ``tie``, ``tap`` and the fill cells, in
+       ``make check``, and the template unit tests.
 
 Second review of the plan
 -------------------------
@@ -177,7 +177,7 @@ list.
        smallest imbalance that fails either case. The study states that
        the plan's sentence naming the harmed case is wrong.
      - Not built yet. Comes with the balance check and its study in
-       ``doc/balance.md``. Pending ``unbuilt:case:balance_both_cases``.
+       the design notes. Pending ``unbuilt:case:balance_both_cases``.
    * - S2
      - No row fails when one strike flips the stored bit
      - Holds. A ``cam_bit`` whose schematic forms two ordinary latches (X0

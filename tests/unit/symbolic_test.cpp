@@ -163,33 +163,42 @@ TEST(Template, InverterTakesFiveSites) {
 
 // COMMAND LINE
 
-TEST(Command, SourceErrorLeavesNoGds) {
+namespace {
+
+int run_cisla(const std::string& source, const fs::path& gds, const fs::path& errors) {
+    const std::string command = std::string(CISLA_BINARY_DIR) + "/cisla cell --rules " + root + "/rules/sg13g2.rules --layers " +
+                                root + "/rules/sg13g2.layers --gds " + gds.string() + " " + root + "/" + source + " 2> " +
+                                errors.string();
+    return std::system(command.c_str());
+}
+
+fs::path command_folder() {
     const fs::path folder = fs::path(CISLA_BINARY_DIR) / "command_test";
     fs::create_directories(folder);
+    return folder;
+}
+
+}  // namespace
+
+TEST(Command, SourceErrorLeavesNoGds) {
+    const fs::path folder = command_folder();
     const fs::path gds = folder / "probe.gds";
     std::ofstream(gds) << "stale";
 
-    const std::string command = std::string(CISLA_BINARY_DIR) + "/cisla cell --rules " + root +
-                                "/rules/sg13g2.rules --layers " + root + "/rules/sg13g2.layers --gds " + gds.string() + " " +
-                                root + "/tests/cases/symbolic/space_under.sym 2> " + (folder / "stderr.txt").string();
-    EXPECT_NE(std::system(command.c_str()), 0);
+    EXPECT_NE(run_cisla("tests/cases/symbolic/space_under.sym", gds, folder / "probe.txt"), 0);
     EXPECT_FALSE(fs::exists(gds));
     EXPECT_FALSE(fs::exists(gds.string() + ".part"));
 
-    std::ifstream err(folder / "stderr.txt");
+    std::ifstream err(folder / "probe.txt");
     std::string text((std::istreambuf_iterator<char>(err)), std::istreambuf_iterator<char>());
     EXPECT_NE(text.find("space_under.sym:5:"), std::string::npos) << text;
 }
 
 TEST(Command, CleanSourceWritesGds) {
-    const fs::path folder = fs::path(CISLA_BINARY_DIR) / "command_test";
-    fs::create_directories(folder);
+    const fs::path folder = command_folder();
     const fs::path gds = folder / "inv_x1.gds";
     fs::remove(gds);
-    const std::string command = std::string(CISLA_BINARY_DIR) + "/cisla cell --rules " + root +
-                                "/rules/sg13g2.rules --layers " + root + "/rules/sg13g2.layers --gds " + gds.string() + " " +
-                                root + "/cells/inv_x1/inv_x1.sym";
-    EXPECT_EQ(std::system(command.c_str()), 0);
+    EXPECT_EQ(run_cisla("cells/inv_x1/inv_x1.sym", gds, folder / "inv_x1.txt"), 0);
     EXPECT_TRUE(fs::exists(gds));
 }
 
