@@ -11,9 +11,6 @@
 
 namespace cisla {
 
-// Nearest GDSII 8-byte real to significand * 10^power_of_ten, for power_of_ten in -18..18
-std::uint64_t gds_real(std::int64_t significand, int power_of_ten);
-
 namespace {
 
 // RECORD TYPES

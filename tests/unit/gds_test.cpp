@@ -14,10 +14,6 @@
 #include <sstream>
 #include <tuple>
 
-namespace cisla {
-std::uint64_t gds_real(std::int64_t significand, int power_of_ten);
-}
-
 using namespace cisla;
 namespace fs = std::filesystem;
 
