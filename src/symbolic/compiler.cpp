@@ -207,8 +207,6 @@ private:
         const Coord half_gate = rule("Gat_a", strap.line) / 2;
         const Band band = pad_band(row);
         cell_.shapes.add(layer::poly, make_rect(std::min(a.x, b.x) - half_gate, band.low, std::max(a.x, b.x) + half_gate, band.high));
-        strapped_.insert(strap.from);
-        strapped_.insert(strap.to);
         strap_groups_.push_back({strap.from, strap.to});
     }
 
@@ -216,15 +214,15 @@ private:
         if (element(ref, 0, true).pad_x) return true;
         // Follow straps to a padded gate
         std::set<std::string> seen{ref};
-        std::vector<std::string> todo{ref};
-        while (!todo.empty()) {
-            const std::string at = todo.back();
-            todo.pop_back();
+        std::vector<std::string> waiting{ref};
+        while (!waiting.empty()) {
+            const std::string at = waiting.back();
+            waiting.pop_back();
             for (const auto& [from, to] : strap_groups_) {
                 for (const auto& [here, there] : {std::pair{from, to}, std::pair{to, from}}) {
                     if (here == at && seen.insert(there).second) {
                         if (element(there, 0, true).pad_x) return true;
-                        todo.push_back(there);
+                        waiting.push_back(there);
                     }
                 }
             }
@@ -403,7 +401,6 @@ private:
     std::map<std::string, Region> net_metal_;
     std::map<std::string, int> net_lines_;
     std::vector<DrawnWire> wires_;
-    std::set<std::string> strapped_;
     std::vector<std::pair<std::string, std::string>> strap_groups_;
 };
 
