@@ -239,3 +239,113 @@ list.
      - Not built yet. Comes with ``cam_bit`` (spacing from the drawn
        diffusions in ``measure``). Pending
        ``unbuilt:case:dice_opposite_pairs``.
+
+Review of the template
+----------------------
+
+The template and the first cells were reviewed before they landed, by
+probes drawn with CISLA and run through the kit's DRC and through signoff's
+drawn checks. Each finding that CISLA could have let through is now
+refused by the compiler, and its unit test holds a case at the rule and
+one just past it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 7 23 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - A full finger crowds its own pad
+     - A 1.06 um NMOS finger with its pad right above the gate left
+       0.178 um of Metal1 from the drain cover to the pad cover, and
+       PMOS fingers of 0.30 to 0.38 um broke M1.b the same way.
+     - medium
+     - Contact covers take their end caps sideways and end flush with
+       the contacts, which leaves 0.21 um for any finger width.
+     - Unit test ``FullFingersWithPadsAboveTheirGatesAreAccepted``. Its
+       case, 1.06 um NMOS and PMOS fingers with pads above the gates, was
+       run once through the kit's DRC and broke only the density rules,
+       which a lone cell always breaks.
+   * - R2
+     - A pad over a ring bar
+     - A pad at x = 0.24 put poly over the vertical tap bar. CISLA
+       accepted it and the kit's DRC reported Cnt.e, pSD.i and pSD.j.
+     - medium
+     - Pads keep Gat_d from all Activ and their contacts Cnt_e, ring
+       included.
+     - Unit tests ``PadWithinGatDOfRingBarIsRefused`` and
+       ``PadAtGatDFromRingBarIsAccepted``.
+   * - R3
+     - Pads and straps can short other gates
+     - A pad overlapping another net's gate, or a strap across one,
+       compiled and passed DRC, leaving only LVS to catch the short.
+     - medium
+     - Poly of different nets keeps Gat_b.
+     - Unit tests ``PadWithinGatBOfAnotherGateIsRefused`` and
+       ``PadAtGatBFromAnotherGateIsAccepted``.
+   * - R4
+     - Unwired contacts break M1.d
+     - A diffusion with one contact and no wire, such as the middle node
+       of a series stack, has 0.042 um2 of Metal1 against 0.09.
+     - medium
+     - Each Metal1 island holds M1_d.
+     - Unit test ``UnwiredContactUnderLeastAreaIsRefused``.
+   * - R5
+     - Signal Metal1 beside a rail needs M1_e
+     - A wire 0.18 um above the 0.44 um VSS rail over 1 um compiled and
+       failed M1.e.
+     - medium
+     - Signal Metal1 keeps 0.22 um from the rails.
+     - Unit tests ``MetalWithinM1EOfRailIsRefused`` and
+       ``MetalAtM1EFromRailIsAccepted``.
+   * - R6
+     - No Metal1 margin at the cell sides
+     - A wire 0.04 um from the side was clean alone and failed M1.b
+       beside its own mirror.
+     - medium
+     - All Metal1 but the rails keeps 0.09 um from each side.
+     - Unit tests ``MetalWithinHalfSpaceOfCellSideIsRefused`` and
+       ``MetalAtHalfSpaceFromCellSideIsAccepted``. signoff's
+       ``abutment`` on the present cells.
+   * - R7
+     - The 5-site inverter is a choice, not a need
+     - A 4-site inverter with a single 1.06 um PMOS passed DRC, LVS and
+       abutment at 9.68 um2.
+     - low
+     - The template notes state the trade of 5% of PMOS width against
+       25% of area. We keep the kit's 1.12 um.
+     - ``Template.InverterTakesFiveSites``; CISLA refuses the folded
+       PMOS at 4 sites (Act_b).
+   * - R8
+     - Room for device Activ misnamed
+     - The notes called 1.20 um the room between the bars, where it is
+       the room for device Activ.
+     - low
+     - Reworded.
+     - None needed.
+   * - R9
+     - Free choices miscounted
+     - The notes named four choices where the ring contacts and pin
+       tracks are choices too.
+     - low
+     - Reworded.
+     - None needed.
+   * - R10
+     - A pin touching a track with its edge
+     - A pin from 0.08 to 0.24 um counted as covering the track at 0.24.
+     - low
+     - A pin holds a strip of M1_a centred on a track.
+     - Unit tests ``PinClearOfEveryTrackIsRefused`` and
+       ``PinCentredOnTrackIsAccepted``.
+   * - R11
+     - Cnt.g1 is tight at the new pSD edge
+     - The PMOS pSD at 4.86 is 0.10 um from the ring contacts under VDD,
+       against 0.09.
+     - low
+     - ``Template::from_rules`` refuses a table that closes the gap.
+     - signoff's ``drc`` on the present cells.

@@ -14,7 +14,9 @@ MACRO inv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.640 1.630 0.800 3.410 ;
+        RECT 0.590 1.680 0.850 1.840 ;
+        RECT 0.640 1.840 0.800 3.200 ;
+        RECT 0.590 3.200 0.850 3.360 ;
     END
   END A
   PIN Y
@@ -22,7 +24,9 @@ MACRO inv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.120 0.550 1.280 3.910 ;
+        RECT 1.070 0.600 1.330 1.100 ;
+        RECT 1.120 1.100 1.280 3.700 ;
+        RECT 1.070 3.700 1.330 3.860 ;
     END
   END Y
   PIN VDD
@@ -45,9 +49,12 @@ MACRO inv_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.610 0.220 0.770 1.150 ;
-      RECT 0.610 3.650 0.770 4.820 ;
-      RECT 1.630 3.650 1.790 4.820 ;
+      RECT 0.610 0.220 0.770 0.600 ;
+      RECT 0.560 0.600 0.820 1.100 ;
+      RECT 0.560 3.700 0.820 3.860 ;
+      RECT 1.580 3.700 1.840 3.860 ;
+      RECT 0.610 3.860 0.770 4.820 ;
+      RECT 1.630 3.860 1.790 4.820 ;
   END
 END inv_x1
 

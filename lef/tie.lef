@@ -14,7 +14,9 @@ MACRO tie
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.150 1.630 1.310 3.880 ;
+        RECT 1.100 1.680 1.360 1.840 ;
+        RECT 1.150 1.840 1.310 3.670 ;
+        RECT 1.100 3.670 1.360 3.830 ;
     END
   END HI
   PIN LO
@@ -22,7 +24,9 @@ MACRO tie
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.640 0.600 0.800 3.410 ;
+        RECT 0.590 0.650 0.850 0.810 ;
+        RECT 0.640 0.810 0.800 3.200 ;
+        RECT 0.590 3.200 0.850 3.360 ;
     END
   END LO
   PIN VDD
@@ -45,8 +49,10 @@ MACRO tie
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.150 0.220 1.310 0.860 ;
-      RECT 0.640 3.620 0.800 4.820 ;
+      RECT 1.150 0.220 1.310 0.650 ;
+      RECT 1.100 0.650 1.360 0.810 ;
+      RECT 0.590 3.670 0.850 3.830 ;
+      RECT 0.640 3.830 0.800 4.820 ;
   END
 END tie
 

@@ -4,10 +4,13 @@
 #include <map>
 #include <optional>
 #include <set>
+#include <sstream>
 
 namespace cisla {
 
 namespace {
+
+using namespace boost::polygon::operators;
 
 struct Element {
     std::string net;
@@ -42,7 +45,7 @@ public:
         for (const auto& strap : src_.straps) draw_strap(strap);
         for (auto& [name, row] : rows_) draw_row(row);
         for (const auto& wire : src_.wires) draw_wire(wire);
-        check_spacing();
+        check_layout();
         draw_pins();
 
         // Signal pins first, then the rails, as on each schematic's .subckt line
@@ -88,14 +91,14 @@ private:
             cell_.shapes.add(layer::cont, make_rect(x - contact / 2, y - contact / 2, x + contact / 2, y + contact / 2));
             top = y + contact / 2;
         }
-        add_metal("VSS", make_rect(x - contact / 2, 0, x + contact / 2, top + end));
+        add_metal("VSS", make_rect(x - contact / 2, 0, x + contact / 2, top + end), line);
 
         Coord bottom = t_.height;
         for (Coord y = t_.height; y - contact / 2 - enclosure >= t_.ntap_middle.low; y -= pitch) {
             cell_.shapes.add(layer::cont, make_rect(x - contact / 2, y - contact / 2, x + contact / 2, y + contact / 2));
             bottom = y - contact / 2;
         }
-        add_metal("VDD", make_rect(x - contact / 2, bottom - end, x + contact / 2, t_.height));
+        add_metal("VDD", make_rect(x - contact / 2, bottom - end, x + contact / 2, t_.height), line);
     }
 
     // DEVICE ROWS
@@ -182,20 +185,36 @@ private:
         const Coord x = *e.pad_x;
 
         // Poly from the gate to the pad along the pad band
-        cell_.shapes.add(layer::poly, make_rect(std::min(x - contact / 2 - enclosure, e.x - half_gate), band.low,
-                                                std::max(x + contact / 2 + enclosure, e.x + half_gate), band.high));
+        const Rect poly = make_rect(std::min(x - contact / 2 - enclosure, e.x - half_gate), band.low,
+                                    std::max(x + contact / 2 + enclosure, e.x + half_gate), band.high);
+        add_poly(e.net, poly, pad.line);
         const Coord yc = (band.low + band.high) / 2;
-        cell_.shapes.add(layer::cont, make_rect(x - contact / 2, yc - contact / 2, x + contact / 2, yc + contact / 2));
-        const Coord end = rule("M1_c1", pad.line);
-        add_metal(e.net, make_rect(x - contact / 2, yc - contact / 2 - end, x + contact / 2, yc + contact / 2 + end));
+        const Rect cut = make_rect(x - contact / 2, yc - contact / 2, x + contact / 2, yc + contact / 2);
+        cell_.shapes.add(layer::cont, cut);
 
-        // Pad contact to the nearest device Activ, wherever the pad sits
-        for (const auto& [name, other] : rows_) {
-            Region a, b;
-            a.insert(make_rect(x - contact / 2, yc - contact / 2, x + contact / 2, yc + contact / 2));
-            b.insert(other.activ);
-            if (closer_than(a, b, rule("Cnt_e", pad.line))) fail(pad.line, "pad contact closer than Cnt_e to row '" + name + "'");
-        }
+        // The Metal1 end caps point along the band, so the cover ends flush with the contact towards the devices
+        const Coord end = rule("M1_c1", pad.line);
+        add_metal(e.net, make_rect(x - contact / 2 - end, yc - contact / 2, x + contact / 2 + end, yc + contact / 2), pad.line);
+
+        // Pad clear of every Activ, ring bars included, since poly over a bar would form a gate
+        Region pad_poly, pad_cut;
+        pad_poly.insert(make_rect(x - contact / 2 - enclosure, band.low, x + contact / 2 + enclosure, band.high));
+        pad_cut.insert(cut);
+        if (closer_than(pad_poly, all_activ(), rule("Gat_d", pad.line))) fail(pad.line, "pad poly closer than Gat_d to Activ");
+        if (closer_than(pad_cut, all_activ(), rule("Cnt_e", pad.line))) fail(pad.line, "pad contact closer than Cnt_e to Activ");
+    }
+
+    Region all_activ() const {
+        Region activ = cell_.shapes.on(layer::activ);
+        for (const auto& [name, row] : rows_) activ.insert(row.activ);
+        return activ;
+    }
+
+    void add_poly(const std::string& net, const Rect& r, int line) {
+        poly_pieces_.push_back({line, net, Region()});
+        poly_pieces_.back().region.insert(r);
+        net_poly_[net].insert(r);
+        cell_.shapes.add(layer::poly, r);
     }
 
     void draw_strap(const StrapSource& strap) {
@@ -206,7 +225,7 @@ private:
         if (a.net != b.net) fail(strap.line, "strap joins gates of nets '" + a.net + "' and '" + b.net + "'");
         const Coord half_gate = rule("Gat_a", strap.line) / 2;
         const Band band = pad_band(row);
-        cell_.shapes.add(layer::poly, make_rect(std::min(a.x, b.x) - half_gate, band.low, std::max(a.x, b.x) + half_gate, band.high));
+        add_poly(a.net, make_rect(std::min(a.x, b.x) - half_gate, band.low, std::max(a.x, b.x) + half_gate, band.high), strap.line);
         strap_groups_.push_back({strap.from, strap.to});
     }
 
@@ -253,7 +272,7 @@ private:
                 const Band band = pad_band(row);
                 const Coord low = row.pmos ? band.low : gtl_low_y(row.activ) - endcap;
                 const Coord high = row.pmos ? gtl_high_y(row.activ) + endcap : band.high;
-                cell_.shapes.add(layer::poly, make_rect(e.x - half_gate, low, e.x + half_gate, high));
+                add_poly(e.net, make_rect(e.x - half_gate, low, e.x + half_gate, high), src.line);
                 continue;
             }
             for (int c = 0; c < count; ++c) {
@@ -261,7 +280,7 @@ private:
                 cell_.shapes.add(layer::cont, make_rect(e.x - contact / 2, y, e.x + contact / 2, y + contact));
             }
             e.contacts = make_rect(e.x - contact / 2, first, e.x + contact / 2, first + span);
-            add_metal(e.net, make_rect(e.x - contact / 2, first - end, e.x + contact / 2, first + span + end));
+            add_metal(e.net, make_rect(e.x - contact / 2 - end, first, e.x + contact / 2 + end, first + span), src.line);
         }
     }
 
@@ -294,7 +313,7 @@ private:
         const Coord width = to_dbu(wire.width);
         const Coord least = rule("M1_a", wire.line);
         if (width < least) {
-            fail(wire.line, "wire width " + std::to_string(wire.width) + " under M1_a (" + std::to_string(to_um(least)) + ")");
+            fail(wire.line, "wire width " + um_text(width) + " under M1_a (" + um_text(least) + ")");
         }
         if (width % 2 != 0) fail(wire.line, "wire width is not a whole number of 2 nm");
 
@@ -315,7 +334,7 @@ private:
             if (x1 != x2 && y1 != y2) fail(wire.line, "wire segment " + std::to_string(k) + " is neither horizontal nor vertical");
             drawn.insert(make_rect(std::min(x1, x2) - half, std::min(y1, y2) - half, std::max(x1, x2) + half, std::max(y1, y2) + half));
         }
-        wires_.push_back({wire.line, wire.net, drawn});
+        pieces_.push_back({wire.line, wire.net, drawn});
         net_metal_[wire.net].insert(drawn);
         cell_.shapes.add(layer::metal1, drawn);
     }
@@ -324,30 +343,91 @@ private:
         return std::any_of(src_.pins.begin(), src_.pins.end(), [&](const PinSource& p) { return p.net == net; });
     }
 
-    void add_metal(const std::string& net, const Rect& r) {
+    void add_metal(const std::string& net, const Rect& r, int line) {
+        pieces_.push_back({line, net, Region()});
+        pieces_.back().region.insert(r);
         net_metal_[net].insert(r);
         cell_.shapes.add(layer::metal1, r);
     }
 
-    // Nets of different names keep M1_b apart; the wire named is the first in source order that comes too close
-    void check_spacing() {
-        const Coord space = rule("M1_b", src_.name_line);
-        for (const auto& wire : wires_) {
+    // LAYOUT CHECKS
+    // Each piece is held against the rules that the symbolic source can break, and a failure names the
+    // earliest source line involved
+    void check_layout() {
+        std::stable_sort(pieces_.begin(), pieces_.end(), [](const Piece& a, const Piece& b) { return a.line < b.line; });
+        std::stable_sort(poly_pieces_.begin(), poly_pieces_.end(), [](const Piece& a, const Piece& b) { return a.line < b.line; });
+        const int line = src_.name_line;
+        const Coord space = rule("M1_b", line);
+        const Coord wide_space = rule("M1_e", line);
+        const Coord margin = space / 2;
+        const Region rails = rail_region();
+
+        for (const auto& piece : pieces_) {
             for (const auto& [net, region] : net_metal_) {
-                if (net == wire.net) continue;
-                if (closer_than(wire.region, region, space)) {
-                    fail(wire.line, "wire of net '" + wire.net + "' is closer than M1_b (" + std::to_string(to_um(space)) +
-                                        ") to net '" + net + "'");
+                if (net != piece.net && closer_than(piece.region, region, space)) {
+                    fail(piece.line, "Metal1 of net '" + piece.net + "' is closer than M1_b (" + um_text(space) + ") to net '" + net + "'");
+                }
+            }
+            if (piece.net != "VSS" && piece.net != "VDD" && closer_than(piece.region, rails, wide_space)) {
+                fail(piece.line, "Metal1 of net '" + piece.net + "' is closer than M1_e (" + um_text(wide_space) + ") to a rail");
+            }
+            Rect box;
+            boost::polygon::extents(box, piece.region);
+            if (boost::polygon::xl(box) < margin || boost::polygon::xh(box) > cell_.width - margin) {
+                fail(piece.line, "Metal1 of net '" + piece.net + "' is closer than half M1_b (" + um_text(margin) + ") to a cell side");
+            }
+        }
+
+        const Coord poly_space = rule("Gat_b", line);
+        for (const auto& piece : poly_pieces_) {
+            for (const auto& [net, region] : net_poly_) {
+                if (net != piece.net && closer_than(piece.region, region, poly_space)) {
+                    fail(piece.line, "poly of net '" + piece.net + "' is closer than Gat_b (" + um_text(poly_space) + ") to net '" + net + "'");
                 }
             }
         }
-        for (auto a = net_metal_.begin(); a != net_metal_.end(); ++a) {
-            for (auto b = std::next(a); b != net_metal_.end(); ++b) {
-                if (closer_than(a->second, b->second, space)) {
-                    fail(src_.name_line, "nets '" + a->first + "' and '" + b->first + "' come closer than M1_b on Metal1");
+
+        check_metal_area();
+    }
+
+    void check_metal_area() {
+        double least = 0;
+        try {
+            least = rules_.um("M1_d") * dbu_per_um * dbu_per_um;
+        } catch (const RuleError& e) {
+            fail(src_.name_line, e.what());
+        }
+        std::vector<boost::polygon::polygon_90_with_holes_data<Coord>> islands;
+        cell_.shapes.on(layer::metal1).get(islands);
+        for (const auto& island : islands) {
+            if (static_cast<double>(boost::polygon::area(island)) >= least) continue;
+            int line = src_.name_line;
+            for (const auto& piece : pieces_) {
+                Region overlap = piece.region;
+                Region shape;
+                shape.insert(island);
+                overlap &= shape;
+                if (!overlap.empty()) {
+                    line = piece.line;
+                    break;
                 }
             }
+            fail(line, "a Metal1 island is under M1_d (" + um_text(to_dbu(rules_.um("M1_d"))) + " um2); wire it or grow it");
         }
+    }
+
+    Region rail_region() const {
+        const Coord half = t_.rail_width / 2;
+        Region rails;
+        rails.insert(make_rect(0, -half, cell_.width, half));
+        rails.insert(make_rect(0, t_.height - half, cell_.width, t_.height + half));
+        return rails;
+    }
+
+    static std::string um_text(Coord value) {
+        std::ostringstream out;
+        out << to_um(value);
+        return out.str();
     }
 
     // PINS
@@ -359,9 +439,9 @@ private:
             Region merged = it->second;
             merged.clean();
             merged.get_rectangles(rects);
-            if (!covers_pin_track(rects)) {
-                fail(pin.line, "pin '" + pin.net + "' covers no pin track (x = " + std::to_string(to_um(t_.site_width / 2)) +
-                                   " + k " + std::to_string(to_um(t_.site_width)) + " um)");
+            if (!covers_pin_track(rects, pin.line)) {
+                fail(pin.line, "pin '" + pin.net + "' covers no pin track (x = " + um_text(t_.site_width / 2) + " + k " +
+                                   um_text(t_.site_width) + " um)");
             }
             std::string direction = pin.direction == "input" ? "INPUT" : pin.direction == "output" ? "OUTPUT" : "INOUT";
             cell_.pins.push_back({pin.net, direction, "SIGNAL", "Metal1", rects});
@@ -377,17 +457,19 @@ private:
         }
     }
 
-    // A pin track runs up the middle of each site, where the router's Metal2 tracks reach down
-    bool covers_pin_track(const std::vector<Rect>& rects) const {
+    // A pin track runs up the middle of each site, where the router's Metal2 tracks reach down, and a pin holds
+    // a strip of least Metal1 width centred on one
+    bool covers_pin_track(const std::vector<Rect>& rects, int line) const {
+        const Coord half = rule("M1_a", line) / 2;
         for (const auto& r : rects) {
             for (Coord x = t_.site_width / 2; x < cell_.width; x += t_.site_width) {
-                if (boost::polygon::xl(r) <= x && x <= boost::polygon::xh(r)) return true;
+                if (boost::polygon::xl(r) <= x - half && x + half <= boost::polygon::xh(r)) return true;
             }
         }
         return false;
     }
 
-    struct DrawnWire {
+    struct Piece {
         int line;
         std::string net;
         Region region;
@@ -400,7 +482,9 @@ private:
     std::map<std::string, PlacedRow> rows_;
     std::map<std::string, Region> net_metal_;
     std::map<std::string, int> net_lines_;
-    std::vector<DrawnWire> wires_;
+    std::vector<Piece> pieces_;
+    std::vector<Piece> poly_pieces_;
+    std::map<std::string, Region> net_poly_;
     std::vector<std::pair<std::string, std::string>> strap_groups_;
 };
 

@@ -46,6 +46,9 @@ Template Template::from_rules(const RuleTable& rules) {
     if (t.pmos_psd.low < t.ntap_middle.high + rules.dbu("pSD_d1")) {
         throw RuleError("template: PMOS pSD reaches the ntap1 middle bar (pSD_d1)");
     }
+    if (t.pmos_psd.high > t.height - t.contact / 2 - rules.dbu("Cnt_g1")) {
+        throw RuleError("template: PMOS pSD reaches the ring contacts under VDD (Cnt_g1)");
+    }
     if (t.nmos_gate.high <= t.nmos_gate.low || t.pmos_gate.high <= t.pmos_gate.low) {
         throw RuleError("template: a gate zone closes up");
     }

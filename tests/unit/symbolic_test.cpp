@@ -209,6 +209,58 @@ TEST(Symbolic, PinClearOfEveryTrackIsRefused) {
     EXPECT_NE(message.find("pin_off_track.sym:3: pin 'P' covers no pin track"), std::string::npos) << message;
 }
 
-TEST(Symbolic, PinReachingATrackWithItsEdgeIsAccepted) {
-    EXPECT_EQ(refusal("pin_at_track_edge.sym"), "accepted");
+TEST(Symbolic, PinCentredOnTrackIsAccepted) {
+    EXPECT_EQ(refusal("pin_on_track.sym"), "accepted");
+}
+
+// POLY, RING AND RAIL CLEARANCES
+
+TEST(Symbolic, PadWithinGatDOfRingBarIsRefused) {
+    const std::string message = refusal("pad_near_ring.sym");
+    EXPECT_NE(message.find("pad_near_ring.sym:7: pad poly closer than Gat_d"), std::string::npos) << message;
+}
+
+TEST(Symbolic, PadAtGatDFromRingBarIsAccepted) {
+    EXPECT_EQ(refusal("pad_at_ring_gap.sym"), "accepted");
+}
+
+TEST(Symbolic, PadWithinGatBOfAnotherGateIsRefused) {
+    const std::string message = refusal("pad_near_other_gate.sym");
+    EXPECT_NE(message.find("Gat_b"), std::string::npos) << message;
+    EXPECT_NE(message.find("'A'"), std::string::npos) << message;
+    EXPECT_NE(message.find("'B'"), std::string::npos) << message;
+}
+
+TEST(Symbolic, PadAtGatBFromAnotherGateIsAccepted) {
+    EXPECT_EQ(refusal("pad_at_poly_space.sym"), "accepted");
+}
+
+TEST(Symbolic, UnwiredContactUnderLeastAreaIsRefused) {
+    const std::string message = refusal("lone_contact.sym");
+    EXPECT_NE(message.find("lone_contact.sym:3:"), std::string::npos) << message;
+    EXPECT_NE(message.find("M1_d"), std::string::npos) << message;
+}
+
+TEST(Symbolic, MetalWithinM1EOfRailIsRefused) {
+    const std::string message = refusal("near_rail.sym");
+    EXPECT_NE(message.find("near_rail.sym:4:"), std::string::npos) << message;
+    EXPECT_NE(message.find("M1_e"), std::string::npos) << message;
+}
+
+TEST(Symbolic, MetalAtM1EFromRailIsAccepted) {
+    EXPECT_EQ(refusal("rail_at_space.sym"), "accepted");
+}
+
+TEST(Symbolic, MetalWithinHalfSpaceOfCellSideIsRefused) {
+    const std::string message = refusal("near_side.sym");
+    EXPECT_NE(message.find("near_side.sym:4:"), std::string::npos) << message;
+    EXPECT_NE(message.find("cell side"), std::string::npos) << message;
+}
+
+TEST(Symbolic, MetalAtHalfSpaceFromCellSideIsAccepted) {
+    EXPECT_EQ(refusal("side_at_margin.sym"), "accepted");
+}
+
+TEST(Symbolic, FullFingersWithPadsAboveTheirGatesAreAccepted) {
+    EXPECT_EQ(refusal("full_fingers.sym"), "accepted");
 }

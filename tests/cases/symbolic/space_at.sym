@@ -2,5 +2,5 @@ cell probe
 sites 3
 pin P inout
 pin Q inout
-wire P Metal1 0.16 : 0.80,1.00 0.80,2.00
-wire Q Metal1 0.16 : 1.14,1.00 1.14,2.00
+wire P Metal1 0.16 : 1.20,1.00 1.20,2.00
+wire Q Metal1 0.32 : 0.78,1.00 0.78,2.00

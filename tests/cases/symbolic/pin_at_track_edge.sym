@@ -1,4 +1,0 @@
-cell probe
-sites 4
-pin P inout
-wire P Metal1 0.16 : 0.80,1.00 0.80,2.00

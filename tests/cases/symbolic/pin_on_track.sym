@@ -1,0 +1,4 @@
+cell probe
+sites 4
+pin P inout
+wire P Metal1 0.16 : 0.72,1.00 0.72,2.00

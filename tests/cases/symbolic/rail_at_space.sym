@@ -1,0 +1,4 @@
+cell probe
+sites 3
+pin P inout
+wire P Metal1 0.16 : 0.72,0.52 0.72,1.50

@@ -1,6 +1,6 @@
 # Cell template
 
-Every row cell and array leaf is drawn on one template of 12 Metal1 tracks. Each cell is ringed by two tap rings, a ptap1 ring around the NMOS zone and an ntap1 ring around the PMOS zone. The rings' vertical bars are centred on the cell edges, so abutted cells share them, and the horizontal bars run under the rails. CISLA's `template` module draws all of it from the rule table, and only the first four rows below are free choices.
+Every row cell and array leaf is drawn on one template of 12 Metal1 tracks. Each cell is ringed by two tap rings, a ptap1 ring around the NMOS zone and an ntap1 ring around the PMOS zone. The rings' vertical bars are centred on the cell edges, so abutted cells share them, and the horizontal bars run under the rails. CISLA's `template` module draws all of it from the rule table. The height, track pitch, site, rails, one ring contact per site and the pin tracks are our choices, and the rest follows from the rules.
 
 ## Numbers
 
@@ -33,6 +33,19 @@ All values are in um, with y measured from the VSS rail's centre line and x from
 
 A poly pad is 0.30 square with its contact in the middle, and it may sit beside its gate along the pad band. The NMOS and PMOS pads of one input are joined on Metal1 across the middle bars. No poly crosses a ring, since poly over a tap bar would form a gate.
 
+## Metal1 inside a cell
+
+CISLA refuses a symbolic source that breaks any of these, naming the rule and the source line.
+
+- Contact covers take their 0.05 end caps (M1_c1) sideways, so a cover ends flush with its contacts towards the pad band. A full 1.06 finger then keeps 0.21 of Metal1 space to a pad right above its gate.
+- Signal Metal1 keeps M1_e (0.22) from the rails, which are wider than M1_e_w.
+- All Metal1 but the rails keeps half of M1_b (0.09) from each cell side, so a neighbour in any flip is 0.18 away.
+- Each piece of Metal1 holds at least M1_d (0.09 um2), so every contact needs a wire.
+- Poly of different nets keeps Gat_b (0.18), and a pad keeps Gat_d (0.07) from all Activ and Cnt_e (0.14) with its contact, ring bars included.
+- A signal pin holds a strip of 0.16 (M1_a) centred on a pin track.
+
+The PMOS pSD edge at 4.86 is 0.10 from the ring contacts under VDD, against 0.09 for Cnt_g1. `Template::from_rules` refuses a rule table that closes this gap.
+
 One-site cells (`tap`, `fill_x1`) have no room for two vertical bars 0.21 apart, so their tap Activ fills each zone from x -0.15 to 0.63, and they carry no PMOS pSD.
 
 ## Differences from the plan's template
@@ -54,6 +67,8 @@ We keep the plan's vertical stack and change three numbers.
 
 The areas are the `*.area_um2` figures of `make check` (its `signoff run signoff/cisla.toml`).
 
-The folded PMOS of `inv_x1` needs 1.32 um of Activ in x (two end diffusions of 0.34, two gates of 0.13 and a shared drain of 0.38), while 4 sites leave 1.20 between the vertical bars. At 5 sites the inverter takes 12.10 um2 against 5.44 um2 for the kit's `sg13g2_inv_1`, 2.2 times, where the plan expected 1.8 times. A narrower single PMOS of 1.06 um would fit 4 sites, but we keep the kit's device sizes so that the two inverters compare at equal drive.
+The folded PMOS of `inv_x1` needs 1.32 um of Activ in x (two end diffusions of 0.34, two gates of 0.13 and a shared drain of 0.38), while 4 sites leave 1.20 for device Activ. At 5 sites the inverter takes 12.10 um2 against 5.44 um2 for the kit's `sg13g2_inv_1`, 2.2 times, where the plan expected 1.8 times.
+
+A single PMOS of 1.06 um fits 4 sites at 9.68 um2, 1.8 times the kit's cell. That trades 5% of PMOS width for 25% of area. We keep the kit's 1.12 um so that the two inverters compare at equal drive, and a narrower `inv_x1` stays an open choice for the library.
 
 The tie cell has no gate on a rail. Its NMOS drain (LO) drives the PMOS gate and its PMOS drain (HI) drives the NMOS gate, so the pair holds HI at VDD and LO at VSS.
