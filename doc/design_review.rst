@@ -243,11 +243,12 @@ list.
 Review of the template
 ----------------------
 
-The template and the first cells were reviewed before they landed, by
-probes drawn with CISLA and run through the kit's DRC and through signoff's
-drawn checks. Each finding that CISLA could have let through is now
-refused by the compiler, and its unit test holds a case at the rule and
-one just past it.
+Before the template landed, a fresh look at it hunted for cases that the
+compiler lets through, with probes drawn by CISLA and run through the
+kit's DRC and through signoff's ``drc``, ``abutment``, ``lvs`` and ``lef``.
+It did not look at extraction, logic or the rule-table generator. Each
+finding that CISLA could have let through is now refused by the compiler,
+and its unit test holds a case at the rule and one just past it.
 
 .. list-table::
    :header-rows: 1

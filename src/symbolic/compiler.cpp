@@ -262,7 +262,7 @@ private:
         const Coord height = height_of(row.activ);
         const int count = std::max<Coord>(1, (height - 2 * enclosure + space) / (contact + space));
         const Coord span = count * contact + (count - 1) * space;
-        const Coord first = gtl_low_y(row.activ) + (height - span) / 2;
+        const Coord first = low_y(row.activ) + (height - span) / 2;
 
         for (size_t k = 0; k < row.elements.size(); ++k) {
             Element& e = row.elements[k];
@@ -270,8 +270,8 @@ private:
             if (e.gate) {
                 if (!gate_reaches_pad(ref)) fail(src.line, "gate '" + ref + "' has no pad and no strap to one");
                 const Band band = pad_band(row);
-                const Coord low = row.pmos ? band.low : gtl_low_y(row.activ) - endcap;
-                const Coord high = row.pmos ? gtl_high_y(row.activ) + endcap : band.high;
+                const Coord low = row.pmos ? band.low : low_y(row.activ) - endcap;
+                const Coord high = row.pmos ? high_y(row.activ) + endcap : band.high;
                 add_poly(e.net, make_rect(e.x - half_gate, low, e.x + half_gate, high), src.line);
                 continue;
             }
@@ -284,8 +284,8 @@ private:
         }
     }
 
-    static Coord gtl_low_y(const Rect& r) { return boost::polygon::yl(r); }
-    static Coord gtl_high_y(const Rect& r) { return boost::polygon::yh(r); }
+    static Coord low_y(const Rect& r) { return boost::polygon::yl(r); }
+    static Coord high_y(const Rect& r) { return boost::polygon::yh(r); }
 
     // WIRES
     std::pair<Coord, Coord> resolve(const PointRef& p, int line) {
