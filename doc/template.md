@@ -52,9 +52,9 @@ One-site cells (`tap`, `fill_x1`) have no room for two vertical bars 0.21 apart,
 
 We keep the plan's vertical stack and change three numbers.
 
-- The NMOS pad faces the middle bar at Gat_d, mirroring the PMOS pad, instead of sitting right above a 0.74 um device. The NMOS zone then ends at 1.54 for every cell, as the plan's zone limit already assumed.
-- The PMOS pSD ends pSD_d1 below the ntap1 top bar, at 4.86 instead of 4.80, so the PMOS zone ends at 4.56 and holds 1.06 um like the NMOS zone.
-- `inv_x1` takes 5 sites instead of 4 (below).
+- The NMOS pad faces the middle bar at Gat_d, mirroring the PMOS pad, where the plan placed it at y 1.29 to 1.59 right above a 0.74 um device. The NMOS zone then has the same top for every cell, as the plan's zone limit already assumed.
+- The PMOS pSD ends pSD_d1 below the ntap1 top bar, where the plan ended it at 4.80, so the PMOS zone holds as wide a finger as the NMOS zone.
+- `inv_x1` takes 5 sites where the plan expected 4 (below).
 
 ## Cells
 
