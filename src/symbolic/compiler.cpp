@@ -68,9 +68,8 @@ private:
 
     // RAILS
     void rail_nets() {
-        const Coord half = t_.rail_width / 2;
-        net_metal_["VSS"].insert(make_rect(0, -half, cell_.width, half));
-        net_metal_["VDD"].insert(make_rect(0, t_.height - half, cell_.width, t_.height + half));
+        net_metal_["VSS"].insert(t_.vss_rail(cell_.width));
+        net_metal_["VDD"].insert(t_.vdd_rail(cell_.width));
         net_lines_["VSS"] = 0;
         net_lines_["VDD"] = 0;
     }
@@ -402,10 +401,10 @@ private:
         for (const auto& island : islands) {
             if (static_cast<double>(boost::polygon::area(island)) >= least) continue;
             int line = src_.name_line;
+            Region shape;
+            shape.insert(island);
             for (const auto& piece : pieces_) {
                 Region overlap = piece.region;
-                Region shape;
-                shape.insert(island);
                 overlap &= shape;
                 if (!overlap.empty()) {
                     line = piece.line;
@@ -417,10 +416,9 @@ private:
     }
 
     Region rail_region() const {
-        const Coord half = t_.rail_width / 2;
         Region rails;
-        rails.insert(make_rect(0, -half, cell_.width, half));
-        rails.insert(make_rect(0, t_.height - half, cell_.width, t_.height + half));
+        rails.insert(t_.vss_rail(cell_.width));
+        rails.insert(t_.vdd_rail(cell_.width));
         return rails;
     }
 

@@ -55,6 +55,14 @@ Template Template::from_rules(const RuleTable& rules) {
     return t;
 }
 
+Rect Template::vss_rail(Coord cell_width) const {
+    return make_rect(0, -rail_width / 2, cell_width, rail_width / 2);
+}
+
+Rect Template::vdd_rail(Coord cell_width) const {
+    return make_rect(0, height - rail_width / 2, cell_width, height + rail_width / 2);
+}
+
 namespace {
 
 void draw_ring(Shapes& s, const std::string& activ, Band bottom, Band top, Coord width, bool solid) {
@@ -103,9 +111,8 @@ void draw_template(Cell& cell, int sites, const Template& t) {
     }
 
     // RAILS
-    const Coord half_rail = t.rail_width / 2;
-    const Rect vss = make_rect(0, -half_rail, w, half_rail);
-    const Rect vdd = make_rect(0, t.height - half_rail, w, t.height + half_rail);
+    const Rect vss = t.vss_rail(w);
+    const Rect vdd = t.vdd_rail(w);
     s.add(layer::metal1, vss);
     s.add(layer::metal1, vdd);
     s.add(layer::metal1_pin, vss);

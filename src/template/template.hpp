@@ -54,6 +54,8 @@ struct Template {
     Coord width(int sites) const { return sites * site_width; }
     Coord max_nmos_finger() const { return nmos_gate.high - nmos_gate.low; }
     Coord max_pmos_finger() const { return pmos_gate.high - pmos_gate.low; }
+    Rect vss_rail(Coord cell_width) const;
+    Rect vdd_rail(Coord cell_width) const;
 };
 
 // Rails, tap rings, wells, implants, boundary and rail pins of an empty cell
