@@ -136,7 +136,7 @@ the closed vertical budget of its section "Budgets that closed" as row T.
      - None needed. The template puts both poly pads against the middle
        bars and ends the PMOS pSD at pSD_d1 from the top bar, which leaves
        1.06 um for fingers in both zones. Wider devices are folded, and
-       ``inv_x1`` takes 5 sites for its folded PMOS.
+       ``inv_x1`` draws its PMOS as one 1.06 um finger in 4 sites.
      - signoff's ``drc``, ``abutment`` (every pair and flip), ``lvs`` and
        ``lef`` on ``inv_x1``, ``tie``, ``tap`` and the fill cells, in
        ``make check``, and the template unit tests.
@@ -318,10 +318,14 @@ and its unit test holds a case at the rule and one just past it.
      - A 4-site inverter with a single 1.06 um PMOS passed DRC, LVS and
        abutment at 9.68 um2.
      - low
-     - The template notes state the trade of 5% of PMOS width against
-       25% of area. We keep the kit's 1.12 um.
-     - ``Template.InverterTakesFiveSites``; CISLA refuses the folded
-       PMOS at 4 sites (Act_b).
+     - Each drive takes the fewest fingers its width needs, so
+       ``inv_x1`` is now the 4-site cell with one 1.06 um PMOS finger,
+       5% less pull-up for 20% less area than the folded 1.12 um.
+     - Unit tests ``Template.InverterTakesFourSites`` and
+       ``Template.FoldedPmosOf112NeedsFiveSites`` (CISLA refuses the
+       folded PMOS at 4 sites, Act_b). signoff's ``drc``, ``abutment``,
+       ``lvs``, ``pex``, ``lef``, ``original``, ``logic`` and ``rebuilt``
+       on the 4-site ``inv_x1`` in ``make check``.
    * - R8
      - Room for device Activ misnamed
      - The notes called 1.20 um the room between the bars, where it is

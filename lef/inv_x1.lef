@@ -6,7 +6,7 @@ MACRO inv_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN inv_x1 0 0 ;
-  SIZE 2.400 BY 5.040 ;
+  SIZE 1.920 BY 5.040 ;
   SYMMETRY X Y ;
   SITE cisla_site ;
   PIN A
@@ -25,8 +25,8 @@ MACRO inv_x1
     PORT
       LAYER Metal1 ;
         RECT 1.070 0.600 1.330 1.100 ;
-        RECT 1.120 1.100 1.280 3.700 ;
-        RECT 1.070 3.700 1.330 3.860 ;
+        RECT 1.120 1.100 1.280 3.610 ;
+        RECT 1.070 3.610 1.330 4.450 ;
     END
   END Y
   PIN VDD
@@ -35,7 +35,7 @@ MACRO inv_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.820 2.400 5.260 ;
+        RECT 0.000 4.820 1.920 5.260 ;
     END
   END VDD
   PIN VSS
@@ -44,17 +44,15 @@ MACRO inv_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 2.400 0.220 ;
+        RECT 0.000 -0.220 1.920 0.220 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.610 0.220 0.770 0.600 ;
       RECT 0.560 0.600 0.820 1.100 ;
-      RECT 0.560 3.700 0.820 3.860 ;
-      RECT 1.580 3.700 1.840 3.860 ;
-      RECT 0.610 3.860 0.770 4.820 ;
-      RECT 1.630 3.860 1.790 4.820 ;
+      RECT 0.560 3.610 0.820 4.450 ;
+      RECT 0.610 4.450 0.770 4.820 ;
   END
 END inv_x1
 

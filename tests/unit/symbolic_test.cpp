@@ -153,11 +153,20 @@ TEST(Template, NumbersFollowTheRuleTable) {
     EXPECT_EQ(t.device_inset, 360);
 }
 
-TEST(Template, InverterTakesFiveSites) {
-    const Cell cell = compile_cell(load_symbolic(root + "/cells/inv_x1/inv_x1.sym"), rules(), Template::from_rules(rules()));
+TEST(Template, FoldedPmosOf112NeedsFiveSites) {
+    const Cell cell = compile_case("folded_pmos.sym");
     EXPECT_EQ(cell.width, 2400);
+    const std::string message = refusal("folded_pmos_short.sym");
+    EXPECT_NE(message.find("folded_pmos_short.sym:7:"), std::string::npos) << message;
+    EXPECT_NE(message.find("Act_b"), std::string::npos) << message;
+}
+
+TEST(Template, InverterTakesFourSites) {
+    const Cell cell = compile_cell(load_symbolic(root + "/cells/inv_x1/inv_x1.sym"), rules(), Template::from_rules(rules()));
+    EXPECT_EQ(cell.width, 1920);
     ASSERT_EQ(cell.pins.size(), 4u);
     EXPECT_EQ(cell.pins[0].name, "A");
+    EXPECT_EQ(cell.pins[1].name, "Y");
     EXPECT_EQ(cell.pins[3].name, "VSS");
 }
 

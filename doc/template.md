@@ -50,25 +50,22 @@ One-site cells (`tap`, `fill_x1`) have no room for two vertical bars 0.21 apart,
 
 ## Differences from the plan's template
 
-We keep the plan's vertical stack and change three numbers.
+We keep the plan's vertical stack and change two numbers.
 
 - The NMOS pad faces the middle bar at Gat_d, mirroring the PMOS pad, where the plan placed it at y 1.29 to 1.59 right above a 0.74 um device. The NMOS zone then has the same top for every cell, as the plan's zone limit already assumed.
 - The PMOS pSD ends pSD_d1 below the ntap1 top bar, where the plan ended it at 4.80, so the PMOS zone holds as wide a finger as the NMOS zone.
-- `inv_x1` takes 5 sites where the plan expected 4 (below).
 
 ## Cells
 
 | Cell | Sites | Area (um2) | Devices |
 |---|---|---|---|
-| `inv_x1` | 5 | 12.10 | NMOS 0.74/0.13, PMOS 1.12/0.13 folded into two fingers of 0.56 |
+| `inv_x1` | 4 | 9.68 | NMOS 0.74/0.13, PMOS 1.06/0.13 in one finger |
 | `tie` | 4 | 9.68 | NMOS 0.50/0.13 and PMOS 0.50/0.13, each holding the other's gate |
 | `tap` | 1 | 2.42 | none; contact columns from each rail across its tap zone |
 | `fill_x1`, `fill_x2`, `fill_x4` | 1, 2, 4 | 2.42, 4.84, 9.68 | none |
 
 The areas are the `*.area_um2` figures of `make check` (its `signoff run signoff/cisla.toml`).
 
-The folded PMOS of `inv_x1` needs 1.32 um of Activ in x (two end diffusions of 0.34, two gates of 0.13 and a shared drain of 0.38), while 4 sites leave 1.20 for device Activ. At 5 sites the inverter takes 12.10 um2 against 5.44 um2 for the kit's `sg13g2_inv_1`, 2.2 times, where the plan expected 1.8 times.
-
-A single PMOS of 1.06 um fits 4 sites at 9.68 um2, 1.8 times the kit's cell. That trades 5% of PMOS width for 25% of area. We keep the kit's 1.12 um so that the two inverters compare at equal drive, and a narrower `inv_x1` stays an open choice for the library.
+Each drive is drawn with the fewest fingers that its width needs. `inv_x1` takes one 1.06 um PMOS, the widest finger of the zone, and a 0.74 um NMOS in 4 sites. It covers 9.68 um2 (its `inv_x1.area_um2` in `signoff run signoff/cisla.toml`) against 5.44 um2 for the kit's `sg13g2_inv_1` (its Liberty area), 1.78 times, with 5% less PMOS width than the kit's 1.12 um. Folding 1.12 um into two fingers of 0.56 would need 1.32 um of device Activ in x (two end diffusions of 0.34, two gates of 0.13 and a shared drain of 0.38) where 4 sites leave 1.20, so it costs a fifth site (12.10 um2) for 6% more pull-up. The unit test `FoldedPmosOf112NeedsFiveSites` keeps that folded source, and CISLA refuses it at 4 sites (Act_b).
 
 The tie cell has no gate on a rail. Its NMOS drain (LO) drives the PMOS gate and its PMOS drain (HI) drives the NMOS gate, so the pair holds HI at VDD and LO at VSS.
