@@ -15,13 +15,21 @@ define stage
 	awk -v s=$$start -v e=$$(date +%s.%N) 'BEGIN { printf "stage %s: %.1f s\n", "$(1)", e - s }'; exit $$status
 endef
 
-.PHONY: all cisla tables layouts unit signoff check update-lef clean
+.PHONY: all setup setup-check cisla tables layouts unit signoff check update-lef clean
 
 all: layouts
 
+# SET-UP
+# Installs the missing Debian packages and stops on a missing kit or tool
+setup:
+	$(call stage,setup,scripts/setup.sh build)
+
+setup-check:
+	$(call stage,setup,scripts/setup.sh check)
+
 # BUILD
-cisla:
-	$(call stage,build,cmake -S . -B $(BUILD)/cisla -DCMAKE_BUILD_TYPE=Release > /dev/null && cmake --build $(BUILD)/cisla -j $(JOBS))
+cisla: setup
+	$(call stage,build,cmake -S . -B $(BUILD)/cisla -DCMAKE_BUILD_TYPE=Release > /dev/null && cmake --build $(BUILD)/cisla --target cisla -j $(JOBS))
 
 tables:
 	$(call stage,tables,$(PYTHON) rules/make_tables.py --check)
@@ -45,12 +53,12 @@ update-lef: layouts
 
 # TESTS
 unit: cisla
-	$(call stage,unit,ctest --test-dir $(BUILD)/cisla -j $(JOBS) --output-on-failure)
+	$(call stage,unit,cmake --build $(BUILD)/cisla -j $(JOBS) && ctest --test-dir $(BUILD)/cisla -j $(JOBS) --no-tests=error --output-on-failure)
 
 signoff: layouts
 	$(call stage,signoff,signoff run signoff/cisla.toml)
 
-check: layouts unit signoff
+check: setup-check layouts unit signoff
 	@echo "== pending"; cat signoff/pending
 
 clean:

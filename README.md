@@ -4,10 +4,12 @@ CISLA draws the cell library and the upset-tolerant content-addressable memory o
 
 ## Set-up
 
+On a fresh Debian machine with the kit and `signoff` present, these two commands are all the set-up. Each first runs `scripts/setup.sh`, which installs the Debian packages it is missing (and prints their names), and stops with one line naming a missing kit or tool.
+
 | Command | What it does |
 |---|---|
-| `make` | builds CISLA, checks the rule tables against the kit, and draws every cell's GDS and LEF into `build/` |
-| `make check` | runs the unit tests and `signoff run signoff/cisla.toml`, then prints `signoff/pending` |
+| `make` | installs CMake, g++ and Boost if missing, builds CISLA, checks the rule tables against the kit, and draws every cell's GDS and LEF into `build/` |
+| `make check` | installs GoogleTest too if missing, runs the unit tests and `signoff run signoff/cisla.toml`, then prints `signoff/pending` |
 
 `make update-lef` copies the rebuilt LEF over the committed views in `lef/`.
 
@@ -15,7 +17,7 @@ CISLA draws the cell library and the upset-tolerant content-addressable memory o
 
 - The kit ihp-sg13g2 under `$PDK_ROOT`.
 - `signoff`, the sign-off command, with KLayout, Magic, Netgen, ngspice and OpenROAD, which it drives. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`.
-- CMake, a C++17 compiler, Boost (Boost.Polygon) and GoogleTest, which `.ci/run` installs from Debian's packages.
+- CMake, a C++17 compiler and Boost (Boost.Polygon) for CISLA, and GoogleTest for its unit tests, all from Debian's packages.
 - `$PYTHON_EXE`, a Python with the `klayout` module, for the GDS readback test.
 
 ## Layout of the tree
@@ -28,4 +30,5 @@ CISLA draws the cell library and the upset-tolerant content-addressable memory o
 | `lef/` | committed LEF of each cell and of `cisla_site` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, their input cases and the readback scripts |
+| `scripts/` | the set-up step that `make`, `make check` and CI share |
 | `doc/` | the template and the table of review findings |
