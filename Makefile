@@ -5,6 +5,7 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 RULES := rules/sg13g2.rules
 LAYERS := rules/sg13g2.layers
+SETUP_FOR := build
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/cisla_site.lef
@@ -15,23 +16,20 @@ define stage
 	awk -v s=$$start -v e=$$(date +%s.%N) 'BEGIN { printf "stage %s: %.1f s\n", "$(1)", e - s }'; exit $$status
 endef
 
-.PHONY: all setup setup-check cisla tables layouts unit signoff check update-lef clean
+.PHONY: all setup cisla tables layouts unit signoff check update-lef clean
 
 all: layouts
 
 # SET-UP
-# Installs the missing Debian packages and stops on a missing kit or tool
+# Installs the missing Debian packages and stops on a missing kit or tool; check asks for the test tools too
 setup:
-	$(call stage,setup,scripts/setup.sh build)
-
-setup-check:
-	$(call stage,setup,scripts/setup.sh check)
+	$(call stage,setup,scripts/setup.sh $(SETUP_FOR))
 
 # BUILD
 cisla: setup
 	$(call stage,build,cmake -S . -B $(BUILD)/cisla -DCMAKE_BUILD_TYPE=Release > /dev/null && cmake --build $(BUILD)/cisla --target cisla -j $(JOBS))
 
-tables:
+tables: setup
 	$(call stage,tables,$(PYTHON) rules/make_tables.py --check)
 
 # LAYOUTS AND LEF
@@ -58,7 +56,8 @@ unit: cisla
 signoff: layouts
 	$(call stage,signoff,signoff run signoff/cisla.toml)
 
-check: setup-check layouts unit signoff
+unit signoff check: SETUP_FOR = check
+check: layouts unit signoff
 	@echo "== pending"; cat signoff/pending
 
 clean:
