@@ -7,6 +7,10 @@ RULES := rules/sg13g2.rules
 LAYERS := rules/sg13g2.layers
 SETUP_FOR := build
 
+CORNERS := tt_1p20V_25C ss_1p08V_125C
+LIBERTY := $(CORNERS:%=lib/cisla_%.lib)
+VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/cisla_site.lef
 
@@ -16,7 +20,7 @@ define stage
 	awk -v s=$$start -v e=$$(date +%s.%N) 'BEGIN { printf "stage %s: %.1f s\n", "$(1)", e - s }'; exit $$status
 endef
 
-.PHONY: all setup cisla tables layouts unit signoff check update-lef clean
+.PHONY: all setup cisla tables layouts views unit signoff check update-lef update-views clean
 
 all: layouts
 
@@ -49,15 +53,29 @@ $(BUILD)/lef/cisla_site.lef: $(CISLA) $(RULES)
 update-lef: layouts
 	cp $(LEF) lef/
 
+# LIBERTY AND VERILOG
+# Characterised on the netlists that signoff extract writes, the ones that signoff simulates again. The Verilog
+# delays come from the committed Liberty, so that a rebuilt model differs only when the committed tables do.
+views: layouts
+	$(call stage,extract,signoff extract signoff/cisla.toml)
+	$(call stage,characterise,$(PYTHON) char/characterise.py --jobs $(JOBS))
+	$(call stage,verilog,$(PYTHON) char/verilog.py --typical $(firstword $(LIBERTY)) $(addprefix --lib ,$(wordlist 2,9,$(LIBERTY))))
+
+update-views: views
+	cp $(BUILD)/lib/*.lib lib/
+	cp $(BUILD)/char/costs.csv char/costs.csv
+	$(PYTHON) char/verilog.py --typical $(firstword $(LIBERTY)) $(addprefix --lib ,$(wordlist 2,9,$(LIBERTY)))
+	cp $(VERILOG) verilog/
+
 # TESTS
-unit: cisla
+unit: views
 	$(call stage,unit,cmake --build $(BUILD)/cisla -j $(JOBS) && ctest --test-dir $(BUILD)/cisla -j $(JOBS) --no-tests=error --output-on-failure)
 
-signoff: layouts
+signoff: views
 	$(call stage,signoff,signoff run signoff/cisla.toml)
 
-unit signoff check: SETUP_FOR = check
-check: layouts unit signoff
+views unit signoff check: SETUP_FOR = check
+check: views unit signoff
 	@echo "== pending"; cat signoff/pending
 
 clean:

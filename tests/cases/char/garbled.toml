@@ -1,0 +1,2 @@
+name = "cisla"
+corners = [unclosed

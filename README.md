@@ -9,9 +9,9 @@ On a fresh Debian machine with the kit and `signoff` present, these two commands
 | Command | What it does |
 |---|---|
 | `make` | installs CMake, g++ and Boost if missing, builds CISLA, checks the rule tables against the kit, and draws every cell's GDS and LEF into `build/` |
-| `make check` | installs GoogleTest too if missing, runs the unit tests and `signoff run signoff/cisla.toml`, then prints `signoff/pending` |
+| `make check` | installs GoogleTest too if missing, extracts and characterises the cells, runs the unit tests and `signoff run signoff/cisla.toml`, then prints `signoff/pending` |
 
-`make update-lef` copies the rebuilt LEF over the committed views in `lef/`.
+`make update-lef` copies the rebuilt LEF over the committed views in `lef/`, and `make update-views` does the same for the Liberty files in `lib/`, the Verilog models in `verilog/` and the measured run costs in `char/costs.csv`.
 
 ## What the project needs
 
@@ -28,6 +28,9 @@ On a fresh Debian machine with the kit and `signoff` present, these two commands
 | `rules/` | the rule and layer tables and their generator |
 | `cells/NAME/` | symbolic source, schematic and Verilog of each cell |
 | `lef/` | committed LEF of each cell and of `cisla_site` |
+| `lib/`, `verilog/` | committed Liberty at tt and ss, and each cell's Verilog model with its delays, both generated |
+| `char/` | the characteriser, the Liberty and Verilog writers, and the list of cells with their table indices |
+| `benches/` | ngspice benches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, their input cases and the readback scripts |
 | `scripts/` | the set-up step that `make`, `make check` and CI share |
