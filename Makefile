@@ -8,6 +8,7 @@ LAYERS := rules/sg13g2.layers
 SETUP_FOR := build
 
 CORNERS := tt_1p20V_25C ss_1p08V_125C
+KIT_INVERTER := sg13g2_inv_1
 LIBERTY := $(CORNERS:%=lib/cisla_%.lib)
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 
@@ -20,7 +21,7 @@ define stage
 	awk -v s=$$start -v e=$$(date +%s.%N) 'BEGIN { printf "stage %s: %.1f s\n", "$(1)", e - s }'; exit $$status
 endef
 
-.PHONY: all setup cisla tables layouts views unit signoff check update-lef update-views clean
+.PHONY: all setup cisla tables layouts views compare unit signoff check update-lef update-views clean
 
 all: layouts
 
@@ -57,7 +58,7 @@ update-lef: layouts
 # Characterised on the netlists that signoff extract writes, the ones that signoff simulates again. The Verilog
 # delays come from the committed Liberty, so that a rebuilt model differs only when the committed tables do.
 views: layouts
-	$(call stage,extract,signoff extract signoff/cisla.toml)
+	$(call stage,extract,signoff extract signoff/cisla.toml $(CELLS) $(KIT_INVERTER))
 	$(call stage,characterise,$(PYTHON) char/characterise.py --jobs $(JOBS))
 	$(call stage,verilog,$(PYTHON) char/verilog.py --typical $(firstword $(LIBERTY)) $(addprefix --lib ,$(wordlist 2,9,$(LIBERTY))))
 
@@ -67,6 +68,10 @@ update-views: views
 	$(PYTHON) char/verilog.py --typical $(firstword $(LIBERTY)) $(addprefix --lib ,$(wordlist 2,9,$(LIBERTY)))
 	cp $(VERILOG) verilog/
 
+# KIT COMPARISON
+compare: views
+	$(call stage,compare,$(PYTHON) benches/fo4.py)
+
 # TESTS
 unit: views
 	$(call stage,unit,cmake --build $(BUILD)/cisla -j $(JOBS) && ctest --test-dir $(BUILD)/cisla -j $(JOBS) --no-tests=error --output-on-failure)
@@ -74,8 +79,8 @@ unit: views
 signoff: views
 	$(call stage,signoff,signoff run signoff/cisla.toml)
 
-views unit signoff check: SETUP_FOR = check
-check: views unit signoff
+views compare unit signoff check: SETUP_FOR = check
+check: views compare unit signoff
 	@echo "== pending"; cat signoff/pending
 
 clean:
