@@ -47,10 +47,12 @@ the closed vertical budget of its section "Budgets that closed" as row T.
        and one ngspice process per table. Mismatch samples and macro
        constraints on the word. The upset campaign on the smallest netlist
        behind a 100 fC screen.
-     - Not built yet. Comes with ``cam_word`` (measured cost of one
-       ``ph_word`` run and of the word's characterisation, predicted cost
-       of the macro) and with ``cam8x8`` (measured macro cost, one CI run
-       held to 2 cores).
+     - In part. The characteriser prints its predicted core-minutes from
+       the measured cost of each run before it starts and the measured
+       ones after, one ngspice process a table. One whole CI run held to
+       2 cores took 125 s (the results notes). The cost of one
+       ``ph_word`` run, of the word's characterisation and of the macro
+       come with ``cam_word`` and ``cam8x8``.
    * - 3
      - ``dcsl_mag3`` current difference vanishes
      - At ss with minimum-length unit legs, A = B = 7 compares 7.5 units

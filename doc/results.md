@@ -31,3 +31,19 @@ The corners are those of the sign-off limits, tt at 1.2 V and 25 C, and ss at 1.
 Our inverter is about 14% slower and draws about 11% more energy a cycle, on 1.78 times the area. Both cells pull their output low through the same 0.74 um NMOS, yet our fall is as much slower as our rise. That points at the larger wiring capacitance of our taller cell more than at its 1.06 um PMOS against the kit's 1.12 um. The area follows from our 12-track template, 5.04 um high against the kit's 3.78 um, and from our four sites, 1.92 um wide against the kit's 1.44 um.
 
 The figures are those that `python3 benches/fo4.py` prints in the `compare` stage of `make check`.
+
+## CI on two cores
+
+We ran `.ci/run` once on a clean clone of commit 38f8f2c, held to two cores by `taskset -c 0,1`, with an empty HOME. It passed (128 passed, 0 failed) in 125 s, far inside the 60 minutes that CI has on a machine of 2 cores. The tools and packages were already installed, so the install stage took no time. This is a figure, not a gate.
+
+| Stage | Wall time (s) |
+|---|---|
+| build | 33.2 |
+| extract | 3.9 |
+| characterise | 3.2 |
+| compare | 12.5 |
+| unit | 27.8 |
+| signoff | 42.5 |
+| whole run | 125 |
+
+The characteriser made 4 ngspice runs, `inv_x1` and `tie` at tt and ss, for 0.09 core-minutes of the 40 that the budget gives characterisation. It predicted 0.09 core-minutes beforehand from `char/costs.csv`.
