@@ -21,7 +21,7 @@ define stage
 	awk -v s=$$start -v e=$$(date +%s.%N) 'BEGIN { printf "stage %s: %.1f s\n", "$(1)", e - s }'; exit $$status
 endef
 
-.PHONY: all setup cisla tables layouts views compare unit signoff check update-lef update-views clean
+.PHONY: all setup cisla tables layouts views compare block unit signoff check update-lef update-views clean
 
 all: layouts
 
@@ -68,6 +68,12 @@ update-views: views
 	$(PYTHON) char/verilog.py --typical $(firstword $(LIBERTY)) $(addprefix --lib ,$(wordlist 2,9,$(LIBERTY)))
 	cp $(VERILOG) verilog/
 
+# OPENROAD BLOCK
+# The platform is assembled in build/flow from the kit's technology LEF and our views, and the flow routes
+# row_block into build/block
+block: views
+	$(call stage,block,flow/run_block.sh row_block)
+
 # KIT COMPARISON
 compare: views
 	$(call stage,compare,$(PYTHON) benches/fo4.py)
@@ -76,11 +82,11 @@ compare: views
 unit: views
 	$(call stage,unit,cmake --build $(BUILD)/cisla -j $(JOBS) && ctest --test-dir $(BUILD)/cisla -j $(JOBS) --no-tests=error --output-on-failure)
 
-signoff: views
+signoff: views block
 	$(call stage,signoff,signoff run signoff/cisla.toml)
 
-views compare unit signoff check: SETUP_FOR = check
-check: views compare unit signoff
+views compare block unit signoff check: SETUP_FOR = check
+check: views compare block unit signoff
 	@echo "== pending"; cat signoff/pending
 
 clean:

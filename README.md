@@ -9,14 +9,14 @@ On a fresh Debian machine with the kit and `signoff` present, these two commands
 | Command | What it does |
 |---|---|
 | `make` | installs CMake, g++ and Boost if missing, builds CISLA, checks the rule tables against the kit, and draws every cell's GDS and LEF into `build/` |
-| `make check` | installs GoogleTest too if missing, extracts and characterises the cells, runs the unit tests and `signoff run signoff/cisla.toml`, then prints `signoff/pending` |
+| `make check` | installs GoogleTest too if missing, extracts and characterises the cells, places and routes `row_block` with OpenROAD, runs the unit tests and `signoff run signoff/cisla.toml`, then prints `signoff/pending` |
 
 `make update-lef` copies the rebuilt LEF over the committed views in `lef/`, and `make update-views` does the same for the Liberty files in `lib/`, the Verilog models in `verilog/` and the measured run costs in `char/costs.csv`.
 
 ## What the project needs
 
 - The kit ihp-sg13g2 under `$PDK_ROOT`.
-- `signoff`, the sign-off command, with KLayout, Magic, Netgen, ngspice and OpenROAD, which it drives. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`.
+- `signoff`, the sign-off command, with KLayout, Magic, Netgen, ngspice and OpenROAD, which it drives, and the OpenROAD flow scripts under `$FLOW_HOME`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`.
 - CMake, a C++17 compiler and Boost (Boost.Polygon) for CISLA, and GoogleTest for its unit tests, all from Debian's packages.
 - `$PYTHON_EXE`, a Python with the `klayout` module, for the GDS readback test.
 
@@ -31,6 +31,7 @@ On a fresh Debian machine with the kit and `signoff` present, these two commands
 | `lib/`, `verilog/` | committed Liberty at tt and ss, and each cell's Verilog model with its delays, both generated |
 | `char/` | the characteriser, the Liberty and Verilog writers, and the list of cells with their table indices |
 | `benches/` | ngspice benches |
+| `flow/` | the OpenROAD platform of the template, assembled in `build/flow`, and the routed `row_block` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, their input cases and the readback scripts |
 | `scripts/` | the set-up step that `make`, `make check` and CI share |
