@@ -1,4 +1,4 @@
-CELLS := inv_x1 tie tap fill_x1 fill_x2 fill_x4
+CELLS := inv_x1 tie tap fill_x1 fill_x2 fill_x4 cam_bit
 BUILD := build
 CISLA := $(BUILD)/cisla/cisla
 JOBS ?= $(shell nproc)

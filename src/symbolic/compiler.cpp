@@ -1,5 +1,7 @@
 #include "symbolic/symbolic.hpp"
 
+#include "router/router.hpp"
+
 #include <algorithm>
 #include <map>
 #include <optional>
@@ -45,6 +47,7 @@ public:
         for (const auto& strap : src_.straps) draw_strap(strap);
         for (auto& [name, row] : rows_) draw_row(row);
         for (const auto& wire : src_.wires) draw_wire(wire);
+        route_nets();
         check_layout();
         draw_pins();
 
@@ -145,7 +148,9 @@ private:
                 }
             }
         }
-        for (const auto& e : placed.elements) net_lines_.emplace(e.net, row.line);
+        for (const auto& e : placed.elements) {
+            if (e.net != "~") net_lines_.emplace(e.net, row.line);
+        }
         rows_.emplace(row.name, placed);
     }
 
@@ -175,7 +180,7 @@ private:
     void place_pad(const PadSource& pad) {
         Element& e = element(pad.gate, pad.line, true);
         if (e.pad_x) fail(pad.line, "gate '" + pad.gate + "' has a pad already");
-        e.pad_x = to_dbu(pad.at);
+        e.pad_x = pad.has_at ? to_dbu(pad.at) : e.x;
         const PlacedRow& row = row_of(pad.gate);
         const Band band = pad_band(row);
         const Coord enclosure = rule("Cnt_d", pad.line);
@@ -274,6 +279,7 @@ private:
                 add_poly(e.net, make_rect(e.x - half_gate, low, e.x + half_gate, high), src.line);
                 continue;
             }
+            if (e.net == "~") continue;
             for (int c = 0; c < count; ++c) {
                 const Coord y = first + c * (contact + space);
                 cell_.shapes.add(layer::cont, make_rect(e.x - contact / 2, y, e.x + contact / 2, y + contact));
@@ -336,6 +342,137 @@ private:
         pieces_.push_back({wire.line, wire.net, drawn});
         net_metal_[wire.net].insert(drawn);
         cell_.shapes.add(layer::metal1, drawn);
+    }
+
+    // ROUTING
+    // Every drawn Metal1 island of a routed net is a terminal, and the router wires them on Metal1 and Metal2
+    void route_nets() {
+        if (src_.routes.empty()) {
+            if (!src_.columns.empty()) fail(src_.columns.front().line, "a column needs its net routed");
+            return;
+        }
+        const int first = src_.routes.front().line;
+        RouterRules rules;
+        try {
+            rules = RouterRules::from_rules(rules_);
+        } catch (const RuleError& e) {
+            fail(first, e.what());
+        }
+        Router router(src_.name, rules, cell_.width, cell_.height);
+
+        // Fixed metal and kept columns
+        for (const auto& [net, region] : net_metal_) {
+            Region merged = region;
+            std::vector<Rect> rects;
+            merged.get_rectangles(rects);
+            for (const Rect& r : rects) router.add_fixed(lower_metal, net, r);
+        }
+        std::map<std::string, Coord> columns;
+        for (const auto& column : src_.columns) {
+            const Coord x = t_.site_width / 2 + column.index * t_.site_width;
+            if (x >= cell_.width) fail(column.line, "column " + std::to_string(column.index) + " lies outside the cell");
+            if (!columns.emplace(column.net, x).second) fail(column.line, "net '" + column.net + "' has a column already");
+            const Coord half = rules.upper.width / 2;
+            router.add_fixed(upper_metal, "column " + column.net, make_rect(x - half, 0, x + half, cell_.height));
+        }
+
+        // Grid
+        // Columns are the device columns. Rows are the contact and pad rows, the row lines and those tracks that
+        // lie clear of all of them, so that no two rows crowd each other.
+        std::vector<Coord> xs, fixed_rows;
+        for (const auto& [name, row] : rows_) {
+            for (const auto& e : row.elements) {
+                xs.push_back(e.x);
+                if (e.pad_x) xs.push_back(*e.pad_x);
+                if (!e.gate && e.net != "~") fixed_rows.push_back((boost::polygon::yl(e.contacts) + boost::polygon::yh(e.contacts)) / 2);
+            }
+        }
+        fixed_rows.push_back((t_.nmos_pad.low + t_.nmos_pad.high) / 2);
+        fixed_rows.push_back((t_.pmos_pad.low + t_.pmos_pad.high) / 2);
+        for (const auto& rowline : src_.rowlines) fixed_rows.push_back(rowline.track * t_.track_pitch);
+        // Tracks spread evenly over each gap between those rows, a via landing and a wire apart, up to the
+        // tracks next to the rails
+        std::vector<Coord> ys = fixed_rows;
+        fixed_rows.push_back(0);
+        fixed_rows.push_back(t_.height);
+        std::sort(fixed_rows.begin(), fixed_rows.end());
+        fixed_rows.erase(std::unique(fixed_rows.begin(), fixed_rows.end()), fixed_rows.end());
+        const Coord pitch = rules.cut / 2 + rules.lower.enclosure + rules.lower.space + rules.lower.width / 2;
+        for (size_t k = 1; k < fixed_rows.size(); ++k) {
+            const Coord low = std::max(fixed_rows[k - 1], t_.track_pitch - pitch);
+            const Coord high = std::min(fixed_rows[k], t_.height - t_.track_pitch + pitch);
+            const Coord count = (high - low) / pitch - 1;
+            for (Coord n = 1; n <= count; ++n) ys.push_back(low + n * (high - low) / (count + 1));
+        }
+        // Upper metal runs only on the diffusion columns, which lie a whole diffusion pitch apart, so that it
+        // never crowds itself from the gate columns in between
+        std::vector<Coord> upper_xs;
+        if (!rows_.empty()) {
+            const auto& first = rows_.begin()->second.elements;
+            const Coord diffusion_pitch = first.size() > 2 ? first[2].x - first[0].x : 2 * t_.site_width;
+            for (Coord x = first[0].x % diffusion_pitch; x < cell_.width; x += diffusion_pitch) {
+                if (x > 0) upper_xs.push_back(x);
+            }
+        }
+        router.set_grid(xs, ys, upper_xs);
+
+        // Nets and their terminals. The pieces of a net on a row line are joined by that line above, so each
+        // piece is wired on its own to a landing on the line.
+        std::map<std::string, Coord> rows;
+        for (const auto& rowline : src_.rowlines) {
+            const Coord y = rowline.track * t_.track_pitch;
+            if (y >= t_.height) fail(rowline.line, "track " + std::to_string(rowline.track) + " lies outside the cell");
+            if (!rows.emplace(rowline.net, y).second) fail(rowline.line, "net '" + rowline.net + "' has a row line already");
+            if (columns.count(rowline.net)) fail(rowline.line, "net '" + rowline.net + "' has a column already");
+        }
+        std::map<std::string, int> lines;
+        for (const auto& route : src_.routes) {
+            for (const auto& net : route.nets) {
+                lines[net] = route.line;
+                std::vector<RouteTerminal> pieces;
+                auto it = net_metal_.find(net);
+                if (it != net_metal_.end()) {
+                    std::vector<boost::polygon::polygon_90_with_holes_data<Coord>> islands;
+                    it->second.get(islands);
+                    for (const auto& island : islands) {
+                        Region piece;
+                        piece.insert(island);
+                        RouteTerminal terminal;
+                        piece.get_rectangles(terminal.pieces);
+                        pieces.push_back(terminal);
+                    }
+                }
+                if (rows.count(net)) {
+                    if (pieces.empty()) fail(route.line, "net '" + net + "' has no Metal1 to reach its row line from");
+                    for (const auto& piece : pieces) router.add_net({net, {piece, RouteTerminal{{}, std::nullopt, rows[net]}}});
+                    continue;
+                }
+                RouteNet wanted{net, pieces};
+                if (columns.count(net)) wanted.terminals.push_back({{}, columns[net], std::nullopt});
+                if (wanted.terminals.size() < 2) fail(route.line, "net '" + net + "' has fewer than two terminals to route");
+                router.add_net(wanted);
+            }
+        }
+        for (const auto& column : src_.columns) {
+            if (!lines.count(column.net)) fail(column.line, "a column needs its net routed");
+        }
+        for (const auto& rowline : src_.rowlines) {
+            if (!lines.count(rowline.net)) fail(rowline.line, "a row line needs its net routed");
+        }
+
+        try {
+            router.route(100);
+        } catch (const RouteError& e) {
+            fail(lines.count(e.net) ? lines[e.net] : first, e.what());
+        }
+        for (const auto& shape : router.routed()) {
+            if (shape.layer == lower_metal) add_metal(shape.net, shape.rect, lines[shape.net]);
+            if (shape.layer == upper_metal) {
+                cell_.shapes.add(layer::metal2, shape.rect);
+                upper_metal_[shape.net].insert(shape.rect);
+            }
+            if (shape.layer == via_cut) cell_.shapes.add(layer::via1, shape.rect);
+        }
     }
 
     bool declared_pin(const std::string& net) const {
@@ -430,7 +567,31 @@ private:
 
     // PINS
     void draw_pins() {
+        std::set<std::string> on_rows;
+        for (const auto& rowline : src_.rowlines) on_rows.insert(rowline.net);
         for (const auto& pin : src_.pins) {
+            std::string direction = pin.direction == "input" ? "INPUT" : pin.direction == "output" ? "OUTPUT" : "INOUT";
+
+            // A net joined by a row line above is a pin on its Metal2 risers, one label on each
+            if (on_rows.count(pin.net)) {
+                auto it = upper_metal_.find(pin.net);
+                if (it == upper_metal_.end() || it->second.empty()) fail(pin.line, "pin '" + pin.net + "' has no Metal2 riser");
+                Region merged = it->second;
+                std::vector<Rect> rects;
+                merged.get_rectangles(rects);
+                cell_.pins.push_back({pin.net, direction, "SIGNAL", "Metal2", rects});
+                cell_.shapes.add(layer::metal2_pin, merged);
+                std::vector<boost::polygon::polygon_90_with_holes_data<Coord>> risers;
+                merged.get(risers);
+                for (const auto& riser : risers) {
+                    Rect box;
+                    boost::polygon::extents(box, riser);
+                    cell_.labels.push_back({layer::metal2_text, (boost::polygon::xl(box) + boost::polygon::xh(box)) / 2,
+                                            (boost::polygon::yl(box) + boost::polygon::yh(box)) / 2, pin.net});
+                }
+                continue;
+            }
+
             auto it = net_metal_.find(pin.net);
             if (it == net_metal_.end() || it->second.empty()) fail(pin.line, "pin '" + pin.net + "' has no Metal1");
             std::vector<Rect> rects;
@@ -441,7 +602,6 @@ private:
                 fail(pin.line, "pin '" + pin.net + "' covers no pin track (x = " + um_text(t_.site_width / 2) + " + k " +
                                    um_text(t_.site_width) + " um)");
             }
-            std::string direction = pin.direction == "input" ? "INPUT" : pin.direction == "output" ? "OUTPUT" : "INOUT";
             cell_.pins.push_back({pin.net, direction, "SIGNAL", "Metal1", rects});
             cell_.shapes.add(layer::metal1_pin, merged);
 
@@ -483,6 +643,7 @@ private:
     std::vector<Piece> pieces_;
     std::vector<Piece> poly_pieces_;
     std::map<std::string, Region> net_poly_;
+    std::map<std::string, Region> upper_metal_;
     std::vector<std::pair<std::string, std::string>> strap_groups_;
 };
 

@@ -116,6 +116,7 @@ CellSource parse_symbolic(const std::string& text, const std::string& file) {
     cell.file = file;
     std::set<std::string> row_names;
     std::set<std::string> pin_names;
+    std::set<std::string> routed_nets;
 
     std::istringstream in(text);
     std::string raw;
@@ -161,9 +162,11 @@ CellSource parse_symbolic(const std::string& text, const std::string& file) {
             reader.expect(":");
             while (!reader.done()) {
                 const std::string net = reader.word("net");
-                if (!is_name(net)) reader.fail("bad net name '" + net + "'");
+                const bool bare = net == "~" && row.elements.size() % 2 == 0;
+                if (!bare && !is_name(net)) reader.fail("bad net name '" + net + "'");
                 row.elements.push_back(net);
             }
+            if (row.elements.front() == "~" || row.elements.back() == "~") reader.fail("a row ends on contacted diffusions");
             if (row.elements.size() < 3 || row.elements.size() % 2 == 0) {
                 reader.fail("a row is diffusion, gate, diffusion, ... and ends on a diffusion");
             }
@@ -172,8 +175,11 @@ CellSource parse_symbolic(const std::string& text, const std::string& file) {
             PadSource pad;
             pad.line = number;
             pad.gate = reader.word("gate");
-            reader.expect("at");
-            pad.at = reader.number("pad position");
+            if (!reader.done()) {
+                reader.expect("at");
+                pad.has_at = true;
+                pad.at = reader.number("pad position");
+            }
             cell.pads.push_back(pad);
         } else if (keyword == "strap") {
             StrapSource strap;
@@ -194,6 +200,33 @@ CellSource parse_symbolic(const std::string& text, const std::string& file) {
             while (!reader.done()) wire.points.push_back(parse_point(reader, reader.word("point")));
             if (wire.points.size() < 2) reader.fail("a wire needs two points or more");
             cell.wires.push_back(wire);
+        } else if (keyword == "route") {
+            RouteSource route;
+            route.line = number;
+            while (!reader.done()) {
+                const std::string net = reader.word("net");
+                if (!is_name(net)) reader.fail("bad net name '" + net + "'");
+                if (!routed_nets.insert(net).second) reader.fail("net '" + net + "' is routed twice");
+                route.nets.push_back(net);
+            }
+            if (route.nets.empty()) reader.fail("a route names one net or more");
+            cell.routes.push_back(route);
+        } else if (keyword == "column") {
+            ColumnSource column;
+            column.line = number;
+            column.net = reader.word("net");
+            if (!is_name(column.net)) reader.fail("bad net name '" + column.net + "'");
+            const double index = reader.number("column index");
+            if (index != std::floor(index) || index < 0 || index > 10000) reader.fail("column index is a whole number from 0");
+            column.index = static_cast<int>(index);
+            cell.columns.push_back(column);
+        } else if (keyword == "rowline") {
+            RowlineSource rowline;
+            rowline.line = number;
+            rowline.net = reader.word("net");
+            if (!is_name(rowline.net)) reader.fail("bad net name '" + rowline.net + "'");
+            rowline.track = reader.whole("track");
+            cell.rowlines.push_back(rowline);
         } else if (keyword == "pin") {
             PinSource pin;
             pin.line = number;

@@ -32,12 +32,13 @@ struct RowSource {
     std::string type;             // nmos or pmos
     double at = 0;                // x of the first diffusion's contacts, um
     double width = 0;             // channel width of each finger, um
-    std::vector<std::string> elements;  // diffusion, gate, diffusion, ... nets
+    std::vector<std::string> elements;  // diffusion, gate, diffusion, ... nets; a diffusion "~" has no contacts
 };
 
 struct PadSource {
     int line = 0;
     std::string gate;             // row.element
+    bool has_at = false;          // otherwise right above the gate
     double at = 0;
 };
 
@@ -52,6 +53,25 @@ struct WireSource {
     std::string layer;            // Metal1
     double width = 0;
     std::vector<PointRef> points;
+};
+
+struct RouteSource {
+    int line = 0;
+    std::vector<std::string> nets;  // wired by the router in this order
+};
+
+// A Metal2 column at x = 0.24 + 0.48 index, kept free for the level above, under which the net offers a via landing
+struct ColumnSource {
+    int line = 0;
+    std::string net;
+    int index = 0;
+};
+
+// A Metal3 row line of the level above at y = track times the track pitch, which joins the net's pieces
+struct RowlineSource {
+    int line = 0;
+    std::string net;
+    int track = 0;
 };
 
 struct PinSource {
@@ -71,6 +91,9 @@ struct CellSource {
     std::vector<PadSource> pads;
     std::vector<StrapSource> straps;
     std::vector<WireSource> wires;
+    std::vector<RouteSource> routes;
+    std::vector<ColumnSource> columns;
+    std::vector<RowlineSource> rowlines;
     std::vector<PinSource> pins;
 };
 

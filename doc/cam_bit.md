@@ -1,0 +1,81 @@
+# cam_bit
+
+`cam_bit` is the storage bit of the CAM. It holds its bit in a DICE latch (dual interlocked cell), so a strike on any one storage node is restored by the other three. A compare pair on the match line ML reports a mismatch, and a dummy pair on the reference line MLR gives MLR the same load and search-line coupling as ML.
+
+## Circuit
+
+- The latch has four interlocked halves on nodes X0 to X3. Node Xi has a PMOS from VDD gated by X(i-1) and an NMOS to VSS gated by X(i+1), counting modulo 4.
+- X0 and X2 hold the stored bit D, and X1 and X3 hold its complement.
+- Four NMOS access devices gated by WL join BL to X0 and X2, and BLB to X1 and X3.
+- The compare pair is two NMOS stacks from ML to VSS. In stack one the device next to ML is gated by SL and the one below it by X1. In stack two the device next to ML is gated by SLB and the one below it by X0.
+- The dummy pair repeats both stacks from MLR to VSS with the same devices. Its search devices share SL and SLB with the compare pair, and its data devices have their gates on VSS, so it never conducts.
+
+The search-gated device sits next to the line in both pairs, as finding 1 of "Design review findings", section "Review of the plan", asks. ML and MLR then see the same charge from a rising search line.
+
+## Ports
+
+The ports come in this order on the `.subckt` line.
+
+| Port | Direction | Use |
+|---|---|---|
+| WL | input | word line, high to write |
+| BL | input | bit line, the bit to write |
+| BLB | input | complement bit line |
+| SL | input | search line, high to search for a 1 |
+| SLB | input | complement search line, high to search for a 0 |
+| ML | output | match line, pulled low on a mismatch, otherwise left floating |
+| MLR | inout | reference line, loaded by the dummy pair and never pulled low |
+| VDD | supply | |
+| VSS | ground | |
+
+## Devices
+
+All devices are the kit's `sg13_lv_nmos` and `sg13_lv_pmos` with L = 0.13 um and one finger, the NMOS bulk on VSS and the PMOS bulk on VDD. Every width lies between 0.30 um and the 1.06 um finger that the template's gate zones hold.
+
+| Device | Type | Drain | Gate | Source | W (um) |
+|---|---|---|---|---|---|
+| XP0 to XP3 | PMOS | Xi | X(i-1) | VDD | 0.30 |
+| XN0 to XN3 | NMOS | Xi | X(i+1) | VSS | 0.50 |
+| XA0, XA2 | NMOS | X0, X2 | WL | BL | 0.50 |
+| XA1, XA3 | NMOS | X1, X3 | WL | BLB | 0.50 |
+| XS1 | NMOS | ML | SL | `stack1` | 0.50 |
+| XC1 | NMOS | `stack1` | X1 | VSS | 0.50 |
+| XS2 | NMOS | ML | SLB | `stack2` | 0.50 |
+| XC2 | NMOS | `stack2` | X0 | VSS | 0.50 |
+| XDS1 | NMOS | MLR | SL | `dummy1` | 0.50 |
+| XDC1 | NMOS | `dummy1` | VSS | VSS | 0.50 |
+| XDS2 | NMOS | MLR | SLB | `dummy2` | 0.50 |
+| XDC2 | NMOS | `dummy2` | VSS | VSS | 0.50 |
+
+These are the sizes we started from. The bench below passes with them at both corners, so we changed none.
+
+## Write
+
+The bit is written while WL is high and both search lines are low, with the bit on BL and its complement on BLB. The access devices pull the two nodes headed low hard, and these nodes turn off the NMOS and turn on the PMOS of the other two. A 0.50 um access NMOS overcomes the 0.30 um PMOS that holds a high node. The access devices cannot pull the rising nodes above VDD less a threshold, so the latch's PMOS finish those.
+
+## Compare
+
+ML is precharged high and released, and then one of SL and SLB goes high. A stored bit that differs from the search bit makes exactly one stack conduct, SL with D = 0 or SLB with D = 1, and ML discharges. On a match neither stack conducts and ML keeps its precharge, less the charge it shares with the stack's inner node. SL and SLB are both low between searches.
+
+## Bench
+
+`benches/cam_bit_write.py` simulates the schematic with ngspice at the two corners of the sign-off limits, tt at 1.2 V and 25 C and ss at 1.08 V and 125 C.
+
+- The cell starts holding a 1, and we write 0, then 1, then 0, so every write flips it. WL is high for 1 ns.
+- 0.5 ns after WL falls we read X0 to X3.
+- After each write we search with SL and then with SLB. ML and MLR each carry 15 fF, precharged through ideal switches that open before the search line rises, so nothing holds them. We read ML 1 ns after the search line rises.
+- A stored node, or ML at the end of a search, counts as wrong when it lies more than 10% of VDD from its rail. MLR counts as wrong when it falls by more than that at any time after the first release.
+- The write time runs from WL rising to X0 crossing VDD/2 on the write of the 1.
+
+These are the figures that `python3 benches/cam_bit_write.py` prints on this tree.
+
+| Figure | tt | ss |
+|---|---|---|
+| Stored nodes after each of the three writes | within 1 mV of their rails | within 1 mV of their rails |
+| ML on a match (V) | 1.182 to 1.183 | 1.062 to 1.063 |
+| ML on a mismatch (V) | 0.000 | 0.000 |
+| Lowest MLR (V) | 1.178 | 1.059 |
+| Write time (ps) | 53.2 | 77.8 |
+| Wrong results | 0 | 0 |
+
+The write takes under 80 ps at ss against a WL pulse of 1 ns. On a match ML loses about 18 mV, and MLR about 22 mV, both far inside the 10% band.
