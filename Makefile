@@ -21,7 +21,7 @@ define stage
 	awk -v s=$$start -v e=$$(date +%s.%N) 'BEGIN { printf "stage %s: %.1f s\n", "$(1)", e - s }'; exit $$status
 endef
 
-.PHONY: all setup cisla tables layouts views compare block unit signoff check update-lef update-views clean
+.PHONY: all setup cisla tables layouts views compare block cam-bit unit signoff check update-lef update-views clean
 
 all: layouts
 
@@ -68,6 +68,14 @@ update-views: views
 	$(PYTHON) char/verilog.py --typical $(firstword $(LIBERTY)) $(addprefix --lib ,$(wordlist 2,9,$(LIBERTY)))
 	cp $(VERILOG) verilog/
 
+# CAM BIT FIGURES
+# The DICE pair spacings from the drawn diffusions, and the schematic bench that writes and compares the bit
+SENSITIVE_PAIRS := X0/nmos:X2/nmos X1/nmos:X3/nmos X0/pmos:X2/pmos X1/pmos:X3/pmos \
+	X0/pmos:X1/nmos X1/pmos:X2/nmos X2/pmos:X3/nmos X3/pmos:X0/nmos
+cam-bit: layouts
+	$(call stage,spacing,$(CISLA) spacing --rules $(RULES) cells/cam_bit/cam_bit.sym $(SENSITIVE_PAIRS))
+	$(call stage,bench,$(PYTHON) benches/cam_bit_write.py)
+
 # OPENROAD BLOCK
 # The platform is assembled in build/flow from the kit's technology LEF and our views, and the flow routes
 # row_block into build/block
@@ -85,8 +93,8 @@ unit: views
 signoff: views block
 	$(call stage,signoff,signoff run signoff/cisla.toml)
 
-views compare block unit signoff check: SETUP_FOR = check
-check: views compare block unit signoff
+views compare block cam-bit unit signoff check: SETUP_FOR = check
+check: views compare block cam-bit unit signoff
 	@echo "== pending"; cat signoff/pending
 
 clean:

@@ -238,9 +238,11 @@ list.
        exposed in one of the two stored states. They are placed apart like
        X0 and X2, mostly sideways because the zones are fixed, and the
        spacing measurement reports them.
-     - Not built yet. Comes with ``cam_bit`` (spacing from the drawn
-       diffusions in ``measure``). Pending
-       ``unbuilt:case:dice_opposite_pairs``.
+     - ``cam_bit`` puts X0 and X3 in the left strips and X1 and X2 in
+       the right ones. ``cisla spacing`` in ``make check`` gives 8.216 um
+       and more for all four pairs, and
+       ``SpacingCheck.KlayoutAgreesOnCamBit`` measures the same on the GDS
+       with KLayout.
 
 Review of the template
 ----------------------

@@ -3,8 +3,8 @@ class block
 sites 28
 
 # NMOS ROW
-# X0 and X3 sit in the left strip, X1 and X2 in the right one, so that the nodes holding the same
-# value lie 9.69 um apart and the PMOS drain of each node lies across the cell from the NMOS drain of the next
+# X0 and X3 sit in the left strip, X1 and X2 in the right one, so that the nodes holding the same value, and
+# the PMOS drain of each node with the NMOS drain of the next, lie on opposite sides of the cell
 row L nmos at 1.20 width 0.50 : BLB WL X3 X0 VSS X1 X0 WL BL
 row C nmos at 4.26 width 0.50 : ML SL ~ X1 VSS X0 ~ SLB ML
 row M nmos at 7.32 width 0.50 : MLR SLB ~ VSS VSS VSS ~ SL MLR
@@ -58,6 +58,7 @@ rowline MLR 2
 rowline ML 3
 
 # ROUTES
+# The crossing nets X1 and X3 go first, since their order decides whether the router settles
 route X1 X3 X0 X2 BL BLB WL SL SLB ML MLR
 
 pin WL input

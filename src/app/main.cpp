@@ -1,9 +1,11 @@
 #include "gds/gds_writer.hpp"
 #include "lef/lef_writer.hpp"
+#include "measure/measure.hpp"
 #include "rules/rules.hpp"
 #include "symbolic/symbolic.hpp"
 #include "template/template.hpp"
 
+#include <cmath>
 #include <cstdio>
 #include <iostream>
 #include <map>
@@ -16,7 +18,8 @@ namespace {
 
 const char* usage =
     "usage: cisla cell --rules FILE --layers FILE --gds FILE [--lef FILE] SOURCE.sym\n"
-    "       cisla site --rules FILE --lef FILE\n";
+    "       cisla site --rules FILE --lef FILE\n"
+    "       cisla spacing --rules FILE SOURCE.sym NET/nmos:NET/pmos ...\n";
 
 struct Arguments {
     std::string command;
@@ -66,6 +69,22 @@ int build_cell(const Arguments& args) {
     return 0;
 }
 
+// Least spacing of each pair of nodes in the drawn cell, in um
+int measure_spacing(const Arguments& args) {
+    if (args.inputs.size() < 2) throw std::invalid_argument("a symbolic source and one node pair or more expected");
+    const RuleTable rules = RuleTable::load(required(args, "rules"));
+    const Template tmpl = Template::from_rules(rules);
+    const Cell cell = compile_cell(load_symbolic(args.inputs.front()), rules, tmpl);
+    for (size_t k = 1; k < args.inputs.size(); ++k) {
+        const std::string& pair = args.inputs[k];
+        const auto colon = pair.find(':');
+        if (colon == std::string::npos) throw std::invalid_argument("node pair '" + pair + "' is not FIRST:SECOND");
+        const double spacing = node_spacing(cell, pair.substr(0, colon), pair.substr(colon + 1));
+        std::printf("%s = %.3f\n", pair.c_str(), to_um(static_cast<Coord>(std::lround(spacing))));
+    }
+    return 0;
+}
+
 int build_site(const Arguments& args) {
     const RuleTable rules = RuleTable::load(required(args, "rules"));
     const Template tmpl = Template::from_rules(rules);
@@ -80,6 +99,7 @@ int main(int argc, char** argv) {
         const Arguments args = parse(argc, argv);
         if (args.command == "cell") return build_cell(args);
         if (args.command == "site") return build_site(args);
+        if (args.command == "spacing") return measure_spacing(args);
         throw std::invalid_argument("unknown command '" + args.command + "'");
     } catch (const std::invalid_argument& e) {
         std::cerr << "cisla: " << e.what() << "\n" << usage;

@@ -68,6 +68,8 @@ struct Cell {
     Shapes shapes;
     std::vector<Label> labels;
     std::vector<Pin> pins;
+    // Drawn Activ of each source and drain between its gates, by "NET/nmos" or "NET/pmos"
+    std::map<std::string, std::vector<Rect>> diffusions;
 };
 
 }  // namespace cisla

@@ -280,6 +280,11 @@ private:
                 continue;
             }
             if (e.net == "~") continue;
+
+            // The source or drain runs from the gate before it to the gate after it, or to the end of the Activ
+            const Coord left = k > 0 ? row.elements[k - 1].x + half_gate : low_x(row.activ);
+            const Coord right = k + 1 < row.elements.size() ? row.elements[k + 1].x - half_gate : high_x(row.activ);
+            cell_.diffusions[e.net + (row.pmos ? "/pmos" : "/nmos")].push_back(make_rect(left, low_y(row.activ), right, high_y(row.activ)));
             for (int c = 0; c < count; ++c) {
                 const Coord y = first + c * (contact + space);
                 cell_.shapes.add(layer::cont, make_rect(e.x - contact / 2, y, e.x + contact / 2, y + contact));
@@ -289,6 +294,8 @@ private:
         }
     }
 
+    static Coord low_x(const Rect& r) { return boost::polygon::xl(r); }
+    static Coord high_x(const Rect& r) { return boost::polygon::xh(r); }
     static Coord low_y(const Rect& r) { return boost::polygon::yl(r); }
     static Coord high_y(const Rect& r) { return boost::polygon::yh(r); }
 

@@ -203,6 +203,19 @@ TEST(Command, SourceErrorLeavesNoGds) {
     EXPECT_NE(text.find("space_under.sym:5:"), std::string::npos) << text;
 }
 
+TEST(Command, UnroutableNetLeavesNoGdsAndIsNamed) {
+    const fs::path folder = command_folder();
+    const fs::path gds = folder / "unroutable.gds";
+    std::ofstream(gds) << "stale";
+
+    EXPECT_NE(run_cisla("tests/cases/symbolic/unroutable.sym", gds, folder / "unroutable.txt"), 0);
+    EXPECT_FALSE(fs::exists(gds));
+
+    std::ifstream err(folder / "unroutable.txt");
+    std::string text((std::istreambuf_iterator<char>(err)), std::istreambuf_iterator<char>());
+    EXPECT_NE(text.find("unroutable.sym:11: cell probe: net 'Y'"), std::string::npos) << text;
+}
+
 TEST(Command, CleanSourceWritesGds) {
     const fs::path folder = command_folder();
     const fs::path gds = folder / "inv_x1.gds";

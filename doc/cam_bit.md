@@ -79,3 +79,47 @@ These are the figures that `python3 benches/cam_bit_write.py` prints on this tre
 | Wrong results | 0 | 0 |
 
 The write takes under 80 ps at ss against a WL pulse of 1 ns. On a match ML loses about 18 mV, and MLR about 22 mV, both far inside the 10% band.
+
+## Layout
+
+CISLA draws the cell from `cells/cam_bit/cam_bit.sym` on the row template, 28 sites wide, and its grid router wires every signal net. It is an array leaf, so its LEF says CLASS BLOCK.
+
+| Item | Value |
+|---|---|
+| Size | 13.44 by 5.04 um, 67.74 um2 |
+| NMOS strips | the access devices and DICE pull-downs of X3 and X0 on the left, the compare pair, the dummy pair, the access devices and pull-downs of X1 and X2 on the right |
+| PMOS strips | the pull-ups of X1 and X0 at the left end, of X3 and X2 at the right end |
+| Routing | Metal1 and Metal2 with Via1, Metal2 on the diffusion columns only |
+
+The signoff figure `cam_bit.area_um2` is 80.34 um2, since signoff measures a block over all its drawn layers, the wells' overhang of the cell edge included.
+
+The array reaches the cell from above. BL, BLB, SL and SLB come down from Metal2 columns that the cell keeps free, and each of these nets carries a Via1 landing on Metal1 under its column. WL, ML and MLR run along Metal3 row lines, which also join the pieces of each of these nets, and each piece carries a Metal2 riser with a Via2 landing on its line.
+
+| Net | Reached from | Place |
+|---|---|---|
+| SL | Metal2 column | x = 5.04 |
+| BL | Metal2 column | x = 5.52 |
+| SLB | Metal2 column | x = 7.92 |
+| BLB | Metal2 column | x = 8.40 |
+| WL | Metal3 row line, four pieces | y = 0.42 |
+| MLR | Metal3 row line, two pieces | y = 0.84 |
+| ML | Metal3 row line, two pieces | y = 1.26 |
+
+signoff's `drc`, `lvs`, `pex`, `lef` and `original` pass for the cell in `make check`. Its logic is left to the word bench on `cam_word`, which is not built yet.
+
+## DICE spacing
+
+A particle that upsets two sensitive nodes at once can flip the latch. The nodes that hold the same value flip together when both are struck in the same direction, and the PMOS drain of each node with the NMOS drain of the next flip when one particle lifts the first and pulls down the second. We place each pair on opposite sides of the cell. `cisla spacing` measures each pair between the drawn diffusions, edge to edge, and `tests/spacing_readback.py` measures the same pairs on the GDS with KLayout's separation check. The two agree to the nanometre on every pair.
+
+| Pair | Spacing (um) |
+|---|---|
+| NMOS of X0 and of X2 | 8.800 |
+| NMOS of X1 and of X3 | 8.800 |
+| PMOS of X0 and of X2 | 8.840 |
+| PMOS of X1 and of X3 | 8.840 |
+| PMOS of X0 and NMOS of X1 | 8.216 |
+| PMOS of X1 and NMOS of X2 | 10.138 |
+| PMOS of X2 and NMOS of X3 | 10.138 |
+| PMOS of X3 and NMOS of X0 | 8.216 |
+
+The figures are those of the `spacing` stage of `make check`.
