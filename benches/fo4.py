@@ -1,7 +1,6 @@
 import argparse
 import os
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,18 +30,9 @@ class BenchError(Exception):
 # INPUTS
 def read_corners(path):
     try:
-        corners = tomllib.loads(Path(path).read_text()).get("corner", [])
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"{path}: {error}") from None
-    if not corners:
-        raise BenchError(f"{path} holds no [[corner]] table")
-    for corner in corners:
-        for key in ("name", "process", "vdd", "temp"):
-            if key not in corner:
-                raise BenchError(f"{path}: corner {corner.get('name', '?')} has no {key}")
-    return corners
+        return ngspice.read_corners(path)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from None
 
 
 def subckt_ports(netlist, cell):

@@ -28,13 +28,9 @@ def load_description(path):
     path = Path(path)
     try:
         description = tomllib.loads(path.read_text())
-        corners = tomllib.loads(Path(description["corners"]).read_text())["corner"]
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        corners = ngspice.read_corners(description["corners"])
+    except (OSError, KeyError, tomllib.TOMLDecodeError, ngspice.SimulationError) as error:
         raise CharacterisationError(f"{path}: {error}") from None
-    for corner in corners:
-        for key in ("name", "process", "vdd", "temp"):
-            if key not in corner:
-                raise CharacterisationError(f"{description['corners']}: corner without {key}")
     cells = description.get("cell", [])
     for cell in cells:
         check_cell(cell, path)

@@ -2,6 +2,7 @@ import math
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 MODEL_LIBRARY = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
@@ -25,6 +26,23 @@ def kit_root():
     if not root or not Path(root, MODEL_LIBRARY).is_file():
         raise SimulationError(f"no {MODEL_LIBRARY} under PDK_ROOT ({root or 'unset'})")
     return Path(root)
+
+
+def read_corners(path):
+    """The [[corner]] tables of a limits file, each with a name, process, vdd and temp."""
+    try:
+        corners = tomllib.loads(Path(path).read_text()).get("corner", [])
+    except OSError as error:
+        raise SimulationError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if not corners:
+        raise SimulationError(f"{path} holds no [[corner]] table")
+    for corner in corners:
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in corner:
+                raise SimulationError(f"{path}: corner {corner.get('name', '?')} has no {key}")
+    return corners
 
 
 def header(corner):

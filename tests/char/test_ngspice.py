@@ -1,4 +1,6 @@
+import tempfile
 import unittest
+from pathlib import Path
 
 import ngspice
 
@@ -48,6 +50,30 @@ class Parse(unittest.TestCase):
     def test_infinite_value_fails(self):
         with self.assertRaisesRegex(ngspice.SimulationError, "not finite"):
             ngspice.parse(GOOD.replace("3.64012E-11", "inf"), NAMES)
+
+
+class Corners(unittest.TestCase):
+    def read(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "limits.toml"
+            path.write_text(text)
+            return ngspice.read_corners(path)
+
+    def test_reads_each_corner(self):
+        corners = self.read('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
+        self.assertEqual(corners[0]["vdd"], 1.2)
+
+    def test_corner_without_supply_fails(self):
+        with self.assertRaisesRegex(ngspice.SimulationError, "has no vdd"):
+            self.read('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 25\n')
+
+    def test_file_without_corners_fails(self):
+        with self.assertRaisesRegex(ngspice.SimulationError, "no \\[\\[corner\\]\\]"):
+            self.read('kind = "cells"\n')
+
+    def test_missing_file_fails(self):
+        with self.assertRaisesRegex(ngspice.SimulationError, "cannot read"):
+            ngspice.read_corners("/nonexistent/limits.toml")
 
 
 if __name__ == "__main__":
