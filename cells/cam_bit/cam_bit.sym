@@ -11,8 +11,8 @@ row M nmos at 7.32 width 0.50 : MLR SLB ~ VSS VSS VSS ~ SL MLR
 row R nmos at 10.38 width 0.50 : BLB WL X1 X2 VSS X3 X2 WL BL
 
 # PMOS ROW
-row PL pmos at 1.71 width 0.30 : X1 X0 VDD X3 X0
-row PR pmos at 10.89 width 0.30 : X3 X2 VDD X1 X2
+row PL pmos at 1.71 width 0.30 : X0 X3 VDD X0 X1
+row PR pmos at 10.89 width 0.30 : X2 X1 VDD X2 X3
 
 # GATES
 pad L.1
@@ -58,8 +58,8 @@ rowline MLR 2
 rowline ML 3
 
 # ROUTES
-# The crossing nets X1 and X3 go first, since their order decides whether the router settles
-route X1 X3 X0 X2 BL BLB WL SL SLB ML MLR
+# The column and row-line nets go first and the DICE nodes last, an order in which the router settles
+route BL BLB WL SL SLB ML MLR X1 X3 X0 X2
 
 pin WL input
 pin BL input

@@ -2,6 +2,8 @@
 
 #include <algorithm>
 #include <deque>
+#include <iomanip>
+#include <sstream>
 #include <limits>
 #include <queue>
 #include <set>
@@ -606,7 +608,7 @@ void Router::route(int passes) {
     std::vector<size_t> order(nets_.size());
     for (size_t k = 0; k < order.size(); ++k) order[k] = k;
     routed_.clear();
-    std::string crossed;
+    std::string crossed, where;
 
     for (int pass = 0; pass < passes; ++pass) {
         for (size_t k : order) {
@@ -630,13 +632,21 @@ void Router::route(int passes) {
             crossing.insert(routed_[a].net);
             crossing.insert(routed_[b].net);
         }
-        crossed = *crossing.begin();
+        const PlacedShape& one = routed_[pairs.front().first];
+        const PlacedShape& two = routed_[pairs.front().second];
+        crossed = one.net;
+        const Coord x = (std::max(gtl::xl(one.rect), gtl::xl(two.rect)) + std::min(gtl::xh(one.rect), gtl::xh(two.rect))) / 2;
+        const Coord y = (std::max(gtl::yl(one.rect), gtl::yl(two.rect)) + std::min(gtl::yh(one.rect), gtl::yh(two.rect))) / 2;
+        std::ostringstream place;
+        place << std::fixed << std::setprecision(3) << "'" << two.net << "' near (" << to_um(x) << ", " << to_um(y) << ") um on "
+              << (one.layer == via_cut ? rules_.cut_layer : one.layer == lower_metal ? rules_.lower.layer : rules_.upper.layer);
+        where = place.str();
 
         // Crossing nets go first in the next pass, each group in its given order
         std::stable_partition(order.begin(), order.end(), [&](size_t k) { return crossing.count(nets_[k].name) > 0; });
         present_ = std::min(present_ * 3 / 2, most_crossing_cost);
     }
-    throw RouteError(cell_, crossed, "still crosses another net after " + std::to_string(passes) + " passes");
+    throw RouteError(cell_, crossed, "still crowds net " + where + " after " + std::to_string(passes) + " passes");
 }
 
 Coord Router::needed_gap(const PlacedShape& one, const PlacedShape& two) const {

@@ -166,10 +166,10 @@ CellSource parse_symbolic(const std::string& text, const std::string& file) {
                 if (!bare && !is_name(net)) reader.fail("bad net name '" + net + "'");
                 row.elements.push_back(net);
             }
-            if (row.elements.front() == "~" || row.elements.back() == "~") reader.fail("a row ends on contacted diffusions");
             if (row.elements.size() < 3 || row.elements.size() % 2 == 0) {
                 reader.fail("a row is diffusion, gate, diffusion, ... and ends on a diffusion");
             }
+            if (row.elements.front() == "~" || row.elements.back() == "~") reader.fail("a row ends on a contactless diffusion '~'");
             cell.rows.push_back(row);
         } else if (keyword == "pad") {
             PadSource pad;

@@ -77,6 +77,16 @@ TEST(Symbolic, UnknownStatementNamesFileAndLine) {
     EXPECT_NE(message.find("unknown_statement.sym:5: unknown statement 'via'"), std::string::npos) << message;
 }
 
+TEST(Symbolic, EmptyRowIsRefusedNamingTheLine) {
+    const std::string message = refusal("empty_row.sym");
+    EXPECT_NE(message.find("empty_row.sym:3: a row is diffusion, gate"), std::string::npos) << message;
+}
+
+TEST(Symbolic, RowEndingOnContactlessDiffusionIsRefused) {
+    const std::string message = refusal("bare_row_end.sym");
+    EXPECT_NE(message.find("bare_row_end.sym:3: a row ends on a contactless diffusion"), std::string::npos) << message;
+}
+
 TEST(Symbolic, UnknownNameIsRefused) {
     EXPECT_NE(refusal("unknown_net.sym").find("unknown_net.sym:5: unknown net 'Z'"), std::string::npos);
 }

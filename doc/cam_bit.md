@@ -10,7 +10,7 @@
 - The compare pair is two NMOS stacks from ML to VSS. In stack one the device next to ML is gated by SL and the one below it by X1. In stack two the device next to ML is gated by SLB and the one below it by X0.
 - The dummy pair repeats both stacks from MLR to VSS with the same devices. Its search devices share SL and SLB with the compare pair, and its data devices have their gates on VSS, so it never conducts.
 
-The search-gated device sits next to the line in both pairs, as finding 1 of "Design review findings", section "Review of the plan", asks. ML and MLR then see the same charge from a rising search line.
+The search-gated device sits next to the line in both pairs, as finding 1 of "Design review findings", section "Review of the plan", asks. An active search line then adds the same stack node to ML and to MLR. The wiring does not match as well: in the extracted cell SL couples 0.116 fF to ML and 0.026 fF to MLR. Search lines move only while CLK is low, when the clamp holds both lines at VSS and takes that charge away, so the difference reaches the race only if a search line moves during evaluation.
 
 ## Ports
 
@@ -88,7 +88,7 @@ CISLA draws the cell from `cells/cam_bit/cam_bit.sym` on the row template, 28 si
 |---|---|
 | Size | 13.44 by 5.04 um, 67.74 um2 |
 | NMOS strips | the access devices and DICE pull-downs of X3 and X0 on the left, the compare pair, the dummy pair, the access devices and pull-downs of X1 and X2 on the right |
-| PMOS strips | the pull-ups of X1 and X0 at the left end, of X3 and X2 at the right end |
+| PMOS strips | the pull-ups of X0 and X1 at the left end, of X2 and X3 at the right end |
 | Routing | Metal1 and Metal2 with Via1, Metal2 on the diffusion columns only |
 
 The signoff figure `cam_bit.area_um2` is 80.34 um2, since signoff measures a block over all its drawn layers, the wells' overhang of the cell edge included.
@@ -105,6 +105,8 @@ The array reaches the cell from above. BL, BLB, SL and SLB come down from Metal2
 | MLR | Metal3 row line, two pieces | y = 0.84 |
 | ML | Metal3 row line, two pieces | y = 1.26 |
 
+The word must draw a VSS line on the Metal3 track at y = 1.68. Without it MLR has WL and ML beside it while ML has only MLR. In the scratch word of eight cells extracted for finding C1 of the review table, MLR carried 51.9 fF against 34.1 fF on ML, and 51.9 against 52.5 fF with the VSS line.
+
 signoff's `drc`, `lvs`, `pex`, `lef` and `original` pass for the cell in `make check`. Its logic is left to the word bench on `cam_word`, which is not built yet.
 
 ## DICE spacing
@@ -117,9 +119,11 @@ A particle that upsets two sensitive nodes at once can flip the latch. The nodes
 | NMOS of X1 and of X3 | 8.800 |
 | PMOS of X0 and of X2 | 8.840 |
 | PMOS of X1 and of X3 | 8.840 |
-| PMOS of X0 and NMOS of X1 | 8.216 |
-| PMOS of X1 and NMOS of X2 | 10.138 |
-| PMOS of X2 and NMOS of X3 | 10.138 |
-| PMOS of X3 and NMOS of X0 | 8.216 |
+| PMOS of X0 and NMOS of X1 | 9.154 |
+| PMOS of X1 and NMOS of X2 | 9.192 |
+| PMOS of X2 and NMOS of X3 | 9.192 |
+| PMOS of X3 and NMOS of X0 | 9.154 |
+
+The readback finds each node in the GDS at the place the source gives it, so it checks the distances on the drawn polygons but not which node each polygon belongs to.
 
 The figures are those of the `spacing` stage of `make check`.
