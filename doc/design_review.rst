@@ -363,8 +363,8 @@ Review of the CAM bit and its router
 ------------------------------------
 
 Before ``cam_bit`` and the router landed, a fresh look at them worked the
-cell into a word and a macro. It tiled scratch words of eight cells in
-/tmp, with rows flipped about both rails, Metal2 columns and Metal3 row
+cell into a word and a macro. It tiled scratch words of eight cells, with
+rows flipped about both rails, Metal2 columns and Metal3 row
 lines, and ran signoff's ``drc``, ``lvs`` and ``pex`` on them. It routed the
 cell under other net orders and linked a macro-size probe against the
 router. The array interface held: the tiles were clean in the kit's DRC
