@@ -25,6 +25,7 @@ struct Element {
 struct PlacedRow {
     const RowSource* source = nullptr;
     bool pmos = false;
+    Coord gate_length = 0;
     Rect activ;
     std::vector<Element> elements;
 };
@@ -109,7 +110,11 @@ private:
         placed.source = &row;
         placed.pmos = row.type == "pmos";
         const Coord contact = rule("Cnt_a", row.line);
-        const Coord gate_length = rule("Gat_a", row.line);
+        const Coord least_length = rule("Gat_a", row.line);
+        const Coord gate_length = row.length > 0 ? to_dbu(row.length) : least_length;
+        if (gate_length < least_length) fail(row.line, "channel length " + um_text(gate_length) + " under Gat_a (" + um_text(least_length) + ")");
+        if (gate_length % 2 != 0) fail(row.line, "channel length is not a whole number of 2 nm");
+        placed.gate_length = gate_length;
         const Coord pitch = contact / 2 + rule("Cnt_f", row.line) + gate_length / 2;
         const Coord enclosure = rule("Cnt_c", row.line);
         const Coord width = to_dbu(row.width);
@@ -185,7 +190,7 @@ private:
         const Band band = pad_band(row);
         const Coord enclosure = rule("Cnt_d", pad.line);
         const Coord contact = rule("Cnt_a", pad.line);
-        const Coord half_gate = rule("Gat_a", pad.line) / 2;
+        const Coord half_gate = row_of(pad.gate).gate_length / 2;
         const Coord x = *e.pad_x;
 
         // Poly from the gate to the pad along the pad band
@@ -227,7 +232,7 @@ private:
         const PlacedRow& row = row_of(strap.from);
         if (&row != &row_of(strap.to)) fail(strap.line, "a strap joins gates of one row");
         if (a.net != b.net) fail(strap.line, "strap joins gates of nets '" + a.net + "' and '" + b.net + "'");
-        const Coord half_gate = rule("Gat_a", strap.line) / 2;
+        const Coord half_gate = row.gate_length / 2;
         const Band band = pad_band(row);
         add_poly(a.net, make_rect(std::min(a.x, b.x) - half_gate, band.low, std::max(a.x, b.x) + half_gate, band.high), strap.line);
         strap_groups_.push_back({strap.from, strap.to});
@@ -259,7 +264,7 @@ private:
         const Coord space = rule("Cnt_b", src.line);
         const Coord enclosure = rule("Cnt_c", src.line);
         const Coord end = rule("M1_c1", src.line);
-        const Coord half_gate = rule("Gat_a", src.line) / 2;
+        const Coord half_gate = row.gate_length / 2;
         const Coord endcap = rule("Gat_c", src.line);
         cell_.shapes.add(layer::activ, row.activ);
 

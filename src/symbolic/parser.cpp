@@ -159,7 +159,13 @@ CellSource parse_symbolic(const std::string& text, const std::string& file) {
             reader.expect("width");
             row.width = reader.number("channel width");
             if (row.width <= 0) reader.fail("channel width must be positive");
-            reader.expect(":");
+            std::string next = reader.word("':' or 'length'");
+            if (next == "length") {
+                row.length = reader.number("channel length");
+                if (row.length <= 0) reader.fail("channel length must be positive");
+                next = reader.word("':'");
+            }
+            if (next != ":") reader.fail("expected ':', found '" + next + "'");
             while (!reader.done()) {
                 const std::string net = reader.word("net");
                 const bool bare = net == "~" && row.elements.size() % 2 == 0;

@@ -32,6 +32,7 @@ struct RowSource {
     std::string type;             // nmos or pmos
     double at = 0;                // x of the first diffusion's contacts, um
     double width = 0;             // channel width of each finger, um
+    double length = 0;            // channel length, um; 0 for the least the rules allow
     std::vector<std::string> elements;  // diffusion, gate, diffusion, ... nets; a diffusion "~" has no contacts
 };
 

@@ -77,6 +77,23 @@ TEST(Symbolic, UnknownStatementNamesFileAndLine) {
     EXPECT_NE(message.find("unknown_statement.sym:5: unknown statement 'via'"), std::string::npos) << message;
 }
 
+TEST(Symbolic, LongGateIsDrawnAtItsLength) {
+    const Cell cell = compile_case("long_gate.sym");
+    bool found = false;
+    for (const Rect& r : cell.shapes.rectangles(layer::poly)) {
+        found = found || (width_of(r) == 450 && boost::polygon::yl(r) < 480);
+    }
+    EXPECT_TRUE(found);
+    const Rect& drain = cell.diffusions.at("Y/nmos").front();
+    EXPECT_EQ(boost::polygon::xl(drain), 720 + 80 + 110 + 450);
+}
+
+TEST(Symbolic, GateShorterThanTheRuleIsRefused) {
+    const std::string message = refusal("short_gate.sym");
+    EXPECT_NE(message.find("short_gate.sym:3:"), std::string::npos) << message;
+    EXPECT_NE(message.find("Gat_a"), std::string::npos) << message;
+}
+
 TEST(Symbolic, EmptyRowIsRefusedNamingTheLine) {
     const std::string message = refusal("empty_row.sym");
     EXPECT_NE(message.find("empty_row.sym:3: a row is diffusion, gate"), std::string::npos) << message;
