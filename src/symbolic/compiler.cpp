@@ -416,15 +416,26 @@ private:
             const Coord count = (high - low) / pitch - 1;
             for (Coord n = 1; n <= count; ++n) ys.push_back(low + n * (high - low) / (count + 1));
         }
-        // Upper metal runs only on the diffusion columns, which lie a whole diffusion pitch apart, so that it
-        // never crowds itself from the gate columns in between
-        std::vector<Coord> upper_xs;
-        if (!rows_.empty()) {
-            const auto& first = rows_.begin()->second.elements;
-            const Coord diffusion_pitch = first.size() > 2 ? first[2].x - first[0].x : 2 * t_.site_width;
-            for (Coord x = first[0].x % diffusion_pitch; x < cell_.width; x += diffusion_pitch) {
-                if (x > 0) upper_xs.push_back(x);
+        // Upper metal runs only on the diffusion columns, and on columns a least-gate diffusion pitch apart
+        // across the gaps between them and the cell sides, so that it never crowds itself from the gate
+        // columns in between
+        std::set<Coord> diffusion_xs;
+        for (const auto& [name, row] : rows_) {
+            for (const auto& e : row.elements) {
+                if (!e.gate) diffusion_xs.insert(e.x);
             }
+        }
+        std::vector<Coord> upper_xs;
+        if (!diffusion_xs.empty()) {
+            const Coord pitch = 2 * (rule("Cnt_a", first) / 2 + rule("Cnt_f", first) + rule("Gat_a", first) / 2);
+            Coord previous = *diffusion_xs.begin();
+            for (Coord x = previous - pitch; x > 0; x -= pitch) upper_xs.push_back(x);
+            for (Coord x : diffusion_xs) {
+                for (Coord fill = previous + pitch; fill + pitch <= x; fill += pitch) upper_xs.push_back(fill);
+                upper_xs.push_back(x);
+                previous = x;
+            }
+            for (Coord x = previous + pitch; x < cell_.width; x += pitch) upper_xs.push_back(x);
         }
         router.set_grid(xs, ys, upper_xs);
 
