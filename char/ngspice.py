@@ -64,7 +64,8 @@ def prepare(folder):
 
 
 def run(folder, name, deck):
-    """Runs one deck in its folder and returns (its output, the CPU seconds it took)."""
+    """Runs one deck in its folder and returns (its output, the CPU seconds it took). The seconds are those of
+    this process's children, so each worker process runs one deck at a time."""
     folder = prepare(folder)
     (folder / f"{name}.sp").write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))

@@ -74,9 +74,11 @@ the closed vertical budget of its section "Budgets that closed" as row T.
      - medium
      - The margin is defined on the whole paths, and the reference is
        sized for a path ratio of 1.8 to 2.2 at tt and ss.
-     - Not built yet. Comes with ``dcsl_sense_ph`` (path currents in its
-       sizing record) and the ``ph_paths`` bench on ``cam_word`` (row
-       ``ph_path_ratio``).
+     - In part. On the schematic word the paths conduct 78.9 and
+       41.1 uA at tt (ratio 1.92) and 42.3 and 20.4 uA at ss (2.08), from
+       ``benches/ph_word_schematic.py`` (``dcsl_sense_ph`` notes). The
+       extracted ``ph_paths`` bench on ``cam_word`` (row
+       ``ph_path_ratio``) is not built yet.
    * - 5
      - Latch decides on charge sharing, not on the tree
      - At ss the clamped 28 fF match line pulls OUT and OUTB equally to
@@ -87,9 +89,12 @@ the closed vertical budget of its section "Budgets that closed" as row T.
      - ENL enables the latch foot after the tree. T2, T3, T6 and T7 are
        sized for an offset sigma below a quarter of the steered difference
        at ENL. The capacitances of ML and MLR are compared.
-     - Not built yet. ``steer_mv`` and ``resolve_ps`` come with
-       ``dcsl_sense_ph`` and the ``ph_word`` bench. ``ml_balance`` comes
-       with the balance check and its study.
+     - In part. On the schematic word ENL trails ENT by 238 ps at tt
+       and 389 ps at ss, and the full match steers 126.8 and 93.1 mV
+       against four latch sigmas of 39.1 mV. Under 30 mismatch samples
+       at ss the least steer was 26.9 mV, still deciding right
+       (``dcsl_sense_ph`` notes). ``ph_word`` on the extracted word and
+       ``ml_balance`` are not built yet.
    * - 6
      - Clamp overlaps the enabled tree on slow CLK edges
      - With the clamp on CLKB and the tree and latch foot on CLK, at ss
@@ -100,9 +105,10 @@ the closed vertical budget of its section "Budgets that closed" as row T.
      - Local phase generator (CLKB releases the clamp, then ENT, then ENL).
        The gate states its largest CLK slew, which caps the Liberty index
        and ``max_transition``.
-     - Not built yet. Comes with ``dcsl_sense_ph`` (CLK slew study on the
-       schematic word under mismatch, slews of 0.05, 0.5 and 2.5 ns at tt
-       and ss).
+     - On the schematic word, slews of 0.05, 0.5 and 2.5 ns at tt and ss,
+       nominal and under mismatch, gave no wrong evaluation, and the
+       steer and ENT to ENL delay hardly moved. The gate states 2.5 ns
+       (``dcsl_sense_ph`` notes). The extracted gate is not built yet.
    * - 7
      - Balance tolerance set from one side only
      - Extra capacitance on OUT helps the full match, so a study that steps

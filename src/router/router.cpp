@@ -8,6 +8,7 @@
 #include <queue>
 #include <set>
 #include <tuple>
+#include <unordered_map>
 
 namespace cisla {
 
@@ -38,6 +39,11 @@ namespace {
 // Costs in dbu: a wire against its layer's direction, vertical on the lower metal and horizontal on the upper,
 // costs three times its length, and a via as much as half a micron
 constexpr long long via_cost = 500;
+
+// Fixed shapes are kept in columns of this width; a query looks this far beyond its own extent, more than any
+// spacing
+constexpr Coord bin_width = 1000;
+constexpr Coord bin_reach = 1000;
 constexpr long long against_cost = 3;
 
 // A column off the grid is reached from grid nodes this close, by a short bridge to the landing under it
@@ -122,24 +128,39 @@ bool Router::inside(RouteLayer layer, const Rect& r) const {
 // metal of another net blocks outright, and each routed shape of another net in the way counts once.
 int Router::conflicts(RouteLayer layer, const Rect& r, const std::string& net, const Rect*) const {
     if (!inside(layer, r)) return -1;
-    int found = 0;
-    for (const auto* list : {&fixed_, &routed_}) {
-        for (const auto& shape : *list) {
-            if (shape.layer != layer) continue;
-            bool near = false;
-            if (layer == via_cut) {
-                near = gap(r, shape.rect) < rules_.cut_space;
-            } else {
-                if (shape.net == net) continue;
-                const WireRules& wire = layer == lower_metal ? rules_.lower : rules_.upper;
-                near = gap(r, shape.rect) < gap_needed(wire, r, shape.rect);
-            }
-            if (!near) continue;
-            if (list == &fixed_ || shape.net == net || walls_) return -1;
-            ++found;
+    const auto near = [&](const PlacedShape& shape) {
+        if (layer == via_cut) return gap(r, shape.rect) < rules_.cut_space;
+        if (shape.net == net) return false;
+        const WireRules& wire = layer == lower_metal ? rules_.lower : rules_.upper;
+        return gap(r, shape.rect) < gap_needed(wire, r, shape.rect);
+    };
+
+    // Fixed shapes by columns of the bin width, so that a step looks only at those nearby
+    const int first = std::max(0, static_cast<int>((gtl::xl(r) - bin_reach) / bin_width));
+    const int last = std::min(static_cast<int>(fixed_bins_.size()) - 1, static_cast<int>((gtl::xh(r) + bin_reach) / bin_width));
+    for (int bin = first; bin <= last; ++bin) {
+        for (size_t k : fixed_bins_[bin]) {
+            const PlacedShape& shape = fixed_[k];
+            if (shape.layer == layer && near(shape)) return -1;
         }
     }
+
+    int found = 0;
+    for (const auto& shape : routed_) {
+        if (shape.layer != layer || !near(shape)) continue;
+        if (shape.net == net || walls_) return -1;
+        ++found;
+    }
     return found;
+}
+
+void Router::bin_fixed() {
+    fixed_bins_.assign(static_cast<size_t>(width_ / bin_width) + 1, {});
+    for (size_t k = 0; k < fixed_.size(); ++k) {
+        const int first = std::max(0, static_cast<int>(gtl::xl(fixed_[k].rect) / bin_width));
+        const int last = std::min(static_cast<int>(fixed_bins_.size()) - 1, static_cast<int>(gtl::xh(fixed_[k].rect) / bin_width));
+        for (int bin = first; bin <= last; ++bin) fixed_bins_[bin].push_back(k);
+    }
 }
 
 bool Router::clear(RouteLayer layer, const Rect& r, const std::string& net, const Rect* previous) const {
@@ -336,9 +357,26 @@ std::optional<std::vector<Router::Step>> Router::search(const RouteNet& net, con
     const auto via_of = [&](int state) { return state / runs % 2 == 1; };
     const auto run_of = [&](int state) { return static_cast<Coord>(state % runs) * run_step; };
 
-    std::vector<long long> cost(states, std::numeric_limits<long long>::max());
-    std::vector<int> parent(states, -1);
-    std::vector<bool> through_via(states, false);
+    (void)states;
+    // Only the states a search reaches are kept
+    struct Visit {
+        long long cost = std::numeric_limits<long long>::max();
+        int parent = -1;
+        bool via = false;
+    };
+    std::unordered_map<int, Visit> visits;
+    const auto cost_of = [&](int state) {
+        const auto it = visits.find(state);
+        return it == visits.end() ? std::numeric_limits<long long>::max() : it->second.cost;
+    };
+    const auto parent_of = [&](int state) {
+        const auto it = visits.find(state);
+        return it == visits.end() ? -1 : it->second.parent;
+    };
+    const auto via_into = [&](int state) {
+        const auto it = visits.find(state);
+        return it != visits.end() && it->second.via;
+    };
     std::vector<Coord> target_x, target_y;
     for (int id = 0; id < nodes; ++id) {
         if (!target[id]) continue;
@@ -358,8 +396,8 @@ std::optional<std::vector<Router::Step>> Router::search(const RouteNet& net, con
     std::priority_queue<Entry, std::vector<Entry>, std::greater<Entry>> open;
     for (int id : sources) {
         const int state = key(id, 0, false, 0);
-        if (blocked[id] || cost[state] == 0) continue;
-        cost[state] = 0;
+        if (blocked[id] || cost_of(state) == 0) continue;
+        visits[state] = Visit{0, -1, false};
         open.emplace(estimate(id), 0, state);
     }
 
@@ -371,14 +409,14 @@ std::optional<std::vector<Router::Step>> Router::search(const RouteNet& net, con
     while (!open.empty()) {
         const auto [priority, spent, state] = open.top();
         open.pop();
-        if (spent != cost[state]) continue;
+        if (spent != cost_of(state)) continue;
         const int id = node_of(state);
         const int entered = direction_of(state);
         const bool from_via = via_of(state);
         const Coord run = run_of(state);
         const Node here = node(id);
         std::optional<Rect> previous;
-        if (parent[state] >= 0 && !through_via[state]) previous = segment(node(node_of(parent[state])), here);
+        if (parent_of(state) >= 0 && !via_into(state)) previous = segment(node(node_of(parent_of(state))), here);
         const Rect* before = previous ? &*previous : nullptr;
 
         // A column or row terminal is reached only where the via landing of the level above is legal, and that
@@ -403,10 +441,8 @@ std::optional<std::vector<Router::Step>> Router::search(const RouteNet& net, con
         const auto relax = [&](int next, long long step, bool via) {
             if (blocked[node_of(next)]) return;
             const long long total = spent + step;
-            if (total < cost[next]) {
-                cost[next] = total;
-                parent[next] = state;
-                through_via[next] = via;
+            if (total < cost_of(next)) {
+                visits[next] = Visit{total, state, via};
                 open.emplace(total + estimate(node_of(next)), total, next);
             }
         };
@@ -429,7 +465,7 @@ std::optional<std::vector<Router::Step>> Router::search(const RouteNet& net, con
             const Node there{here.layer, x, y};
             const int crossed = conflicts(layer, segment(here, there), net.name, direction == entered ? before : nullptr);
             if (crossed < 0) continue;
-            const int landed = through_via[state] ? conflicts(layer, landing(layer, here, dy[k] == 0), net.name, nullptr) : 0;
+            const int landed = via_into(state) ? conflicts(layer, landing(layer, here, dy[k] == 0), net.name, nullptr) : 0;
             if (landed < 0) continue;
             const Coord length = std::abs(xs_[x] - xs_[here.x]) + std::abs(ys_[y] - ys_[here.y]);
             const bool preferred = (layer == lower_metal) == (dy[k] == 0);
@@ -439,7 +475,7 @@ std::optional<std::vector<Router::Step>> Router::search(const RouteNet& net, con
         }
 
         // Through the via, its landing on this layer along the wire that came in
-        if (through_via[state]) continue;
+        if (via_into(state)) continue;
         if (entered != 0 && !from_via && run < via_jog) continue;
         if (!upper_column_[here.x]) continue;
         const Node other{1 - here.layer, here.x, here.y};
@@ -458,8 +494,8 @@ std::optional<std::vector<Router::Step>> Router::search(const RouteNet& net, con
     }
     if (finish < 0) return std::nullopt;
     std::vector<Step> path;
-    for (int at = finish; at >= 0; at = parent[at]) {
-        path.push_back({node_of(at), parent[at] < 0 ? -1 : node_of(parent[at]), through_via[at]});
+    for (int at = finish; at >= 0; at = parent_of(at)) {
+        path.push_back({node_of(at), parent_of(at) < 0 ? -1 : node_of(parent_of(at)), via_into(at)});
     }
     std::reverse(path.begin(), path.end());
     return path;
@@ -604,6 +640,7 @@ void Router::meet_least_areas() {
 void Router::route(int passes) {
     if (xs_.empty() || ys_.empty()) throw RouteError(cell_, nets_.empty() ? "" : nets_.front().name, "has no grid to route on");
     history_.assign(2 * xs_.size() * ys_.size(), 0);
+    bin_fixed();
     present_ = first_crossing_cost;
     std::vector<size_t> order(nets_.size());
     for (size_t k = 0; k < order.size(); ++k) order[k] = k;

@@ -114,6 +114,7 @@ private:
     std::vector<PlacedShape> fills(const std::vector<PlacedShape>& added, const std::vector<Step>& path, const std::string& net,
                                    std::optional<int>& refused) const;
     void meet_least_areas();
+    void bin_fixed();
     bool repair();
     Coord needed_gap(const PlacedShape& one, const PlacedShape& two) const;
     std::vector<std::pair<size_t, size_t>> crowded_pairs() const;
@@ -127,6 +128,7 @@ private:
     std::vector<bool> upper_column_;
     std::vector<RouteNet> nets_;
     std::vector<PlacedShape> fixed_;
+    std::vector<std::vector<size_t>> fixed_bins_;
     std::vector<PlacedShape> routed_;
     std::vector<long long> history_;
     long long present_ = 0;

@@ -1,0 +1,451 @@
+import argparse
+import math
+import os
+import re
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "char"))
+
+import characterise
+import ngspice
+
+CELL = "dcsl_sense_ph"
+BIT_CELL = "cam_bit"
+PORTS = ("CLK", "ML", "MLR", "MATCH", "MISS", "VDD", "VSS")
+BIT_PORTS = ("WL", "BL", "BLB", "SL", "SLB", "ML", "MLR", "VDD", "VSS")
+PATH_NODES = ("OUT", "OUTB", "ENL")
+LATCH_PAIRS = {"nmos": ("XT6", "XT7"), "pmos": ("XT2", "XT3")}
+MISMATCH_FILE = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
+
+BITS = 8
+STORED = 0b01010101
+FAR_BIT = BITS - 1
+TOLERANCE = 0.1          # share of the supply MATCH or MISS may lie from its expected rail
+OUTPUT_LOAD_FF = 5       # a match latch input and its wire on each of MATCH and MISS
+
+# Match-line wire
+# Bit 0 sits next to the sense gate and bit 7 at the far end. Both per-length values are the
+# kit's OpenROAD RC fit for Metal3, from its LibreLane configuration.
+CELL_PITCH_UM = 12.5
+METAL3_FF_PER_UM = 0.183
+METAL3_OHM_PER_UM = 1.54
+
+# Timing in ns
+# Phases run from 50% to 50% at the nominal slew. A slower CLK widens both phases by its longer
+# ramp, so CLK spends the same time at each rail whatever its slew.
+SLEW_SHARE = 0.6         # 20% to 80% of a linear ramp
+NOMINAL_SLEW_NS = 0.05
+HIGH_NS = 1.1
+LOW_NS = 0.6
+RAMP_NS = 0.05
+SEARCH_RAMP_NS = 0.1
+WL_RISE_NS = 0.2
+WL_FALL_NS = 1.0
+FIRST_KEY_NS = 1.2
+FIRST_RISE_NS = 2.0
+
+# Largest solver step
+# The solver's error control resolves the edges. Against a 5 ps cap, 20 ps moved no figure by
+# more than 1 mV or 1 ps and took half the time at the slowest CLK.
+STEP_PS = 20
+
+
+class BenchError(Exception):
+    pass
+
+
+# CASES
+def case_list():
+    """(label, key) in the order they are searched. The stored word never changes."""
+    every_bit = (1 << BITS) - 1
+    far_miss = (f"miss_bit{FAR_BIT}", STORED ^ (1 << FAR_BIT))
+    cases = [("full_match", STORED)]
+    cases += [(f"miss_bit{bit}", STORED ^ (1 << bit)) for bit in range(BITS)]
+    cases += [("full_miss", STORED ^ every_bit),
+              ("miss_even_bits", STORED ^ 0b01010101),
+              ("miss_odd_bits", STORED ^ 0b10101010),
+              ("full_miss", STORED ^ every_bit),
+              ("full_match", STORED),
+              far_miss,
+              ("full_match", STORED)]
+    return cases
+
+
+CASES = case_list()
+STEER_CASES = (0, 1 + FAR_BIT)
+
+
+# INPUTS
+def read_corners(path):
+    try:
+        return ngspice.read_corners(path)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from None
+
+
+def check_ports(schematic, cell, ports):
+    try:
+        found = characterise.subckt_ports(schematic, cell)
+    except characterise.CharacterisationError as error:
+        raise BenchError(str(error)) from None
+    if tuple(found) != ports:
+        raise BenchError(f"{schematic}: {cell} has ports {' '.join(found)}, not {' '.join(ports)}")
+
+
+def subckt_lines(schematic, cell):
+    lines = re.sub(r"\n\+", " ", Path(schematic).read_text()).splitlines()
+    heads = [i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]]
+    ends = [i for i, line in enumerate(lines) if heads and i > heads[0] and line.split()[:1] == [".ends"]]
+    if not heads or not ends:
+        raise BenchError(f"{schematic} has no complete .subckt {cell}")
+    return lines[heads[0]:ends[0] + 1]
+
+
+def mismatch_corner(corner):
+    """The corner with the kit's mismatch section in place of its process section."""
+    section = f"mos_{corner['process']}_mismatch"
+    library = ngspice.kit_root() / ngspice.MODEL_LIBRARY
+    if not re.search(rf"^\.lib\s+{section}\s*$", library.read_text(), re.I | re.M):
+        raise BenchError(f"{library} has no section {section}")
+    return dict(corner, process=f"{corner['process']}_mismatch")
+
+
+# LATCH OFFSET
+def gate_area(lines, name):
+    """W times L times m of one device, in square microns."""
+    for line in lines:
+        words = line.split()
+        if words and words[0].upper() == name:
+            sizes = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            try:
+                return float(sizes["w"].rstrip("u")) * float(sizes["l"].rstrip("u")) * float(sizes.get("m", "1"))
+            except (KeyError, ValueError):
+                raise BenchError(f"{CELL}: {name} has no readable w, l and m") from None
+    raise BenchError(f"{CELL}: no device {name}")
+
+
+def latch_sigma_mv(schematic):
+    """Offset sigma of the latch pairs T6, T7 and T2, T3 from the kit's threshold mismatch coefficients.
+    Each pair counts in full, which bounds the offset from above."""
+    text = (ngspice.kit_root() / MISMATCH_FILE).read_text()
+    lines = subckt_lines(schematic, CELL)
+    variance = 0.0
+    for kind, pair in LATCH_PAIRS.items():
+        found = re.search(rf"sg13g2_lv_{kind}_delvto_mm\s*=\s*(\S+)", text)
+        if not found:
+            raise BenchError(f"{MISMATCH_FILE} gives no sg13g2_lv_{kind}_delvto_mm")
+        coefficient_mv = float(found[1]) * 1e3
+        variance += coefficient_mv ** 2 * sum(1 / gate_area(lines, name) for name in pair)
+    return math.sqrt(variance)
+
+
+# STIMULUS
+class Clock:
+    def __init__(self, slew_ns, high_ns=HIGH_NS, low_ns=LOW_NS):
+        self.ramp = slew_ns / SLEW_SHARE
+        widen = self.ramp - NOMINAL_SLEW_NS / SLEW_SHARE
+        self.high = high_ns + widen
+        self.low = low_ns + widen
+        self.rises = [FIRST_RISE_NS + i * (self.high + self.low) for i in range(len(CASES))]
+        self.end = self.rises[-1] + self.high + self.low
+
+    def fall(self, index):
+        return self.rises[index] + self.high
+
+    def sample(self, index):
+        """The end of evaluation, where CLK starts to fall."""
+        return self.fall(index) - self.ramp / 2
+
+    def source(self, vdd):
+        points = [(0.0, 0.0)]
+        for index, rise in enumerate(self.rises):
+            fall = self.fall(index)
+            points += [(rise - self.ramp / 2, 0.0), (rise + self.ramp / 2, vdd),
+                       (fall - self.ramp / 2, vdd), (fall + self.ramp / 2, 0.0)]
+        return pwl(points)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g}n {level:.6g}" for time, level in points) + ")"
+
+
+def steps(events, vdd, ramp):
+    """A piecewise-linear source from (time in ns, level 0 or 1) pairs, each change a ramp."""
+    points = [(0.0, events[0][1])]
+    for time, level in events[1:]:
+        if level != points[-1][1]:
+            points += [(time, points[-1][1]), (time + ramp, level)]
+    return pwl([(time, level * vdd) for time, level in points])
+
+
+def search_events(clock, bit):
+    """SL and SLB of one bit: both low through the write, then each key from the end of the
+    previous falling CLK edge."""
+    sl, slb = [(0.0, 0)], [(0.0, 0)]
+    for index, (_, key) in enumerate(CASES):
+        start = FIRST_KEY_NS if index == 0 else clock.fall(index - 1) + clock.ramp / 2
+        level = (key >> bit) & 1
+        sl.append((start, level))
+        slb.append((start, 1 - level))
+    return sl, slb
+
+
+# DECK
+def word_lines(vdd, key, clock=None):
+    """Supply, data, search lines and the eight bits. With a clock the search runs through the
+    case list over the match-line wire, without one the key is held."""
+    lines = [f"vvdd vdd 0 {vdd}"]
+    if clock:
+        lines.append(f"vwl wl 0 {steps([(0.0, 0), (WL_RISE_NS, 1), (WL_FALL_NS, 0)], vdd, RAMP_NS)}")
+    else:
+        lines.append(f"vwl wl 0 {vdd}")
+    segment_ohm = CELL_PITCH_UM * METAL3_OHM_PER_UM
+    segment_ff = CELL_PITCH_UM * METAL3_FF_PER_UM
+    for bit in range(BITS):
+        data = (STORED >> bit) & 1
+        lines += [f"vbl{bit} bl{bit} 0 {data * vdd}", f"vblb{bit} blb{bit} 0 {(1 - data) * vdd}"]
+        if clock:
+            sl, slb = search_events(clock, bit)
+            lines += [f"vsl{bit} sl{bit} 0 {steps(sl, vdd, SEARCH_RAMP_NS)}",
+                      f"vslb{bit} slb{bit} 0 {steps(slb, vdd, SEARCH_RAMP_NS)}"]
+            ml, mlr = f"ml{bit}", f"mlr{bit}"
+            previous = ("ml", "mlr") if bit == 0 else (f"ml{bit - 1}", f"mlr{bit - 1}")
+            lines += [f"rml{bit} {previous[0]} {ml} {segment_ohm:.4g}",
+                      f"rmlr{bit} {previous[1]} {mlr} {segment_ohm:.4g}",
+                      f"cml{bit} {ml} 0 {segment_ff:.4g}f", f"cmlr{bit} {mlr} 0 {segment_ff:.4g}f"]
+        else:
+            level = (key >> bit) & 1
+            lines += [f"vsl{bit} sl{bit} 0 {level * vdd}", f"vslb{bit} slb{bit} 0 {(1 - level) * vdd}"]
+            ml, mlr = "ml", "mlr"
+        lines.append(f"xbit{bit} wl bl{bit} blb{bit} sl{bit} slb{bit} {ml} {mlr} vdd 0 {BIT_CELL}")
+    return lines
+
+
+def paths_cell(schematic):
+    """The sense gate with OUT, OUTB and ENL brought out as ports, so the DC bench can hold them."""
+    lines = subckt_lines(schematic, CELL)
+    lines[0] = " ".join([".subckt", f"{CELL}_paths", *PORTS, *PATH_NODES])
+    lines[-1] = f".ends {CELL}_paths"
+    return "\n".join(lines) + "\n"
+
+
+def paths_deck(corner, bit_schematic, cell_copy):
+    """OUT and OUTB held at VDD with the tree enabled, the latch foot off and the far bit mismatching.
+    WL stays high so that the operating point holds the stored word."""
+    vdd = corner["vdd"]
+    lines = [f"* {CELL} path currents at {corner['name']}", *ngspice.header(corner),
+             f".include {Path(bit_schematic).resolve()}", f".include {Path(cell_copy).resolve()}"]
+    lines += word_lines(vdd, STORED ^ (1 << FAR_BIT))
+    lines += [f"vclk clk 0 {vdd}", f"vout out 0 {vdd}", f"voutb outb 0 {vdd}", "venl enl 0 0",
+              f"xsense clk ml mlr match miss vdd 0 out outb enl {CELL}_paths", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def deck(corner, schematic, bit_schematic, clock, paths=None, seed=None):
+    vdd = corner["vdd"]
+    middle = vdd / 2
+    lines = [f"* {CELL} word at {corner['name']}", *ngspice.header(corner)]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [f".include {Path(bit_schematic).resolve()}", f".include {Path(schematic).resolve()}"]
+    lines += word_lines(vdd, STORED, clock)
+
+    # Start from the complement of the stored word
+    # The write then flips every bit instead of settling latches that the operating point left at mid-rail.
+    levels = []
+    for bit in range(BITS):
+        data = (STORED >> bit) & 1
+        levels += [f"v(xbit{bit}.{node})={(1 - data if node in ('x0', 'x2') else data) * vdd:.6g}"
+                   for node in ("x0", "x1", "x2", "x3")]
+    lines.append(".ic " + " ".join(levels))
+
+    lines += [f"vclk clk 0 {clock.source(vdd)}",
+              f"xsense clk ml mlr match miss vdd 0 {CELL}",
+              f"cmatch match 0 {OUTPUT_LOAD_FF}f", f"cmiss miss 0 {OUTPUT_LOAD_FF}f",
+              "bsteer steer 0 v=v(xsense.out)-v(xsense.outb)"]
+
+    names = []
+    for index in range(len(CASES)):
+        for output in ("match", "miss"):
+            lines.append(f".meas tran case{index}_{output} find v({output}) at={clock.sample(index):.6g}n")
+            names.append(f"case{index}_{output}")
+
+    start = clock.rises[0] - clock.ramp / 2
+    lines += [f".meas tran ent_to_enl trig v(xsense.ent) val={middle:.6g} rise=1 td={start:.6g}n "
+              f"targ v(xsense.enl) val={middle:.6g} rise=1 td={start:.6g}n",
+              f".meas tran ml_max max v(ml) from={start:.6g}n to={clock.end:.6g}n",
+              f".meas tran mlr_max max v(mlr) from={start:.6g}n to={clock.end:.6g}n"]
+    names += ["ent_to_enl", "ml_max", "mlr_max"]
+
+    # Steering and resolution
+    # steer is OUT less OUTB, so a match resolves upward and a miss downward.
+    for index in STEER_CASES:
+        match = CASES[index][1] == STORED
+        start = clock.rises[index] - clock.ramp / 2
+        target = f"val={middle:.6g} rise=1" if match else f"val={-middle:.6g} fall=1"
+        output = "match" if match else "miss"
+        lines += [f".meas tran case{index}_steer find v(steer) when v(xsense.enl)={middle:.6g} rise=1 td={start:.6g}n",
+                  f".meas tran case{index}_resolve trig v(xsense.enl) val={middle:.6g} rise=1 td={start:.6g}n "
+                  f"targ v(steer) {target} td={start:.6g}n",
+                  f".meas tran case{index}_delay trig v(clk) val={middle:.6g} rise=1 td={start:.6g}n "
+                  f"targ v({output}) val={middle:.6g} rise=1 td={start:.6g}n"]
+        names += [f"case{index}_{kind}" for kind in ("steer", "resolve", "delay")]
+
+    lines += [".control", f"tran {STEP_PS}p {clock.end:.6g}n"]
+    if paths:
+        lines += [f"source {paths}", "op",
+                  "let mismatch_path = -i(vout)", "let reference_path = -i(voutb)",
+                  "print mismatch_path reference_path"]
+        names += ["mismatch_path", "reference_path"]
+    lines += [f"echo {ngspice.END_MARK}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+# CHECKS
+def wrong_evaluations(values, vdd):
+    """One line for each evaluation whose MATCH or MISS lies more than TOLERANCE from its expected rail."""
+    margin = TOLERANCE * vdd
+    wrong = []
+    for index, (label, key) in enumerate(CASES):
+        match = key == STORED
+        off = []
+        for output, level in (("MATCH", match), ("MISS", not match)):
+            value = values[f"case{index}_{output.lower()}"]
+            if abs(value - level * vdd) > margin:
+                off.append(f"{output} at {value:.3f} V")
+        if off:
+            wrong.append(f"evaluation {index + 1} ({label}, a {'match' if match else 'miss'}): {', '.join(off)}")
+    return wrong
+
+
+# FIGURES
+def figures(values, vdd):
+    result = {"wrong": len(wrong_evaluations(values, vdd)),
+              "ent_to_enl_ps": values["ent_to_enl"] * 1e12,
+              "ml_max_mv": values["ml_max"] * 1e3,
+              "mlr_max_mv": values["mlr_max"] * 1e3}
+    for index in STEER_CASES:
+        label, key = CASES[index]
+        toward = 1 if key == STORED else -1
+        result[f"{label}.steer_mv"] = toward * values[f"case{index}_steer"] * 1e3
+        result[f"{label}.resolve_ps"] = values[f"case{index}_resolve"] * 1e12
+        result[f"{label}.clk_to_output_ps"] = values[f"case{index}_delay"] * 1e12
+    if "mismatch_path" in values:
+        mismatch, reference = values["mismatch_path"], values["reference_path"]
+        if mismatch <= 0 or reference <= 0:
+            raise BenchError(f"path currents {mismatch:.3g} A and {reference:.3g} A, both must be positive")
+        result["ph_paths.mismatch_ua"] = mismatch * 1e6
+        result["ph_paths.reference_ua"] = reference * 1e6
+        result["ph_paths.ratio"] = mismatch / reference
+    return result
+
+
+def measure(corner, schematic, bit_schematic, clock, folder, paths=None, seed=None):
+    """The values of one run and the CPU seconds it took."""
+    text, names = deck(corner, schematic, bit_schematic, clock, paths, seed)
+    output, seconds = ngspice.run(folder, "ph_word", text)
+    return ngspice.parse(output, names), seconds
+
+
+def simulate(run):
+    """One run of the word, followed by the DC path currents unless it is a mismatch sample."""
+    corner, seed, options, clock, folder = run
+    try:
+        folder = ngspice.prepare(folder)
+        if seed is None:
+            cell_copy = folder / f"{CELL}_paths.spice"
+            cell_copy.write_text(paths_cell(options.schematic))
+            paths = folder / "paths.sp"
+            paths.write_text(paths_deck(corner, options.bit_schematic, cell_copy))
+            return measure(corner, options.schematic, options.bit_schematic, clock, folder, paths)
+        return measure(mismatch_corner(corner), options.schematic, options.bit_schematic, clock, folder, seed=seed)
+    except ngspice.SimulationError as error:
+        where = corner["name"] if seed is None else f"{corner['name']} seed {seed}"
+        raise BenchError(f"{where}: {error}") from None
+
+
+def number(value):
+    return f"{round(value, 2) + 0.0:.2f}"
+
+
+def report(prefix, values, vdd, seconds):
+    for name, value in figures(values, vdd).items():
+        print(f"{prefix}.{name} = {value if name == 'wrong' else number(value)}")
+    print(f"{prefix}.cpu_s = {seconds:.1f}", flush=True)
+    for line in wrong_evaluations(values, vdd):
+        print(f"ph_word_schematic: {prefix}: {line}", file=sys.stderr)
+
+
+# MAIN
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=f"Case list of one word of eight {BIT_CELL} and {CELL}, as schematics.")
+    parser.add_argument("--schematic", default=str(ROOT / "cells" / CELL / f"{CELL}.spice"))
+    parser.add_argument("--bit-schematic", default=str(ROOT / "cells" / BIT_CELL / f"{BIT_CELL}.spice"))
+    parser.add_argument("--limits", default=str(ROOT / "signoff/cisla.limits.toml"))
+    parser.add_argument("--work", default=str(ROOT / "build/bench/ph_word_schematic"))
+    parser.add_argument("--slew", type=float, default=NOMINAL_SLEW_NS, help="CLK slew, 20%% to 80%%, in ns")
+    parser.add_argument("--high", type=float, default=HIGH_NS, help="CLK high phase at the nominal slew, in ns")
+    parser.add_argument("--low", type=float, default=LOW_NS, help="CLK low phase at the nominal slew, in ns")
+    parser.add_argument("--samples", type=int, default=0, help="mismatch samples, seeds 1 to N")
+    parser.add_argument("--sample-corners", nargs="+", default=["tt"])
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    options = parser.parse_args(arguments)
+
+    try:
+        corners = read_corners(options.limits)
+        check_ports(options.schematic, CELL, PORTS)
+        check_ports(options.bit_schematic, BIT_CELL, BIT_PORTS)
+        unknown = set(options.sample_corners) - {corner["name"] for corner in corners}
+        if unknown:
+            raise BenchError(f"no corner {', '.join(sorted(unknown))} in {options.limits}")
+        if min(options.slew, options.high, options.low) <= 0 or options.samples < 0 or options.jobs < 1:
+            raise BenchError("slew, phases and jobs must be positive, samples at least 0")
+        sigma = latch_sigma_mv(options.schematic)
+        clock = Clock(options.slew, options.high, options.low)
+        setting = (options.slew, options.high, options.low)
+        tag = "" if setting == (NOMINAL_SLEW_NS, HIGH_NS, LOW_NS) else "_slew{:g}_high{:g}_low{:g}".format(*setting)
+
+        runs = [(corner, None) for corner in corners]
+        runs += [(corner, seed) for corner in corners if corner["name"] in options.sample_corners
+                 for seed in range(1, options.samples + 1)]
+        jobs = [(corner, seed, options, clock,
+                 Path(options.work) / f"{corner['name']}{'' if seed is None else f'_seed{seed}'}{tag}")
+                for corner, seed in runs]
+
+        # Worker processes
+        # Each worker runs one ngspice at a time, so the CPU time it reads belongs to that run alone.
+        with ProcessPoolExecutor(max_workers=options.jobs) as pool:
+            results = list(pool.map(simulate, jobs))
+
+        print(f"clk_slew_ns = {options.slew:g}")
+        print(f"clk_high_ns = {clock.high:.3f}")
+        print(f"clk_low_ns = {clock.low:.3f}")
+        print(f"latch_sigma_mv = {sigma:.2f}")
+        failed = False
+        totals = {}
+        for (corner, seed), (values, seconds) in zip(runs, results):
+            prefix = corner["name"] if seed is None else f"{corner['name']}.seed{seed}"
+            report(prefix, values, corner["vdd"], seconds)
+            failed = failed or bool(wrong_evaluations(values, corner["vdd"]))
+            if seed is not None:
+                total = totals.setdefault(corner["name"], {"wrong": 0, "steer": [], "seconds": 0.0})
+                sample = figures(values, corner["vdd"])
+                total["wrong"] += sample["wrong"]
+                total["steer"] += [sample[f"{CASES[index][0]}.steer_mv"] for index in STEER_CASES]
+                total["seconds"] += seconds
+        for name, total in totals.items():
+            print(f"{name}.mismatch.samples = {options.samples}")
+            print(f"{name}.mismatch.wrong = {total['wrong']}")
+            print(f"{name}.mismatch.steer_mv_min = {number(min(total['steer']))}")
+            print(f"{name}.mismatch.cpu_s_per_sample = {total['seconds'] / options.samples:.1f}", flush=True)
+    except (BenchError, ngspice.SimulationError) as error:
+        print(f"ph_word_schematic: {error}", file=sys.stderr)
+        return 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
