@@ -44,6 +44,9 @@ constexpr long long via_cost = 500;
 // spacing
 constexpr Coord bin_width = 1000;
 constexpr Coord bin_reach = 1000;
+
+// A search looks this far beyond the columns of its sources and targets
+constexpr Coord search_margin = 3000;
 constexpr long long against_cost = 3;
 
 // A column off the grid is reached from grid nodes this close, by a short bridge to the landing under it
@@ -383,6 +386,20 @@ std::optional<std::vector<Router::Step>> Router::search(const RouteNet& net, con
         target_x.push_back(xs_[node(id).x]);
         target_y.push_back(ys_[node(id).y]);
     }
+
+    // The search keeps to the columns within a margin of its sources and targets
+    Coord left = std::numeric_limits<Coord>::max(), right = std::numeric_limits<Coord>::min();
+    for (Coord x : target_x) {
+        left = std::min(left, x);
+        right = std::max(right, x);
+    }
+    for (int id : sources) {
+        left = std::min(left, xs_[node(id).x]);
+        right = std::max(right, xs_[node(id).x]);
+    }
+    left -= search_margin;
+    right += search_margin;
+
     const auto estimate = [&](int id) {
         const Node n = node(id);
         long long best = std::numeric_limits<long long>::max();
@@ -439,7 +456,8 @@ std::optional<std::vector<Router::Step>> Router::search(const RouteNet& net, con
         }
 
         const auto relax = [&](int next, long long step, bool via) {
-            if (blocked[node_of(next)]) return;
+            const int next_id = node_of(next);
+            if (blocked[next_id] || xs_[node(next_id).x] < left || xs_[node(next_id).x] > right) return;
             const long long total = spent + step;
             if (total < cost_of(next)) {
                 visits[next] = Visit{total, state, via};
