@@ -129,7 +129,7 @@ bool Router::inside(RouteLayer layer, const Rect& r) const {
 
 // Metal of the same net never blocks: a gap that the path leaves in its own net is filled afterwards. Fixed
 // metal of another net blocks outright, and each routed shape of another net in the way counts once.
-int Router::conflicts(RouteLayer layer, const Rect& r, const std::string& net, const Rect*) const {
+int Router::conflicts(RouteLayer layer, const Rect& r, const std::string& net) const {
     if (!inside(layer, r)) return -1;
     const auto near = [&](const PlacedShape& shape) {
         if (layer == via_cut) return gap(r, shape.rect) < rules_.cut_space;
@@ -166,8 +166,8 @@ void Router::bin_fixed() {
     }
 }
 
-bool Router::clear(RouteLayer layer, const Rect& r, const std::string& net, const Rect* previous) const {
-    return conflicts(layer, r, net, previous) == 0;
+bool Router::clear(RouteLayer layer, const Rect& r, const std::string& net) const {
+    return conflicts(layer, r, net) == 0;
 }
 
 // SHAPES OF A PATH
@@ -208,11 +208,11 @@ Rect Router::cut_at(const Node& at) const {
 }
 
 // The orientation of a landing that is clear, x first, if any
-std::optional<bool> Router::free_landing(RouteLayer layer, const Node& at, const std::string& net, const Rect* previous) const {
+std::optional<bool> Router::free_landing(RouteLayer layer, const Node& at, const std::string& net) const {
     std::optional<bool> best;
     int fewest = std::numeric_limits<int>::max();
     for (bool long_in_x : {true, false}) {
-        const int count = conflicts(layer, landing(layer, at, long_in_x), net, previous);
+        const int count = conflicts(layer, landing(layer, at, long_in_x), net);
         if (count >= 0 && count < fewest) {
             fewest = count;
             best = long_in_x;
@@ -258,8 +258,8 @@ std::vector<PlacedShape> Router::path_shapes(const std::vector<Step>& path, cons
             const auto along_b = axis(k + 1);
             const RouteLayer layer_a = static_cast<RouteLayer>(a.layer), layer_b = static_cast<RouteLayer>(b.layer);
             shapes.push_back({via_cut, net, cut_at(a)});
-            shapes.push_back({layer_a, net, landing(layer_a, a, along_a ? *along_a : free_landing(layer_a, a, net, nullptr).value_or(true))});
-            shapes.push_back({layer_b, net, landing(layer_b, b, along_b ? *along_b : free_landing(layer_b, b, net, nullptr).value_or(true))});
+            shapes.push_back({layer_a, net, landing(layer_a, a, along_a ? *along_a : free_landing(layer_a, a, net).value_or(true))});
+            shapes.push_back({layer_b, net, landing(layer_b, b, along_b ? *along_b : free_landing(layer_b, b, net).value_or(true))});
         } else {
             shapes.push_back({static_cast<RouteLayer>(a.layer), net, segment(a, b)});
         }
@@ -313,7 +313,7 @@ std::vector<PlacedShape> Router::fills(const std::vector<PlacedShape>& added, co
         std::vector<Rect> rects;
         opened.get_rectangles(rects);
         for (const Rect& r : rects) {
-            if (conflicts(layer, r, net, nullptr) >= 0) {
+            if (conflicts(layer, r, net) >= 0) {
                 found.push_back({layer, net, r});
                 continue;
             }
@@ -432,9 +432,6 @@ std::optional<std::vector<Router::Step>> Router::search(const RouteNet& net, con
         const bool from_via = via_of(state);
         const Coord run = run_of(state);
         const Node here = node(id);
-        std::optional<Rect> previous;
-        if (parent_of(state) >= 0 && !via_into(state)) previous = segment(node(node_of(parent_of(state))), here);
-        const Rect* before = previous ? &*previous : nullptr;
 
         // A column or row terminal is reached only where the via landing of the level above is legal, and that
         // landing pays for the metal of other nets it crowds like any step; the search ends once no open state
@@ -442,10 +439,10 @@ std::optional<std::vector<Router::Step>> Router::search(const RouteNet& net, con
         if (finish >= 0 && priority >= finish_cost) break;
         if (target[id]) {
             int crowded = 0;
-            if (target[id] == 2) crowded = conflicts(lower_metal, column_landing(here, column_of(net, id)), net.name, before);
+            if (target[id] == 2) crowded = conflicts(lower_metal, column_landing(here, column_of(net, id)), net.name);
             if (target[id] == 3) {
-                const int along_y = conflicts(upper_metal, row_landing(here, false), net.name, before);
-                const int along_x = conflicts(upper_metal, row_landing(here, true), net.name, before);
+                const int along_y = conflicts(upper_metal, row_landing(here, false), net.name);
+                const int along_x = conflicts(upper_metal, row_landing(here, true), net.name);
                 crowded = along_y < 0 ? along_x : along_x < 0 ? along_y : std::min(along_x, along_y);
             }
             if (crowded >= 0 && (finish < 0 || spent + present_ * crowded < finish_cost)) {
@@ -481,9 +478,9 @@ std::optional<std::vector<Router::Step>> Router::search(const RouteNet& net, con
             const int y = here.y + dy[k];
             if (x < 0 || y < 0 || y >= static_cast<int>(ys_.size())) continue;
             const Node there{here.layer, x, y};
-            const int crossed = conflicts(layer, segment(here, there), net.name, direction == entered ? before : nullptr);
+            const int crossed = conflicts(layer, segment(here, there), net.name);
             if (crossed < 0) continue;
-            const int landed = via_into(state) ? conflicts(layer, landing(layer, here, dy[k] == 0), net.name, nullptr) : 0;
+            const int landed = via_into(state) ? conflicts(layer, landing(layer, here, dy[k] == 0), net.name) : 0;
             if (landed < 0) continue;
             const Coord length = std::abs(xs_[x] - xs_[here.x]) + std::abs(ys_[y] - ys_[here.y]);
             const bool preferred = (layer == lower_metal) == (dy[k] == 0);
@@ -498,12 +495,12 @@ std::optional<std::vector<Router::Step>> Router::search(const RouteNet& net, con
         if (!upper_column_[here.x]) continue;
         const Node other{1 - here.layer, here.x, here.y};
         const RouteLayer other_layer = static_cast<RouteLayer>(other.layer);
-        const auto leaving_in_x = entered == 0 ? free_landing(layer, here, net.name, before) : std::optional<bool>(entered <= 2);
-        const auto entering_in_x = free_landing(other_layer, other, net.name, nullptr);
+        const auto leaving_in_x = entered == 0 ? free_landing(layer, here, net.name) : std::optional<bool>(entered <= 2);
+        const auto entering_in_x = free_landing(other_layer, other, net.name);
         if (leaving_in_x && entering_in_x) {
-            const int left = conflicts(layer, landing(layer, here, *leaving_in_x), net.name, before);
-            const int cut = conflicts(via_cut, cut_at(here), net.name, nullptr);
-            const int entered_count = conflicts(other_layer, landing(other_layer, other, *entering_in_x), net.name, nullptr);
+            const int left = conflicts(layer, landing(layer, here, *leaving_in_x), net.name);
+            const int cut = conflicts(via_cut, cut_at(here), net.name);
+            const int entered_count = conflicts(other_layer, landing(other_layer, other, *entering_in_x), net.name);
             if (left >= 0 && cut >= 0 && entered_count >= 0) {
                 const int next_id = index(other.layer, other.x, other.y);
                 relax(key(next_id, 0, true, 0), via_cost + history_[next_id] + present_ * (left + cut + entered_count), true);
@@ -560,7 +557,7 @@ bool Router::route_net(const RouteNet& net, int job) {
             const bool vertical = path->size() > 1 && !path->back().via && node(path->back().from).x == at.x;
             if (net.terminals[reached].column) added.push_back({lower_metal, net.name, column_landing(at, *net.terminals[reached].column)});
             if (net.terminals[reached].row) {
-                const bool long_in_x = clear(upper_metal, row_landing(at, !vertical), net.name, nullptr) ? !vertical : vertical;
+                const bool long_in_x = clear(upper_metal, row_landing(at, !vertical), net.name) ? !vertical : vertical;
                 added.push_back({upper_metal, net.name, row_landing(at, long_in_x)});
             }
 
@@ -632,7 +629,7 @@ void Router::meet_least_areas() {
                                 const Coord high = ends == 1 ? 0 : k * step;
                                 const Rect grown = along_x ? make_rect(gtl::xl(start) - low, gtl::yl(start), gtl::xh(start) + high, gtl::yh(start))
                                                            : make_rect(gtl::xl(start), gtl::yl(start) - low, gtl::xh(start), gtl::yh(start) + high);
-                                if (!clear(layer, grown, net.name, &start)) break;
+                                if (!clear(layer, grown, net.name)) break;
                                 Region larger = shape;
                                 larger.insert(grown);
                                 if (static_cast<double>(gtl::area(larger)) >= wire.least_area) {

@@ -97,15 +97,15 @@ private:
     int next_column(int layer, int x, int step) const;
     Coord gap_needed(const WireRules& rules, const Rect& a, const Rect& b) const;
     bool inside(RouteLayer layer, const Rect& r) const;
-    int conflicts(RouteLayer layer, const Rect& r, const std::string& net, const Rect* previous) const;
-    bool clear(RouteLayer layer, const Rect& r, const std::string& net, const Rect* previous) const;
+    int conflicts(RouteLayer layer, const Rect& r, const std::string& net) const;
+    bool clear(RouteLayer layer, const Rect& r, const std::string& net) const;
     Rect segment(const Node& a, const Node& b) const;
     Rect landing(RouteLayer layer, const Node& at, bool long_in_x) const;
     Rect row_landing(const Node& at, bool long_in_x) const;
     Rect column_landing(const Node& at, Coord column) const;
     Coord column_of(const RouteNet& net, int id) const;
     Rect cut_at(const Node& at) const;
-    std::optional<bool> free_landing(RouteLayer layer, const Node& at, const std::string& net, const Rect* previous) const;
+    std::optional<bool> free_landing(RouteLayer layer, const Node& at, const std::string& net) const;
     std::vector<int> terminal_nodes(const RouteTerminal& terminal) const;
     bool route_net(const RouteNet& net, int job);
     std::optional<std::vector<Step>> search(const RouteNet& net, const std::vector<int>& sources, const std::vector<char>& target,
