@@ -80,7 +80,7 @@ cam-bit: layouts
 # The platform is assembled in build/flow from the kit's technology LEF and our views, and the flow routes
 # row_block into build/block
 block: views
-	$(call stage,block,flow/run_block.sh row_block)
+	$(call stage,block,JOBS=$(JOBS) flow/run_block.sh row_block)
 
 # KIT COMPARISON
 compare: views

@@ -7,7 +7,8 @@ config=$root/flow/$block/config.mk
 platform=$root/build/flow/platform
 out=$root/build/block
 work=$out/orfs
-cores=$(nproc)
+# nproc follows OMP_NUM_THREADS, which CI sets to 1 for ngspice, so the caller's core count comes first
+cores=${JOBS:-$(nproc)}
 cells=${CELLS:-inv_x1 tie tap fill_x1 fill_x2 fill_x4}
 
 "$root/flow/make_platform.sh" "$platform"
