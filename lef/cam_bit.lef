@@ -29,21 +29,17 @@ MACRO cam_bit
         RECT 3.605 0.810 3.895 0.835 ;
         RECT 12.275 0.625 12.705 0.835 ;
         RECT 9.725 2.795 10.015 2.820 ;
-        RECT 11.255 2.795 11.545 2.820 ;
-        RECT 9.725 2.820 11.545 2.980 ;
+        RECT 11.765 2.795 12.055 2.820 ;
+        RECT 9.725 2.820 12.055 2.980 ;
         RECT 9.725 2.980 10.015 3.005 ;
-        RECT 11.255 2.980 11.545 3.005 ;
-        RECT 6.730 3.200 8.930 3.360 ;
+        RECT 11.765 2.980 12.055 3.005 ;
         RECT 3.605 3.545 3.895 3.570 ;
         RECT 5.375 3.545 5.665 3.570 ;
-        RECT 6.730 3.360 6.890 3.570 ;
-        RECT 8.770 3.360 8.930 3.570 ;
-        RECT 9.215 3.545 9.505 3.570 ;
-        RECT 3.605 3.570 6.890 3.730 ;
-        RECT 8.770 3.570 9.505 3.730 ;
+        RECT 9.725 3.545 10.015 3.570 ;
+        RECT 3.605 3.570 10.015 3.730 ;
         RECT 3.605 3.730 3.895 3.755 ;
         RECT 5.375 3.730 5.665 3.755 ;
-        RECT 9.215 3.730 9.505 3.755 ;
+        RECT 9.725 3.730 10.015 3.755 ;
     END
   END BL
   PIN BLB
@@ -73,12 +69,15 @@ MACRO cam_bit
         RECT 4.895 1.340 5.185 1.365 ;
         RECT 6.665 1.340 6.955 1.365 ;
         RECT 4.435 1.340 4.595 1.680 ;
+        RECT 8.705 1.655 8.995 1.680 ;
         RECT 4.385 1.680 4.645 1.840 ;
-        RECT 8.770 1.680 9.235 1.840 ;
-        RECT 6.665 2.035 6.955 2.060 ;
-        RECT 8.770 1.840 8.930 2.060 ;
-        RECT 6.665 2.060 8.930 2.220 ;
-        RECT 6.665 2.220 6.955 2.245 ;
+        RECT 8.705 1.680 9.235 1.840 ;
+        RECT 8.705 1.840 8.995 1.865 ;
+        RECT 6.665 3.990 6.955 4.015 ;
+        RECT 8.705 3.990 8.995 4.015 ;
+        RECT 6.665 4.015 8.995 4.175 ;
+        RECT 6.665 4.175 6.955 4.200 ;
+        RECT 8.705 4.175 8.995 4.200 ;
     END
   END SL
   PIN SLB
@@ -86,10 +85,9 @@ MACRO cam_bit
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.750 1.155 8.065 1.180 ;
-        RECT 7.495 1.180 8.065 1.365 ;
-        RECT 7.495 1.365 7.655 1.680 ;
-        RECT 5.915 1.680 7.705 1.840 ;
+        RECT 7.750 1.155 8.065 1.365 ;
+        RECT 7.750 1.365 7.910 1.680 ;
+        RECT 5.915 1.680 7.910 1.840 ;
     END
   END SLB
   PIN ML
@@ -147,20 +145,16 @@ MACRO cam_bit
       RECT 8.210 0.650 8.470 0.810 ;
       RECT 11.270 0.650 11.530 0.810 ;
       RECT 8.260 0.810 8.420 1.680 ;
-      RECT 1.565 1.155 1.855 1.180 ;
       RECT 2.075 1.155 2.365 1.180 ;
-      RECT 8.705 1.155 8.995 1.180 ;
+      RECT 11.255 1.155 11.545 1.180 ;
       RECT 11.765 1.155 12.055 1.180 ;
-      RECT 0.100 1.180 1.855 1.340 ;
       RECT 2.075 1.180 3.065 1.340 ;
-      RECT 8.705 1.180 12.055 1.340 ;
-      RECT 0.100 1.340 0.260 3.200 ;
-      RECT 1.565 1.340 1.855 1.365 ;
+      RECT 11.065 1.180 12.055 1.340 ;
       RECT 2.075 1.340 2.365 1.365 ;
       RECT 2.905 1.340 3.065 1.680 ;
-      RECT 8.705 1.340 8.995 1.365 ;
-      RECT 11.065 1.340 11.225 1.680 ;
+      RECT 11.065 1.340 11.545 1.365 ;
       RECT 11.765 1.340 12.055 1.365 ;
+      RECT 11.065 1.365 11.225 1.680 ;
       RECT 0.545 1.655 0.835 1.680 ;
       RECT 9.725 1.655 10.015 1.680 ;
       RECT 12.785 1.655 13.075 1.680 ;
@@ -186,103 +180,94 @@ MACRO cam_bit
       RECT 3.095 2.035 3.385 2.060 ;
       RECT 4.115 2.035 4.405 2.060 ;
       RECT 6.155 2.035 6.445 2.060 ;
+      RECT 7.175 2.035 7.465 2.060 ;
       RECT 0.610 2.060 2.045 2.220 ;
       RECT 2.395 2.060 5.105 2.220 ;
       RECT 5.455 2.060 6.445 2.220 ;
-      RECT 11.575 2.060 12.500 2.220 ;
-      RECT 0.610 2.220 0.770 2.820 ;
+      RECT 7.175 2.060 12.245 2.220 ;
+      RECT 0.610 2.220 0.770 2.755 ;
       RECT 3.095 2.220 3.385 2.245 ;
       RECT 4.115 2.220 4.405 2.245 ;
       RECT 6.155 2.220 6.445 2.245 ;
-      RECT 12.340 2.220 12.500 2.820 ;
-      RECT 1.565 2.795 1.855 2.820 ;
-      RECT 2.585 2.795 2.875 2.820 ;
+      RECT 7.175 2.220 7.465 2.245 ;
+      RECT 12.085 2.220 12.245 2.440 ;
+      RECT 12.785 2.415 13.075 2.440 ;
+      RECT 12.085 2.440 13.075 2.600 ;
+      RECT 12.785 2.600 13.075 2.625 ;
+      RECT 0.585 2.755 0.795 3.045 ;
       RECT 4.115 2.795 4.405 2.820 ;
-      RECT 11.765 2.795 12.055 2.820 ;
-      RECT 0.610 2.820 3.320 2.980 ;
-      RECT 4.115 2.820 9.440 2.980 ;
-      RECT 11.765 2.820 12.500 2.980 ;
-      RECT 1.565 2.980 1.855 3.005 ;
-      RECT 2.395 2.980 2.875 3.005 ;
+      RECT 1.885 2.820 3.320 2.980 ;
+      RECT 4.115 2.820 7.910 2.980 ;
+      RECT 1.885 2.980 2.045 3.175 ;
       RECT 3.160 2.980 3.320 3.200 ;
       RECT 4.115 2.980 4.405 3.005 ;
-      RECT 9.280 2.980 9.440 3.200 ;
-      RECT 11.765 2.980 12.055 3.005 ;
-      RECT 2.395 3.005 2.555 3.200 ;
-      RECT 6.155 3.175 6.445 3.200 ;
+      RECT 7.750 2.980 7.910 3.200 ;
+      RECT 1.565 3.175 2.045 3.200 ;
+      RECT 2.585 3.175 2.875 3.200 ;
+      RECT 7.175 3.175 7.465 3.200 ;
       RECT 10.745 3.175 11.035 3.200 ;
       RECT 12.275 3.175 12.565 3.200 ;
-      RECT 0.100 3.200 2.095 3.360 ;
-      RECT 2.345 3.200 2.605 3.360 ;
-      RECT 3.160 3.200 6.445 3.360 ;
-      RECT 9.280 3.200 11.275 3.360 ;
+      RECT 1.565 3.200 2.095 3.360 ;
+      RECT 2.345 3.200 2.875 3.360 ;
+      RECT 3.160 3.200 7.465 3.360 ;
+      RECT 7.750 3.200 11.275 3.360 ;
       RECT 11.525 3.200 12.565 3.360 ;
-      RECT 6.155 3.360 6.445 3.385 ;
+      RECT 1.565 3.360 1.855 3.385 ;
+      RECT 2.585 3.360 2.875 3.385 ;
+      RECT 7.175 3.360 7.465 3.385 ;
       RECT 10.745 3.360 11.035 3.385 ;
       RECT 12.275 3.360 12.565 3.385 ;
-      RECT 1.425 3.545 1.855 3.755 ;
+      RECT 0.545 3.545 0.835 3.570 ;
       RECT 3.095 3.545 3.385 3.570 ;
-      RECT 7.175 3.545 7.465 3.570 ;
-      RECT 9.725 3.545 10.015 3.570 ;
-      RECT 10.235 3.545 10.525 3.570 ;
-      RECT 11.765 3.545 12.055 3.865 ;
+      RECT 12.785 3.545 13.075 3.570 ;
+      RECT 0.545 3.570 1.840 3.730 ;
       RECT 2.090 3.570 2.350 3.730 ;
       RECT 2.600 3.570 3.385 3.730 ;
-      RECT 7.175 3.570 7.910 3.730 ;
-      RECT 9.725 3.570 11.020 3.730 ;
+      RECT 10.760 3.570 11.020 3.730 ;
       RECT 11.270 3.570 11.530 3.730 ;
+      RECT 11.780 3.570 13.075 3.730 ;
+      RECT 0.545 3.730 0.835 3.755 ;
+      RECT 1.630 3.730 1.790 3.950 ;
       RECT 2.140 3.730 2.300 4.820 ;
       RECT 3.095 3.730 3.385 3.755 ;
-      RECT 7.175 3.730 7.465 3.755 ;
-      RECT 7.750 3.730 7.910 4.015 ;
-      RECT 9.725 3.730 10.015 3.755 ;
-      RECT 10.235 3.730 10.525 3.755 ;
+      RECT 10.810 3.730 10.970 3.950 ;
       RECT 11.320 3.730 11.480 4.820 ;
+      RECT 12.785 3.730 13.075 3.755 ;
+      RECT 1.605 3.950 1.815 4.240 ;
+      RECT 10.785 3.950 10.995 4.240 ;
       RECT 2.585 3.990 2.875 4.015 ;
       RECT 6.155 3.990 6.445 4.015 ;
-      RECT 10.745 3.990 11.035 4.015 ;
       RECT 2.585 4.015 6.445 4.175 ;
-      RECT 7.750 4.015 11.035 4.175 ;
       RECT 2.585 4.175 2.875 4.200 ;
       RECT 6.155 4.175 6.445 4.200 ;
-      RECT 10.745 4.175 11.035 4.200 ;
     LAYER Metal2 ;
       RECT 1.100 0.585 1.300 2.665 ;
-      RECT 1.610 0.585 1.810 2.040 ;
-      RECT 2.630 0.585 2.830 3.045 ;
+      RECT 1.610 0.585 1.810 3.425 ;
+      RECT 2.630 0.585 2.830 3.180 ;
       RECT 3.650 0.585 3.850 3.795 ;
       RECT 10.280 0.585 10.480 2.665 ;
       RECT 10.790 0.585 10.990 3.425 ;
       RECT 11.810 0.585 12.010 1.405 ;
       RECT 12.320 0.585 12.520 1.660 ;
-      RECT 6.710 1.115 6.910 2.285 ;
-      RECT 8.750 1.115 8.950 4.440 ;
-      RECT 11.300 1.660 12.520 1.860 ;
-      RECT 11.300 1.860 11.500 3.045 ;
+      RECT 6.710 1.115 6.910 4.240 ;
+      RECT 11.300 1.115 11.500 3.995 ;
+      RECT 8.750 1.615 8.950 4.240 ;
+      RECT 11.810 1.660 12.520 1.860 ;
+      RECT 11.810 1.860 12.010 3.045 ;
       RECT 3.140 1.995 3.340 3.795 ;
       RECT 4.160 1.995 4.360 3.045 ;
-      RECT 6.200 1.995 6.400 3.425 ;
-      RECT 1.610 2.040 2.320 2.240 ;
-      RECT 2.120 2.240 2.320 3.995 ;
-      RECT 1.610 2.755 1.810 3.795 ;
-      RECT 11.810 2.755 12.010 3.550 ;
-      RECT 9.260 2.800 10.015 3.000 ;
-      RECT 9.260 3.000 9.460 3.795 ;
-      RECT 12.320 3.135 12.520 3.995 ;
-      RECT 7.220 3.505 7.420 4.440 ;
-      RECT 9.770 3.505 9.970 4.440 ;
-      RECT 10.280 3.505 10.480 4.440 ;
-      RECT 11.300 3.550 12.055 3.750 ;
-      RECT 11.300 3.750 11.500 3.995 ;
-      RECT 2.120 3.995 2.875 4.195 ;
-      RECT 6.155 3.995 6.910 4.195 ;
+      RECT 6.200 1.995 6.400 4.240 ;
+      RECT 7.220 1.995 7.420 3.425 ;
+      RECT 12.830 2.375 13.030 3.795 ;
+      RECT 0.590 2.755 0.790 3.795 ;
+      RECT 9.770 2.755 9.970 3.795 ;
+      RECT 12.320 3.135 12.520 4.440 ;
+      RECT 2.585 3.180 2.875 3.380 ;
+      RECT 2.630 3.380 2.830 3.995 ;
+      RECT 1.565 3.995 2.875 4.195 ;
       RECT 10.745 3.995 11.500 4.195 ;
-      RECT 11.810 3.995 12.520 4.195 ;
-      RECT 6.710 4.195 6.910 4.440 ;
-      RECT 11.810 4.195 12.010 4.440 ;
-      RECT 6.710 4.440 7.420 4.640 ;
-      RECT 8.750 4.440 9.970 4.640 ;
-      RECT 10.280 4.440 12.010 4.640 ;
+      RECT 11.300 4.195 11.500 4.440 ;
+      RECT 11.300 4.440 12.520 4.640 ;
   END
 END cam_bit
 

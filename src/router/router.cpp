@@ -649,9 +649,10 @@ void Router::meet_least_areas() {
     }
 }
 
-// Negotiated congestion: every pass rips up each net in turn and routes it again against the metal of all the
-// others, letting it cross another net's metal at a price that grows each pass, and makes the grid nodes at
-// each crossing dearer for good, until no net crosses another or the passes run out
+// Negotiated congestion: the first pass routes every net, and each later pass rips up each net that crossed
+// another and routes it again against the metal of all the others, letting it cross another net's metal at a
+// price that grows each pass, and makes the grid nodes at each crossing dearer for good, until no net crosses
+// another or the passes run out
 void Router::route(int passes) {
     if (xs_.empty() || ys_.empty()) throw RouteError(cell_, nets_.empty() ? "" : nets_.front().name, "has no grid to route on");
     history_.assign(2 * xs_.size() * ys_.size(), 0);
@@ -661,10 +662,12 @@ void Router::route(int passes) {
     for (size_t k = 0; k < order.size(); ++k) order[k] = k;
     routed_.clear();
     std::string crossed, where;
+    std::set<std::string> crossing;
 
     for (int pass = 0; pass < passes; ++pass) {
         for (size_t k : order) {
             const int job = static_cast<int>(k);
+            if (pass > 0 && !crossing.count(nets_[k].name)) continue;
             std::vector<PlacedShape> kept;
             for (const auto& shape : routed_) {
                 if (shape.job != job) kept.push_back(shape);
@@ -678,7 +681,7 @@ void Router::route(int passes) {
             meet_least_areas();
             return;
         }
-        std::set<std::string> crossing;
+        crossing.clear();
         for (const auto& [a, b] : pairs) {
             press(routed_[a], routed_[b]);
             crossing.insert(routed_[a].net);
