@@ -37,23 +37,6 @@ class BenchError(Exception):
     pass
 
 
-# INPUTS
-def read_corners(path):
-    try:
-        return ngspice.read_corners(path)
-    except ngspice.SimulationError as error:
-        raise BenchError(str(error)) from None
-
-
-def check_ports(schematic):
-    try:
-        ports = characterise.subckt_ports(schematic, CELL)
-    except characterise.CharacterisationError as error:
-        raise BenchError(str(error)) from None
-    if tuple(ports) != PORTS:
-        raise BenchError(f"{schematic}: {CELL} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
-
-
 # STIMULUS
 def pwl(events, vdd):
     """A piecewise-linear source from (time in ns, level 0 or 1) pairs, each change a ramp of RAMP_NS."""
@@ -191,8 +174,8 @@ def main(arguments=None):
 
     failed = False
     try:
-        corners = read_corners(options.limits)
-        check_ports(options.schematic)
+        corners = ngspice.read_corners(options.limits)
+        characterise.require_ports(options.schematic, CELL, PORTS)
         for corner in corners:
             try:
                 values = measure(corner, options.schematic, Path(options.work) / corner["name"])
@@ -201,7 +184,7 @@ def main(arguments=None):
             wrong = wrong_results(values, corner["vdd"])
             report(corner, values, wrong)
             failed = failed or bool(wrong)
-    except BenchError as error:
+    except (BenchError, characterise.CharacterisationError, ngspice.SimulationError) as error:
         print(f"cam_bit_write: {error}", file=sys.stderr)
         return 1
     return 1 if failed else 0

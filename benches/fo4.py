@@ -28,28 +28,12 @@ class BenchError(Exception):
 
 
 # INPUTS
-def read_corners(path):
-    try:
-        return ngspice.read_corners(path)
-    except ngspice.SimulationError as error:
-        raise BenchError(str(error)) from None
-
-
 def subckt_ports(netlist, cell):
-    try:
-        ports = characterise.subckt_ports(netlist, cell)
-    except characterise.CharacterisationError as error:
-        raise BenchError(str(error)) from None
+    """The cell's ports in netlist order, which may differ between our cell and the kit's."""
+    ports = characterise.subckt_ports(netlist, cell)
     if sorted(ports) != sorted(PORTS):
         raise BenchError(f"{netlist}: {cell} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
     return ports
-
-
-def lef_area(path, cell):
-    try:
-        return characterise.lef_area(path, cell)
-    except (characterise.CharacterisationError, ValueError) as error:
-        raise BenchError(str(error)) from None
 
 
 # DECK
@@ -153,11 +137,11 @@ def main(arguments=None):
 
     try:
         kit_lef = options.kit_lef or kit_lef_path()
-        corners = read_corners(options.limits)
+        corners = ngspice.read_corners(options.limits)
         cells = []
         for name, lef in ((OUR_CELL, Path(options.lef) / f"{OUR_CELL}.lef"), (KIT_CELL, Path(kit_lef))):
             netlist = Path(options.netlists) / f"{name}.spice"
-            cells.append({"name": name, "netlist": netlist, "ports": subckt_ports(netlist, name), "area": lef_area(lef, name)})
+            cells.append({"name": name, "netlist": netlist, "ports": subckt_ports(netlist, name), "area": characterise.lef_area(lef, name)})
 
         for corner in corners:
             try:
@@ -173,7 +157,7 @@ def main(arguments=None):
         for cell in cells:
             print(f"{cell['name']}.area_um2 = {cell['area']:.4f}")
         print(f"area_ratio = {cells[0]['area'] / cells[1]['area']:.3f}")
-    except BenchError as error:
+    except (BenchError, characterise.CharacterisationError, ngspice.SimulationError) as error:
         print(f"fo4: {error}", file=sys.stderr)
         return 1
     return 0

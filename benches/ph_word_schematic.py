@@ -79,22 +79,6 @@ STEER_CASES = (0, 1 + FAR_BIT)
 
 
 # INPUTS
-def read_corners(path):
-    try:
-        return ngspice.read_corners(path)
-    except ngspice.SimulationError as error:
-        raise BenchError(str(error)) from None
-
-
-def check_ports(schematic, cell, ports):
-    try:
-        found = characterise.subckt_ports(schematic, cell)
-    except characterise.CharacterisationError as error:
-        raise BenchError(str(error)) from None
-    if tuple(found) != ports:
-        raise BenchError(f"{schematic}: {cell} has ports {' '.join(found)}, not {' '.join(ports)}")
-
-
 def subckt_lines(schematic, cell):
     lines = re.sub(r"\n\+", " ", Path(schematic).read_text()).splitlines()
     heads = [i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]]
@@ -395,9 +379,9 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
-        corners = read_corners(options.limits)
-        check_ports(options.schematic, CELL, PORTS)
-        check_ports(options.bit_schematic, BIT_CELL, BIT_PORTS)
+        corners = ngspice.read_corners(options.limits)
+        characterise.require_ports(options.schematic, CELL, PORTS)
+        characterise.require_ports(options.bit_schematic, BIT_CELL, BIT_PORTS)
         unknown = set(options.sample_corners) - {corner["name"] for corner in corners}
         if unknown:
             raise BenchError(f"no corner {', '.join(sorted(unknown))} in {options.limits}")
@@ -441,7 +425,7 @@ def main(arguments=None):
             print(f"{name}.mismatch.wrong = {total['wrong']}")
             print(f"{name}.mismatch.steer_mv_min = {number(min(total['steer']))}")
             print(f"{name}.mismatch.cpu_s_per_sample = {total['seconds'] / options.samples:.1f}", flush=True)
-    except (BenchError, ngspice.SimulationError) as error:
+    except (BenchError, characterise.CharacterisationError, ngspice.SimulationError) as error:
         print(f"ph_word_schematic: {error}", file=sys.stderr)
         return 1
     return 1 if failed else 0

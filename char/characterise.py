@@ -74,6 +74,12 @@ def subckt_ports(netlist, cell):
     raise CharacterisationError(f"{netlist} has no .subckt {cell}")
 
 
+def require_ports(netlist, cell, ports):
+    found = subckt_ports(netlist, cell)
+    if tuple(found) != tuple(ports):
+        raise CharacterisationError(f"{netlist}: {cell} has ports {' '.join(found)}, not {' '.join(ports)}")
+
+
 def lef_area(path, cell):
     try:
         text = Path(path).read_text()
@@ -83,7 +89,10 @@ def lef_area(path, cell):
     size = macro and re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro[1], re.M)
     if not size:
         raise CharacterisationError(f"{path} gives no SIZE for {cell}")
-    return float(size[1]) * float(size[2])
+    try:
+        return float(size[1]) * float(size[2])
+    except ValueError:
+        raise CharacterisationError(f"{path}: SIZE of {cell} is not a number") from None
 
 
 # ARCS

@@ -113,6 +113,24 @@ class Inputs(unittest.TestCase):
     def test_ports_in_netlist_order(self):
         self.assertEqual(characterise.subckt_ports(CASES / "probe.spice", "probe"), ["A", "B", "C", "Y", "VDD", "VSS"])
 
+    def test_ports_in_the_expected_order_pass(self):
+        characterise.require_ports(CASES / "probe.spice", "probe", ("A", "B", "C", "Y", "VDD", "VSS"))
+
+    def test_ports_in_another_order_fail(self):
+        with self.assertRaisesRegex(characterise.CharacterisationError, "has ports A B C Y VDD VSS, not B A C Y VDD VSS"):
+            characterise.require_ports(CASES / "probe.spice", "probe", ("B", "A", "C", "Y", "VDD", "VSS"))
+
+    def test_missing_port_fails(self):
+        with self.assertRaisesRegex(characterise.CharacterisationError, "has ports"):
+            characterise.require_ports(CASES / "probe.spice", "probe", ("A", "B", "C", "Y", "VDD"))
+
+    def test_lef_with_a_garbled_size_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "probe.lef"
+            path.write_text("MACRO probe\n  SIZE 2.4O BY 3.78 ;\nEND probe\n")
+            with self.assertRaisesRegex(characterise.CharacterisationError, "not a number"):
+                characterise.lef_area(path, "probe")
+
     def test_lef_without_size_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "probe.lef"

@@ -4,6 +4,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
+import characterise
 import fo4
 import ngspice
 
@@ -22,12 +23,12 @@ class Inputs(unittest.TestCase):
         self.assertIn("inv_x1.spice", stderr.getvalue())
 
     def test_netlist_without_the_cell_fails(self):
-        with self.assertRaisesRegex(fo4.BenchError, "no .subckt inv_x1$"):
+        with self.assertRaisesRegex(characterise.CharacterisationError, "no .subckt inv_x1$"):
             fo4.subckt_ports(CASES / "other_cell.spice", "inv_x1")
 
-    def test_lef_without_the_size_fails(self):
-        with self.assertRaisesRegex(fo4.BenchError, "no SIZE for inv_x1"):
-            fo4.lef_area(CASES / "no_size.lef", "inv_x1")
+    def test_cell_with_an_extra_port_fails(self):
+        with self.assertRaisesRegex(fo4.BenchError, "has ports A Y VDD VSS VNW, not A Y VDD VSS"):
+            fo4.subckt_ports(CASES / "extra_port.spice", "inv_x1")
 
 
 class PortOrder(unittest.TestCase):
