@@ -22,6 +22,14 @@ std::vector<std::string> split_words(const std::string& line) {
     return words;
 }
 
+bool is_name(const std::string& text) {
+    if (text.empty() || !(std::isalpha(static_cast<unsigned char>(text[0])) || text[0] == '_')) return false;
+    for (char c : text) {
+        if (!(std::isalnum(static_cast<unsigned char>(c)) || c == '_')) return false;
+    }
+    return true;
+}
+
 class LineReader {
 public:
     LineReader(const std::string& file, int line, std::vector<std::string> words)
@@ -57,11 +65,19 @@ public:
         return value;
     }
 
-    int whole(const std::string& what) {
+    int whole(const std::string& what, int least = 1) {
         const std::string text = word(what);
         const double value = to_number(text, what);
-        if (value != std::floor(value) || value < 1 || value > 10000) fail(what + " '" + text + "' is not a positive whole number");
+        if (value != std::floor(value) || value < least || value > 10000) {
+            fail(what + " '" + text + "' is not a whole number from " + std::to_string(least));
+        }
         return static_cast<int>(value);
+    }
+
+    std::string name(const std::string& what) {
+        const std::string text = word(what);
+        if (!is_name(text)) fail("bad " + what + " '" + text + "'");
+        return text;
     }
 
     void finish() const {
@@ -76,14 +92,6 @@ private:
     std::vector<std::string> words_;
     size_t next_ = 0;
 };
-
-bool is_name(const std::string& text) {
-    if (text.empty() || !(std::isalpha(static_cast<unsigned char>(text[0])) || text[0] == '_')) return false;
-    for (char c : text) {
-        if (!(std::isalnum(static_cast<unsigned char>(c)) || c == '_')) return false;
-    }
-    return true;
-}
 
 PointRef parse_point(LineReader& reader, const std::string& text) {
     PointRef point;
@@ -133,8 +141,7 @@ CellSource parse_symbolic(const std::string& text, const std::string& file) {
 
         if (keyword == "cell") {
             if (!cell.name.empty()) reader.fail("second 'cell' statement");
-            cell.name = reader.word("cell name");
-            if (!is_name(cell.name)) reader.fail("bad cell name '" + cell.name + "'");
+            cell.name = reader.name("cell name");
             cell.name_line = number;
         } else if (keyword == "sites") {
             cell.sites = reader.whole("site count");
@@ -149,8 +156,7 @@ CellSource parse_symbolic(const std::string& text, const std::string& file) {
         } else if (keyword == "row") {
             RowSource row;
             row.line = number;
-            row.name = reader.word("row name");
-            if (!is_name(row.name)) reader.fail("bad row name '" + row.name + "'");
+            row.name = reader.name("row name");
             if (!row_names.insert(row.name).second) reader.fail("row '" + row.name + "' defined twice");
             row.type = reader.word("device type");
             if (row.type != "nmos" && row.type != "pmos") reader.fail("device type is nmos or pmos, not '" + row.type + "'");
@@ -196,8 +202,7 @@ CellSource parse_symbolic(const std::string& text, const std::string& file) {
         } else if (keyword == "wire") {
             WireSource wire;
             wire.line = number;
-            wire.net = reader.word("net");
-            if (!is_name(wire.net)) reader.fail("bad net name '" + wire.net + "'");
+            wire.net = reader.name("net name");
             wire.layer = reader.word("layer");
             if (wire.layer != "Metal1") reader.fail("cell wires are drawn on Metal1, not '" + wire.layer + "'");
             wire.width = reader.number("wire width");
@@ -210,8 +215,7 @@ CellSource parse_symbolic(const std::string& text, const std::string& file) {
             RouteSource route;
             route.line = number;
             while (!reader.done()) {
-                const std::string net = reader.word("net");
-                if (!is_name(net)) reader.fail("bad net name '" + net + "'");
+                const std::string net = reader.name("net name");
                 if (!routed_nets.insert(net).second) reader.fail("net '" + net + "' is routed twice");
                 route.nets.push_back(net);
             }
@@ -220,24 +224,19 @@ CellSource parse_symbolic(const std::string& text, const std::string& file) {
         } else if (keyword == "column") {
             ColumnSource column;
             column.line = number;
-            column.net = reader.word("net");
-            if (!is_name(column.net)) reader.fail("bad net name '" + column.net + "'");
-            const double index = reader.number("column index");
-            if (index != std::floor(index) || index < 0 || index > 10000) reader.fail("column index is a whole number from 0");
-            column.index = static_cast<int>(index);
+            column.net = reader.name("net name");
+            column.index = reader.whole("column index", 0);
             cell.columns.push_back(column);
         } else if (keyword == "rowline") {
             RowlineSource rowline;
             rowline.line = number;
-            rowline.net = reader.word("net");
-            if (!is_name(rowline.net)) reader.fail("bad net name '" + rowline.net + "'");
+            rowline.net = reader.name("net name");
             rowline.track = reader.whole("track");
             cell.rowlines.push_back(rowline);
         } else if (keyword == "pin") {
             PinSource pin;
             pin.line = number;
-            pin.net = reader.word("pin net");
-            if (!is_name(pin.net)) reader.fail("bad pin name '" + pin.net + "'");
+            pin.net = reader.name("pin name");
             if (pin.net == "VDD" || pin.net == "VSS") reader.fail("the rails are pins of the template");
             if (!pin_names.insert(pin.net).second) reader.fail("pin '" + pin.net + "' declared twice");
             pin.direction = reader.word("pin direction");

@@ -112,6 +112,24 @@ TEST(Symbolic, GarbledSiteCountIsRefused) {
     EXPECT_NE(refusal("garbled_sites.sym").find("garbled_sites.sym:2:"), std::string::npos);
 }
 
+TEST(Symbolic, ColumnBelowZeroIsRefused) {
+    const std::string message = refusal("column_below_zero.sym");
+    EXPECT_NE(message.find("column_below_zero.sym:3: column index '-1'"), std::string::npos) << message;
+}
+
+TEST(Symbolic, FirstColumnIsRead) {
+    const CellSource source = load_symbolic(root + "/tests/cases/symbolic/first_column.sym");
+    ASSERT_EQ(source.columns.size(), 1u);
+    EXPECT_EQ(source.columns[0].index, 0);
+    ASSERT_EQ(source.rowlines.size(), 1u);
+    EXPECT_EQ(source.rowlines[0].net, "B");
+}
+
+TEST(Symbolic, BadRouteNetIsRefused) {
+    const std::string message = refusal("bad_route_net.sym");
+    EXPECT_NE(message.find("bad_route_net.sym:3: bad net name '2B'"), std::string::npos) << message;
+}
+
 TEST(Symbolic, BentSegmentIsRefused) {
     EXPECT_NE(refusal("bent_segment.sym").find("bent_segment.sym:3:"), std::string::npos);
 }

@@ -1,0 +1,3 @@
+cell probe
+sites 4
+route A 2B

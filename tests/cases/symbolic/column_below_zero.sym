@@ -1,0 +1,3 @@
+cell probe
+sites 4
+column A -1
