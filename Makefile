@@ -1,4 +1,4 @@
-CELLS := inv_x1 tie tap fill_x1 fill_x2 fill_x4 cam_bit
+CELLS := inv_x1 tie tap fill_x1 fill_x2 fill_x4 cam_bit dcsl_sense_ph
 BUILD := build
 CISLA := $(BUILD)/cisla/cisla
 JOBS ?= $(shell nproc)
@@ -21,7 +21,7 @@ define stage
 	awk -v s=$$start -v e=$$(date +%s.%N) 'BEGIN { printf "stage %s: %.1f s\n", "$(1)", e - s }'; exit $$status
 endef
 
-.PHONY: all setup cisla tables layouts views compare block cam-bit unit signoff check update-lef update-views clean
+.PHONY: all setup cisla tables layouts views compare block cam-bit sense-word unit signoff check update-lef update-views clean
 
 all: layouts
 
@@ -76,6 +76,14 @@ cam-bit: layouts
 	$(call stage,spacing,$(CISLA) spacing --rules $(RULES) cells/cam_bit/cam_bit.sym $(SENSITIVE_PAIRS))
 	$(call stage,bench,$(PYTHON) benches/cam_bit_write.py)
 
+# SENSE GATE FIGURES
+# The OUT to OUTB spacings from the drawn diffusions, and the word of eight cam_bit schematics with the
+# extracted dcsl_sense_ph in place of its schematic
+OUTPUT_PAIRS := OUT/nmos:OUTB/nmos OUT/pmos:OUTB/pmos OUT/pmos:OUTB/nmos OUT/nmos:OUTB/pmos
+sense-word: views
+	$(call stage,output spacing,$(CISLA) spacing --rules $(RULES) cells/dcsl_sense_ph/dcsl_sense_ph.sym $(OUTPUT_PAIRS))
+	$(call stage,word,$(PYTHON) benches/ph_word_schematic.py --gate-netlist $(BUILD)/extracted/dcsl_sense_ph.spice --work $(BUILD)/bench/ph_word_extracted --jobs $(JOBS))
+
 # OPENROAD BLOCK
 # The platform is assembled in build/flow from the kit's technology LEF and our views, and the flow routes
 # row_block into build/block
@@ -93,8 +101,8 @@ unit: views
 signoff: views block
 	$(call stage,signoff,signoff run signoff/cisla.toml)
 
-views compare block cam-bit unit signoff check: SETUP_FOR = check
-check: views compare block cam-bit unit signoff
+views compare block cam-bit sense-word unit signoff check: SETUP_FOR = check
+check: views compare block cam-bit sense-word unit signoff
 	@echo "== pending"; cat signoff/pending
 
 clean:

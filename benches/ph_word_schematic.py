@@ -17,6 +17,8 @@ BIT_CELL = "cam_bit"
 PORTS = ("CLK", "ML", "MLR", "MATCH", "MISS", "VDD", "VSS")
 BIT_PORTS = ("WL", "BL", "BLB", "SL", "SLB", "ML", "MLR", "VDD", "VSS")
 PATH_NODES = ("OUT", "OUTB", "ENL")
+PROBES = ("OUT", "OUTB", "ENT", "ENL")
+WORD_NETS = {"CLK": "clk", "ML": "ml", "MLR": "mlr", "MATCH": "match", "MISS": "miss", "VDD": "vdd", "VSS": "0"}
 LATCH_PAIRS = {"nmos": ("XT6", "XT7"), "pmos": ("XT2", "XT3")}
 MISMATCH_FILE = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 
@@ -86,6 +88,18 @@ def subckt_lines(schematic, cell):
     if not heads or not ends:
         raise BenchError(f"{schematic} has no complete .subckt {cell}")
     return lines[heads[0]:ends[0] + 1]
+
+
+def gate_ports(netlist):
+    """The gate's ports in the order of its .subckt line, which may differ from the schematic's.
+    The deck probes OUT, OUTB, ENT and ENL inside the gate, so an extraction must keep those nets."""
+    ports = characterise.require_ports(netlist, CELL, PORTS, any_order=True)
+    nets = {word.upper() for line in subckt_lines(netlist, CELL)[1:-1] if not line.lstrip().startswith("*")
+            for word in line.split()[1:] if "=" not in word}
+    absent = [net for net in PROBES if net not in nets]
+    if absent:
+        raise BenchError(f"{netlist}: {CELL} has no net {', '.join(absent)}, which the deck probes")
+    return ports
 
 
 def mismatch_corner(corner):
@@ -228,13 +242,13 @@ def paths_deck(corner, bit_schematic, cell_copy):
     return "\n".join(lines) + "\n"
 
 
-def deck(corner, schematic, bit_schematic, clock, paths=None, seed=None):
+def deck(corner, gate, bit_schematic, clock, paths=None, seed=None):
     vdd = corner["vdd"]
     middle = vdd / 2
     lines = [f"* {CELL} word at {corner['name']}", *ngspice.header(corner)]
     if seed is not None:
         lines.append(f".option seed={seed}")
-    lines += [f".include {Path(bit_schematic).resolve()}", f".include {Path(schematic).resolve()}"]
+    lines += [f".include {Path(bit_schematic).resolve()}", f".include {Path(gate).resolve()}"]
     lines += word_lines(vdd, STORED, clock)
 
     # Start from the complement of the stored word
@@ -247,7 +261,7 @@ def deck(corner, schematic, bit_schematic, clock, paths=None, seed=None):
     lines.append(".ic " + " ".join(levels))
 
     lines += [f"vclk clk 0 {clock.source(vdd)}",
-              f"xsense clk ml mlr match miss vdd 0 {CELL}",
+              f"xsense {' '.join(WORD_NETS[port] for port in gate_ports(gate))} {CELL}",
               f"cmatch match 0 {OUTPUT_LOAD_FF}f", f"cmiss miss 0 {OUTPUT_LOAD_FF}f",
               "bsteer steer 0 v=v(xsense.out)-v(xsense.outb)"]
 
@@ -327,25 +341,29 @@ def figures(values, vdd):
     return result
 
 
-def measure(corner, schematic, bit_schematic, clock, folder, paths=None, seed=None):
+def measure(corner, gate, bit_schematic, clock, folder, paths=None, seed=None):
     """The values of one run and the CPU seconds it took."""
-    text, names = deck(corner, schematic, bit_schematic, clock, paths, seed)
+    text, names = deck(corner, gate, bit_schematic, clock, paths, seed)
     output, seconds = ngspice.run(folder, "ph_word", text)
     return ngspice.parse(output, names), seconds
 
 
 def simulate(run):
-    """One run of the word, followed by the DC path currents unless it is a mismatch sample."""
+    """One run of the word, followed by the DC path currents when the gate is the schematic and the run
+    is no mismatch sample."""
     corner, seed, options, clock, folder = run
     try:
         folder = ngspice.prepare(folder)
-        if seed is None:
+        if seed is not None:
+            return measure(mismatch_corner(corner), options.gate_netlist, options.bit_schematic, clock, folder,
+                           seed=seed)
+        paths = None
+        if options.path_study:
             cell_copy = folder / f"{CELL}_paths.spice"
             cell_copy.write_text(paths_cell(options.schematic))
             paths = folder / "paths.sp"
             paths.write_text(paths_deck(corner, options.bit_schematic, cell_copy))
-            return measure(corner, options.schematic, options.bit_schematic, clock, folder, paths)
-        return measure(mismatch_corner(corner), options.schematic, options.bit_schematic, clock, folder, seed=seed)
+        return measure(corner, options.gate_netlist, options.bit_schematic, clock, folder, paths)
     except ngspice.SimulationError as error:
         where = corner["name"] if seed is None else f"{corner['name']} seed {seed}"
         raise BenchError(f"{where}: {error}") from None
@@ -365,8 +383,10 @@ def report(prefix, values, vdd, seconds):
 
 # MAIN
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description=f"Case list of one word of eight {BIT_CELL} and {CELL}, as schematics.")
+    parser = argparse.ArgumentParser(description=f"Case list of one word of eight {BIT_CELL} schematics and {CELL}.")
     parser.add_argument("--schematic", default=str(ROOT / "cells" / CELL / f"{CELL}.spice"))
+    parser.add_argument("--gate-netlist", help=f"netlist of {CELL} to run in the word, such as its extraction, "
+                        "in place of the schematic, which still gives the latch offset")
     parser.add_argument("--bit-schematic", default=str(ROOT / "cells" / BIT_CELL / f"{BIT_CELL}.spice"))
     parser.add_argument("--limits", default=str(ROOT / "signoff/cisla.limits.toml"))
     parser.add_argument("--work", default=str(ROOT / "build/bench/ph_word_schematic"))
@@ -382,11 +402,21 @@ def main(arguments=None):
         corners = ngspice.read_corners(options.limits)
         characterise.require_ports(options.schematic, CELL, PORTS)
         characterise.require_ports(options.bit_schematic, BIT_CELL, BIT_PORTS)
+        options.gate_netlist = options.gate_netlist or options.schematic
+        gate_ports(options.gate_netlist)
         unknown = set(options.sample_corners) - {corner["name"] for corner in corners}
         if unknown:
             raise BenchError(f"no corner {', '.join(sorted(unknown))} in {options.limits}")
         if min(options.slew, options.high, options.low) <= 0 or options.samples < 0 or options.jobs < 1:
             raise BenchError("slew, phases and jobs must be positive, samples at least 0")
+
+        # Gate other than the schematic
+        # The path study rewrites the schematic's named devices, so with another gate it would measure a
+        # circuit that did not run. It runs only when the two are one file, and so do mismatch samples.
+        options.path_study = Path(options.gate_netlist).resolve() == Path(options.schematic).resolve()
+        if options.samples and not options.path_study:
+            raise BenchError(f"--samples runs on the gate schematic only, not on {options.gate_netlist}")
+
         sigma = latch_sigma_mv(options.schematic)
         clock = Clock(options.slew, options.high, options.low)
         setting = (options.slew, options.high, options.low)
@@ -404,6 +434,9 @@ def main(arguments=None):
         with ProcessPoolExecutor(max_workers=options.jobs) as pool:
             results = list(pool.map(simulate, jobs))
 
+        print(f"gate_netlist = {options.gate_netlist}")
+        if not options.path_study:
+            print("ph_paths not run, since the path study needs the named devices of the gate schematic")
         print(f"clk_slew_ns = {options.slew:g}")
         print(f"clk_high_ns = {clock.high:.3f}")
         print(f"clk_low_ns = {clock.low:.3f}")

@@ -66,6 +66,8 @@ def subckt_ports(netlist, cell):
         text = Path(netlist).read_text()
     except OSError as error:
         raise CharacterisationError(f"{cell}: cannot read {netlist}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise CharacterisationError(f"{cell}: {netlist} is not a text netlist") from None
     text = re.sub(r"\n\+", " ", text)
     for line in text.splitlines():
         words = line.split()
@@ -74,10 +76,14 @@ def subckt_ports(netlist, cell):
     raise CharacterisationError(f"{netlist} has no .subckt {cell}")
 
 
-def require_ports(netlist, cell, ports):
+def require_ports(netlist, cell, ports, any_order=False):
+    """The cell's ports in netlist order. With any_order they must be the given ones, each once, in any order."""
     found = subckt_ports(netlist, cell)
-    if tuple(found) != tuple(ports):
-        raise CharacterisationError(f"{netlist}: {cell} has ports {' '.join(found)}, not {' '.join(ports)}")
+    same = sorted(found) == sorted(ports) if any_order else tuple(found) == tuple(ports)
+    if not same:
+        order = " in any order" if any_order else ""
+        raise CharacterisationError(f"{netlist}: {cell} has ports {' '.join(found)}, not {' '.join(ports)}{order}")
+    return found
 
 
 def lef_area(path, cell):

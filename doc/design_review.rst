@@ -33,9 +33,13 @@ the closed vertical budget of its section "Budgets that closed" as row T.
      - A non-conducting replica of the reference stack on ML. The
        search-gated device sits next to the line in both the compare pair
        and the dummy pair.
-     - Not built yet. Comes with ``dcsl_sense_ph`` (schematic word, full
-       match first) and the ``ph_word`` bench on ``cam_word`` (rows
-       ``ph_eval`` and ``ph_margin``).
+     - In part. The word's case list runs the full match first. On the
+       schematic word, and on the same word with the extracted
+       ``dcsl_sense_ph`` (the ``word`` stage of ``make check``), the full
+       match reads MATCH at tt and ss. The full match steers 161.8 mV at
+       tt and 124.5 mV at ss on the extracted gate (``dcsl_sense_ph``
+       notes). The ``ph_word`` bench on ``cam_word`` (rows ``ph_eval``
+       and ``ph_margin``) is not built yet.
    * - 2
      - CI budget does not close
      - Characterising the macro, the word, the comparator and the latch
@@ -77,6 +81,8 @@ the closed vertical budget of its section "Budgets that closed" as row T.
      - In part. On the schematic word the paths conduct 78.9 and
        41.1 uA at tt (ratio 1.92) and 42.3 and 20.4 uA at ss (2.08), from
        ``benches/ph_word_schematic.py`` (``dcsl_sense_ph`` notes). The
+       path study needs the schematic's device names, so the ``word``
+       stage of ``make check`` does not run it on the extracted gate. The
        extracted ``ph_paths`` bench on ``cam_word`` (row
        ``ph_path_ratio``) is not built yet.
    * - 5
@@ -93,8 +99,11 @@ the closed vertical budget of its section "Budgets that closed" as row T.
        and 389 ps at ss, and the full match steers 126.8 and 93.1 mV
        against four latch sigmas of 39.1 mV. Under 30 mismatch samples
        at ss the least steer was 26.9 mV, still deciding right
-       (``dcsl_sense_ph`` notes). ``ph_word`` on the extracted word and
-       ``ml_balance`` are not built yet.
+       (``dcsl_sense_ph`` notes). With the extracted gate in the same word
+       (the ``word`` stage of ``make check``) ENL trails ENT by 279 ps at
+       tt and 466 ps at ss, and the full match steers 161.8 and 124.5 mV.
+       ``ph_word`` on the extracted ``cam_word`` and ``ml_balance`` are
+       not built yet.
    * - 6
      - Clamp overlaps the enabled tree on slow CLK edges
      - With the clamp on CLKB and the tree and latch foot on CLK, at ss
@@ -108,7 +117,11 @@ the closed vertical budget of its section "Budgets that closed" as row T.
      - On the schematic word, slews of 0.05, 0.5 and 2.5 ns at tt and ss,
        nominal and under mismatch, gave no wrong evaluation, and the
        steer and ENT to ENL delay hardly moved. The gate states 2.5 ns
-       (``dcsl_sense_ph`` notes). The extracted gate is not built yet.
+       (``dcsl_sense_ph`` notes). With the extracted gate in the same
+       word, slews of 0.05 ns (the ``word`` stage of ``make check``), 0.5
+       and 2.5 ns gave no wrong evaluation at tt and ss, and the ENT to
+       ENL delay moved by under 4 ps. Mismatch samples on the extracted
+       gate come with ``cam_word``.
    * - 7
      - Balance tolerance set from one side only
      - Extra capacitance on OUT helps the full match, so a study that steps

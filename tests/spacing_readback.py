@@ -4,9 +4,9 @@ import sys
 
 import klayout.db as db
 
-PAIRS = ["X0/nmos:X2/nmos", "X1/nmos:X3/nmos", "X0/pmos:X2/pmos", "X1/pmos:X3/pmos",
-         "X0/pmos:X1/nmos", "X1/pmos:X2/nmos", "X2/pmos:X3/nmos", "X3/pmos:X0/nmos"]
-ELEMENT_PITCH_UM = 0.255
+# Half a contact and Cnt_f put a gate this far from the diffusion beside it, before half its length
+CONTACT_TO_GATE_UM = 0.19
+LEAST_LENGTH_UM = 0.13
 TOLERANCE_UM = 0.002
 
 
@@ -27,22 +27,24 @@ def probes(source):
     """Point of each source or drain of the symbolic rows, by NET/nmos or NET/pmos, in um along x."""
     found = {}
     for line in open(source):
-        match = re.match(r"\s*row\s+\S+\s+(nmos|pmos)\s+at\s+(\S+)\s+width\s+(\S+)\s*:\s*(.*)", line.split("#")[0])
+        match = re.match(r"\s*row\s+\S+\s+(nmos|pmos)\s+at\s+(\S+)\s+width\s+\S+(?:\s+length\s+(\S+))?\s*:\s*(.*)",
+                         line.split("#")[0])
         if not match:
             continue
         kind, at, elements = match[1], float(match[2]), match[4].split()
+        pitch = CONTACT_TO_GATE_UM + float(match[3] or LEAST_LENGTH_UM) / 2
         for k in range(0, len(elements), 2):
             if elements[k] != "~":
-                found.setdefault(f"{elements[k]}/{kind}", []).append(at + k * ELEMENT_PITCH_UM)
+                found.setdefault(f"{elements[k]}/{kind}", []).append(at + k * pitch)
     return found
 
 
-def cisla_spacings(cisla, rules, source):
-    run = subprocess.run([cisla, "spacing", "--rules", rules, source, *PAIRS], capture_output=True, text=True)
+def cisla_spacings(cisla, rules, source, pairs):
+    run = subprocess.run([cisla, "spacing", "--rules", rules, source, *pairs], capture_output=True, text=True)
     if run.returncode != 0:
         raise Mismatch(f"cisla spacing failed: {run.stderr.strip()}")
     values = dict(re.findall(r"^(\S+) = (\S+)$", run.stdout, re.M))
-    missing = [pair for pair in PAIRS if pair not in values]
+    missing = [pair for pair in pairs if pair not in values]
     if missing:
         raise Mismatch(f"cisla printed no spacing for {', '.join(missing)}")
     return {pair: float(value) for pair, value in values.items()}
@@ -83,12 +85,14 @@ def least_distance(first, second, dbu):
     return min(distances) * dbu
 
 
-def main(gds, source, cisla, rules, layers):
-    expected = cisla_spacings(cisla, rules, source)
+def main(gds, source, cisla, rules, layers, *pairs):
+    if not pairs:
+        raise Mismatch("no pair to measure")
+    expected = cisla_spacings(cisla, rules, source, pairs)
     pieces, half, dbu = diffusions(gds, layers)
     points = probes(source)
     worst = 0.0
-    for pair in PAIRS:
+    for pair in pairs:
         first, second = pair.split(":")
         if first not in points or second not in points:
             raise Mismatch(f"the source has no row for {pair}")
@@ -98,12 +102,14 @@ def main(gds, source, cisla, rules, layers):
         worst = max(worst, abs(measured - expected[pair]))
         if abs(measured - expected[pair]) > TOLERANCE_UM:
             raise Mismatch(f"{pair}: cisla gives {expected[pair]:.3f} um, KLayout {measured:.3f} um")
-    print(f"largest difference {worst * 1000:.1f} nm over {len(PAIRS)} pairs")
+    print(f"largest difference {worst * 1000:.1f} nm over {len(pairs)} pairs")
 
 
 if __name__ == "__main__":
     try:
-        main(*sys.argv[1:6])
+        if len(sys.argv) < 6:
+            raise Mismatch("usage: spacing_readback.py GDS SOURCE CISLA RULES LAYERS PAIR...")
+        main(*sys.argv[1:])
     except (Mismatch, OSError, RuntimeError, TypeError) as error:
         print(f"spacing readback: {error}", file=sys.stderr)
         sys.exit(1)

@@ -414,7 +414,7 @@ private:
             const Coord low = std::max(fixed_rows[k - 1], t_.track_pitch - pitch);
             const Coord high = std::min(fixed_rows[k], t_.height - t_.track_pitch + pitch);
             const Coord count = (high - low) / pitch - 1;
-            for (Coord n = 1; n <= count; ++n) ys.push_back(low + n * (high - low) / (count + 1));
+            for (Coord n = 1; n <= count; ++n) ys.push_back(on_grid(low + n * (high - low) / (count + 1), first));
         }
         // Upper metal runs only on the diffusion columns, and on columns a least-gate diffusion pitch apart
         // across the gaps between them and the cell sides, so that it never crowds itself from the gate
@@ -496,6 +496,12 @@ private:
             }
             if (shape.layer == via_cut) cell_.shapes.add(layer::via1, shape.rect);
         }
+    }
+
+    // Nearest point of the manufacturing grid, below on a tie
+    Coord on_grid(Coord value, int line) const {
+        const Coord grid = rule("grid", line);
+        return (value + (grid - 1) / 2) / grid * grid;
     }
 
     bool declared_pin(const std::string& net) const {
@@ -607,10 +613,11 @@ private:
                 std::vector<boost::polygon::polygon_90_with_holes_data<Coord>> risers;
                 merged.get(risers);
                 for (const auto& riser : risers) {
-                    Rect box;
-                    boost::polygon::extents(box, riser);
-                    cell_.labels.push_back({layer::metal2_text, (boost::polygon::xl(box) + boost::polygon::xh(box)) / 2,
-                                            (boost::polygon::yl(box) + boost::polygon::yh(box)) / 2, pin.net});
+                    Region piece;
+                    piece.insert(riser);
+                    std::vector<Rect> parts;
+                    piece.get_rectangles(parts);
+                    cell_.labels.push_back(label_on(largest(parts), layer::metal2_text, pin.net));
                 }
                 continue;
             }
@@ -628,14 +635,22 @@ private:
             cell_.pins.push_back({pin.net, direction, "SIGNAL", "Metal1", rects});
             cell_.shapes.add(layer::metal1_pin, merged);
 
-            // Label the widest piece at its centre
-            const Rect* best = &rects.front();
-            for (const auto& r : rects) {
-                if (height_of(r) * width_of(r) > height_of(*best) * width_of(*best)) best = &r;
-            }
-            cell_.labels.push_back({layer::metal1_text, (boost::polygon::xl(*best) + boost::polygon::xh(*best)) / 2,
-                                    (boost::polygon::yl(*best) + boost::polygon::yh(*best)) / 2, pin.net});
+            cell_.labels.push_back(label_on(largest(rects), layer::metal1_text, pin.net));
         }
+    }
+
+    // A label sits at the centre of the largest rectangle of its metal, since the centre of a bent riser's
+    // extent can lie off the metal
+    static const Rect& largest(const std::vector<Rect>& rects) {
+        const Rect* best = &rects.front();
+        for (const auto& r : rects) {
+            if (height_of(r) * width_of(r) > height_of(*best) * width_of(*best)) best = &r;
+        }
+        return *best;
+    }
+
+    static Label label_on(const Rect& r, const std::string& layer, const std::string& net) {
+        return {layer, (boost::polygon::xl(r) + boost::polygon::xh(r)) / 2, (boost::polygon::yl(r) + boost::polygon::yh(r)) / 2, net};
     }
 
     // A pin track runs up the middle of each site, where the router's Metal2 tracks reach down, and a pin holds

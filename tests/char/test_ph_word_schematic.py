@@ -3,23 +3,28 @@ import io
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
+import characterise
 import ngspice
 import ph_word_schematic as bench
 
 CASES = Path(__file__).resolve().parents[1] / "cases" / "ph_word"
+SCHEMATIC = bench.ROOT / "cells" / bench.CELL / f"{bench.CELL}.spice"
+BIT_SCHEMATIC = bench.ROOT / "cells" / bench.BIT_CELL / f"{bench.BIT_CELL}.spice"
+REORDERED = CASES / "reordered_ports.spice"
 TT = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25}
 VDD = TT["vdd"]
 MARGIN = bench.TOLERANCE * VDD
 
 
-def clean_values():
+def clean_values(vdd=VDD):
     """MATCH and MISS of every evaluation on the rails they should reach."""
     values = {}
     for index, (_, key) in enumerate(bench.CASES):
         match = key == bench.STORED
-        values[f"case{index}_match"] = VDD if match else 0.0
-        values[f"case{index}_miss"] = 0.0 if match else VDD
+        values[f"case{index}_match"] = vdd if match else 0.0
+        values[f"case{index}_miss"] = 0.0 if match else vdd
     return values
 
 
@@ -60,13 +65,19 @@ class Evaluations(unittest.TestCase):
                           "evaluation 2 (miss_bit0, a miss): MATCH at 0.121 V"])
 
 
+def run_values(vdd=VDD):
+    """Every value of a clean run of the word, without the path currents."""
+    values = clean_values(vdd)
+    values.update({"ent_to_enl": 2.4e-10, "ml_max": 0.25, "mlr_max": 0.22})
+    for index in bench.STEER_CASES:
+        values.update({f"case{index}_steer": 0.1, f"case{index}_resolve": 1e-10, f"case{index}_delay": 5e-10})
+    return values
+
+
 class Figures(unittest.TestCase):
     def values(self, mismatch, reference):
-        values = clean_values()
-        values.update({"ent_to_enl": 2.4e-10, "ml_max": 0.25, "mlr_max": 0.22,
-                       "mismatch_path": mismatch, "reference_path": reference})
-        for index in bench.STEER_CASES:
-            values.update({f"case{index}_steer": 0.1, f"case{index}_resolve": 1e-10, f"case{index}_delay": 5e-10})
+        values = run_values()
+        values.update({"mismatch_path": mismatch, "reference_path": reference})
         return values
 
     def test_path_ratio(self):
@@ -103,12 +114,123 @@ class Inputs(unittest.TestCase):
         self.assertIn("absent.spice", stderr.getvalue())
 
 
+class GateNetlist(unittest.TestCase):
+    def instance(self, gate):
+        text, _ = bench.deck(TT, gate, BIT_SCHEMATIC, bench.Clock(bench.NOMINAL_SLEW_NS))
+        return [line for line in text.splitlines() if line.startswith("xsense ")]
+
+    def test_schematic_order(self):
+        self.assertEqual(self.instance(SCHEMATIC), ["xsense clk ml mlr match miss vdd 0 dcsl_sense_ph"])
+
+    def test_ports_in_another_order_connect_by_name(self):
+        self.assertEqual(bench.gate_ports(REORDERED), ["VSS", "MATCH", "CLK", "VDD", "MLR", "MISS", "ML"])
+        self.assertEqual(self.instance(REORDERED), ["xsense 0 match clk vdd mlr miss ml dcsl_sense_ph"])
+
+    def test_missing_port_fails(self):
+        with self.assertRaisesRegex(characterise.CharacterisationError,
+                                    "has ports CLK ML MATCH MISS VDD VSS, not CLK ML MLR MATCH MISS VDD VSS in any order"):
+            bench.gate_ports(CASES / "missing_port.spice")
+
+    def test_extra_port_fails(self):
+        with self.assertRaisesRegex(characterise.CharacterisationError, "has ports CLK ML MLR MATCH MISS VDD VSS ENL, not"):
+            bench.gate_ports(CASES / "extra_port.spice")
+
+    def test_missing_file_fails(self):
+        with self.assertRaisesRegex(characterise.CharacterisationError, "cannot read .*absent.spice"):
+            bench.gate_ports(CASES / "absent.spice")
+
+    def test_netlist_cut_short_fails(self):
+        with self.assertRaisesRegex(bench.BenchError, "no complete .subckt dcsl_sense_ph"):
+            bench.gate_ports(CASES / "truncated.spice")
+
+    def test_binary_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            garbled = Path(folder) / "garbled.spice"
+            garbled.write_bytes(bytes(range(128, 256)) * 4)
+            with self.assertRaisesRegex(characterise.CharacterisationError, "not a text netlist"):
+                bench.gate_ports(garbled)
+
+    def test_unnamed_probe_net_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            unnamed = Path(folder) / "unnamed.spice"
+            unnamed.write_text(REORDERED.read_text().replace(" enl ", " a_412_88# "))
+            with self.assertRaisesRegex(bench.BenchError, "no net ENL"):
+                bench.gate_ports(unnamed)
+
+
+class SerialPool:
+    """Runs the jobs in this process, in order."""
+    def __init__(self, max_workers):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *details):
+        return False
+
+    def map(self, function, jobs):
+        return [function(job) for job in jobs]
+
+
+class Main(unittest.TestCase):
+    def run_main(self, arguments):
+        """Exit status, printed lines and the gate and path deck of each run, with measure standing in for ngspice."""
+        calls = []
+
+        def measure(corner, gate, bit_schematic, clock, folder, paths=None, seed=None):
+            calls.append((corner["name"], Path(gate), paths))
+            values = run_values(corner["vdd"])
+            if paths:
+                values.update({"mismatch_path": 80e-6, "reference_path": 40e-6})
+            return values, 1.0
+
+        stdout, stderr = io.StringIO(), io.StringIO()
+        with tempfile.TemporaryDirectory() as folder, \
+                mock.patch.object(bench, "ProcessPoolExecutor", SerialPool), mock.patch.object(bench, "measure", measure), \
+                contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
+            status = bench.main([*arguments, "--work", folder, "--jobs", "1"])
+        return status, stdout.getvalue().splitlines(), stderr.getvalue(), calls
+
+    def test_other_gate_runs_without_path_study(self):
+        status, lines, _, calls = self.run_main(["--gate-netlist", str(REORDERED)])
+        self.assertEqual(status, 0)
+        self.assertEqual(calls, [("tt", REORDERED, None), ("ss", REORDERED, None)])
+        self.assertIn(f"gate_netlist = {REORDERED}", lines)
+        self.assertIn("ph_paths not run, since the path study needs the named devices of the gate schematic", lines)
+        self.assertFalse([line for line in lines if "ph_paths." in line], lines)
+
+    def test_sigma_comes_from_the_schematic(self):
+        sigma = f"latch_sigma_mv = {bench.latch_sigma_mv(SCHEMATIC):.2f}"
+        _, lines, _, _ = self.run_main(["--gate-netlist", str(REORDERED)])
+        self.assertIn(sigma, lines)
+        with self.assertRaisesRegex(bench.BenchError, "no device XT6"):
+            bench.latch_sigma_mv(REORDERED)
+
+    def test_schematic_as_gate_keeps_the_path_study(self):
+        status, lines, _, calls = self.run_main(["--gate-netlist", str(SCHEMATIC)])
+        self.assertEqual(status, 0)
+        self.assertEqual([(name, gate) for name, gate, _ in calls], [("tt", SCHEMATIC), ("ss", SCHEMATIC)])
+        self.assertTrue(all(paths for _, _, paths in calls), calls)
+        self.assertIn("tt.ph_paths.ratio = 2.00", lines)
+
+    def test_samples_of_another_gate_are_refused(self):
+        status, lines, errors, calls = self.run_main(["--gate-netlist", str(REORDERED), "--samples", "2"])
+        self.assertEqual((status, lines, calls), (1, [], []))
+        self.assertEqual(errors.splitlines(), [f"ph_word_schematic: --samples runs on the gate schematic only, not on {REORDERED}"])
+
+    def test_gate_with_an_extra_port_stops_the_bench(self):
+        status, lines, errors, calls = self.run_main(["--gate-netlist", str(CASES / "extra_port.spice")])
+        self.assertEqual((status, lines, calls), (1, [], []))
+        self.assertEqual(len(errors.splitlines()), 1)
+        self.assertIn("extra_port.spice: dcsl_sense_ph has ports", errors)
+
+
 class Simulation(unittest.TestCase):
     def test_swapped_outputs_fail_every_evaluation(self):
-        bit = bench.ROOT / "cells" / bench.BIT_CELL / f"{bench.BIT_CELL}.spice"
         with tempfile.TemporaryDirectory() as folder:
-            values, _ = bench.measure(TT, CASES / "swapped_outputs.spice", bit, bench.Clock(bench.NOMINAL_SLEW_NS),
-                                      ngspice.prepare(folder))
+            values, _ = bench.measure(TT, CASES / "swapped_outputs.spice", BIT_SCHEMATIC,
+                                      bench.Clock(bench.NOMINAL_SLEW_NS), ngspice.prepare(folder))
         wrong = bench.wrong_evaluations(values, VDD)
         self.assertEqual(len(wrong), len(bench.CASES))
         self.assertTrue(all("MATCH" in line and "MISS" in line for line in wrong), wrong)

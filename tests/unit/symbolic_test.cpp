@@ -4,6 +4,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -330,4 +331,47 @@ TEST(Symbolic, MetalAtHalfSpaceFromCellSideIsAccepted) {
 
 TEST(Symbolic, FullFingersWithPadsAboveTheirGatesAreAccepted) {
     EXPECT_EQ(refusal("full_fingers.sym"), "accepted");
+}
+
+// DRAWN SENSE GATE
+// The sense gate's row-line risers bend around other nets, and its spread tracks fall between the fixed rows
+
+namespace {
+
+const Cell& sense_gate() {
+    static const Cell cell = [] {
+        const Template tmpl = Template::from_rules(rules());
+        return compile_cell(load_symbolic(root + "/cells/dcsl_sense_ph/dcsl_sense_ph.sym"), rules(), tmpl);
+    }();
+    return cell;
+}
+
+}  // namespace
+
+TEST(Symbolic, EveryLabelOfTheSenseGateSitsOnItsMetal) {
+    const Cell& cell = sense_gate();
+    ASSERT_FALSE(cell.labels.empty());
+    for (const Label& label : cell.labels) {
+        const std::string drawing = label.layer.substr(0, label.layer.find('.')) + ".drawing";
+        std::vector<Rect> rects;
+        cell.shapes.on(drawing).get_rectangles(rects);
+        const bool on_metal = std::any_of(rects.begin(), rects.end(), [&](const Rect& r) {
+            return boost::polygon::contains(r, boost::polygon::point_data<Coord>(label.x, label.y));
+        });
+        EXPECT_TRUE(on_metal) << label.text << " at " << label.x << ", " << label.y << " on " << label.layer;
+    }
+}
+
+TEST(Symbolic, EveryShapeOfTheSenseGateIsOnTheManufacturingGrid) {
+    const Cell& cell = sense_gate();
+    const Coord grid = rules().dbu("grid");
+    for (const std::string& layer : cell.shapes.layers()) {
+        std::vector<Rect> rects;
+        cell.shapes.on(layer).get_rectangles(rects);
+        for (const Rect& r : rects) {
+            for (Coord value : {boost::polygon::xl(r), boost::polygon::yl(r), boost::polygon::xh(r), boost::polygon::yh(r)}) {
+                EXPECT_EQ(value % grid, 0) << layer << " edge at " << value << " nm";
+            }
+        }
+    }
 }

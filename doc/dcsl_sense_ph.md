@@ -1,6 +1,6 @@
 # dcsl_sense_ph
 
-`dcsl_sense_ph` senses the match line of one CAM word. It compares the pull-down on the match line ML, one conducting compare stack per mismatching bit, with a reference stack of about half that strength on the reference line MLR, and latches the answer on MATCH and MISS. It is the precharge-high gate of "Differential Current Switch Logic: A Low Power DCVS Logic Family", section "Differential Current Switch Logic", Figure 1, and the schematic keeps the report's device names T1 to T12. This note records the schematic sizing on a word of eight `cam_bit` schematics. There is no layout yet.
+`dcsl_sense_ph` senses the match line of one CAM word. It compares the pull-down on the match line ML, one conducting compare stack per mismatching bit, with a reference stack of about half that strength on the reference line MLR, and latches the answer on MATCH and MISS. It is the precharge-high gate of "Differential Current Switch Logic: A Low Power DCVS Logic Family", section "Differential Current Switch Logic", Figure 1, and the schematic keeps the report's device names T1 to T12. This note records the schematic sizing on a word of eight `cam_bit` schematics, the layout, and the same word run with the extracted gate.
 
 ## Circuit
 
@@ -84,6 +84,8 @@ How the sizes were chosen:
 
 The clock has a 0.05 ns slew (20% to 80%), a high phase of 1.1 ns and a low phase of 0.6 ns, 50% to 50%. The section on clock phases below shows why.
 
+`--gate-netlist PATH` runs another netlist of the gate in the word, such as the one `signoff extract` writes, in place of the schematic. The bench connects it by port name, so its ports may come in any order, but they must be CLK, ML, MLR, MATCH, MISS, VDD and VSS with none missing and none added. The netlist must also keep the nets OUT, OUTB, ENT and ENL, which the deck probes. The latch offset still comes from the schematic. The path study rewrites the schematic's named devices, so with another netlist the bench leaves it out and refuses `--samples`. The report names the gate netlist that ran. A copy of the schematic with its ports reordered and its devices renamed X0 to X38 gave the same figures as the schematic at tt and ss.
+
 ## Results at tt and ss
 
 From `python3 benches/ph_word_schematic.py --samples 30 --sample-corners tt ss --jobs 6`.
@@ -162,8 +164,63 @@ Each slew widens both phases by its longer ramp, so CLK spends the same time at 
 
 The steered difference of the full match and the delay from ENT to ENL hardly move with the slew. The gate's phases come from its own generator, not from the shape of CLK, so the clamp, the tree and the latch foot switch in the same order whatever the edge. The gate supports a CLK slew of 2.5 ns, the largest we ran. The one-bit mismatch gains steering at the slower slews because the low phase, counted from the 50% points, is longer there.
 
+## Layout
+
+CISLA draws the gate from `cells/dcsl_sense_ph/dcsl_sense_ph.sym` on the row template, and its grid router wires the nets that the source leaves open. It is an array leaf, so its LEF says CLASS BLOCK.
+
+| Item | Value |
+|---|---|
+| Size | 61 sites, 29.28 by 5.04 um, 147.57 um2 |
+| Core | T1 to T11 mirrored about the VSS contact of the foot T10 at x = 6.72, the OUT half on the left |
+| Output inverters | MISS at the left end of the core, MATCH at the right end, mirrored |
+| Phase generator | right of the core, in the order ENT, ENTB, CLKBUF, the delay chain, the ENL NOR, CLKB |
+| Line devices | T12a and T12b in one strip under the CLKB half of the NOR, the replica and reference in one strip at the right end, mirrored about their shared source |
+| Routing | Metal1 and Metal2 with Via1, Metal2 on the diffusion columns only |
+
+The signoff figure `dcsl_sense_ph.area_um2` is 169.84 um2, since signoff measures a block over all its drawn layers, the wells' overhang of the cell edge included.
+
+- Each inverter of the generator has its NMOS and PMOS gates in one column, so its input and its output are each one straight Metal1 wire. The long devices of the delay chain have their own pitch, and their strips are offset so that the drains still line up.
+- Fingers of one net in a strip share one poly strap and one pad. A pad sits beside its gate, towards a source, wherever a drain next to it must rise through the pad band.
+- The source draws every local link by hand: the inverters, the links between stages, node A, node B, the foot's F links, the vertical OUT and OUTB wires of T6 to T1 and T7 to T4, and the CLKBUF bar across the centre to both precharge pads. The router wires only OUT, OUTB, ENT, ENL, CLKB, CLKBUF, STACK, F, DELAY3 and the risers of ML and MLR, in under 15 s.
+- ML and MLR reach the row's Metal3 lines as in `cam_bit`, ML at y = 1.26 and MLR at y = 0.84, each piece with a Metal2 riser. The lines join the pieces, so the clamps and the reference strip sit next to the generator that drives them.
+
+The core is placed mirror-symmetric, but the router's wiring is not. After `signoff extract`, the wiring capacitance is 7.61 fF on OUT and 7.57 fF on OUTB, and 1.66 fF on ML and 1.53 fF on MLR. These are the sums of the `Cw` capacitors on each net in `build/extracted/dcsl_sense_ph.spice` of `make check`. The balance check and its tolerance study are not built yet.
+
+OUT and OUTB lie 2.940 um apart between their NMOS diffusions and between their PMOS diffusions, and 3.567 um apart across the wells. `cisla spacing` prints these figures in the `output spacing` stage of `make check`, and `tests/spacing_readback.py` measures the same pairs on the GDS with KLayout and agrees to the nanometre.
+
+signoff's `drc`, `lvs`, `pex`, `lef` and `original` pass for the gate in `make check`. Its logic is left to the word bench on `cam_word`, which is not built yet, and `cells/dcsl_sense_ph/dcsl_sense_ph.v` is its model for the word's Verilog.
+
+## Extracted gate in the word
+
+The `word` stage of `make check` runs `benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice`, the word of eight `cam_bit` schematics with the extracted gate in place of its schematic. Without mismatch samples and path study, as the word bench section explains.
+
+| Figure | tt | ss |
+|---|---|---|
+| `wrong`, 16 evaluations | 0 | 0 |
+| `ent_to_enl_ps` | 279.13 | 466.27 |
+| `full_match.steer_mv` | 161.81 | 124.47 |
+| `full_match.resolve_ps` | 102.85 | 194.18 |
+| `full_match.clk_to_output_ps`, CLK to MATCH | 557.78 | 927.31 |
+| `miss_bit7.steer_mv` | 166.05 | 152.75 |
+| `miss_bit7.resolve_ps` | 85.77 | 145.38 |
+| `miss_bit7.clk_to_output_ps`, CLK to MISS | 537.37 | 876.60 |
+
+The wiring slows the generator, so ENL trails ENT by 42 ps more at tt and 77 ps more at ss than on the schematic. The paths steer for that much longer, and both cases gain steering. The outputs arrive 60 to 110 ps later, still inside the high phase of 1.1 ns at ss.
+
+We ran the extracted gate at the slower CLK slews once, without mismatch samples.
+
+| CLK slew (ns) | Command | Corner | `wrong` | `full_match.steer_mv` | `miss_bit7.steer_mv` | `ent_to_enl_ps` |
+|---|---|---|---|---|---|---|
+| 0.5 | `python3 benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice --slew 0.5 --jobs 2` | tt | 0 | 161.37 | 170.22 | 277.98 |
+| 0.5 | same | ss | 0 | 124.94 | 166.22 | 465.24 |
+| 2.5 | `python3 benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice --slew 2.5 --jobs 2` | tt | 0 | 160.58 | 173.39 | 276.64 |
+| 2.5 | same | ss | 0 | 124.58 | 168.51 | 462.87 |
+
+As on the schematic, the steering and the ENT to ENL delay hardly move with the slew.
+
 ## Open points
 
-- The ENT to ENL delay at ss is above the plan's estimate of 200 to 300 ps. The chain slows with the corner like the rest of the gate, and a shorter one steers less at both corners.
+- The ENT to ENL delay at ss is above the plan's estimate of 200 to 300 ps, and the extracted gate adds to it at both corners. The chain slows with the corner like the rest of the gate, and a shorter one steers less at both corners.
 - The mismatch spread of `steer_mv` leaves the least margin at ss, where one sample of thirty fell below four latch sigmas while still deciding right.
-- The figures are schematic only. The bench does not yet toggle the search lines and a stored bit after evaluation, so `lockout_mv` is not measured.
+- The path ratio and the mismatch samples ran on the schematic word only. They come on the extracted `cam_word` with the `ph_word` and `ph_paths` benches.
+- The bench does not yet toggle the search lines and a stored bit after evaluation, so `lockout_mv` is not measured.
