@@ -1,4 +1,5 @@
 CELLS := inv_x1 tie tap fill_x1 fill_x2 fill_x4 cam_bit dcsl_sense_ph
+ARRAYS := cam_word
 BUILD := build
 CISLA := $(BUILD)/cisla/cisla
 JOBS ?= $(shell nproc)
@@ -12,8 +13,8 @@ KIT_INVERTER := sg13g2_inv_1
 LIBERTY := $(CORNERS:%=lib/cisla_%.lib)
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
-LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/cisla_site.lef
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds) $(ARRAYS:%=$(BUILD)/gds/%.gds)
+LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(ARRAYS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/cisla_site.lef
 
 # Runs a stage and prints its wall time, keeping its exit status
 define stage
@@ -35,7 +36,7 @@ cisla: setup
 	$(call stage,build,cmake -S . -B $(BUILD)/cisla -DCMAKE_BUILD_TYPE=Release > /dev/null && cmake --build $(BUILD)/cisla --target cisla -j $(JOBS))
 
 tables: setup
-	$(call stage,tables,$(PYTHON) rules/make_tables.py --check)
+	$(call stage,tables,$(PYTHON) rules/make_tables.py --check && $(PYTHON) scripts/array_netlist.py --check cells/cam_word/cam_word.array)
 
 # LAYOUTS AND LEF
 layouts: cisla tables
@@ -45,6 +46,12 @@ layouts: cisla tables
 $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: cells/$$*/$$*.sym $(CISLA) $(RULES) $(LAYERS)
 	@mkdir -p $(BUILD)/gds $(BUILD)/lef
 	$(CISLA) cell --rules $(RULES) --layers $(LAYERS) --gds $(BUILD)/gds/$*.gds --lef $(BUILD)/lef/$*.lef $<
+
+# An array is tiled from its leaves' sources, which it compiles again
+$(BUILD)/gds/cam_word.gds $(BUILD)/lef/cam_word.lef: cells/cam_word/cam_word.array cells/cam_bit/cam_bit.sym \
+		cells/dcsl_sense_ph/dcsl_sense_ph.sym $(CISLA) $(RULES) $(LAYERS)
+	@mkdir -p $(BUILD)/gds $(BUILD)/lef
+	$(CISLA) array --rules $(RULES) --layers $(LAYERS) --gds $(BUILD)/gds/cam_word.gds --lef $(BUILD)/lef/cam_word.lef $<
 
 $(BUILD)/lef/cisla_site.lef: $(CISLA) $(RULES)
 	@mkdir -p $(BUILD)/lef
@@ -58,7 +65,7 @@ update-lef: layouts
 # Characterised on the netlists that signoff extract writes, the ones that signoff simulates again. The Verilog
 # delays come from the committed Liberty, so that a rebuilt model differs only when the committed tables do.
 views: layouts
-	$(call stage,extract,signoff extract signoff/cisla.toml $(CELLS) $(KIT_INVERTER))
+	$(call stage,extract,signoff extract signoff/cisla.toml $(CELLS) $(ARRAYS) $(KIT_INVERTER))
 	$(call stage,characterise,$(PYTHON) char/characterise.py --jobs $(JOBS))
 	$(call stage,verilog,$(PYTHON) char/verilog.py --typical $(firstword $(LIBERTY)) $(addprefix --lib ,$(wordlist 2,9,$(LIBERTY))))
 

@@ -29,10 +29,12 @@ TOLERANCE = 0.1          # share of the supply MATCH or MISS may lie from its ex
 OUTPUT_LOAD_FF = 5       # a match latch input and its wire on each of MATCH and MISS
 
 # Match-line wire
-# Bit 0 sits next to the sense gate and bit 7 at the far end. Both per-length values are the
-# kit's OpenROAD RC fit for Metal3, from its LibreLane configuration.
-CELL_PITCH_UM = 12.5
-METAL3_FF_PER_UM = 0.183
+# Bit 0 sits next to the sense gate and bit 7 at the far end, each cell 13.44 um wide. The
+# capacitance is the extracted cam_word's 67.10 fF on ML spread over the eight cells, most of it to
+# the lines 0.22 um beside it. The resistance is the kit's OpenROAD RC fit for Metal3, from its
+# LibreLane configuration.
+CELL_PITCH_UM = 13.44
+METAL3_FF_PER_UM = 0.624
 METAL3_OHM_PER_UM = 1.54
 
 # Timing in ns
@@ -40,7 +42,7 @@ METAL3_OHM_PER_UM = 1.54
 # ramp, so CLK spends the same time at each rail whatever its slew.
 SLEW_SHARE = 0.6         # 20% to 80% of a linear ramp
 NOMINAL_SLEW_NS = 0.05
-HIGH_NS = 1.1
+HIGH_NS = 1.4
 LOW_NS = 0.6
 RAMP_NS = 0.05
 SEARCH_RAMP_NS = 0.1
@@ -142,20 +144,23 @@ def latch_sigma_mv(schematic):
 
 # STIMULUS
 class Clock:
-    def __init__(self, slew_ns, high_ns=HIGH_NS, low_ns=LOW_NS):
+    """With hold_ns, CLK stays high for that long after the end of each evaluation."""
+    def __init__(self, slew_ns, high_ns=HIGH_NS, low_ns=LOW_NS, hold_ns=0.0):
         self.ramp = slew_ns / SLEW_SHARE
         widen = self.ramp - NOMINAL_SLEW_NS / SLEW_SHARE
         self.high = high_ns + widen
         self.low = low_ns + widen
-        self.rises = [FIRST_RISE_NS + i * (self.high + self.low) for i in range(len(CASES))]
-        self.end = self.rises[-1] + self.high + self.low
+        self.hold = hold_ns
+        period = self.high + self.hold + self.low
+        self.rises = [FIRST_RISE_NS + i * period for i in range(len(CASES))]
+        self.end = self.rises[-1] + period
 
     def fall(self, index):
-        return self.rises[index] + self.high
+        return self.rises[index] + self.high + self.hold
 
     def sample(self, index):
-        """The end of evaluation, where CLK starts to fall."""
-        return self.fall(index) - self.ramp / 2
+        """The end of evaluation, where CLK starts to fall unless it is held."""
+        return self.rises[index] + self.high - self.ramp / 2
 
     def source(self, vdd):
         points = [(0.0, 0.0)]
@@ -171,7 +176,10 @@ def pwl(points):
 
 
 def steps(events, vdd, ramp):
-    """A piecewise-linear source from (time in ns, level 0 or 1) pairs, each change a ramp."""
+    """A piecewise-linear source from (time in ns, level 0 or 1) pairs, each change a ramp, or a
+    constant one from a single pair."""
+    if len(events) == 1:
+        return f"{events[0][1] * vdd}"
     points = [(0.0, events[0][1])]
     for time, level in events[1:]:
         if level != points[-1][1]:
@@ -191,32 +199,52 @@ def search_events(clock, bit):
     return sl, slb
 
 
+def waveforms(clock):
+    """WL, BL, SL and SLB as (time in ns, level) pairs: the write of the stored word, then the case list."""
+    events = {"wl": [(0.0, 0), (WL_RISE_NS, 1), (WL_FALL_NS, 0)]}
+    for bit in range(BITS):
+        events[f"bl{bit}"] = [(0.0, (STORED >> bit) & 1)]
+        events[f"sl{bit}"], events[f"slb{bit}"] = search_events(clock, bit)
+    return events
+
+
+def held_waveforms(key):
+    """WL held high over the stored word, and the search lines held at one key."""
+    events = {"wl": [(0.0, 1)]}
+    for bit in range(BITS):
+        level = (key >> bit) & 1
+        events[f"bl{bit}"] = [(0.0, (STORED >> bit) & 1)]
+        events[f"sl{bit}"], events[f"slb{bit}"] = [(0.0, level)], [(0.0, 1 - level)]
+    return events
+
+
+def source_lines(events, vdd):
+    """The supply and a source for each line of the waveforms, with BLB the complement of BL."""
+    lines = [f"vvdd vdd 0 {vdd}"]
+    for name, levels in events.items():
+        ramp = SEARCH_RAMP_NS if name.startswith("sl") else RAMP_NS
+        lines.append(f"v{name} {name} 0 {steps(levels, vdd, ramp)}")
+        if name.startswith("bl"):
+            complement = [(time, 1 - level) for time, level in levels]
+            lines.append(f"vblb{name[2:]} blb{name[2:]} 0 {steps(complement, vdd, ramp)}")
+    return lines
+
+
 # DECK
 def word_lines(vdd, key, clock=None):
-    """Supply, data, search lines and the eight bits. With a clock the search runs through the
-    case list over the match-line wire, without one the key is held."""
-    lines = [f"vvdd vdd 0 {vdd}"]
-    if clock:
-        lines.append(f"vwl wl 0 {steps([(0.0, 0), (WL_RISE_NS, 1), (WL_FALL_NS, 0)], vdd, RAMP_NS)}")
-    else:
-        lines.append(f"vwl wl 0 {vdd}")
+    """Sources and the eight bits. With a clock the search runs through the case list over the
+    match-line wire, without one the key is held."""
+    lines = source_lines(waveforms(clock) if clock else held_waveforms(key), vdd)
     segment_ohm = CELL_PITCH_UM * METAL3_OHM_PER_UM
     segment_ff = CELL_PITCH_UM * METAL3_FF_PER_UM
     for bit in range(BITS):
-        data = (STORED >> bit) & 1
-        lines += [f"vbl{bit} bl{bit} 0 {data * vdd}", f"vblb{bit} blb{bit} 0 {(1 - data) * vdd}"]
         if clock:
-            sl, slb = search_events(clock, bit)
-            lines += [f"vsl{bit} sl{bit} 0 {steps(sl, vdd, SEARCH_RAMP_NS)}",
-                      f"vslb{bit} slb{bit} 0 {steps(slb, vdd, SEARCH_RAMP_NS)}"]
             ml, mlr = f"ml{bit}", f"mlr{bit}"
             previous = ("ml", "mlr") if bit == 0 else (f"ml{bit - 1}", f"mlr{bit - 1}")
             lines += [f"rml{bit} {previous[0]} {ml} {segment_ohm:.4g}",
                       f"rmlr{bit} {previous[1]} {mlr} {segment_ohm:.4g}",
                       f"cml{bit} {ml} 0 {segment_ff:.4g}f", f"cmlr{bit} {mlr} 0 {segment_ff:.4g}f"]
         else:
-            level = (key >> bit) & 1
-            lines += [f"vsl{bit} sl{bit} 0 {level * vdd}", f"vslb{bit} slb{bit} 0 {(1 - level) * vdd}"]
             ml, mlr = "ml", "mlr"
         lines.append(f"xbit{bit} wl bl{bit} blb{bit} sl{bit} slb{bit} {ml} {mlr} vdd 0 {BIT_CELL}")
     return lines
@@ -242,29 +270,24 @@ def paths_deck(corner, bit_schematic, cell_copy):
     return "\n".join(lines) + "\n"
 
 
-def deck(corner, gate, bit_schematic, clock, paths=None, seed=None):
-    vdd = corner["vdd"]
-    middle = vdd / 2
-    lines = [f"* {CELL} word at {corner['name']}", *ngspice.header(corner)]
-    if seed is not None:
-        lines.append(f".option seed={seed}")
-    lines += [f".include {Path(bit_schematic).resolve()}", f".include {Path(gate).resolve()}"]
-    lines += word_lines(vdd, STORED, clock)
-
-    # Start from the complement of the stored word
-    # The write then flips every bit instead of settling latches that the operating point left at mid-rail.
+def start_levels(vdd, storage):
+    """An .ic line that starts every bit from the complement of the stored word, so that the write
+    flips every bit instead of settling latches that the operating point left at mid-rail.
+    storage(bit, node) names a stored node in the deck."""
     levels = []
     for bit in range(BITS):
         data = (STORED >> bit) & 1
-        levels += [f"v(xbit{bit}.{node})={(1 - data if node in ('x0', 'x2') else data) * vdd:.6g}"
+        levels += [f"v({storage(bit, node)})={(1 - data if node in ('x0', 'x2') else data) * vdd:.6g}"
                    for node in ("x0", "x1", "x2", "x3")]
-    lines.append(".ic " + " ".join(levels))
+    return ".ic " + " ".join(levels)
 
-    lines += [f"vclk clk 0 {clock.source(vdd)}",
-              f"xsense {' '.join(WORD_NETS[port] for port in gate_ports(gate))} {CELL}",
-              f"cmatch match 0 {OUTPUT_LOAD_FF}f", f"cmiss miss 0 {OUTPUT_LOAD_FF}f",
-              "bsteer steer 0 v=v(xsense.out)-v(xsense.outb)"]
 
+def evaluation_lines(clock, vdd, probe):
+    """The measures of every evaluation and their names. probe(net) names a net of the gate (OUT,
+    OUTB, ENT, ENL) or a line (ML, MLR) in the deck."""
+    middle = vdd / 2
+    lines = [f"bsteer steer 0 v=v({probe('out')})-v({probe('outb')})", "bapart apart 0 v=abs(v(steer))",
+             "bdecided decided 0 v=max(v(match),v(miss))"]
     names = []
     for index in range(len(CASES)):
         for output in ("match", "miss"):
@@ -272,25 +295,46 @@ def deck(corner, gate, bit_schematic, clock, paths=None, seed=None):
             names.append(f"case{index}_{output}")
 
     start = clock.rises[0] - clock.ramp / 2
-    lines += [f".meas tran ent_to_enl trig v(xsense.ent) val={middle:.6g} rise=1 td={start:.6g}n "
-              f"targ v(xsense.enl) val={middle:.6g} rise=1 td={start:.6g}n",
-              f".meas tran ml_max max v(ml) from={start:.6g}n to={clock.end:.6g}n",
-              f".meas tran mlr_max max v(mlr) from={start:.6g}n to={clock.end:.6g}n"]
+    lines += [f".meas tran ent_to_enl trig v({probe('ent')}) val={middle:.6g} rise=1 td={start:.6g}n "
+              f"targ v({probe('enl')}) val={middle:.6g} rise=1 td={start:.6g}n",
+              f".meas tran ml_max max v({probe('ml')}) from={start:.6g}n to={clock.end:.6g}n",
+              f".meas tran mlr_max max v({probe('mlr')}) from={start:.6g}n to={clock.end:.6g}n"]
     names += ["ent_to_enl", "ml_max", "mlr_max"]
 
     # Steering and resolution
-    # steer is OUT less OUTB, so a match resolves upward and a miss downward.
+    # steer is OUT less OUTB, so a match resolves upward and a miss downward. The resolution counts
+    # to the outputs lying half the supply apart either way, so that a wrong decision still gives a
+    # time and leaves its count to wrong. It is negative where the paths alone split the outputs
+    # before ENL. The delay runs to the first output that rises, for the same reason.
     for index in STEER_CASES:
-        match = CASES[index][1] == STORED
         start = clock.rises[index] - clock.ramp / 2
-        target = f"val={middle:.6g} rise=1" if match else f"val={-middle:.6g} fall=1"
-        output = "match" if match else "miss"
-        lines += [f".meas tran case{index}_steer find v(steer) when v(xsense.enl)={middle:.6g} rise=1 td={start:.6g}n",
-                  f".meas tran case{index}_resolve trig v(xsense.enl) val={middle:.6g} rise=1 td={start:.6g}n "
-                  f"targ v(steer) {target} td={start:.6g}n",
+        lines += [f".meas tran case{index}_steer find v(steer) when v({probe('enl')})={middle:.6g} rise=1 td={start:.6g}n",
+                  f".meas tran case{index}_resolve trig v({probe('enl')}) val={middle:.6g} rise=1 td={start:.6g}n "
+                  f"targ v(apart) val={middle:.6g} rise=1 td={start:.6g}n",
                   f".meas tran case{index}_delay trig v(clk) val={middle:.6g} rise=1 td={start:.6g}n "
-                  f"targ v({output}) val={middle:.6g} rise=1 td={start:.6g}n"]
+                  f"targ v(decided) val={middle:.6g} rise=1 td={start:.6g}n"]
         names += [f"case{index}_{kind}" for kind in ("steer", "resolve", "delay")]
+    return lines, names
+
+
+def gate_probe(net):
+    """The deck's name for a net of the gate or for a line."""
+    return net if net in ("ml", "mlr") else f"xsense.{net}"
+
+
+def deck(corner, gate, bit_schematic, clock, paths=None, seed=None):
+    vdd = corner["vdd"]
+    lines = [f"* {CELL} word at {corner['name']}", *ngspice.header(corner)]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [f".include {Path(bit_schematic).resolve()}", f".include {Path(gate).resolve()}"]
+    lines += word_lines(vdd, STORED, clock)
+    lines.append(start_levels(vdd, lambda bit, node: f"xbit{bit}.{node}"))
+    lines += [f"vclk clk 0 {clock.source(vdd)}",
+              f"xsense {' '.join(WORD_NETS[port] for port in gate_ports(gate))} {CELL}",
+              f"cmatch match 0 {OUTPUT_LOAD_FF}f", f"cmiss miss 0 {OUTPUT_LOAD_FF}f"]
+    measures, names = evaluation_lines(clock, vdd, gate_probe)
+    lines += measures
 
     lines += [".control", f"tran {STEP_PS}p {clock.end:.6g}n"]
     if paths:
@@ -332,13 +376,16 @@ def figures(values, vdd):
         result[f"{label}.resolve_ps"] = values[f"case{index}_resolve"] * 1e12
         result[f"{label}.clk_to_output_ps"] = values[f"case{index}_delay"] * 1e12
     if "mismatch_path" in values:
-        mismatch, reference = values["mismatch_path"], values["reference_path"]
-        if mismatch <= 0 or reference <= 0:
-            raise BenchError(f"path currents {mismatch:.3g} A and {reference:.3g} A, both must be positive")
-        result["ph_paths.mismatch_ua"] = mismatch * 1e6
-        result["ph_paths.reference_ua"] = reference * 1e6
-        result["ph_paths.ratio"] = mismatch / reference
+        paths = path_figures(values["mismatch_path"], values["reference_path"])
+        result.update({f"ph_paths.{name}": value for name, value in paths.items()})
     return result
+
+
+def path_figures(mismatch, reference):
+    """Both path currents in uA and their ratio, from the currents in A."""
+    if mismatch <= 0 or reference <= 0:
+        raise BenchError(f"path currents {mismatch:.3g} A and {reference:.3g} A, both must be positive")
+    return {"mismatch_ua": mismatch * 1e6, "reference_ua": reference * 1e6, "ratio": mismatch / reference}
 
 
 def measure(corner, gate, bit_schematic, clock, folder, paths=None, seed=None):

@@ -33,13 +33,13 @@ the closed vertical budget of its section "Budgets that closed" as row T.
      - A non-conducting replica of the reference stack on ML. The
        search-gated device sits next to the line in both the compare pair
        and the dummy pair.
-     - In part. The word's case list runs the full match first. On the
-       schematic word, and on the same word with the extracted
-       ``dcsl_sense_ph`` (the ``word`` stage of ``make check``), the full
-       match reads MATCH at tt and ss. The full match steers 161.8 mV at
-       tt and 124.5 mV at ss on the extracted gate (``dcsl_sense_ph``
-       notes). The ``ph_word`` bench on ``cam_word`` (rows ``ph_eval``
-       and ``ph_margin``) is not built yet.
+     - In part. The word's case list runs the full match first. The
+       ``ph_word`` bench on the extracted ``cam_word`` meets ``ph_eval``
+       at tt and ss, and the extracted gate in the schematic word (the
+       ``word`` stage of ``make check``) steers the full match 180.1 mV
+       at tt and 114.1 mV at ss. Under 30 mismatch samples at tt, 6 read
+       the full match as MISS, so ``ph_margin`` stays open
+       (``cam_word`` notes).
    * - 2
      - CI budget does not close
      - Characterising the macro, the word, the comparator and the latch
@@ -78,13 +78,10 @@ the closed vertical budget of its section "Budgets that closed" as row T.
      - medium
      - The margin is defined on the whole paths, and the reference is
        sized for a path ratio of 1.8 to 2.2 at tt and ss.
-     - In part. On the schematic word the paths conduct 78.9 and
-       41.1 uA at tt (ratio 1.92) and 42.3 and 20.4 uA at ss (2.08), from
-       ``benches/ph_word_schematic.py`` (``dcsl_sense_ph`` notes). The
-       path study needs the schematic's device names, so the ``word``
-       stage of ``make check`` does not run it on the extracted gate. The
-       extracted ``ph_paths`` bench on ``cam_word`` (row
-       ``ph_path_ratio``) is not built yet.
+     - ``ph_paths`` on the extracted ``cam_word`` gives 78.91 and
+       41.05 uA at tt (ratio 1.92) and 42.32 and 20.36 uA at ss (2.08),
+       row ``ph_path_ratio`` in ``make check`` (``cam_word`` notes). The
+       schematic word gives the same currents.
    * - 5
      - Latch decides on charge sharing, not on the tree
      - At ss the clamped 28 fF match line pulls OUT and OUTB equally to
@@ -95,15 +92,14 @@ the closed vertical budget of its section "Budgets that closed" as row T.
      - ENL enables the latch foot after the tree. T2, T3, T6 and T7 are
        sized for an offset sigma below a quarter of the steered difference
        at ENL. The capacitances of ML and MLR are compared.
-     - In part. On the schematic word ENL trails ENT by 238 ps at tt
-       and 389 ps at ss, and the full match steers 126.8 and 93.1 mV
-       against four latch sigmas of 39.1 mV. Under 30 mismatch samples
-       at ss the least steer was 26.9 mV, still deciding right
-       (``dcsl_sense_ph`` notes). With the extracted gate in the same word
-       (the ``word`` stage of ``make check``) ENL trails ENT by 279 ps at
-       tt and 466 ps at ss, and the full match steers 161.8 and 124.5 mV.
-       ``ph_word`` on the extracted ``cam_word`` and ``ml_balance`` are
-       not built yet.
+     - In part. The lines of the drawn word carry 67 fF, not the 18.3 fF
+       of the first sizing (W9). On the extracted ``cam_word`` ENL trails
+       ENT by 327 ps at tt and 543 ps at ss, the full match steers 91.1
+       and 70.5 mV and the far-end miss 145.5 and 73.0 mV, against four
+       latch sigmas of 39.1 mV. Under 30 mismatch samples at tt, 6 full
+       matches read MISS (``ph_margin`` open), and the schematic gate on
+       the same lines reads one miss wrong at tt (``dcsl_sense_ph``
+       notes). ``ml_balance`` is not built yet.
    * - 6
      - Clamp overlaps the enabled tree on slow CLK edges
      - With the clamp on CLKB and the tree and latch foot on CLK, at ss
@@ -114,14 +110,14 @@ the closed vertical budget of its section "Budgets that closed" as row T.
      - Local phase generator (CLKB releases the clamp, then ENT, then ENL).
        The gate states its largest CLK slew, which caps the Liberty index
        and ``max_transition``.
-     - On the schematic word, slews of 0.05, 0.5 and 2.5 ns at tt and ss,
-       nominal and under mismatch, gave no wrong evaluation, and the
-       steer and ENT to ENL delay hardly moved. The gate states 2.5 ns
+     - On the schematic word of the first sizing, slews of 0.05, 0.5 and
+       2.5 ns at tt and ss, nominal and under mismatch, gave no wrong
+       evaluation, and the steer and ENT to ENL delay hardly moved. The gate states 2.5 ns
        (``dcsl_sense_ph`` notes). With the extracted gate in the same
        word, slews of 0.05 ns (the ``word`` stage of ``make check``), 0.5
        and 2.5 ns gave no wrong evaluation at tt and ss, and the ENT to
-       ENL delay moved by under 4 ps. Mismatch samples on the extracted
-       gate come with ``cam_word``.
+       ENL delay moved by under 4 ps, on lines of 67.1 fF. The slew study
+       under mismatch ran with the first sizing only.
    * - 7
      - Balance tolerance set from one side only
      - Extra capacitance on OUT helps the full match, so a study that steps
@@ -408,7 +404,10 @@ and LVS matched 480 devices.
      - The word draws a VSS line on the Metal3 track at 1.68 um, which
        gave 51.9 and 52.5 fF in the same word. The cam_bit notes state
        it.
-     - Not built yet. Comes with ``cam_word`` and ``ml_balance``.
+     - In part. ``cam_word`` draws the line and each ``cam_bit`` ties it
+       down. The extracted word gives 67.10 fF on ML and 65.96 fF on MLR
+       (``cam_word`` notes, ``make check``). ``ml_balance`` is not built
+       yet.
    * - C2
      - Search lines couple unequally to ML and MLR
      - In the extracted cell SL couples 0.116 fF to ML and 0.026 fF to
@@ -428,7 +427,7 @@ and LVS matched 480 devices.
      - The PMOS strips now run X0 X3 VDD X0 X1 and X2 X1 VDD X2 X3. The
        least pair is 8.800 um, the same-value NMOS pairs.
      - The ``spacing`` stage of ``make check`` and
-       ``SpacingCheck.KlayoutAgreesOnCamBit``.
+       ``SpacingCheck.KlayoutAgreesOnCamBitAndSenseGate``.
    * - C4
      - Router settles only for some net orders
      - Of seven route orders, three settled; the others ran 100 passes
@@ -445,9 +444,11 @@ and LVS matched 480 devices.
        over the 8 by 8 area took 5 to 12 s and 0.5 to 1.3 GB, and the
        layers are fixed to Metal1 and Metal2.
      - medium
-     - None yet. Searches limited to a net's box, states kept only where
-       visited, and a layer pair as a parameter come with ``cam_word``.
-     - Not built yet. Comes with ``cam_word``.
+     - None yet. ``cam_word`` needs no routing above its leaves, since
+       the tiler draws its row lines and columns straight. Searches
+       limited to a net's box, states kept only where visited, and a
+       layer pair as a parameter come with ``cam8x8``.
+     - Not built yet. Comes with ``cam8x8``.
    * - C6
      - Parser crashes on an empty row
      - ``row q nmos at 2.0 width 0.50 :`` ended in a segmentation fault,
@@ -465,3 +466,108 @@ and LVS matched 480 devices.
      - None yet. Finding the nodes by connectivity in the GDS stays open
        on the pending list.
      - Pending ``unbuilt:case:spacing_by_connectivity``.
+
+Review of the tiler and cam_word
+--------------------------------
+
+Before the tiler landed, a fresh look worked ``cam_word`` into the stacks
+that ``cam8x8`` will need. It built rows flipped about x, rows turned by
+180 degrees and words side by side, up to eight rows, and ran the kit's
+DRC decks and signoff's ``lvs`` and ``pex`` on them. It swapped lines,
+bindings and tracks in scratch descriptions, and simulated the extracted
+word with its own script. DRC held on every stack and LVS matched 1592
+devices in eight rows. The line capacitance in the last row was found by
+the ``ph_word`` bench on the extracted word.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 7 23 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - W1
+     - A write just before a search turns a miss into MATCH
+     - MLR couples 30.06 fF to the WL line beside it, ML only 0.56 fF.
+       With 0.30 um clamps, a WL edge that ends 0.5 ns before CLK rises
+       at tt, or 1.0 ns at ss, left MLR near -0.4 V and the far-end
+       miss read MATCH. The ``ph_word`` lockout writes gave 4 wrong
+       evaluations at tt and ss.
+     - high
+     - T12a and T12b are 1.00 um wide, so the clamp returns MLR to VSS
+       within the low phase. A quiet line between WL and MLR would
+       remove the cause, but ``cam_bit`` did not route with WL or the
+       lines on other tracks in any of the orders tried.
+     - ``ph_word`` on the extracted word, rows ``ph_eval`` and
+       ``ph_lockout`` at tt and ss in ``make check``. The least time
+       from WL falling to CLK rising comes with the word's Liberty.
+   * - W2
+     - A landing off its line was not refused
+     - ML and VSS swapped onto tracks 4 and 3, ML on track 5, two lines
+       on one track and a crossed binding all built.
+     - medium
+     - The tiler refuses a Via2 landing off its net's line and two lines
+       on one track, at the leaf's line.
+     - Unit tests ``Tiler.LandingOffItsLineIsRefused`` and
+       ``Tiler.TwoLinesOnOneTrackAreRefused``.
+   * - W3
+     - The tiler cannot build ``cam8x8``
+     - It places leaves along x only, has no flips, and cannot take an
+       array as a leaf.
+     - medium
+     - None yet. Rows, flips and array leaves come with ``cam8x8``.
+     - Pending ``unbuilt:cell:cam8x8``.
+   * - W4
+     - A mirror in y joins columns of different bits
+     - The LEF said SYMMETRY X Y. A row turned by 180 degrees on a
+       normal row joined SLB columns of different bits in 6 places,
+       with DRC clean.
+     - low
+     - The word's LEF says SYMMETRY X.
+     - Unit test ``Tiler.RowMirrorsOnlyAboutX``.
+   * - W5
+     - The tiler and the netlist script check the description apart
+     - A column net bound in one leaf built a floating column, one bound
+       in two leaves built two columns under one pin, and an unknown
+       leaf was named at its source line 0.
+     - low
+     - The tiler refuses a net of one leaf alone and a column net of two
+       leaves, and names an unknown leaf at its line in the array.
+     - Unit tests ``Tiler.NetOfOneLeafAloneIsRefused`` and
+       ``Tiler.ColumnNetInTwoLeavesIsRefused``.
+   * - W6
+     - A refused abstract left a GDS behind
+     - A pin bound on two layers failed in the LEF writer after the GDS
+       was written.
+     - low
+     - The abstract is made before either view is written.
+     - None of its own. The case now stops earlier, in the tiler.
+   * - W7
+     - ENT couples more to ML than to MLR over the gate
+     - 0.751 fF to ML against 0.350 fF to MLR in the word.
+     - low
+     - None yet. It counts in the ML and MLR balance check.
+     - Pending ``unbuilt:row:ml_balance``.
+   * - W8
+     - Rows on a shared VSS rail have WL lines 0.84 um apart
+     - In an eight-row stack each inner WL couples 9.2 fF to its
+       neighbour, 63.96 fF in all against 58.81 fF alone.
+     - low
+     - None needed in the word. It counts in the sizing of ``wl_drv``
+       and in the macro's WL pin capacitance.
+     - Pending ``unbuilt:cell:wl_drv``.
+   * - W9
+     - The lines carry almost four times the estimated capacitance
+     - The schematic word took 18.3 fF a line from the kit's RC fit for
+       Metal3. The extracted word has 67.10 fF on ML and 65.96 fF on
+       MLR, most of it to the neighbouring lines 0.22 um away.
+     - high
+     - The wider clamps of W1, and NMOS of 1.00 um after each slow node
+       of the delay chain with a PMOS of 1.00 um after DELAY2, which
+       load the chain so that ENL trails ENT by 327 ps at tt and 543 ps
+       at ss on the word. The high phase is 1.4 ns.
+     - ``ph_word`` on the extracted word in ``make check``
+       (``cam_word`` notes).

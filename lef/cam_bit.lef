@@ -13,10 +13,10 @@ MACRO cam_bit
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
+        RECT 0.590 0.275 0.790 1.405 ;
         RECT 2.120 0.275 2.320 1.405 ;
-        RECT 0.590 0.275 0.790 1.905 ;
-        RECT 9.770 0.275 9.970 1.905 ;
-        RECT 12.830 0.275 13.030 1.905 ;
+        RECT 9.770 0.275 9.970 1.825 ;
+        RECT 12.830 0.275 13.030 1.825 ;
     END
   END WL
   PIN BL
@@ -69,15 +69,15 @@ MACRO cam_bit
         RECT 4.895 1.340 5.185 1.365 ;
         RECT 6.665 1.340 6.955 1.365 ;
         RECT 4.435 1.340 4.595 1.680 ;
-        RECT 8.705 1.655 8.995 1.680 ;
+        RECT 9.215 1.655 9.505 1.680 ;
         RECT 4.385 1.680 4.645 1.840 ;
-        RECT 8.705 1.680 9.235 1.840 ;
-        RECT 8.705 1.840 8.995 1.865 ;
+        RECT 8.975 1.680 9.505 1.840 ;
+        RECT 9.215 1.840 9.505 1.865 ;
         RECT 6.665 3.990 6.955 4.015 ;
-        RECT 8.705 3.990 8.995 4.015 ;
-        RECT 6.665 4.015 8.995 4.175 ;
+        RECT 9.215 3.990 9.505 4.015 ;
+        RECT 6.665 4.015 9.505 4.175 ;
         RECT 6.665 4.175 6.955 4.200 ;
-        RECT 8.705 4.175 8.995 4.200 ;
+        RECT 9.215 4.175 9.505 4.200 ;
     END
   END SL
   PIN SLB
@@ -86,8 +86,11 @@ MACRO cam_bit
     PORT
       LAYER Metal1 ;
         RECT 7.750 1.155 8.065 1.365 ;
-        RECT 7.750 1.365 7.910 1.680 ;
-        RECT 5.915 1.680 7.910 1.840 ;
+        RECT 7.750 1.365 7.910 1.600 ;
+        RECT 5.965 1.600 7.910 1.680 ;
+        RECT 5.915 1.680 7.910 1.760 ;
+        RECT 5.915 1.760 6.175 1.840 ;
+        RECT 7.445 1.760 7.705 1.840 ;
     END
   END SLB
   PIN ML
@@ -144,48 +147,59 @@ MACRO cam_bit
       RECT 5.150 0.650 5.410 0.810 ;
       RECT 8.210 0.650 8.470 0.810 ;
       RECT 11.270 0.650 11.530 0.810 ;
-      RECT 8.260 0.810 8.420 1.680 ;
+      RECT 8.260 0.810 8.420 1.180 ;
+      RECT 0.545 1.155 0.835 1.180 ;
       RECT 2.075 1.155 2.365 1.180 ;
+      RECT 8.705 1.155 8.995 1.180 ;
       RECT 11.255 1.155 11.545 1.180 ;
       RECT 11.765 1.155 12.055 1.180 ;
+      RECT 0.545 1.180 1.535 1.340 ;
       RECT 2.075 1.180 3.065 1.340 ;
+      RECT 8.260 1.180 8.995 1.340 ;
       RECT 11.065 1.180 12.055 1.340 ;
+      RECT 0.545 1.340 0.835 1.365 ;
+      RECT 1.375 1.340 1.535 1.680 ;
       RECT 2.075 1.340 2.365 1.365 ;
       RECT 2.905 1.340 3.065 1.680 ;
+      RECT 8.260 1.340 8.420 1.680 ;
+      RECT 8.705 1.340 8.995 1.365 ;
       RECT 11.065 1.340 11.545 1.365 ;
       RECT 11.765 1.340 12.055 1.365 ;
       RECT 11.065 1.365 11.225 1.680 ;
-      RECT 0.545 1.655 0.835 1.680 ;
-      RECT 9.725 1.655 10.015 1.680 ;
-      RECT 12.785 1.655 13.075 1.680 ;
-      RECT 0.545 1.680 1.585 1.840 ;
+      RECT 9.725 1.575 10.015 1.600 ;
+      RECT 12.785 1.575 13.075 1.600 ;
+      RECT 9.725 1.600 10.715 1.680 ;
+      RECT 12.085 1.600 13.075 1.680 ;
+      RECT 1.325 1.680 1.585 1.840 ;
       RECT 1.835 1.680 2.095 1.840 ;
       RECT 2.345 1.680 2.605 1.840 ;
       RECT 2.855 1.680 3.115 1.840 ;
       RECT 4.895 1.680 5.155 1.840 ;
       RECT 5.405 1.680 5.665 1.840 ;
       RECT 8.210 1.680 8.470 1.840 ;
-      RECT 9.725 1.680 10.765 1.840 ;
+      RECT 9.725 1.680 10.765 1.760 ;
       RECT 11.015 1.680 11.275 1.840 ;
       RECT 11.525 1.680 11.785 1.840 ;
-      RECT 12.035 1.680 13.075 1.840 ;
-      RECT 0.545 1.840 0.835 1.865 ;
+      RECT 12.035 1.680 13.075 1.760 ;
+      RECT 9.725 1.760 10.015 1.785 ;
+      RECT 10.505 1.760 10.765 1.840 ;
+      RECT 12.035 1.760 12.295 1.840 ;
+      RECT 12.785 1.760 13.075 1.785 ;
       RECT 1.885 1.840 2.045 2.060 ;
       RECT 2.395 1.840 2.555 2.060 ;
       RECT 4.945 1.840 5.105 2.060 ;
       RECT 5.455 1.840 5.615 2.060 ;
-      RECT 9.725 1.840 10.015 1.865 ;
       RECT 11.575 1.840 11.735 2.060 ;
-      RECT 12.785 1.840 13.075 1.865 ;
+      RECT 0.545 2.035 0.835 2.060 ;
       RECT 3.095 2.035 3.385 2.060 ;
       RECT 4.115 2.035 4.405 2.060 ;
       RECT 6.155 2.035 6.445 2.060 ;
       RECT 7.175 2.035 7.465 2.060 ;
-      RECT 0.610 2.060 2.045 2.220 ;
+      RECT 0.545 2.060 2.045 2.220 ;
       RECT 2.395 2.060 5.105 2.220 ;
       RECT 5.455 2.060 6.445 2.220 ;
       RECT 7.175 2.060 12.245 2.220 ;
-      RECT 0.610 2.220 0.770 2.755 ;
+      RECT 0.545 2.220 0.835 2.245 ;
       RECT 3.095 2.220 3.385 2.245 ;
       RECT 4.115 2.220 4.405 2.245 ;
       RECT 6.155 2.220 6.445 2.245 ;
@@ -194,7 +208,6 @@ MACRO cam_bit
       RECT 12.785 2.415 13.075 2.440 ;
       RECT 12.085 2.440 13.075 2.600 ;
       RECT 12.785 2.600 13.075 2.625 ;
-      RECT 0.585 2.755 0.795 3.045 ;
       RECT 4.115 2.795 4.405 2.820 ;
       RECT 1.885 2.820 3.320 2.980 ;
       RECT 4.115 2.820 7.910 2.980 ;
@@ -249,17 +262,18 @@ MACRO cam_bit
       RECT 10.790 0.585 10.990 3.425 ;
       RECT 11.810 0.585 12.010 1.405 ;
       RECT 12.320 0.585 12.520 1.660 ;
+      RECT 8.750 1.105 8.950 1.825 ;
       RECT 6.710 1.115 6.910 4.240 ;
       RECT 11.300 1.115 11.500 3.995 ;
-      RECT 8.750 1.615 8.950 4.240 ;
+      RECT 9.260 1.615 9.460 4.240 ;
       RECT 11.810 1.660 12.520 1.860 ;
       RECT 11.810 1.860 12.010 3.045 ;
+      RECT 0.590 1.995 0.790 3.795 ;
       RECT 3.140 1.995 3.340 3.795 ;
       RECT 4.160 1.995 4.360 3.045 ;
       RECT 6.200 1.995 6.400 4.240 ;
       RECT 7.220 1.995 7.420 3.425 ;
       RECT 12.830 2.375 13.030 3.795 ;
-      RECT 0.590 2.755 0.790 3.795 ;
       RECT 9.770 2.755 9.970 3.795 ;
       RECT 12.320 3.135 12.520 4.440 ;
       RECT 2.585 3.180 2.875 3.380 ;

@@ -46,7 +46,7 @@ fi
 
 # TOOLS
 if [ "$purpose" = check ]; then
-    for tool in klayout magic netgen ngspice openroad signoff; do
+    for tool in iverilog klayout magic netgen ngspice openroad signoff vvp; do
         command -v "$tool" > /dev/null || { echo "setup: missing tool $tool" >&2; exit 1; }
     done
     python=${PYTHON_EXE:-python3}

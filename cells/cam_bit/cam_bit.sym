@@ -56,10 +56,11 @@ column BLB 17
 rowline WL 1
 rowline MLR 2
 rowline ML 3
+rowline VSS 4
 
 # ROUTES
 # The column and row-line nets go first and the DICE nodes last, an order in which the router settles
-route BL BLB WL SL SLB ML MLR X1 X3 X0 X2
+route BL BLB WL SL SLB ML MLR X1 X3 X0 X2 VSS
 
 pin WL input
 pin BL input

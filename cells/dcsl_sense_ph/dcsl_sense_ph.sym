@@ -142,7 +142,7 @@ wire DELAY1 Metal1 0.16 : ndelay1.2 pdelay1.2
 wire VSS Metal1 0.16 : ndelay1.0 ndelay1.0:vss
 wire VDD Metal1 0.16 : pdelay1.0 pdelay1.0:vdd
 
-row ndelay2 nmos at 19.16 width 0.50 : VSS DELAY1 DELAY2
+row ndelay2 nmos at 19.16 width 1.00 : VSS DELAY1 DELAY2
 row pdelay2 pmos at 18.84 width 0.30 length 0.45 : VDD DELAY1 DELAY2
 pad ndelay2.1 at 19.03
 pad pdelay2.1 at 19.03
@@ -152,8 +152,8 @@ wire DELAY2 Metal1 0.16 : ndelay2.2 pdelay2.2
 wire VSS Metal1 0.16 : ndelay2.0 ndelay2.0:vss
 wire VDD Metal1 0.16 : pdelay2.0 pdelay2.0:vdd
 
-row ndelay3 nmos at 20.18 width 0.50 : VSS DELAY2 DELAY3
-row pdelay3 pmos at 20.18 width 0.74 : VDD DELAY2 DELAY3
+row ndelay3 nmos at 20.18 width 1.00 : VSS DELAY2 DELAY3
+row pdelay3 pmos at 20.18 width 1.00 : VDD DELAY2 DELAY3
 pad ndelay3.1 at 20.21
 pad pdelay3.1 at 20.21
 wire DELAY2 Metal1 0.16 : ndelay3.1 pdelay3.1
@@ -164,7 +164,7 @@ wire VDD Metal1 0.16 : pdelay3.0 pdelay3.0:vdd
 
 # LINE CLAMPS AND LATCH ENABLE
 # T12a and T12b share a source under the CLKB half of the NOR, whose pad column they share
-row nclamp nmos at 21.20 width 0.30 : ML CLKB VSS CLKB MLR
+row nclamp nmos at 21.20 width 1.00 : ML CLKB VSS CLKB MLR
 strap nclamp.1 nclamp.3
 pad nclamp.1 at 21.23
 wire VSS Metal1 0.16 : nclamp.2 nclamp.2:vss
@@ -217,7 +217,7 @@ rowline ML 3
 rowline MLR 2
 
 # ROUTES
-route OUT OUTB ENT ENL CLKB CLKBUF STACK F DELAY3 ML MLR
+route ML MLR OUT OUTB ENT ENL CLKB CLKBUF STACK F DELAY3
 
 pin CLK input
 pin ML inout

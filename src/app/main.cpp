@@ -4,9 +4,11 @@
 #include "rules/rules.hpp"
 #include "symbolic/symbolic.hpp"
 #include "template/template.hpp"
+#include "tiler/tiler.hpp"
 
 #include <cmath>
 #include <cstdio>
+#include <filesystem>
 #include <iostream>
 #include <map>
 #include <string>
@@ -18,6 +20,7 @@ namespace {
 
 const char* usage =
     "usage: cisla cell --rules FILE --layers FILE --gds FILE [--lef FILE] SOURCE.sym\n"
+    "       cisla array --rules FILE --layers FILE --gds FILE [--lef FILE] SOURCE.array\n"
     "       cisla site --rules FILE --lef FILE\n"
     "       cisla spacing --rules FILE SOURCE.sym NET/nmos:NET/pmos ...\n";
 
@@ -49,24 +52,47 @@ std::string required(const Arguments& args, const std::string& name) {
     return it->second;
 }
 
-int build_cell(const Arguments& args) {
-    if (args.inputs.size() != 1) throw std::invalid_argument("one symbolic source expected");
+// Writes the views of the cell that make gives, from one source. A failed run leaves no view behind.
+template <typename Make>
+int build_views(const Arguments& args, const std::string& what, Make make) {
+    if (args.inputs.size() != 1) throw std::invalid_argument("one " + what + " expected");
     const std::string gds = required(args, "gds");
     const auto lef = args.options.find("lef");
-
-    // A failed run leaves no view of the cell behind
     std::remove(gds.c_str());
     if (lef != args.options.end()) std::remove(lef->second.c_str());
 
     const RuleTable rules = RuleTable::load(required(args, "rules"));
     const LayerTable layers = LayerTable::load(required(args, "layers"));
     const Template tmpl = Template::from_rules(rules);
-    const CellSource source = load_symbolic(args.inputs.front());
-    const Cell cell = compile_cell(source, rules, tmpl);
+    const Cell cell = make(args.inputs.front(), rules, tmpl);
 
+    // The abstract is made first, so that a cell it refuses leaves no GDS either
+    const std::string abstract = lef != args.options.end() ? cell_lef(cell) : "";
     write_gds(gds, {&cell}, layers);
-    if (lef != args.options.end()) write_text_file(lef->second, cell_lef(cell));
+    if (lef != args.options.end()) write_text_file(lef->second, abstract);
     return 0;
+}
+
+int build_cell(const Arguments& args) {
+    return build_views(args, "symbolic source", [](const std::string& path, const RuleTable& rules, const Template& tmpl) {
+        return compile_cell(load_symbolic(path), rules, tmpl);
+    });
+}
+
+// Each leaf is compiled from CELL/CELL.sym in the folder above the array's own
+int build_array(const Arguments& args) {
+    return build_views(args, "array description", [](const std::string& path, const RuleTable& rules, const Template& tmpl) {
+        const ArraySource source = load_array(path);
+        const std::filesystem::path cells = std::filesystem::path(path).parent_path().parent_path();
+        std::map<std::string, Cell> leaves;
+        for (const auto& leaf : source.leaves) {
+            if (leaves.count(leaf.cell)) continue;
+            const std::string leaf_source = (cells / leaf.cell / (leaf.cell + ".sym")).string();
+            if (!std::filesystem::exists(leaf_source)) throw SourceError(path, leaf.line, "no leaf cell '" + leaf.cell + "' at " + leaf_source);
+            leaves.emplace(leaf.cell, compile_cell(load_symbolic(leaf_source), rules, tmpl));
+        }
+        return tile_array(source, leaves, rules, tmpl);
+    });
 }
 
 // Least spacing of each pair of nodes in the drawn cell, in um
@@ -98,6 +124,7 @@ int main(int argc, char** argv) {
     try {
         const Arguments args = parse(argc, argv);
         if (args.command == "cell") return build_cell(args);
+        if (args.command == "array") return build_array(args);
         if (args.command == "site") return build_site(args);
         if (args.command == "spacing") return measure_spacing(args);
         throw std::invalid_argument("unknown command '" + args.command + "'");

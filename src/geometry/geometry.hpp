@@ -59,15 +59,24 @@ struct Pin {
     std::vector<Rect> shapes;
 };
 
+// A via that the level above draws onto the cell's metal, under a Metal2 column or on a Metal3 row line
+struct Landing {
+    std::string net;
+    std::string layer;      // cut layer, such as "Via1.drawing"
+    Rect cut;
+};
+
 struct Cell {
     std::string name;
     Coord width = 0;
     Coord height = 0;
     bool row = true;        // LEF CLASS CORE on the site, else CLASS BLOCK
+    std::string symmetry = "X Y";
     std::string site;
     Shapes shapes;
     std::vector<Label> labels;
     std::vector<Pin> pins;
+    std::vector<Landing> landings;
     // Drawn Activ of each source and drain between its gates, by "NET/nmos" or "NET/pmos"
     std::map<std::string, std::vector<Rect>> diffusions;
 };

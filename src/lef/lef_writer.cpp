@@ -162,7 +162,7 @@ std::string cell_lef(const Cell& cell) {
     out << "  ORIGIN 0 0 ;\n";
     out << "  FOREIGN " << cell.name << " 0 0 ;\n";
     out << "  SIZE " << microns(cell.width) << " BY " << microns(cell.height) << " ;\n";
-    out << "  SYMMETRY X Y ;\n";
+    out << "  SYMMETRY " << cell.symmetry << " ;\n";
     if (cell.row) out << "  SITE " << cell.site << " ;\n";
 
     for (const Pin& pin : cell.pins) write_pin(out, pin);

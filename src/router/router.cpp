@@ -555,10 +555,15 @@ bool Router::route_net(const RouteNet& net, int job) {
             }
             const Node at = node(end);
             const bool vertical = path->size() > 1 && !path->back().via && node(path->back().from).x == at.x;
-            if (net.terminals[reached].column) added.push_back({lower_metal, net.name, column_landing(at, *net.terminals[reached].column)});
+            if (net.terminals[reached].column) {
+                const Coord column = *net.terminals[reached].column;
+                added.push_back({lower_metal, net.name, column_landing(at, column)});
+                added.push_back({column_cut, net.name, centred(column, ys_[at.y], rules_.cut / 2, rules_.cut / 2)});
+            }
             if (net.terminals[reached].row) {
                 const bool long_in_x = clear(upper_metal, row_landing(at, !vertical), net.name) ? !vertical : vertical;
                 added.push_back({upper_metal, net.name, row_landing(at, long_in_x)});
+                added.push_back({row_cut, net.name, centred(xs_[at.x], ys_[at.y], rules_.upper_cut / 2, rules_.upper_cut / 2)});
             }
 
             std::optional<int> refused;
@@ -716,7 +721,10 @@ std::vector<std::pair<size_t, size_t>> Router::crowded_pairs() const {
         for (size_t b = a + 1; b < routed_.size(); ++b) {
             const PlacedShape& one = routed_[a];
             const PlacedShape& two = routed_[b];
-            if (one.layer == two.layer && one.net != two.net && gap(one.rect, two.rect) < needed_gap(one, two)) found.emplace_back(a, b);
+            if (one.layer == two.layer && one.layer != column_cut && one.layer != row_cut && one.net != two.net &&
+                gap(one.rect, two.rect) < needed_gap(one, two)) {
+                found.emplace_back(a, b);
+            }
         }
     }
     return found;

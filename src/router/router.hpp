@@ -41,8 +41,9 @@ struct RouterRules {
     static RouterRules from_rules(const RuleTable& rules);
 };
 
-// The layers that the router places shapes on
-enum RouteLayer { lower_metal = 0, upper_metal = 1, via_cut = 2 };
+// The layers that the router places shapes on. A landing cut marks where the level above draws its via, Via1
+// under a column or Via2 on a row, and no search or spacing check looks at it.
+enum RouteLayer { lower_metal = 0, upper_metal = 1, via_cut = 2, column_cut = 3, row_cut = 4 };
 
 // A net to wire. Each terminal is a set of drawn lower-metal pieces of the net, or a place that a wire of the
 // level above reaches down to: a column, where the lower metal carries a via landing, or a row, where the

@@ -495,6 +495,8 @@ private:
                 upper_metal_[shape.net].insert(shape.rect);
             }
             if (shape.layer == via_cut) cell_.shapes.add(layer::via1, shape.rect);
+            if (shape.layer == column_cut) cell_.landings.push_back({shape.net, layer::via1, shape.rect});
+            if (shape.layer == row_cut) cell_.landings.push_back({shape.net, layer::via2, shape.rect});
         }
     }
 

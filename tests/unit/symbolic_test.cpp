@@ -1,6 +1,7 @@
 #include "rules/rules.hpp"
 #include "symbolic/symbolic.hpp"
 #include "template/template.hpp"
+#include "tiler/tiler.hpp"
 
 #include <gtest/gtest.h>
 
@@ -374,4 +375,128 @@ TEST(Symbolic, EveryShapeOfTheSenseGateIsOnTheManufacturingGrid) {
             }
         }
     }
+}
+
+// TILED ROW
+
+namespace {
+
+const Cell& bit_leaf() {
+    static const Cell cell = [] {
+        const Template tmpl = Template::from_rules(rules());
+        return compile_cell(load_symbolic(root + "/cells/cam_bit/cam_bit.sym"), rules(), tmpl);
+    }();
+    return cell;
+}
+
+Cell tile_case(const std::string& name) {
+    const Template tmpl = Template::from_rules(rules());
+    return tile_array(load_array(root + "/tests/cases/tiler/" + name), {{"cam_bit", bit_leaf()}}, rules(), tmpl);
+}
+
+std::string tiling_refusal(const std::string& name) {
+    try {
+        tile_case(name);
+    } catch (const SourceError& e) {
+        return e.what();
+    }
+    return "accepted";
+}
+
+const Pin* find_pin(const Cell& cell, const std::string& name) {
+    for (const auto& pin : cell.pins) {
+        if (pin.name == name) return &pin;
+    }
+    return nullptr;
+}
+
+}  // namespace
+
+TEST(Tiler, TwoBitsSitSideBySideUnderTheirLines) {
+    const Cell row = tile_case("two_bits.array");
+    EXPECT_EQ(row.width, 2 * bit_leaf().width);
+    EXPECT_FALSE(row.row);
+
+    std::vector<Rect> lines, vias;
+    row.shapes.on("Metal3.drawing").get_rectangles(lines);
+    row.shapes.on("Via2.drawing").get_rectangles(vias);
+    EXPECT_EQ(lines.size(), 4u);
+    size_t landings = 0;
+    for (const auto& landing : bit_leaf().landings) landings += landing.layer == "Via2.drawing";
+    EXPECT_EQ(vias.size(), 2 * landings);
+}
+
+TEST(Tiler, ColumnNetsArePinsOnFullHeightMetal2) {
+    const Cell row = tile_case("two_bits.array");
+    const Pin* pin = find_pin(row, "BL0");
+    ASSERT_NE(pin, nullptr);
+    EXPECT_EQ(pin->layer, "Metal2");
+    ASSERT_EQ(pin->shapes.size(), 1u);
+    EXPECT_EQ(boost::polygon::yl(pin->shapes[0]), 0);
+    EXPECT_EQ(boost::polygon::yh(pin->shapes[0]), row.height);
+    EXPECT_GE(boost::polygon::xl(pin->shapes[0]), bit_leaf().width);
+
+    const Pin* line = find_pin(row, "WL");
+    ASSERT_NE(line, nullptr);
+    EXPECT_EQ(line->layer, "Metal3");
+    EXPECT_EQ(find_pin(row, "ML"), nullptr);
+}
+
+TEST(Tiler, UnboundLeafPortIsRefused) {
+    const std::string message = tiling_refusal("unbound_port.array");
+    EXPECT_NE(message.find("unbound_port.array:2: port 'SLB'"), std::string::npos) << message;
+}
+
+TEST(Tiler, PortTheLeafLacksIsRefused) {
+    const std::string message = tiling_refusal("unknown_port.array");
+    EXPECT_NE(message.find("has no port 'DATA'"), std::string::npos) << message;
+}
+
+TEST(Tiler, UnknownLeafCellIsRefused) {
+    const std::string message = tiling_refusal("unknown_leaf.array");
+    EXPECT_NE(message.find("unknown_leaf.array:3: no leaf cell 'cam_cell'"), std::string::npos) << message;
+}
+
+TEST(Tiler, LandingWithoutItsLineIsRefused) {
+    const std::string message = tiling_refusal("line_missing.array");
+    EXPECT_NE(message.find("net 'VSS' lands on no line"), std::string::npos) << message;
+}
+
+TEST(Tiler, LineThatNoLeafReachesIsRefused) {
+    const std::string message = tiling_refusal("line_without_landing.array");
+    EXPECT_NE(message.find("line_without_landing.array:5: no leaf lands on the line of net 'BL0'"), std::string::npos) << message;
+}
+
+TEST(Tiler, GarbledBindingIsRefused) {
+    const std::string message = tiling_refusal("garbled_binding.array");
+    EXPECT_NE(message.find("garbled_binding.array:2: 'SL:SL1' is not port=net"), std::string::npos) << message;
+}
+
+TEST(Tiler, LineOffTheRowIsRefused) {
+    const std::string message = tiling_refusal("line_off_row.array");
+    EXPECT_NE(message.find("track 12 lies outside the row"), std::string::npos) << message;
+}
+
+TEST(Tiler, LandingOffItsLineIsRefused) {
+    const std::string message = tiling_refusal("swapped_lines.array");
+    EXPECT_NE(message.find("swapped_lines.array:2: the leaf lands net 'ML' off its line at track 4"), std::string::npos) << message;
+}
+
+TEST(Tiler, TwoLinesOnOneTrackAreRefused) {
+    const std::string message = tiling_refusal("shared_track.array");
+    EXPECT_NE(message.find("shared_track.array:7: track 3 holds a line already"), std::string::npos) << message;
+}
+
+TEST(Tiler, ColumnNetInTwoLeavesIsRefused) {
+    const std::string message = tiling_refusal("column_twice.array");
+    EXPECT_NE(message.find("column_twice.array:3: column net 'BL0' is reached in two leaves"), std::string::npos) << message;
+}
+
+TEST(Tiler, NetOfOneLeafAloneIsRefused) {
+    const std::string message = tiling_refusal("lone_net.array");
+    EXPECT_NE(message.find("lone_net.array:2: net 'SLX' reaches no other leaf and no pin"), std::string::npos) << message;
+}
+
+TEST(Tiler, RowMirrorsOnlyAboutX) {
+    EXPECT_EQ(tile_case("two_bits.array").symmetry, "X");
 }

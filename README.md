@@ -24,7 +24,7 @@ On a fresh Debian machine with the kit and `signoff` present, these two commands
 
 | Path | Contents |
 |---|---|
-| `src/` | CISLA's modules `rules`, `geometry`, `template`, `symbolic`, `router`, `measure`, `gds` and `lef` |
+| `src/` | CISLA's modules `rules`, `geometry`, `template`, `symbolic`, `router`, `tiler`, `measure`, `gds` and `lef` |
 | `rules/` | the rule and layer tables and their generator |
 | `cells/NAME/` | symbolic source, schematic and Verilog of each cell |
 | `lef/` | committed LEF of each cell and of `cisla_site` |

@@ -104,10 +104,11 @@ The array reaches the cell from above. BL, BLB, SL and SLB come down from Metal2
 | WL | Metal3 row line, four pieces | y = 0.42 |
 | MLR | Metal3 row line, two pieces | y = 0.84 |
 | ML | Metal3 row line, two pieces | y = 1.26 |
+| VSS | Metal3 row line, one riser from the cell's VSS metal | y = 1.68 |
 
-The word must draw a VSS line on the Metal3 track at y = 1.68. Without it MLR has WL and ML beside it while ML has only MLR. In the scratch word of eight cells extracted for finding C1 of the review table, MLR carried 51.9 fF against 34.1 fF on ML, and 51.9 against 52.5 fF with the VSS line.
+The word draws a VSS line on the Metal3 track at y = 1.68, and each cell ties it down. Without it MLR has WL and ML beside it while ML has only MLR. In the scratch word of eight cells extracted for finding C1 of the review table, MLR carried 51.9 fF against 34.1 fF on ML, and 51.9 against 52.5 fF with the VSS line. On `cam_word`, which carries the line, ML has 67.10 fF and MLR 65.96 fF (`cam_word` notes).
 
-signoff's `drc`, `lvs`, `pex`, `lef` and `original` pass for the cell in `make check`. Its logic is left to the word bench on `cam_word`, which is not built yet.
+signoff's `drc`, `lvs`, `pex`, `lef` and `original` pass for the cell in `make check`. Its logic is left to the `ph_word` bench on `cam_word`, which is not built yet.
 
 ## DICE spacing
 

@@ -1,6 +1,6 @@
 # dcsl_sense_ph
 
-`dcsl_sense_ph` senses the match line of one CAM word. It compares the pull-down on the match line ML, one conducting compare stack per mismatching bit, with a reference stack of about half that strength on the reference line MLR, and latches the answer on MATCH and MISS. It is the precharge-high gate of "Differential Current Switch Logic: A Low Power DCVS Logic Family", section "Differential Current Switch Logic", Figure 1, and the schematic keeps the report's device names T1 to T12. This note records the schematic sizing on a word of eight `cam_bit` schematics, the layout, and the same word run with the extracted gate.
+`dcsl_sense_ph` senses the match line of one CAM word. It compares the pull-down on the match line ML, one conducting compare stack per mismatching bit, with a reference stack of about half that strength on the reference line MLR, and latches the answer on MATCH and MISS. It is the precharge-high gate of "Differential Current Switch Logic: A Low Power DCVS Logic Family", section "Differential Current Switch Logic", Figure 1, and the schematic keeps the report's device names T1 to T12. This note records the schematic sizing on a word of eight `cam_bit` schematics, the layout, the same word run with the extracted gate, and the second sizing that the extracted `cam_word` asked for.
 
 ## Circuit
 
@@ -46,7 +46,7 @@ All devices are `sg13_lv_nmos` and `sg13_lv_pmos`, NMOS bulk on VSS and PMOS bul
 | T10 | NMOS | 1.00 x 2 | 0.13 | latch foot, gate ENL |
 | T5, T8 | NMOS | 1.00 x 2 | 0.13 | cut-off, gates OUTB and OUT |
 | T9, T11 | NMOS | 1.00 x 2 | 0.13 | tree enable, gate ENT |
-| T12a, T12b | NMOS | 0.30 | 0.13 | line clamp, gate CLKB |
+| T12a, T12b | NMOS | 1.00 | 0.13 | line clamp, gate CLKB |
 | XREFERENCE_CLOCKED, XREFERENCE_BIAS | NMOS | 0.30 | 0.29 | reference stack on MLR, gates ENT and VDD |
 | XREPLICA_CLOCKED, XREPLICA_OFF | NMOS | 0.30 | 0.29 | replica on ML, gates ENT and VSS |
 | XMISS_N, XMATCH_N | NMOS | 1.00 | 0.13 | output inverters |
@@ -56,8 +56,8 @@ All devices are `sg13_lv_nmos` and `sg13_lv_pmos`, NMOS bulk on VSS and PMOS bul
 | XENTB_N, XENTB_P | NMOS, PMOS | 1.00, 1.00 | 0.13 | CLKBUF to ENTB |
 | XENT_N, XENT_P | NMOS, PMOS | 1.00 x 2, 1.00 x 2 | 0.13 | ENTB to ENT |
 | XDELAY1_N, XDELAY1_P | NMOS, PMOS | 0.30, 0.50 | 0.45, 0.13 | CLKBUF to DELAY1, slow fall |
-| XDELAY2_N, XDELAY2_P | NMOS, PMOS | 0.50, 0.30 | 0.13, 0.45 | DELAY1 to DELAY2, slow rise |
-| XDELAY3_N, XDELAY3_P | NMOS, PMOS | 0.50, 0.74 | 0.13 | DELAY2 to DELAY3 |
+| XDELAY2_N, XDELAY2_P | NMOS, PMOS | 1.00, 0.30 | 0.13, 0.45 | DELAY1 to DELAY2, slow rise |
+| XDELAY3_N, XDELAY3_P | NMOS, PMOS | 1.00, 1.00 | 0.13 | DELAY2 to DELAY3 |
 | XENL_NA, XENL_NB | NMOS | 0.74 | 0.13 | NOR of CLKB and DELAY3 into ENL |
 | XENL_PA, XENL_PB | PMOS | 1.00 x 2 | 0.13 | NOR of CLKB and DELAY3 into ENL |
 
@@ -68,12 +68,14 @@ How the sizes were chosen:
 - T6 and T7 are long for a small offset. T2 and T3 are two fingers each, which lowers their offset and restores the high output quickly after the decision.
 - The output inverters are one full finger in each zone, enough to bring MATCH and MISS to their rails through the 5 fF load within the high phase at ss.
 - The delay from ENT to ENL sets how far the paths steer OUT and OUTB apart before the latch fires. A shorter chain steered less at both corners, a longer one steered more but added its length to every evaluation.
+- The clamps are full fingers. A write edge on WL kicks MLR below VSS through the 30 fF between their lines, and the clamp must bring it back within the low phase (finding W1 of the review table).
+- The devices after each slow node of the delay chain are full fingers as well. They load DELAY1 and DELAY2, so that ENL trails ENT longer on lines of 67 fF.
 
 ## Word bench
 
 `benches/ph_word_schematic.py` simulates one word of eight `cam_bit` schematics and the gate's schematic, one ngspice run a corner (or a mismatch sample), each in its own folder under `build/bench/ph_word_schematic/`.
 
-- ML and MLR each carry the wire of eight cells of about 12.5 um on Metal3, 100 um in all. The kit's OpenROAD RC fit for Metal3 (in its LibreLane configuration) gives 0.183 fF/um and 1.54 ohm/um, so each line has 18.3 fF and 154 ohm, spread over eight segments. Bit 0 sits next to the gate and bit 7 at the far end.
+- ML and MLR each carry the wire of eight cells of 13.44 um on Metal3. The capacitance is the 67.10 fF that ML carries in the extracted `cam_word`, spread over the eight cells, and the resistance is the kit's OpenROAD RC fit for Metal3 (in its LibreLane configuration), 1.54 ohm/um, so each line has 67.1 fF and 166 ohm in eight segments. Bit 0 sits next to the gate and bit 7 at the far end. The gate was first sized with the RC fit's 0.183 fF/um, 18.3 fF a line, which the extracted word showed to be almost four times too little (finding W9 of the review table).
 - WL, BL and BLB write the stored word before the first evaluation, a 1 in bits 0, 2, 4 and 6 and a 0 in the others. The bits start from the complement, so the write flips every one.
 - SL and SLB change with 100 ps ramps at the end of each falling CLK edge, to the key of the next evaluation.
 - MATCH and MISS each carry 5 fF, a match latch input and its wire.
@@ -82,33 +84,33 @@ How the sizes were chosen:
 - `steer_mv` is OUT less OUTB when ENL crosses VDD/2, signed towards the right answer. `resolve_ps` runs from ENL at VDD/2 to OUT and OUTB lying VDD/2 apart. Both are printed for the first full match and for the far-end one-bit mismatch, which follows the one-bit mismatch at bit 6.
 - `ph_paths` is a DC operating point in the same ngspice run. OUT and OUTB are held at VDD, ENL at VSS, CLK high, and the far bit mismatches with every other search pair active. The currents drawn from OUT and OUTB are the mismatch path (T5, T9 and one compare stack) and the reference path (T8, T11 and the reference stack).
 
-The clock has a 0.05 ns slew (20% to 80%), a high phase of 1.1 ns and a low phase of 0.6 ns, 50% to 50%. The section on clock phases below shows why.
+The clock has a 0.05 ns slew (20% to 80%), a high phase of 1.4 ns and a low phase of 0.6 ns, 50% to 50%. On the extracted `cam_word` at ss the outputs arrive 1.05 ns after CLK, and at a high phase of 1.1 ns ten of its evaluations had not settled. The section on clock phases of the first sizing shows how the low phase was chosen.
 
 `--gate-netlist PATH` runs another netlist of the gate in the word, such as the one `signoff extract` writes, in place of the schematic. The bench connects it by port name, so its ports may come in any order, but they must be CLK, ML, MLR, MATCH, MISS, VDD and VSS with none missing and none added. The netlist must also keep the nets OUT, OUTB, ENT and ENL, which the deck probes. The latch offset still comes from the schematic. The path study rewrites the schematic's named devices, so with another netlist the bench leaves it out and refuses `--samples`. The report names the gate netlist that ran. A copy of the schematic with its ports reordered and its devices renamed X0 to X38 gave the same figures as the schematic at tt and ss.
 
 ## Results at tt and ss
 
-From `python3 benches/ph_word_schematic.py --samples 30 --sample-corners tt ss --jobs 6`.
+From `python3 benches/ph_word_schematic.py --jobs 2`, nominal, with lines of 67.1 fF and a high phase of 1.4 ns.
 
 | Figure | tt | ss |
 |---|---|---|
-| `wrong`, 16 evaluations | 0 | 0 |
-| `ent_to_enl_ps` | 237.60 | 389.00 |
-| `full_match.steer_mv` | 126.84 | 93.10 |
-| `full_match.resolve_ps` | 102.42 | 194.25 |
-| `full_match.clk_to_output_ps`, CLK to MATCH | 496.28 | 815.34 |
-| `miss_bit7.steer_mv` | 127.17 | 107.80 |
-| `miss_bit7.resolve_ps` | 89.54 | 156.97 |
-| `miss_bit7.clk_to_output_ps`, CLK to MISS | 482.51 | 779.51 |
-| `ml_max_mv`, highest ML | 258.42 | 228.95 |
-| `mlr_max_mv`, highest MLR | 224.26 | 198.59 |
-| `cpu_s`, one run | 57.6 | 58.6 |
+| `wrong`, 16 evaluations | 1 | 0 |
+| `ent_to_enl_ps` | 308.70 | 503.36 |
+| `full_match.steer_mv` | 256.23 | 157.53 |
+| `full_match.resolve_ps` | 63.02 | 138.12 |
+| `full_match.clk_to_output_ps`, CLK to MATCH | 531.99 | 881.31 |
+| `miss_bit7.steer_mv` | 44.20 | 6.23 |
+| `miss_bit7.resolve_ps` | 128.55 | 310.75 |
+| `miss_bit7.clk_to_output_ps`, CLK to MISS | 587.76 | 1019.39 |
+| `ml_max_mv`, highest ML | 142.19 | 125.81 |
+| `mlr_max_mv`, highest MLR | 151.47 | 125.59 |
+| `cpu_s`, one run | 66.2 | 46.4 |
 
-At tt `ent_to_enl_ps` lies inside the 200 to 300 ps that "CISLA architecture", section "Precharge high", estimates from a probe with ideal phases. At ss it is longer, since every inverter of the chain is slower there. The match lines swing by a quarter of the supply at most.
+At tt the one-bit mismatch at bit 6 reads MATCH, and at ss the far-end one-bit mismatch steers 6.23 mV, under one latch sigma. On lines of 67 fF the one-bit mismatch has far less margin than the full match. The extracted gate in the same word decides every case right (below), so the schematic falls short where the layout's own wiring does not, but the margin of the one-bit mismatch is too small in both. The gate needs another sizing for the lines of the drawn word.
 
 ## Path currents
 
-From the same run.
+From the same run. The clamps and the delay chain do not take part, so the figures are those of the first sizing too.
 
 | Figure | tt | ss |
 |---|---|---|
@@ -122,9 +124,22 @@ Both ratios lie inside the window of 1.8 to 2.2.
 
 We take the latch offset from the kit's Pelgrom coefficients, the threshold mismatch parameters of its mismatch model file: 3.9 mV um for `sg13_lv_nmos` and 2.2 mV um for `sg13_lv_pmos`, divided by the square root of W L m. Each pair contributes the root sum of squares of its two devices, and we add the NMOS pair T6, T7 and the PMOS pair T2, T3 in full. That bounds the offset from above, since each pair's share of the decision is less than one.
 
-The bench prints `latch_sigma_mv = 9.78`, which does not depend on the corner, so four sigma is 39.12 mV. The smallest steered difference of the two cases in the results table, the full match at ss, is 2.3 times that.
+The bench prints `latch_sigma_mv = 9.78`, which does not depend on the corner, so four sigma is 39.12 mV. In the results table the far-end one-bit mismatch steers less than that at both corners, and the full match more.
 
-## Clock phases
+## First sizing
+
+The tables below come from the first sizing, with T12a and T12b of 0.30 um, DELAY2_N and DELAY3_N of 0.50 um, DELAY3_P of 0.74 um, lines of 18.3 fF from the kit's RC fit and a high phase of 1.1 ns. The bench gave these figures with those values, so the same commands give other figures today.
+
+| Figure | tt | ss |
+|---|---|---|
+| `wrong`, 16 evaluations | 0 | 0 |
+| `ent_to_enl_ps` | 237.60 | 389.00 |
+| `full_match.steer_mv` | 126.84 | 93.10 |
+| `miss_bit7.steer_mv` | 127.17 | 107.80 |
+| `full_match.clk_to_output_ps`, CLK to MATCH | 496.28 | 815.34 |
+| `miss_bit7.clk_to_output_ps`, CLK to MISS | 482.51 | 779.51 |
+
+### Clock phases
 
 The high phase must cover ENT, the ENL delay, the resolution and the output inverter at ss. The low phase must restore OUT and OUTB, clamp the lines and reset the delay chain. Each row is one run with the named option, the other phase at its stated value.
 
@@ -138,7 +153,7 @@ The high phase must cover ENT, the ENL delay, the resolution and the output inve
 
 A high phase of 0.9 ns leaves the first full match with MATCH short of its rail at ss, so we state 1.1 ns, one step above the last passing value. The low phase fails no evaluation down to 0.3 ns, but the far-end mismatch, which follows a mismatch, loses steering as the nodes A and B have less time to settle. At 0.4 ns it keeps half the steering it has at 0.6 ns. We state 0.6 ns, where the mismatch samples below pass at both corners.
 
-## Mismatch
+### Mismatch
 
 The mismatch runs use the kit's sections `mos_tt_mismatch` and `mos_ss_mismatch` of `cornerMOSlv.lib`, with `.option seed=N` for seeds 1 to N. Every device of the word varies, the bits included. From the run of the results above.
 
@@ -151,7 +166,7 @@ The mismatch runs use the kit's sections `mos_tt_mismatch` and `mos_ss_mismatch`
 
 Under mismatch the steered difference spreads far more than the latch offset alone would make it. The smallest value at ss, for the full match of seed 17, is in the right direction but below four latch sigmas. Before ENL the steering already runs through the cross-coupled pairs T2, T3 and T5, T8 and through the path devices, so their mismatch reaches `steer_mv` as well. We have not yet split the spread by device. The decision stayed right in all 960 evaluations.
 
-## CLK slew study
+### CLK slew study
 
 Each slew widens both phases by its longer ramp, so CLK spends the same time at each rail as at 0.05 ns. The 0.05 ns point is the run of the results and mismatch tables above, with thirty samples a corner. At 0.5 and 2.5 ns we ran ten samples a corner.
 
@@ -192,35 +207,36 @@ signoff's `drc`, `lvs`, `pex`, `lef` and `original` pass for the gate in `make c
 
 ## Extracted gate in the word
 
-The `word` stage of `make check` runs `benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice`, the word of eight `cam_bit` schematics with the extracted gate in place of its schematic. Without mismatch samples and path study, as the word bench section explains.
+The `word` stage of `make check` runs `benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice`, the word of eight `cam_bit` schematics with the extracted gate in place of its schematic. It runs without mismatch samples and path study, as the word bench section explains.
 
 | Figure | tt | ss |
 |---|---|---|
 | `wrong`, 16 evaluations | 0 | 0 |
-| `ent_to_enl_ps` | 279.13 | 466.27 |
-| `full_match.steer_mv` | 161.81 | 124.47 |
-| `full_match.resolve_ps` | 102.85 | 194.18 |
-| `full_match.clk_to_output_ps`, CLK to MATCH | 557.78 | 927.31 |
-| `miss_bit7.steer_mv` | 166.05 | 152.75 |
-| `miss_bit7.resolve_ps` | 85.77 | 145.38 |
-| `miss_bit7.clk_to_output_ps`, CLK to MISS | 537.37 | 876.60 |
+| `ent_to_enl_ps` | 326.66 | 542.71 |
+| `full_match.steer_mv` | 180.07 | 114.11 |
+| `full_match.resolve_ps` | 87.36 | 182.60 |
+| `full_match.clk_to_output_ps`, CLK to MATCH | 590.89 | 991.87 |
+| `miss_bit7.steer_mv` | 46.49 | 47.52 |
+| `miss_bit7.resolve_ps` | 137.02 | 230.10 |
+| `miss_bit7.clk_to_output_ps`, CLK to MISS | 629.12 | 1025.20 |
 
-The wiring slows the generator, so ENL trails ENT by 42 ps more at tt and 77 ps more at ss than on the schematic. The paths steer for that much longer, and both cases gain steering. The outputs arrive 60 to 110 ps later, still inside the high phase of 1.1 ns at ss.
+The wiring slows the generator, so ENL trails ENT by 18 ps more at tt and 39 ps more at ss than in the schematic, and the far-end one-bit mismatch steers about 47 mV at both corners, just over four latch sigmas.
 
 We ran the extracted gate at the slower CLK slews once, without mismatch samples.
 
 | CLK slew (ns) | Command | Corner | `wrong` | `full_match.steer_mv` | `miss_bit7.steer_mv` | `ent_to_enl_ps` |
 |---|---|---|---|---|---|---|
-| 0.5 | `python3 benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice --slew 0.5 --jobs 2` | tt | 0 | 161.37 | 170.22 | 277.98 |
-| 0.5 | same | ss | 0 | 124.94 | 166.22 | 465.24 |
-| 2.5 | `python3 benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice --slew 2.5 --jobs 2` | tt | 0 | 160.58 | 173.39 | 276.64 |
-| 2.5 | same | ss | 0 | 124.58 | 168.51 | 462.87 |
+| 0.5 | `python3 benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice --slew 0.5 --jobs 2` | tt | 0 | 181.77 | 67.15 | 325.52 |
+| 0.5 | same | ss | 0 | 115.62 | 83.67 | 541.66 |
+| 2.5 | `python3 benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice --slew 2.5 --jobs 2` | tt | 0 | 187.59 | 93.38 | 324.70 |
+| 2.5 | same | ss | 0 | 117.94 | 99.35 | 539.54 |
 
-As on the schematic, the steering and the ENT to ENL delay hardly move with the slew.
+The steering of the full match and the ENT to ENL delay hardly move with the slew. The one-bit mismatch gains steering at the slower slews because the low phase, counted from the 50% points, is longer there.
+
+The drawn word is the real test of the gate. The `ph_word` and `ph_paths` benches on the extracted `cam_word` are in the `cam_word` notes.
 
 ## Open points
 
-- The ENT to ENL delay at ss is above the plan's estimate of 200 to 300 ps, and the extracted gate adds to it at both corners. The chain slows with the corner like the rest of the gate, and a shorter one steers less at both corners.
-- The mismatch spread of `steer_mv` leaves the least margin at ss, where one sample of thirty fell below four latch sigmas while still deciding right.
-- The path ratio and the mismatch samples ran on the schematic word only. They come on the extracted `cam_word` with the `ph_word` and `ph_paths` benches.
-- The bench does not yet toggle the search lines and a stored bit after evaluation, so `lockout_mv` is not measured.
+- The gate does not yet hold the one-bit mismatch with margin on lines of 67 fF. The schematic reads one such case wrong at tt, and on the extracted `cam_word` 6 of 30 mismatch samples at tt read the full match as MISS. The next sizing must raise the steering of both cases on these lines.
+- The ENT to ENL delay is above the plan's estimate of 200 to 300 ps at both corners, and the high phase is now 1.4 ns.
+- The 30 mismatch samples on the schematic word stopped at tt seed 1 on a singular-matrix warning with lines of 67.1 fF, which the bench treats as an error, so the mismatch figures of the schematic word are those of the first sizing.

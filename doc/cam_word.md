@@ -1,0 +1,69 @@
+# cam_word
+
+`cam_word` is one word of the CAM, the slice that `cam8x8` repeats: eight `cam_bit` cells in a row and the sense gate `dcsl_sense_ph` at its right end. Bit 7 sits at the far end of the match line and bit 0 next to the gate. The leaves, their order and the net on each leaf port are written once, in `cells/cam_word/cam_word.array`. CISLA's tiler builds the layout from that description and `scripts/array_netlist.py` writes the schematic `cells/cam_word/cam_word.spice` from it, so neither view is taken from the other.
+
+## Normal operation
+
+- While CLK is low the gate precharges and clamps ML and MLR. WL high writes BL into every bit, with BLB its complement.
+- SL and SLB carry the key, SL high to search for a 1 and SLB high to search for a 0. Both low masks the bit.
+- CLK rises and the gate compares ML, one conducting stack per mismatching bit, with its reference on MLR. MATCH or MISS rises and holds until CLK falls.
+
+## Ports
+
+| Port | Direction | Layer | Use |
+|---|---|---|---|
+| CLK | input | Metal1 | low precharges, high evaluates |
+| WL | input | Metal3 line, y = 0.42 | write word line |
+| BL0 to BL7, BLB0 to BLB7 | input | Metal2 column, full height | write data, true and complement |
+| SL0 to SL7, SLB0 to SLB7 | input | Metal2 column, full height | search key, true and complement |
+| MATCH | output | Metal1 | high after evaluation when the word matches the key |
+| MISS | output | Metal1 | high after evaluation when at least one bit differs |
+| VDD, VSS | supply | Metal1 rails | |
+
+## Layout
+
+| Item | Value |
+|---|---|
+| Size | 136.80 by 5.04 um, 689.47 um2 |
+| Leaves | eight `cam_bit` of 13.44 um, then `dcsl_sense_ph` of 29.28 um |
+| Metal2 | each leaf's own wiring, and the column lines over the columns that `cam_bit` keeps free |
+| Metal3 | four lines over the whole row, WL at y = 0.42, MLR at 0.84, ML at 1.26 and VSS at 1.68 |
+
+The signoff figure `cam_word.area_um2` is 777.33 um2, since signoff measures a block over all its drawn layers, the wells' overhang of the cell edge included.
+
+The tiler compiles each leaf from its symbolic source and places them side by side, so that the rails and ring bars abut. Each leaf records where the level above lands its vias. Under a column it is a Via1 on the leaf's Metal1, and the tiler draws a Metal2 column over the full height of the row there. On a row line it is a Via2 on the end of a Metal2 riser, and the tiler draws the line. The column and line nets take their pins from what the tiler draws, and the rails keep the leaves' pins.
+
+The VSS line gives ML the same neighbours as MLR, a line on each side. Each `cam_bit` ties it down with a Metal2 riser from its VSS metal. After `signoff extract` ML carries 67.10 fF and MLR 65.96 fF, and OUT and OUTB of the gate 7.77 and 7.72 fF. These are the sums of the capacitors on each net in `build/extracted/cam_word.spice` of `make check`.
+
+signoff's `drc`, `lvs`, `pex`, `lef` and `original` pass for the word in `make check`, with 199 devices and 38 ports matched.
+
+## Word benches
+
+signoff runs `benches/ph_word.py` and `benches/ph_paths.py` on the word that it extracts, at each corner and for each mismatch sample.
+
+- `ph_word` runs the case list of the `dcsl_sense_ph` notes at a CLK high phase of 1.4 ns and a low phase of 0.6 ns. After each evaluation CLK stays high 1.2 ns longer. Every search line toggles, and one stored bit is written to its complement and back through WL, BL and BLB. `lockout_mv` is the largest excursion of MATCH or MISS from its expected rail in that window.
+- `ph_paths` holds OUT and OUTB at VDD and ENL at VSS with CLK high, the far bit mismatching and every other search pair active, and gives the currents of the two paths and their ratio.
+
+From `signoff sim signoff/cisla.toml ph_word --corner tt,ss --samples 0`, `signoff sim signoff/cisla.toml ph_paths --corner tt,ss` and `signoff sim signoff/cisla.toml ph_word --corner tt --samples 30`.
+
+| Figure | tt | ss | Row |
+|---|---|---|---|
+| `ph_word.wrong` | 0 | 0 | `ph_eval`, met |
+| `ph_word.lockout_mv` | 7.417 | 9.999 | `ph_lockout`, met |
+| `ph_paths.ratio` | 1.9221 | 2.0784 | `ph_path_ratio`, met |
+| `ph_word.wrong`, 30 mismatch samples | 6 samples wrong | | `ph_margin`, not met |
+| `ph_word.ent_to_enl_ps` | 326.96 | 543.38 | |
+| `ph_word.full_match_steer_mv` | 91.05 | 70.47 | |
+| `ph_word.miss_bit7_steer_mv` | 145.54 | 72.99 | |
+| `ph_word.full_match_clk_to_output_ps` | 629.66 | 1046 | |
+| `ph_word.miss_bit7_clk_to_output_ps` | 594.63 | 1008.4 | |
+
+In each failing sample the full match reads MISS, at evaluations 1, 14 and 16 of sample 5 for instance. The gate was sized for lines of 18.3 fF, and those of the word carry 67 fF. The second sizing of the `dcsl_sense_ph` notes fixed the wrong evaluations that the first showed here without mismatch, but not the margin.
+
+One `ph_word` run costs 89.5 s of CPU at tt (sample 5), so the 30 samples of `ph_margin` take about 45 core-minutes. The macro's `cam_search` bench runs the 1,592 devices of `cam8x8` over a key walk of about 20 ns, against 199 devices over 53 ns here. At the plan's cost of a run per device and per time, one `cam_search` run comes to about 8 times 0.38, or 3 times one `ph_word` run, 4.5 core-minutes, for each corner.
+
+## Open points
+
+- `ph_margin` fails at tt, as above.
+- The router is not extended to Metal3. The tiler draws the row lines as straight wires over the row, which is all that one word needs.
+- ML and MLR keep WL and VSS as neighbours at 0.22 um. `cam_bit` did not route with a quiet line between WL and MLR or with the lines 0.84 um apart, in any of the orders tried.
