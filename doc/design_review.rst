@@ -38,7 +38,8 @@ the closed vertical budget of its section "Budgets that closed" as row T.
        at tt and ss, and the extracted gate in the schematic word (the
        ``word`` stage of ``make check``) steers the full match 180.1 mV
        at tt and 114.1 mV at ss. Under 30 mismatch samples at tt, 6 read
-       the full match as MISS, so ``ph_margin`` stays open
+       the full match as MISS and 3 more read most one-bit misses as
+       MATCH, so ``ph_margin`` stays open
        (``cam_word`` notes).
    * - 2
      - CI budget does not close
@@ -96,8 +97,8 @@ the closed vertical budget of its section "Budgets that closed" as row T.
        of the first sizing (W9). On the extracted ``cam_word`` ENL trails
        ENT by 327 ps at tt and 543 ps at ss, the full match steers 91.1
        and 70.5 mV and the far-end miss 145.5 and 73.0 mV, against four
-       latch sigmas of 39.1 mV. Under 30 mismatch samples at tt, 6 full
-       matches read MISS (``ph_margin`` open), and the schematic gate on
+       latch sigmas of 39.1 mV. Under 30 mismatch samples at tt, 9 decide
+       wrongly (``ph_margin`` open), and the schematic gate on
        the same lines reads one miss wrong at tt (``dcsl_sense_ph``
        notes). ``ml_balance`` is not built yet.
    * - 6

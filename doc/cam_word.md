@@ -44,23 +44,23 @@ signoff runs `benches/ph_word.py` and `benches/ph_paths.py` on the word that it 
 - `ph_word` runs the case list of the `dcsl_sense_ph` notes at a CLK high phase of 1.4 ns and a low phase of 0.6 ns. After each evaluation CLK stays high 1.2 ns longer. Every search line toggles, and one stored bit is written to its complement and back through WL, BL and BLB. `lockout_mv` is the largest excursion of MATCH or MISS from its expected rail in that window.
 - `ph_paths` holds OUT and OUTB at VDD and ENL at VSS with CLK high, the far bit mismatching and every other search pair active, and gives the currents of the two paths and their ratio.
 
-From `signoff sim signoff/cisla.toml ph_word --corner tt,ss --samples 0`, `signoff sim signoff/cisla.toml ph_paths --corner tt,ss` and `signoff sim signoff/cisla.toml ph_word --corner tt --samples 30`.
+From `signoff sim signoff/cisla.toml ph_word --corner tt,ss --samples 0` and `signoff sim signoff/cisla.toml ph_paths --corner tt,ss`, and the mismatch samples from the `signoff` stage of `make check` on this tree.
 
 | Figure | tt | ss | Row |
 |---|---|---|---|
 | `ph_word.wrong` | 0 | 0 | `ph_eval`, met |
 | `ph_word.lockout_mv` | 7.417 | 9.999 | `ph_lockout`, met |
 | `ph_paths.ratio` | 1.9221 | 2.0784 | `ph_path_ratio`, met |
-| `ph_word.wrong`, 30 mismatch samples | 6 samples wrong | | `ph_margin`, not met |
+| `ph_word.wrong`, 30 mismatch samples | 9 samples wrong, up to 9 evaluations | | `ph_margin`, not met |
 | `ph_word.ent_to_enl_ps` | 326.96 | 543.38 | |
 | `ph_word.full_match_steer_mv` | 91.05 | 70.47 | |
 | `ph_word.miss_bit7_steer_mv` | 145.54 | 72.99 | |
 | `ph_word.full_match_clk_to_output_ps` | 629.66 | 1046 | |
 | `ph_word.miss_bit7_clk_to_output_ps` | 594.63 | 1008.4 | |
 
-In each failing sample the full match reads MISS, at evaluations 1, 14 and 16 of sample 5 for instance. The gate was sized for lines of 18.3 fF, and those of the word carry 67 fF. The second sizing of the `dcsl_sense_ph` notes fixed the wrong evaluations that the first showed here without mismatch, but not the margin.
+Six of the failing samples read all three full matches as MISS, and three read seven to nine of the one-bit mismatches as MATCH. The mismatch of the gate thus outweighs the steering in both directions. The gate was sized for lines of 18.3 fF, and those of the word carry 67 fF. The second sizing of the `dcsl_sense_ph` notes fixed the wrong evaluations that the first showed here without mismatch, but not the margin.
 
-One `ph_word` run costs 89.5 s of CPU at tt (sample 5), so the 30 samples of `ph_margin` take about 45 core-minutes. The macro's `cam_search` bench runs the 1,592 devices of `cam8x8` over a key walk of about 20 ns, against 199 devices over 53 ns here. At the plan's cost of a run per device and per time, one `cam_search` run comes to about 8 times 0.38, or 3 times one `ph_word` run, 4.5 core-minutes, for each corner.
+One `ph_word` run costs 89.5 s of CPU at tt (sample 5 of a `signoff sim` run), so the 30 samples of `ph_margin` take about 45 core-minutes. The macro's `cam_search` bench runs the 1,592 devices of `cam8x8` over a key walk of about 20 ns, against 199 devices over 53 ns here. At the plan's cost of a run per device and per time, one `cam_search` run comes to about 8 times 0.38, or 3 times one `ph_word` run, 4.5 core-minutes, for each corner.
 
 ## Open points
 

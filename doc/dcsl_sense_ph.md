@@ -237,6 +237,6 @@ The drawn word is the real test of the gate. The `ph_word` and `ph_paths` benche
 
 ## Open points
 
-- The gate does not yet hold the one-bit mismatch with margin on lines of 67 fF. The schematic reads one such case wrong at tt, and on the extracted `cam_word` 6 of 30 mismatch samples at tt read the full match as MISS. The next sizing must raise the steering of both cases on these lines.
+- The gate does not yet hold the one-bit mismatch with margin on lines of 67 fF. The schematic reads one such case wrong at tt, and on the extracted `cam_word` 9 of 30 mismatch samples at tt decide wrongly, six of them the full match and three the one-bit misses. The next sizing must raise the steering of both cases on these lines.
 - The ENT to ENL delay is above the plan's estimate of 200 to 300 ps at both corners, and the high phase is now 1.4 ns.
 - The 30 mismatch samples on the schematic word stopped at tt seed 1 on a singular-matrix warning with lines of 67.1 fF, which the bench treats as an error, so the mismatch figures of the schematic word are those of the first sizing.
