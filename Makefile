@@ -105,8 +105,10 @@ compare: views
 unit: views
 	$(call stage,unit,cmake --build $(BUILD)/cisla -j $(JOBS) && ctest --test-dir $(BUILD)/cisla -j $(JOBS) --no-tests=error --output-on-failure)
 
+# The cost of one ph_word run that signoff made, and the macro's cam_search run predicted from it
 signoff: views block
 	$(call stage,signoff,signoff run signoff/cisla.toml)
+	$(call stage,costs,$(PYTHON) benches/word_cost.py)
 
 views compare block cam-bit sense-word unit signoff check: SETUP_FOR = check
 check: views compare block cam-bit sense-word unit signoff

@@ -60,7 +60,17 @@ From `signoff sim signoff/cisla.toml ph_word --corner tt,ss --samples 0` and `si
 
 Six of the failing samples read all three full matches as MISS, and three read seven to nine of the one-bit mismatches as MATCH. The mismatch of the gate thus outweighs the steering in both directions. The gate was sized for lines of 18.3 fF, and those of the word carry 67 fF. The second sizing of the `dcsl_sense_ph` notes fixed the wrong evaluations that the first showed here without mismatch, but not the margin.
 
-One `ph_word` run costs 89.5 s of CPU at tt (sample 5 of a `signoff sim` run), so the 30 samples of `ph_margin` take about 45 core-minutes. The macro's `cam_search` bench runs the 1,592 devices of `cam8x8` over a key walk of about 20 ns, against 199 devices over 53 ns here. At the plan's cost of a run per device and per time, one `cam_search` run comes to about 8 times 0.38, or 3 times one `ph_word` run, 4.5 core-minutes, for each corner.
+The `costs` stage of `make check` reads signoff's tt run of `ph_word` and predicts one run of the macro's `cam_search` from it. That bench runs the eight words of `cam8x8` over a key walk of about 20 ns, and an ngspice run costs about the same per device and per simulated nanosecond. On the signoff run of the CI clone at 88b760e, `python3 benches/word_cost.py` gives:
+
+| Figure | Value |
+|---|---|
+| `ph_word.cpu_s`, one run at tt | 131.9 |
+| `ph_word.devices`, extracted | 218 |
+| `ph_word.simulated_ns` | 53.2 |
+| `cam_search.devices` | 1744 |
+| `cam_search.predicted_core_min`, one run | 6.61 |
+
+One run of sample 5 outside CI took 89.5 s, so the CI figure carries the load of the runs beside it. The 30 samples of `ph_margin` cost about 45 to 66 core-minutes by these two figures.
 
 ## Open points
 
