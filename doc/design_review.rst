@@ -572,3 +572,43 @@ the ``ph_word`` bench on the extracted word.
        at ss on the word. The high phase is 1.4 ns.
      - ``ph_word`` on the extracted word in ``make check``
        (``cam_word`` notes).
+
+Router findings from placement trials
+-------------------------------------
+
+A second placement of ``dcsl_sense_ph``, drawn as a trial and routed under
+42 random net orders, showed these. The trial placement is not kept, and
+the committed cells pass the kit's DRC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 7 23 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - P1
+     - Least-area growth ignores the net's own spacing
+     - Two ML landings 1.02 um apart in one row grew towards each other
+       and left a Metal2 gap that M2.b refuses. CISLA accepted the cell.
+     - medium
+     - None yet. The growth must keep the spacing to its own net's
+       other pieces, or merge them.
+     - None yet.
+   * - P2
+     - Via, short run, via gives touching cuts
+     - Where two contact columns lay 0.19 um apart, the search placed two
+       Via1 cuts that touch, which V1.a refuses.
+     - medium
+     - None yet. The search must keep V1_b between the cuts of one net.
+     - None yet.
+   * - P3
+     - A landing that cannot grow ends the route
+     - Most failures under other net orders were "cannot grow an island
+       to the least area of Metal2" on an ML landing.
+     - low
+     - None yet. The committed sources keep an order that routes.
+     - The ``layouts`` stage of ``make check``.
