@@ -11,7 +11,6 @@ SETUP_FOR := build
 CORNERS := tt_1p20V_25C ss_1p08V_125C
 KIT_INVERTER := sg13g2_inv_1
 LIBERTY := $(CORNERS:%=lib/cisla_%.lib)
-VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds) $(ARRAYS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(ARRAYS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/cisla_site.lef
@@ -73,7 +72,7 @@ update-views: views
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/char/costs.csv char/costs.csv
 	$(PYTHON) char/verilog.py --typical $(firstword $(LIBERTY)) $(addprefix --lib ,$(wordlist 2,9,$(LIBERTY)))
-	cp $(VERILOG) verilog/
+	cp $(BUILD)/verilog/*.v verilog/
 
 # CAM BIT FIGURES
 # The DICE pair spacings from the drawn diffusions, and the schematic bench that writes and compares the bit

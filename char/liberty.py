@@ -80,6 +80,8 @@ def cell_group(cell, result):
 
 
 def templates(cell):
+    if cell.get("kind") == "search_word":
+        return word_templates(cell)
     if not cell.get("slews_ns"):
         return []
     slews, loads = row(cell["slews_ns"]), row(cell["loads_pf"])
@@ -87,6 +89,119 @@ def templates(cell):
             "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{slews}");', f'    index_2 ("{loads}");', "  }",
             f"  power_lut_template ({cell['name']}_energy) {{", "    variable_1 : input_transition_time;",
             "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{slews}");', f'    index_2 ("{loads}");', "  }"]
+
+
+# SEARCH WORD
+def word_templates(cell):
+    name = cell["name"]
+    clocks, lines, loads = (row(cell[key]) for key in ("clock_slews_ns", "line_slews_ns", "loads_pf"))
+    found = []
+    for kind, template, first, second, one, two in (
+            ("lu_table_template", "delay", "input_net_transition", "total_output_net_capacitance", clocks, loads),
+            ("power_lut_template", "energy", "input_transition_time", "total_output_net_capacitance", clocks, loads),
+            ("lu_table_template", "search", "related_pin_transition", "constrained_pin_transition", clocks, lines),
+            ("lu_table_template", "write", "related_pin_transition", "constrained_pin_transition", lines, lines)):
+        found += [f"  {kind} ({name}_{template}) {{", f"    variable_1 : {first};", f"    variable_2 : {second};",
+                  f'    index_1 ("{one}");', f'    index_2 ("{two}");', "  }"]
+    for template, index in (("pulse", lines), ("clock_pulse", clocks)):
+        found += [f"  lu_table_template ({name}_{template}) {{", "    variable_1 : related_pin_transition;", f'    index_1 ("{index}");', "  }"]
+    return found
+
+
+def clock_phases(cell):
+    """The shortest CLK phases at each CLK slew. The word bench states them at one slew, and a slower edge
+    widens each by its longer ramp, so that CLK stays as long at each rail."""
+    ramp = 1 / 0.6
+    widen = [max(0.0, (slew - cell["phase_slew_ns"]) * ramp) for slew in cell["clock_slews_ns"]]
+    return [cell["high_ns"] + extra for extra in widen], [cell["low_ns"] + extra for extra in widen]
+
+
+def pulse(kind, template, index, values):
+    return [f"        {kind} ({template}) {{", f'          index_1 ("{row(index)}");', f'          values ("{row(values)}");', "        }"]
+
+
+def pin_head(pin, capacitance, slews, clock=False):
+    rise, fall = capacitance
+    return ([f"    pin ({pin}) {{", "      direction : input;"] + ["      clock : true;"] * clock
+            + [f"      capacitance : {number((rise + fall) / 2)};", f"      rise_capacitance : {number(rise)};",
+               f"      fall_capacitance : {number(fall)};", f"      max_transition : {number(slews[-1])};"])
+
+
+def constraint(related, kind, template, rise, fall, slews_1, slews_2):
+    lines = ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {kind};"]
+    lines += table("rise_constraint", template, slews_1, slews_2, rise, 8)
+    lines += table("fall_constraint", template, slews_1, slews_2, fall, 8)
+    return lines + ["      }"]
+
+
+def word_group(cell, result):
+    """A word that is written through WL while CLK is low and compares its stored bits with the key on each CLK rise.
+
+    Each bit is a latch that WL opens, and the result a flip-flop on CLK that the outputs show while CLK is high."""
+    name, bits = cell["name"], cell["bits"]
+    clocks, lines_slews, loads = cell["clock_slews_ns"], cell["line_slews_ns"], cell["loads_pf"]
+    capacitance, tables = result["capacitance"], result["tables"]
+    lines = [f"  cell ({name}) {{", f"    area : {number(cell['area'])};"]
+
+    # LEAKAGE
+    leakage = result["leakage"]
+    lines.append(f"    cell_leakage_power : {number(sum(watts for _, watts in leakage) / len(leakage) * 1e12)};")
+    for when in dict.fromkeys(when for when, _ in leakage):
+        states = [watts for other, watts in leakage if other == when]
+        lines += ["    leakage_power () {", f"      value : {number(sum(states) / len(states) * 1e12)};", f'      when : "{when}";', "    }"]
+
+    # CLOCK AND WORD LINE
+    high, low = clock_phases(cell)
+    lines += pin_head("CLK", capacitance["CLK"], clocks, clock=True)
+    lines += ["      timing () {", '        related_pin : "CLK";', "        timing_type : min_pulse_width;",
+              *pulse("rise_constraint", f"{name}_clock_pulse", clocks, high), *pulse("fall_constraint", f"{name}_clock_pulse", clocks, low),
+              "      }", "    }"]
+    lines += pin_head("WL", capacitance["WL"], lines_slews, clock=True)
+    lines += ["      timing () {", '        related_pin : "WL";', "        timing_type : min_pulse_width;",
+              *pulse("rise_constraint", f"{name}_pulse", lines_slews, result["pulse"]), "      }", "    }"]
+
+    # WRITE DATA
+    write = result["write"]
+    for bit in range(bits):
+        for pin, rise, fall in ((f"BL{bit}", "rise", "fall"), (f"BLB{bit}", "fall", "rise")):
+            lines += pin_head(pin, capacitance[pin], lines_slews)
+            for kind, step in (("setup_falling", "setup"), ("hold_falling", "hold")):
+                lines += constraint("WL", kind, f"{name}_write", write[f"{step}_{rise}"], write[f"{step}_{fall}"], lines_slews, lines_slews)
+            lines.append("    }")
+
+    # SEARCH KEY
+    search = result["search"]
+    for bit in range(bits):
+        for line in ("SL", "SLB"):
+            lines += pin_head(f"{line}{bit}", capacitance[f"{line}{bit}"], lines_slews)
+            for kind, step in (("setup_rising", "setup"), ("hold_rising", "hold")):
+                lines += constraint("CLK", kind, f"{name}_search", search[line, f"{step}_rise"], search[line, f"{step}_fall"], clocks, lines_slews)
+            lines.append("    }")
+
+    # STORED WORD AND RESULT
+    # OpenSTA reads a next_state before it makes the latches' own names, so the flip-flop reads the stored
+    # bits through internal pins
+    for bit in range(bits):
+        lines += [f"    pin (STORED{bit}) {{", "      direction : internal;", f'      function : "BIT{bit}";', "    }"]
+    for bit in range(bits):
+        lines += [f"    latch (BIT{bit}, BIT{bit}_N) {{", '      enable : "WL";', f'      data_in : "BL{bit}";', "    }"]
+    differs = "|".join(f"(SL{bit}&!STORED{bit})|(SLB{bit}&STORED{bit})" for bit in range(bits))
+    lines += ["    ff (MISSED, MISSED_N) {", '      clocked_on : "CLK";', f'      next_state : "{differs}";', "    }"]
+
+    # OUTPUTS
+    for output, function in (("MATCH", "CLK&!MISSED"), ("MISS", "CLK&MISSED")):
+        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";',
+                  f"      max_capacitance : {number(loads[-1])};"]
+        for kind, edge, delay, slew in (("rising_edge", "rise", "cell_rise", "rise_transition"), ("falling_edge", "fall", "cell_fall", "fall_transition")):
+            lines += ["      timing () {", '        related_pin : "CLK";', f"        timing_type : {kind};"]
+            lines += table(delay, f"{name}_delay", clocks, loads, tables[output, edge, "delay"], 8)
+            lines += table(slew, f"{name}_delay", clocks, loads, tables[output, edge, "transition"], 8)
+            lines.append("      }")
+        lines += ["      internal_power () {", '        related_pin : "CLK";']
+        lines += table("rise_power", f"{name}_energy", clocks, loads, tables[output, "rise", "energy"], 8)
+        lines += table("fall_power", f"{name}_energy", clocks, loads, tables[output, "fall", "energy"], 8)
+        lines += ["      }", "    }"]
+    return lines + ["  }"]
 
 
 def write(library, corner, label, cells, results):
@@ -102,7 +217,13 @@ def write(library, corner, label, cells, results):
     for cell in cells:
         lines += templates(cell)
     for cell in cells:
-        lines += cell_group(cell, results.get(cell["name"]))
+        result = results.get(cell["name"])
+        if cell.get("kind") == "search_word":
+            if result is None:
+                raise LibertyError(f"no characterisation of {cell['name']}")
+            lines += word_group(cell, result)
+        else:
+            lines += cell_group(cell, result)
     lines.append("}")
     return "\n".join(lines) + "\n"
 

@@ -45,10 +45,10 @@ def read_corners(path):
     return corners
 
 
-def header(corner):
+def header(corner, options=OPTIONS):
     """Models, temperature and options of one corner, as the first lines of a deck."""
     library = kit_root() / MODEL_LIBRARY
-    return [f".lib {library} mos_{corner['process']}", f".temp {corner['temp']}", f".option {OPTIONS}"]
+    return [f".lib {library} mos_{corner['process']}", f".temp {corner['temp']}", f".option {options}"]
 
 
 def prepare(folder):
@@ -115,3 +115,31 @@ def parse(text, names):
     if missing:
         raise SimulationError(f"no value for {', '.join(missing[:5])}")
     return found
+
+
+def read_columns(path, names, until):
+    """The columns that wrdata wrote with its vector names, each a list, checked to run to the time until."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SimulationError(f"cannot read {path}: {error.strerror}") from None
+    if not lines:
+        raise SimulationError(f"{path} is empty")
+    heading = lines[0].split()
+    missing = [name for name in ["time", *names] if name not in heading]
+    if missing:
+        raise SimulationError(f"{path} has no column {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise SimulationError(f"{path} line {number} is not made of numbers") from None
+        if len(row) != len(heading) or not all(map(math.isfinite, row)):
+            raise SimulationError(f"{path} line {number} has {len(row)} values, not {len(heading)} finite ones")
+        rows.append(row)
+    if len(rows) < 2 or any(later[0] < earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise SimulationError(f"{path} holds no rising time axis")
+    if rows[-1][0] < until * (1 - 1e-6):
+        raise SimulationError(f"{path} stops at {rows[-1][0]:.4g} s, short of {until:.4g} s")
+    return {name: [row[heading.index(name)] for row in rows] for name in ["time", *names]}

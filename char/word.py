@@ -1,0 +1,829 @@
+import bisect
+import json
+import math
+from pathlib import Path
+
+import ngspice
+
+RAMP_PER_SLEW = 1 / 0.6  # a straight ramp whose 20 to 80% time is the slew
+SETTLED = 0.02
+STORED = 0.1  # share of the supply a storage node may lie from its rail once written
+START_NS = 0.2
+KEY_LEAD_NS = 0.2
+BRACKET_NS = 0.2  # beyond a delay and a ramp either side of CLK, where every limit lies
+CAPACITANCE_WINDOW_NS = 0.3
+# Constraint trials only sort passing from failing gaps, so a looser tolerance halves their cost.
+TRIAL_OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16"
+RESOLUTION_NS = 0.005
+FAR_SHARE = 0.02
+MOST_STEPS = 10
+OUTPUTS = ("MATCH", "MISS")
+SEARCH_KINDS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
+STAGES = ("search", "tables", "write", "static")  # longest first
+
+
+class WordError(Exception):
+    pass
+
+
+# DESCRIPTION
+def ports(bits):
+    lines = [f"{line}{bit}" for line in ("BL", "BLB", "SL", "SLB") for bit in range(bits)]
+    return ["CLK", "WL", *lines, *OUTPUTS, "VDD", "VSS"]
+
+
+def inputs(bits):
+    return [port for port in ports(bits) if port not in (*OUTPUTS, "VDD", "VSS")]
+
+
+def check(cell, path):
+    name = cell.get("name", "?")
+    for key in ("clock_slews_ns", "line_slews_ns", "loads_pf"):
+        values = cell.get(key)
+        if not values or len(values) < 2 or any(v <= 0 for v in values) or sorted(set(values)) != list(values):
+            raise WordError(f"{path}: {name}.{key} must rise through two or more positive values")
+    for key in ("high_ns", "low_ns", "phase_slew_ns", "settle_ns", "pushout"):
+        if not cell.get(key, 0) > 0:
+            raise WordError(f"{path}: {name}.{key} must be positive")
+    bits = cell.get("bits", 0)
+    stored = cell.get("stored", [])
+    if not isinstance(bits, int) or bits < 2 or len(stored) != bits or set(stored) - {0, 1} or len(set(stored)) < 2:
+        raise WordError(f"{path}: {name}.stored must give a 0 or a 1 for each of its bits, both levels used")
+    for key in ("stored_nodes", "complement_nodes"):
+        nodes = cell.get(key, [])
+        if not nodes or not all(isinstance(node, str) and "{bit}" in node for node in nodes):
+            raise WordError(f"{path}: {name}.{key} must name nodes with {{bit}} in them")
+    for key in ("miss_low_node", "match_low_node"):
+        if not isinstance(cell.get(key), str):
+            raise WordError(f"{path}: {name}.{key} must name the sense node that is low after that result")
+
+
+# WAVEFORMS
+class Drive:
+    """An input that starts at a level and turns over at each edge, an edge being (its 50% time, its slew) in ns."""
+
+    def __init__(self, level, edges=()):
+        self.level = level
+        self.edges = sorted(edges)
+
+    def points(self, vdd):
+        """PWL points in ns and V. Two edges closer than their ramps meet in a peak short of the rail."""
+        points, level = [(0.0, vdd * self.level)], self.level
+        for middle, slew in self.edges:
+            half = slew * RAMP_PER_SLEW / 2
+            new = 1 - level
+            start, end = (middle - half, vdd * level), (middle + half, vdd * new)
+            if start[0] < 0:
+                raise WordError(f"an edge at {middle:.4g} ns starts before the run does")
+            if start[0] < points[-1][0]:
+                if len(points) < 2:
+                    raise WordError(f"edges at {middle:.4g} ns overlap")
+                (t0, v0), (t1, v1) = points[-2], points[-1]
+                slope_before, slope_after = (v1 - v0) / (t1 - t0), (end[1] - start[1]) / (end[0] - start[0])
+                if slope_before * slope_after >= 0:
+                    raise WordError(f"edges at {middle:.4g} ns overlap")
+                meet = (start[1] - v0 + slope_before * t0 - slope_after * start[0]) / (slope_before - slope_after)
+                if not t0 < meet < end[0]:
+                    raise WordError(f"edges at {middle:.4g} ns overlap beyond a peak")
+                points[-1] = (meet, v0 + slope_before * (meet - t0))
+            else:
+                points.append(start)
+            points.append(end)
+            level = new
+        return points
+
+    def pwl(self, vdd):
+        return " ".join(f"{time * 1e-9:.9e} {volts:.6g}" for time, volts in self.points(vdd))
+
+
+def ramp(slew):
+    return slew * RAMP_PER_SLEW
+
+
+class Waves:
+    """Node voltages and source currents of one transient, in ns, V and A."""
+
+    def __init__(self, columns):
+        self.time = [t * 1e9 for t in columns.pop("time")]
+        self.columns = columns
+
+    def values(self, name):
+        try:
+            return self.columns[name]
+        except KeyError:
+            raise WordError(f"no waveform of {name}") from None
+
+    def at(self, name, time):
+        values = self.values(name)
+        k = min(max(bisect.bisect_right(self.time, time), 1), len(self.time) - 1)
+        t0, t1 = self.time[k - 1], self.time[k]
+        return values[k - 1] + (values[k] - values[k - 1]) * (time - t0) / (t1 - t0) if t1 > t0 else values[k]
+
+    def crossing(self, name, level, rising, start, stop=math.inf):
+        """The first time in [start, stop] at which the waveform passes the level in the given direction, or None."""
+        values = self.values(name)
+        k = max(bisect.bisect_left(self.time, start), 1)
+        while k < len(self.time) and self.time[k - 1] <= stop:
+            before, after = values[k - 1] - level, values[k] - level
+            if (before < 0 <= after) if rising else (before > 0 >= after):
+                time = self.time[k - 1] + (self.time[k] - self.time[k - 1]) * before / (before - after)
+                if time >= start:
+                    return time if time <= stop else None
+            k += 1
+        return None
+
+    def integral(self, name, start, stop):
+        """The integral over [start, stop] ns, in units of the waveform times seconds."""
+        values, total = self.values(name), 0.0
+        points = [(start, self.at(name, start))]
+        points += [(t, v) for t, v in zip(self.time, values) if start < t < stop]
+        points.append((stop, self.at(name, stop)))
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            total += (v0 + v1) / 2 * (t1 - t0) * 1e-9
+        return total
+
+
+def edge(waves, name, vdd, rising, start, stop):
+    """(the 50% time, the 20 to 80% transition) of an output edge in [start, stop], or None where it is missing."""
+    marks = [waves.crossing(name, share * vdd, rising, start, stop) for share in (0.2, 0.5, 0.8)]
+    if None in marks:
+        return None
+    low, middle, high = marks
+    return middle, abs(high - low)
+
+
+# DECKS
+class Trial:
+    """One transient from the operating point, with each input's drive, each output's load in pF and its end in ns."""
+
+    def __init__(self, name, drives, loads, stop):
+        self.name, self.drives, self.loads, self.stop = name, drives, loads, stop
+
+
+class Bench:
+    """One copy of the word on its own sources, run as one ngspice process holding a transient for each trial."""
+
+    def __init__(self, cell, corner, folder, options=ngspice.OPTIONS):
+        self.cell, self.corner, self.folder, self.options = cell, corner, Path(folder), options
+        self.vdd = corner["vdd"]
+        self.bits = cell["bits"]
+        self.runs, self.seconds = 0, 0.0
+
+    def node(self, port):
+        return port.lower()
+
+    def inner(self, pattern, bit=None):
+        return "x0." + pattern.format(bit=bit)
+
+    def storage(self, values):
+        """Initial conditions that store a word, bit 0 first."""
+        conditions = []
+        for bit, value in enumerate(values):
+            for pattern in self.cell["stored_nodes"]:
+                conditions.append(f"v({self.inner(pattern, bit)})={self.vdd * value:.6g}")
+            for pattern in self.cell["complement_nodes"]:
+                conditions.append(f"v({self.inner(pattern, bit)})={self.vdd * (1 - value):.6g}")
+        return conditions
+
+    def lines(self, trials, probes, conditions, tmax):
+        first = trials[0]
+        lines = [f"* {self.cell['name']} at {self.corner['name']}", *ngspice.header(self.corner, self.options),
+                 f".include {Path(self.cell['netlist']).resolve()}",
+                 "x0 " + " ".join(self.node(port) for port in ports(self.bits)) + f" {self.cell['name']}",
+                 f"vvdd vdd 0 {self.vdd}", "vvss vss 0 0"]
+        for pin in inputs(self.bits):
+            lines.append(f"v{self.node(pin)} {self.node(pin)} 0 pwl({first.drives[pin].pwl(self.vdd)})")
+        for output in OUTPUTS:
+            lines.append(f"cload_{self.node(output)} {self.node(output)} 0 {first.loads[output]}p")
+        if conditions:
+            lines.append(".ic " + " ".join(conditions))
+        lines += [".option noinit", ".control", "set wr_singlescale", "set wr_vecnames"]
+        standing = first
+        for trial in trials:
+            for pin in inputs(self.bits):
+                text = trial.drives[pin].pwl(self.vdd)
+                if text != standing.drives[pin].pwl(self.vdd):
+                    lines.append(f"alter @v{self.node(pin)}[pwl] = [ {text} ]")
+            for output in OUTPUTS:
+                if trial.loads[output] != standing.loads[output]:
+                    lines.append(f"alter cload_{self.node(output)} = {trial.loads[output] * 1e-12:.6g}")
+            lines += [f"tran 10p {trial.stop:.9g}n 0 {tmax}n", f"wrdata {trial.name}.txt {' '.join(probes)}", "destroy all"]
+            standing = trial
+        return lines + [f"echo {ngspice.END_MARK}", "quit", ".endc", ".end"]
+
+    def run(self, name, trials, probes, conditions=(), tmax=0.05):
+        """{trial name: Waves}."""
+        names = [trial.name for trial in trials]
+        if len(set(names)) != len(names):
+            raise WordError(f"{name}: two trials share a name")
+        self.deck(name, self.lines(trials, probes, conditions, tmax))
+        return {trial.name: Waves(ngspice.read_columns(self.folder / name / f"{trial.name}.txt", probes, trial.stop * 1e-9))
+                for trial in trials}
+
+    def deck(self, name, lines):
+        """Runs a deck in its own folder, counting its cost, and checks that it ran to its end mark."""
+        text, seconds = ngspice.run(self.folder / name, self.cell["name"], "\n".join(lines) + "\n")
+        self.runs += 1
+        self.seconds += seconds
+        ngspice.parse(text, [])
+
+
+def keys(stored, case):
+    """(SL, SLB) of each bit for a named search, with every bit differing, only the last differing, or all masked."""
+    differ = [(1 - value, value) for value in stored]
+    agree = [(value, 1 - value) for value in stored]
+    if case == "miss_all":
+        return differ
+    if case == "miss_one":
+        return agree[:-1] + differ[-1:]
+    if case == "match_masked":
+        return [(0, 0)] * len(stored)
+    raise WordError(f"no search named {case}")
+
+
+CASES = {"miss_all": "MISS", "miss_one": "MISS", "match_masked": "MATCH"}
+
+
+def still(level):
+    return Drive(level)
+
+
+def data_drives(stored):
+    found = {}
+    for bit, value in enumerate(stored):
+        found[f"BL{bit}"], found[f"BLB{bit}"] = still(value), still(1 - value)
+    return found
+
+
+# TABLES
+def timeline(slews, cases, settle, quick):
+    """(case, slew, key time, rise start, fall start, end) of each evaluation in order, in ns."""
+    found, time = [], START_NS
+    for slew in slews:
+        for case in cases:
+            rise = time + KEY_LEAD_NS + ramp(quick)
+            fall = rise + ramp(slew) + settle
+            end = fall + ramp(slew) + settle
+            found.append((case, slew, time, rise, fall, end))
+            time = end
+    return found
+
+
+def cycle_drives(bits, stored, plan, quick):
+    drives = {"CLK": Drive(0, [edge for _, slew, _, rise, fall, _ in plan for edge in ((rise + ramp(slew) / 2, slew), (fall + ramp(slew) / 2, slew))]),
+              "WL": still(0), **data_drives(stored)}
+    for bit in range(bits):
+        for position, line in enumerate(("SL", "SLB")):
+            levels = [keys(stored, case)[bit][position] for case, *_ in plan]
+            edges = [(plan[k][2] + ramp(quick) / 2, quick) for k in range(1, len(plan)) if levels[k] != levels[k - 1]]
+            drives[f"{line}{bit}"] = Drive(levels[0], edges)
+    return drives
+
+
+def cycle_figures(waves, plan, vdd, settle, load):
+    """Delay, transition and charges of both edges of each evaluation, checked to switch the right output and settle."""
+    found = []
+    for case, slew, _, rise, fall, end in plan:
+        output = CASES[case]
+        other = next(name for name in OUTPUTS if name != output)
+        figures = {"case": case, "slew": slew}
+        for edge_name, start, stop, rising in (("rise", rise, fall, True), ("fall", fall, end, False)):
+            label = f"{output} {edge_name} after CLK at slew {slew:g} ns and load {load:g} pF in {case}"
+            measured = edge(waves, f"v({output.lower()})", vdd, rising, start, stop)
+            if measured is None:
+                raise WordError(f"{label}: the output does not switch within settle_ns = {settle:g}")
+            middle, transition = measured
+            rail = vdd if rising else 0.0
+            ends = (waves.at(f"v({output.lower()})", stop), waves.at(f"v({other.lower()})", stop))
+            if abs(ends[0] - rail) > SETTLED * vdd or abs(ends[1]) > SETTLED * vdd:
+                raise WordError(f"{label}: the outputs have not settled within settle_ns = {settle:g}")
+            clock = start + ramp(slew) / 2
+            figures[edge_name] = {"delay": middle - clock, "transition": transition, "window": stop - start,
+                                  "supplied": -waves.integral("i(vvdd)", start, stop),
+                                  "returned": waves.integral("i(vvss)", start, stop)}
+        found.append(figures)
+    return found
+
+
+def tables_stage(cell, corner, folder):
+    bench = Bench(cell, corner, folder)
+    bits, stored, quick = cell["bits"], cell["stored"], cell["line_slews_ns"][0]
+    slews, loads, settle = cell["clock_slews_ns"], cell["loads_pf"], cell["settle_ns"]
+    cases = list(CASES)
+    probes = ["v(clk)", "v(match)", "v(miss)", "i(vvdd)", "i(vvss)"]
+    conditions = bench.storage(stored)
+
+    def trial(name, plan, load):
+        stop = plan[-1][-1]
+        return Trial(name, cycle_drives(bits, stored, plan, quick), {output: load for output in OUTPUTS}, stop)
+
+    along_slews = timeline(slews, cases, settle, quick)
+    waves = bench.run("slews", [trial("slews", along_slews, loads[0])], probes, conditions)
+    by_slew = cycle_figures(waves["slews"], along_slews, bench.vdd, settle, loads[0])
+
+    along_loads = timeline(slews[:1], cases, settle, quick)
+    trials = [trial(f"load{k}", along_loads, load) for k, load in enumerate(loads)]
+    trials.append(trial("far", timeline(slews[-1:], cases, settle, quick), loads[-1]))
+    waves = bench.run("loads", trials, probes, conditions)
+    by_load = [cycle_figures(waves[f"load{k}"], along_loads, bench.vdd, settle, load) for k, load in enumerate(loads)]
+    far = cycle_figures(waves["far"], timeline(slews[-1:], cases, settle, quick), bench.vdd, settle, loads[-1])
+    return {"by_slew": by_slew, "by_load": by_load, "far": far, "seconds": bench.seconds, "runs": bench.runs}
+
+
+def internal_energy(figures, load_pf, vdd, leakage):
+    """VDD times the mean of the charge VDD gives and VSS takes back, less half the load's C VDD squared and the leakage."""
+    return vdd * (figures["supplied"] + figures["returned"]) / 2 - load_pf * 1e-12 * vdd ** 2 / 2 - leakage * figures["window"] * 1e-9
+
+
+def compose(raw, cell, vdd, leakage):
+    """Delay, transition and energy tables of each output edge, each the slowest of the searches that switch it.
+
+    The load only reaches the output inverters, which OUT and OUTB drive the same way whatever the CLK edge, so
+    each entry is its slew's figure at the first load plus the change that the load makes at the first slew."""
+    slews, loads = cell["clock_slews_ns"], cell["loads_pf"]
+    cases = list(CASES)
+
+    def figure(row, edge_name, kind, load):
+        if kind == "energy":
+            return internal_energy(row[edge_name], load, vdd, leakage) * 1e12
+        return row[edge_name][kind]
+
+    def at_slew(i, case):
+        return raw["by_slew"][i * len(cases) + cases.index(case)]
+
+    def at_load(j, case):
+        return raw["by_load"][j][cases.index(case)]
+
+    def entry(i, j, case, edge_name, kind):
+        return (figure(at_slew(i, case), edge_name, kind, loads[0]) + figure(at_load(j, case), edge_name, kind, loads[j])
+                - figure(at_load(0, case), edge_name, kind, loads[0]))
+
+    tables = {}
+    for output in OUTPUTS:
+        switching = [case for case in cases if CASES[case] == output]
+        for edge_name in ("rise", "fall"):
+            for kind in ("delay", "transition", "energy"):
+                tables[output, edge_name, kind] = [[max(entry(i, j, case, edge_name, kind) for case in switching)
+                                                    for j in range(len(loads))] for i in range(len(slews))]
+
+    # The far corner of the tables, run as it stands, holds the sum to account. Its bound is under half of what
+    # signoff allows between a table and ngspice.
+    for row in raw["far"]:
+        for edge_name in ("rise", "fall"):
+            for kind in ("delay", "transition"):
+                summed = entry(len(slews) - 1, len(loads) - 1, row["case"], edge_name, kind)
+                direct = row[edge_name][kind]
+                if abs(summed - direct) > max(FAR_SHARE * direct, 0.002):
+                    raise WordError(f"{CASES[row['case']]} {edge_name} {kind} at slew {slews[-1]:g} ns and load {loads[-1]:g} pF is "
+                                    f"{direct * 1e3:.1f} ps, and the sum of the slew and load runs gives {summed * 1e3:.1f} ps")
+    return tables
+
+
+# STATIC FIGURES
+def capacitance_plan(pins, quick):
+    """Each pin's rise and fall in turn, the others held, as (pin, rise time, fall time) in ns."""
+    step = 2 * CAPACITANCE_WINDOW_NS + 2 * ramp(quick)
+    return [(pin, START_NS + 2 * k * step + ramp(quick), START_NS + (2 * k + 1) * step + ramp(quick)) for k, pin in enumerate(pins)]
+
+
+def static_stage(cell, corner, folder):
+    bench = Bench(cell, corner, folder)
+    bits, stored, quick, vdd = cell["bits"], cell["stored"], cell["line_slews_ns"][0], corner["vdd"]
+
+    # Pin capacitance with CLK low and the search masked. CLK goes last, as its rise evaluates.
+    pins = [pin for pin in inputs(bits) if pin != "CLK"] + ["CLK"]
+    plan = capacitance_plan(pins, quick)
+    drives = {"WL": still(0), **data_drives(stored)}
+    drives |= {f"{line}{bit}": still(0) for line in ("SL", "SLB") for bit in range(bits)}
+    for pin, rise, fall in plan:
+        level = drives.get(pin, still(0)).level
+        drives[pin] = Drive(level, [(rise, quick), (fall, quick)])
+    stop = plan[-1][2] + CAPACITANCE_WINDOW_NS + cell["settle_ns"]
+    loads = {output: cell["loads_pf"][0] for output in OUTPUTS}
+    probes = [f"i(v{pin.lower()})" for pin in pins]
+    waves = bench.run("capacitance", [Trial("capacitance", drives, loads, stop)], probes, bench.storage(stored))["capacitance"]
+    capacitance = {}
+    for pin, rise, fall in plan:
+        charges = [abs(waves.integral(f"i(v{pin.lower()})", time - ramp(quick), time + CAPACITANCE_WINDOW_NS)) for time in (rise, fall)]
+        first = "fall" if drives[pin].level else "rise"
+        pair = dict(zip((first, "rise" if first == "fall" else "fall"), charges))
+        capacitance[pin] = (pair["rise"] / vdd * 1e12, pair["fall"] / vdd * 1e12)
+
+    # Leakage
+    states = leakage_states(stored)
+    probes, lines = leakage_lines(cell, corner, states)
+    bench.deck("leakage", lines)
+    waves = Waves(ngspice.read_columns(bench.folder / "leakage" / "leakage.txt", [name for _, name in probes], LEAKAGE_NS[1] * 1e-9))
+    leakage = leakage_figures(waves, cell, corner, states, probes)
+    return {"capacitance": capacitance, "leakage": leakage, "seconds": bench.seconds, "runs": bench.runs}
+
+
+# Each state starts from initial conditions and is left to settle before its supply currents are averaged
+LEAKAGE_NS = (2.0, 3.0)
+
+
+def leakage_states(stored):
+    """(when, CLK level, search, the output that is high) of each state."""
+    return [("!CLK", 0, keys(stored, "match_masked"), None), ("!CLK", 0, keys(stored, "miss_all"), None),
+            ("CLK", 1, keys(stored, "miss_one"), "MISS"), ("CLK", 1, keys(stored, "match_masked"), "MATCH")]
+
+
+def leakage_lines(cell, corner, states):
+    """One copy for each state, the stored word and the sense latch set by initial conditions, in one transient.
+
+    An operating point with nodesets settles both latches at mid-rail, so the states are held at their
+    rails at the start of a transient and left to settle. Returns ((copy, probe) of each source, the deck)."""
+    vdd, bits, stored = corner["vdd"], cell["bits"], cell["stored"]
+    lines = [f"* {cell['name']} leakage at {corner['name']}", *ngspice.header(corner), f".include {Path(cell['netlist']).resolve()}"]
+    probes, conditions = [], []
+    for k, (_, clock, key, result) in enumerate(states):
+        levels = {"CLK": clock, "WL": 0}
+        for bit, value in enumerate(stored):
+            levels[f"BL{bit}"], levels[f"BLB{bit}"] = value, 1 - value
+            levels[f"SL{bit}"], levels[f"SLB{bit}"] = key[bit]
+        lines.append(f"xl{k} " + " ".join(f"{port.lower()}_{k}" for port in ports(bits)) + f" {cell['name']}")
+        lines += [f"vvdd_{k} vdd_{k} 0 {vdd}", f"vvss_{k} vss_{k} 0 0"]
+        lines += [f"v{pin.lower()}_{k} {pin.lower()}_{k} 0 {vdd * level}" for pin, level in levels.items()]
+        lines += [f"cload_{output.lower()}_{k} {output.lower()}_{k} 0 {cell['loads_pf'][0]}p" for output in OUTPUTS]
+        for bit, value in enumerate(stored):
+            conditions += [f"v(xl{k}.{pattern.format(bit=bit)})={vdd * value:.6g}" for pattern in cell["stored_nodes"]]
+            conditions += [f"v(xl{k}.{pattern.format(bit=bit)})={vdd * (1 - value):.6g}" for pattern in cell["complement_nodes"]]
+        if result:
+            low = cell["miss_low_node"] if result == "MISS" else cell["match_low_node"]
+            high = cell["match_low_node"] if result == "MISS" else cell["miss_low_node"]
+            conditions += [f"v(xl{k}.{low})=0", f"v(xl{k}.{high})={vdd:.6g}"]
+        probes += [(k, f"i(vvdd_{k})")] + [(k, f"i(v{pin.lower()}_{k})") for pin, level in levels.items() if level]
+        probes += [(k, f"v({output.lower()}_{k})") for output in OUTPUTS]
+        probes += [(k, f"v(xl{k}.{pattern.format(bit=bit)})") for bit in range(bits) for pattern in cell["stored_nodes"] + cell["complement_nodes"]]
+    lines += [".ic " + " ".join(conditions), ".option noinit", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 10p {LEAKAGE_NS[1]}n 0 0.1n", f"wrdata leakage.txt {' '.join(name for _, name in probes)}",
+              f"echo {ngspice.END_MARK}", "quit", ".endc", ".end"]
+    return probes, lines
+
+
+def leakage_figures(waves, cell, corner, states, probes):
+    """[(when, W)] of each state, the power of VDD and the inputs held high averaged once it has settled."""
+    vdd, found = corner["vdd"], []
+    start, stop = LEAKAGE_NS
+    for k, (when, _, _, result) in enumerate(states):
+        for output in OUTPUTS:
+            volts = waves.at(f"v({output.lower()}_{k})", stop)
+            if abs(volts - (vdd if output == result else 0.0)) > 0.1 * vdd:
+                raise WordError(f"leakage state {k} ({when}) has {output} at {volts:.3f} V")
+        for bit, value in enumerate(cell["stored"]):
+            for patterns, level in ((cell["stored_nodes"], value), (cell["complement_nodes"], 1 - value)):
+                for pattern in patterns:
+                    volts = waves.at(f"v(xl{k}.{pattern.format(bit=bit)})", stop)
+                    if abs(volts - vdd * level) > STORED * vdd:
+                        raise WordError(f"leakage state {k} ({when}) has {pattern.format(bit=bit)} at {volts:.3f} V")
+        sources = [name for copy, name in probes if copy == k and name.startswith("i(")]
+        watts = sum(-vdd * waves.integral(name, start, stop) for name in sources) / ((stop - start) * 1e-9)
+        if watts <= 0:
+            raise WordError(f"leakage state {k} ({when}) gives {watts:.3g} W")
+        found.append((when, watts))
+    return found
+
+
+# BISECTION
+class Bisection:
+    """The least passing gap between a failing and a passing one, halved a limited number of times.
+
+    Nothing is taken on trust at either end, so a search that never sees both a pass and a failure has no limit."""
+
+    def __init__(self, name, failing, passing, steps):
+        self.name, self.failing, self.passing, self.steps = name, failing, passing, steps
+        self.taken, self.outcomes = 0, set()
+
+    @property
+    def done(self):
+        return self.taken >= self.steps
+
+    def probe(self):
+        return (self.failing + self.passing) / 2
+
+    def record(self, passed):
+        if self.done:
+            raise WordError(f"{self.name}: the search has used its {self.steps} steps")
+        if passed:
+            self.passing = self.probe()
+        else:
+            self.failing = self.probe()
+        self.taken += 1
+        self.outcomes.add(bool(passed))
+
+    def result(self):
+        if not self.done:
+            raise WordError(f"{self.name}: the search is not finished")
+        if self.outcomes != {True, False}:
+            seen = "passed" if True in self.outcomes else "failed"
+            raise WordError(f"{self.name}: every gap {seen}, so the limit lies outside the searched range")
+        return self.passing
+
+
+def check_margin(figure):
+    """How far past and short of a carried-over limit its checks run, 5% of it and at least 10 ps."""
+    return max(0.05 * abs(figure), 0.01)
+
+
+def steps_for(span):
+    return min(MOST_STEPS, max(1, math.ceil(math.log2(span / RESOLUTION_NS))))
+
+
+# SEARCH CONSTRAINTS
+def search_pins(stored):
+    """The far bit's SL, the far bit storing 0, and the SLB of the farthest bit that stores 1, so that each misses when high."""
+    far = len(stored) - 1
+    if stored[far]:
+        raise WordError("the far bit must store 0, so that its SL misses when high")
+    near = max(bit for bit, value in enumerate(stored) if value)
+    return {"SL": (f"SL{far}", far), "SLB": (f"SLB{near}", near)}
+
+
+def search_trial(cell, name, pin, bit, kind, gap, clock_slew, line_slew, stop_after, quick):
+    """One evaluation with the tested pin moving gap ns before (setup) or after (hold) the CLK rise.
+
+    A rise of the pin adds a mismatch and a fall removes one. Every other bit agrees with the key, and the
+    tested bit's other search line is low. Returns the trial and the time of CLK at 50%."""
+    stored = cell["stored"]
+    drives = {"WL": still(0), **data_drives(stored)}
+    for b, (value, complement) in enumerate((value, 1 - value) for value in stored):
+        levels = (0, 0) if b == bit else (value, complement)
+        drives[f"SL{b}"], drives[f"SLB{b}"] = still(levels[0]), still(levels[1])
+    clock = START_NS + ramp(clock_slew) + ramp(line_slew) + abs(gap) + ramp(quick)
+    rising = kind.endswith("rise")
+    middle = clock - gap if kind.startswith("setup") else clock + gap
+    drives[pin] = Drive(0 if rising else 1, [(middle, line_slew)])
+    drives["CLK"] = Drive(0, [(clock, clock_slew)])
+    return Trial(name, drives, {output: cell["loads_pf"][0] for output in OUTPUTS}, clock + stop_after), clock
+
+
+def reference_trial(cell, name, pin, bit, level, clock_slew, stop_after, quick):
+    """The same evaluation with the tested pin held at a level from the start."""
+    trial, clock = search_trial(cell, name, pin, bit, "setup_rise", 0.0, clock_slew, quick, stop_after, quick)
+    trial.drives[pin] = still(level)
+    return trial, clock
+
+
+def expected(kind):
+    """The output that the evaluation must raise, from the key before a hold's edge or after a setup's."""
+    return "MISS" if kind in ("setup_rise", "hold_fall") else "MATCH"
+
+
+def judge(waves, clock, output, reference, allowance, vdd, stop):
+    """Whether the output rises within its undisturbed delay and the allowance while the other stays low."""
+    other = next(name for name in OUTPUTS if name != output)
+    crossed = waves.crossing(f"v({output.lower()})", vdd / 2, True, clock, stop)
+    if crossed is None or crossed - clock > reference + allowance:
+        return False
+    stray = max(waves.values(f"v({other.lower()})")[bisect.bisect_left(waves.time, clock):] or [0.0])
+    return stray < 0.1 * vdd
+
+
+def search_stage(cell, corner, folder):
+    bench = Bench(cell, corner, folder, TRIAL_OPTIONS)
+    stored, vdd, pushout = cell["stored"], corner["vdd"], cell["pushout"]
+    slews, lines = cell["clock_slews_ns"], cell["line_slews_ns"]
+    quick = lines[0]
+    pins = search_pins(stored)
+    probes = ["v(clk)", "v(match)", "v(miss)"]
+    conditions = bench.storage(stored)
+    settle = cell["settle_ns"]
+
+    # Undisturbed delays, at the first and the last CLK slew
+    references, trials, clocks = {}, [], {}
+    for line, (pin, bit) in pins.items():
+        for k, clock_slew in ((0, slews[0]), (1, slews[-1])):
+            for level, output in ((0, "MATCH"), (1, "MISS")):
+                name = f"reference_{line}_{k}_{output.lower()}"
+                trial, clocks[name] = reference_trial(cell, name, pin, bit, level, clock_slew, settle, quick)
+                trials.append(trial)
+    waves = bench.run("reference", trials, probes, conditions)
+    for name, clock in clocks.items():
+        output = name.rsplit("_", 1)[1].upper()
+        crossed = waves[name].crossing(f"v({output.lower()})", vdd / 2, True, clock)
+        if crossed is None:
+            raise WordError(f"{name.replace('_', ' ')}: {output} does not rise after CLK")
+        references[name] = crossed - clock
+
+    def reference(line, k, kind):
+        return references[f"reference_{line}_{k}_{expected(kind).lower()}"]
+
+    # A slow CLK edge only delays the gate's own phases, so every CLK slew allows the same push-out, a share
+    # of the delay at the first
+    def allowance(line, kind):
+        return pushout * reference(line, 0, kind)
+
+    # Bisection of every kind on SL and SLB at both line slews, at the first CLK slew
+    searches = {}
+    for line, j in (("SL", 0), ("SL", 1), ("SLB", 0), ("SLB", 1)):
+        line_slew = lines[-1 if j else 0]
+        for kind in SEARCH_KINDS:
+            half = reference(line, 0, kind) + ramp(line_slew) + BRACKET_NS
+            searches[line, kind, j] = Bisection(f"{kind} of {pins[line][0]} at line slew {line_slew:g} ns", -half, half, steps_for(2 * half))
+    round_number = 0
+    while not all(search.done for search in searches.values()):
+        round_number += 1
+        trials, clocks, names = [], {}, {}
+        for (line, kind, j), search in searches.items():
+            if search.done:
+                continue
+            name = f"{line}_{kind}_{j}"
+            stop_after = reference(line, 0, kind) + allowance(line, kind) + 0.05
+            trial, clocks[name] = search_trial(cell, name, *pins[line], kind, search.probe(), slews[0], lines[-1 if j else 0], stop_after, quick)
+            trials.append(trial)
+            names[name] = (search, expected(kind), reference(line, 0, kind), allowance(line, kind), trial.stop)
+        waves = bench.run(f"round{round_number}", trials, probes, conditions)
+        for name, (search, output, undisturbed, allowed, stop) in names.items():
+            search.record(judge(waves[name], clocks[name], output, undisturbed, allowed, vdd, stop))
+    base = {key: search.result() for key, search in searches.items()}
+
+    # The CLK slew moves every kind by the change in the gate's own delay. Each figure so found at the last CLK
+    # slew must pass, and fail a margin short of it.
+    shift = {kind: reference("SL", 1, kind) - reference("SL", 0, kind) for kind in SEARCH_KINDS}
+    checks, trials, clocks = {}, [], {}
+    for kind in SEARCH_KINDS:
+        sign = -1 if kind.startswith("setup") else 1
+        for line in pins:
+            name, k = f"{kind} of {pins[line][0]} at CLK slew {slews[-1]:g} ns", 1
+            predicted, clock_slew, line_slew = base[line, kind, 0] + sign * shift[kind], slews[-1], lines[0]
+            margin = check_margin(predicted)
+            for wanted, gap in ((True, predicted + margin), (False, predicted - margin)):
+                label = f"{name}, {'passing' if wanted else 'failing'} at {gap * 1e3:.1f} ps"
+                stop_after = reference(line, k, kind) + allowance(line, kind) + 0.05
+                trial, clocks[label] = search_trial(cell, f"check{len(trials)}", *pins[line], kind, gap, clock_slew, line_slew, stop_after, quick)
+                trials.append(trial)
+                checks[label] = (trial.name, wanted, expected(kind), reference(line, k, kind), allowance(line, kind), trial.stop)
+    waves = bench.run("check", trials, probes, conditions)
+    wrong = [label for label, (name, wanted, output, undisturbed, allowed, stop) in checks.items()
+             if judge(waves[name], clocks[label], output, undisturbed, allowed, vdd, stop) != wanted]
+    if wrong:
+        found = ", ".join(f"{line} {kind} {j}: {value * 1e3:.1f} ps" for (line, kind, j), value in base.items())
+        raise WordError(f"the search limits do not carry over, not {'; not '.join(wrong)} (bisected {found})")
+    return {"base": {f"{line}_{kind}_{j}": value for (line, kind, j), value in base.items()}, "shift": shift,
+            "seconds": bench.seconds, "runs": bench.runs}
+
+
+def search_tables(raw, cell, delays):
+    """Each kind of SL and of SLB over CLK slew and line slew.
+
+    The search stage checks its figures at the last CLK slew, and the rise delay at the first load gives the
+    shape of the change in between. The two must agree on the change at the last slew."""
+    slews = cell["clock_slews_ns"]
+    found = {}
+    for kind in SEARCH_KINDS:
+        rises = [row[0] for row in delays[expected(kind), "rise", "delay"]]
+        change, checked = rises[-1] - rises[0], raw["shift"][kind]
+        if abs(change - checked) > max(0.05 * abs(checked), 0.01):
+            raise WordError(f"{kind}: the rise delay tables move by {change * 1e3:.1f} ps from the first to the last CLK slew, "
+                            f"and the search references by {checked * 1e3:.1f} ps")
+        sign = -1 if kind.startswith("setup") else 1
+        for line in ("SL", "SLB"):
+            found[line, kind] = [[raw["base"][f"{line}_{kind}_{j}"] + sign * checked * (rises[i] - rises[0]) / change for j in (0, 1)]
+                                 for i in range(len(slews))]
+    return found
+
+
+# WRITE CONSTRAINTS
+WRITE_TASKS = [(kind, j) for j in (0, 1) for kind in SEARCH_KINDS]
+
+
+def write_trial(cell, name, wl_slew, gaps, quick):
+    """A WL pulse that writes each bit's task. A setup's data moves gap ns before WL falls, and a hold's after.
+
+    Each bit starts holding the opposite of what its task writes."""
+    lines = cell["line_slews_ns"]
+    bits = cell["bits"]
+    span = max(abs(gap) for gap in gaps) if gaps else 0
+    rise = START_NS + ramp(wl_slew) / 2 + ramp(quick)
+    fall = rise + ramp(wl_slew) + span + ramp(lines[-1]) + 0.5
+    drives = {"CLK": still(0), "WL": Drive(0, [(rise, wl_slew), (fall, wl_slew)])}
+    drives |= {f"{line}{bit}": still(0) for line in ("SL", "SLB") for bit in range(bits)}
+    for bit, ((kind, j), gap) in enumerate(zip(WRITE_TASKS, gaps)):
+        written = write_value(kind)
+        slew = lines[-1 if j else 0]
+        if kind.startswith("setup"):
+            start, middle = 1 - written, fall - gap
+        else:
+            start, middle = written, fall + gap
+        drives[f"BL{bit}"] = Drive(start, [(middle, slew)])
+        drives[f"BLB{bit}"] = Drive(1 - start, [(middle, slew)])
+    stop = fall + ramp(wl_slew) / 2 + span + ramp(lines[-1]) + 0.5
+    return Trial(name, drives, {output: cell["loads_pf"][0] for output in OUTPUTS}, stop)
+
+
+def write_value(kind):
+    """The value a write task must leave. A rise of BL writes 1 in setup, and must not undo a written 0 in hold."""
+    rising = kind.endswith("rise")
+    return int(rising) if kind.startswith("setup") else int(not rising)
+
+
+def pulse_trial(cell, name, wl_slew, width, quick):
+    """A WL pulse of the given width at 50%, each bit's data the opposite of what it holds."""
+    bits = cell["bits"]
+    rise = START_NS + ramp(wl_slew) / 2 + ramp(quick)
+    drives = {"CLK": still(0), "WL": Drive(0, [(rise, wl_slew), (rise + width, wl_slew)])}
+    drives |= {f"{line}{bit}": still(0) for line in ("SL", "SLB") for bit in range(bits)}
+    for bit, value in enumerate(write_start(cell)):
+        drives[f"BL{bit}"], drives[f"BLB{bit}"] = still(1 - value), still(value)
+    return Trial(name, drives, {output: cell["loads_pf"][0] for output in OUTPUTS}, rise + width + ramp(wl_slew) + 0.5)
+
+
+def write_start(cell):
+    if cell["bits"] != len(WRITE_TASKS):
+        raise WordError(f"the write stage runs one task on each of {len(WRITE_TASKS)} bits, and {cell['name']} has {cell['bits']}")
+    return [1 - write_value(kind) for kind, _ in WRITE_TASKS]
+
+
+def stored_levels(waves, cell, bits, time, vdd):
+    """Each bit's stored value at the time, or None where a storage node lies off its rail."""
+    found = []
+    for bit in range(bits):
+        true = [waves.at(f"v(x0.{pattern.format(bit=bit)})", time) for pattern in cell["stored_nodes"]]
+        false = [waves.at(f"v(x0.{pattern.format(bit=bit)})", time) for pattern in cell["complement_nodes"]]
+        if all(v > (1 - STORED) * vdd for v in true) and all(v < STORED * vdd for v in false):
+            found.append(1)
+        elif all(v < STORED * vdd for v in true) and all(v > (1 - STORED) * vdd for v in false):
+            found.append(0)
+        else:
+            found.append(None)
+    return found
+
+
+def write_stage(cell, corner, folder):
+    bench = Bench(cell, corner, folder, TRIAL_OPTIONS)
+    vdd, bits = corner["vdd"], cell["bits"]
+    lines = cell["line_slews_ns"]
+    quick = lines[0]
+    start = write_start(cell)
+    probes = [f"v(x0.{pattern.format(bit=bit)})" for bit in range(bits) for pattern in cell["stored_nodes"] + cell["complement_nodes"]]
+    conditions = bench.storage(start)
+    searches = {}
+    for k, wl_slew in ((0, lines[0]), (1, lines[-1])):
+        for kind, j in WRITE_TASKS:
+            half = ramp(wl_slew) + ramp(lines[-1 if j else 0]) + BRACKET_NS
+            searches[kind, j, k] = Bisection(f"{kind} of BL to WL at WL slew {wl_slew:g} ns, BL slew {lines[-1 if j else 0]:g} ns",
+                                             -half, half, steps_for(2 * half))
+        longest = ramp(wl_slew) + 1.0
+        searches["pulse", k] = Bisection(f"WL pulse width at WL slew {wl_slew:g} ns", 0.0, longest, steps_for(longest))
+    round_number = 0
+    while not all(search.done for search in searches.values()):
+        round_number += 1
+        trials, tasks = [], {}
+        for k, wl_slew in ((0, lines[0]), (1, lines[-1])):
+            group = [searches[kind, j, k] for kind, j in WRITE_TASKS]
+            if not all(search.done for search in group):
+                gaps = [search.probe() for search in group]
+                trial = write_trial(cell, f"write{k}", wl_slew, gaps, quick)
+                trials.append(trial)
+                tasks[trial.name] = (group, trial.stop)
+            if not searches["pulse", k].done:
+                trial = pulse_trial(cell, f"pulse{k}", wl_slew, searches["pulse", k].probe(), quick)
+                trials.append(trial)
+                tasks[trial.name] = ([searches["pulse", k]], trial.stop)
+        waves = bench.run(f"round{round_number}", trials, probes, conditions)
+        for name, (group, stop) in tasks.items():
+            levels = stored_levels(waves[name], cell, bits, stop, vdd)
+            if name.startswith("pulse"):
+                group[0].record(all(level == 1 - value for level, value in zip(levels, start)))
+            else:
+                for search, (kind, _), level in zip(group, WRITE_TASKS, levels):
+                    if not search.done:
+                        search.record(level == write_value(kind))
+    setup_hold = {f"{kind}_{j}_{k}": searches[kind, j, k].result() for kind, j in WRITE_TASKS for k in (0, 1)}
+    pulse = [searches["pulse", k].result() for k in (0, 1)]
+    return {"setup_hold": setup_hold, "pulse": pulse, "seconds": bench.seconds, "runs": bench.runs}
+
+
+def write_tables(raw):
+    """Each kind over WL slew and BL slew."""
+    return {kind: [[raw["setup_hold"][f"{kind}_{j}_{k}"] for j in (0, 1)] for k in (0, 1)] for kind in SEARCH_KINDS}
+
+
+# STAGES
+def run_stage(stage, cell, corner, folder, netlist_ports):
+    """A stage's figures, also kept as figures.json in its folder for a reader."""
+    if sorted(netlist_ports) != sorted(ports(cell["bits"])):
+        raise WordError(f"{cell['netlist']}: {cell['name']} has ports {' '.join(netlist_ports)}, not {' '.join(ports(cell['bits']))} in any order")
+    runner = {"tables": tables_stage, "static": static_stage, "search": search_stage, "write": write_stage}[stage]
+    found = runner(cell, corner, Path(folder) / stage)
+    (Path(folder) / stage / "figures.json").write_text(json.dumps(found, indent=1, default=str) + "\n")
+    return found
+
+
+def assemble(cell, corner, stages):
+    """The Liberty figures of the word at one corner from its four stages."""
+    missing = [stage for stage in STAGES if stage not in stages]
+    if missing:
+        raise WordError(f"{cell['name']} at {corner['name']} lacks the stage {', '.join(missing)}")
+    leakage = stages["static"]["leakage"]
+    mean = sum(watts for _, watts in leakage) / len(leakage)
+    try:
+        tables = compose(stages["tables"], cell, corner["vdd"], mean)
+        search = search_tables(stages["search"], cell, tables)
+    except WordError as error:
+        raise WordError(f"{cell['name']} at {corner['name']}: {error}") from None
+    return {"kind": "word", "cell": cell["name"], "corner": corner["name"], "inputs": inputs(cell["bits"]), "outputs": list(OUTPUTS),
+            "leakage": leakage, "capacitance": stages["static"]["capacitance"], "tables": tables,
+            "search": search, "write": write_tables(stages["write"]),
+            "pulse": stages["write"]["pulse"], "seconds": sum(stages[stage]["seconds"] for stage in STAGES),
+            "runs": sum(stages[stage]["runs"] for stage in STAGES)}

@@ -1,0 +1,535 @@
+import copy
+import tempfile
+import unittest
+from pathlib import Path
+
+import characterise
+import liberty
+import ngspice
+import verilog
+import word
+
+TT = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25}
+VDD = 1.2
+
+
+def description():
+    return {"name": "probe_word", "kind": "search_word", "bits": 8, "clock_slews_ns": [0.01, 2.5], "line_slews_ns": [0.01, 1.0],
+            "loads_pf": [0.001, 0.075], "high_ns": 1.1, "low_ns": 0.6, "phase_slew_ns": 0.05, "settle_ns": 2.0, "pushout": 0.1,
+            "stored": [1, 0, 1, 0, 1, 0, 1, 0], "stored_nodes": ["xbit{bit}_x0"], "complement_nodes": ["xbit{bit}_x1"],
+            "miss_low_node": "xsense_out", "match_low_node": "xsense_outb", "area": 100.0, "netlist": "probe.spice"}
+
+
+def waves(columns):
+    return word.Waves({"time": [t * 1e-9 for t in columns.pop("time")], **columns})
+
+
+def ramp_wave(name, start, stop, low, high, end=10.0):
+    """A waveform at low until start, rising straight to high at stop, held to end, in ns."""
+    return {"time": [0.0, start, stop, end], name: [low, low, high, high]}
+
+
+class Drives(unittest.TestCase):
+    def test_an_edge_is_a_ramp_about_its_middle(self):
+        points = word.Drive(0, [(1.0, 0.06)]).points(VDD)
+        self.assertEqual(points[0], (0.0, 0.0))
+        self.assertAlmostEqual(points[1][0], 0.95)
+        self.assertAlmostEqual(points[2][0], 1.05)
+        self.assertEqual(points[2][1], VDD)
+
+    def test_edges_closer_than_their_ramps_meet_in_a_peak(self):
+        points = word.Drive(0, [(1.0, 0.6), (1.2, 0.6)]).points(VDD)
+        self.assertEqual(len(points), 4)
+        self.assertAlmostEqual(points[2][0], 1.1)
+        self.assertAlmostEqual(points[2][1], VDD * 0.6)
+
+    def test_an_edge_before_the_start_fails(self):
+        with self.assertRaisesRegex(word.WordError, "before the run"):
+            word.Drive(0, [(0.01, 0.06)]).points(VDD)
+
+    def test_overlapping_edges_past_a_peak_fail(self):
+        with self.assertRaisesRegex(word.WordError, "overlap"):
+            word.Drive(0, [(1.0, 0.6), (1.0, 0.6), (1.0, 0.6)]).points(VDD)
+
+
+class Waveforms(unittest.TestCase):
+    def test_crossing_in_each_direction(self):
+        rising = waves(ramp_wave("v(a)", 1.0, 2.0, 0.0, VDD))
+        self.assertAlmostEqual(rising.crossing("v(a)", 0.6, True, 0.0), 1.5)
+        self.assertIsNone(rising.crossing("v(a)", 0.6, False, 0.0))
+        falling = waves(ramp_wave("v(a)", 1.0, 2.0, VDD, 0.0))
+        self.assertAlmostEqual(falling.crossing("v(a)", 0.3, False, 0.0), 1.75)
+
+    def test_crossing_after_the_window_is_none(self):
+        rising = waves(ramp_wave("v(a)", 1.0, 2.0, 0.0, VDD))
+        self.assertIsNone(rising.crossing("v(a)", 0.6, True, 0.0, 1.4))
+        self.assertAlmostEqual(rising.crossing("v(a)", 0.6, True, 0.0, 1.6), 1.5)
+
+    def test_integral_of_a_ramp(self):
+        rising = waves(ramp_wave("i(a)", 1.0, 2.0, 0.0, 1e-3))
+        self.assertAlmostEqual(rising.integral("i(a)", 1.0, 2.0), 0.5e-12)
+        self.assertAlmostEqual(rising.integral("i(a)", 0.0, 3.0), 1.5e-12)
+
+    def test_edge_gives_middle_and_transition(self):
+        rising = waves(ramp_wave("v(a)", 1.0, 2.0, 0.0, VDD))
+        middle, transition = word.edge(rising, "v(a)", VDD, True, 0.0, 5.0)
+        self.assertAlmostEqual(middle, 1.5)
+        self.assertAlmostEqual(transition, 0.6)
+
+    def test_edge_short_of_its_upper_mark_is_missing(self):
+        short = waves(ramp_wave("v(a)", 1.0, 2.0, 0.0, 0.75 * VDD))
+        self.assertIsNone(word.edge(short, "v(a)", VDD, True, 0.0, 5.0))
+
+    def test_missing_waveform_fails(self):
+        with self.assertRaisesRegex(word.WordError, "no waveform of v\\(b\\)"):
+            waves(ramp_wave("v(a)", 1.0, 2.0, 0.0, VDD)).values("v(b)")
+
+
+class Columns(unittest.TestCase):
+    def read(self, text, until=2e-9):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "trial.txt"
+            path.write_text(text)
+            return ngspice.read_columns(path, ["v(miss)"], until)
+
+    def test_reads_named_columns(self):
+        columns = self.read(" time v(clk) v(miss)\n 0 0 0\n 2e-9 1.2 1.1\n")
+        self.assertEqual(columns["v(miss)"], [0.0, 1.1])
+
+    def test_run_cut_short_fails(self):
+        with self.assertRaisesRegex(ngspice.SimulationError, "short of"):
+            self.read(" time v(miss)\n 0 0\n 1.9e-9 1.1\n")
+
+    def test_missing_column_fails(self):
+        with self.assertRaisesRegex(ngspice.SimulationError, "no column v\\(miss\\)"):
+            self.read(" time v(clk)\n 0 0\n 2e-9 1.2\n")
+
+    def test_garbled_row_fails(self):
+        with self.assertRaisesRegex(ngspice.SimulationError, "line 3"):
+            self.read(" time v(miss)\n 0 0\n 2e-9 1.1.0\n")
+
+    def test_missing_file_fails(self):
+        with self.assertRaisesRegex(ngspice.SimulationError, "cannot read"):
+            ngspice.read_columns("/nonexistent/trial.txt", ["v(miss)"], 1e-9)
+
+
+class Searches(unittest.TestCase):
+    def run_search(self, limit, failing=-1.0, passing=1.0, steps=10):
+        search = word.Bisection("probe", failing, passing, steps)
+        while not search.done:
+            search.record(search.probe() >= limit)
+        return search.result()
+
+    def test_settles_on_the_passing_side_of_the_limit(self):
+        found = self.run_search(0.2345)
+        self.assertGreaterEqual(found, 0.2345)
+        self.assertLess(found - 0.2345, 2 / 2 ** 10)
+
+    def test_works_with_the_ends_either_way_round(self):
+        search = word.Bisection("probe", 1.0, -1.0, 10)
+        while not search.done:
+            search.record(search.probe() <= -0.3)
+        self.assertLessEqual(search.result(), -0.3)
+        self.assertGreater(search.result(), -0.3 - 2 / 2 ** 10)
+
+    def test_limit_outside_the_range_fails(self):
+        with self.assertRaisesRegex(word.WordError, "every gap passed"):
+            self.run_search(-5.0)
+        with self.assertRaisesRegex(word.WordError, "every gap failed"):
+            self.run_search(5.0)
+
+    def test_count_limit_holds(self):
+        search = word.Bisection("probe", -1.0, 1.0, 3)
+        for _ in range(3):
+            search.record(True)
+        with self.assertRaisesRegex(word.WordError, "used its 3 steps"):
+            search.record(False)
+
+    def test_unfinished_search_has_no_result(self):
+        with self.assertRaisesRegex(word.WordError, "not finished"):
+            word.Bisection("probe", -1.0, 1.0, 3).result()
+
+    def test_steps_reach_the_resolution_within_the_count(self):
+        self.assertEqual(word.steps_for(1.28), 8)
+        self.assertEqual(word.steps_for(100.0), word.MOST_STEPS)
+
+
+def evaluation(output_delay, stray=0.0, clock=1.0):
+    """MISS rising output_delay ns after CLK at 50%, MATCH at stray volts."""
+    middle = clock + output_delay
+    return waves({"time": [0.0, middle - 0.05, middle + 0.05, 5.0], "v(miss)": [0.0, 0.0, VDD, VDD],
+                  "v(match)": [0.0, stray, stray, 0.0]})
+
+
+class Judging(unittest.TestCase):
+    def test_pushout_just_inside_passes_and_just_past_fails(self):
+        self.assertTrue(word.judge(evaluation(0.5499), 1.0, "MISS", 0.5, 0.05, VDD, 5.0))
+        self.assertFalse(word.judge(evaluation(0.5501), 1.0, "MISS", 0.5, 0.05, VDD, 5.0))
+
+    def test_other_output_past_a_tenth_fails(self):
+        self.assertTrue(word.judge(evaluation(0.5, stray=0.119), 1.0, "MISS", 0.5, 0.05, VDD, 5.0))
+        self.assertFalse(word.judge(evaluation(0.5, stray=0.121), 1.0, "MISS", 0.5, 0.05, VDD, 5.0))
+
+    def test_output_that_never_rises_fails(self):
+        self.assertFalse(word.judge(evaluation(0.5), 1.0, "MATCH", 0.5, 0.05, VDD, 5.0))
+
+    def test_expected_output_of_each_kind(self):
+        self.assertEqual([word.expected(kind) for kind in word.SEARCH_KINDS], ["MISS", "MATCH", "MATCH", "MISS"])
+
+    def test_write_values(self):
+        self.assertEqual([word.write_value(kind) for kind in word.SEARCH_KINDS], [1, 0, 0, 1])
+
+
+def cycle_waves(plan, output="MISS", rise_delay=0.5, fall_delay=0.2, final_rise=VDD, final_fall=0.0):
+    """Waveforms of a run of evaluations, each switching the given output with straight 0.1 ns edges."""
+    time, out, other = [0.0], [0.0], [0.0]
+    for _, slew, _, rise, fall, end in plan:
+        for start, delay, level in ((rise, rise_delay, final_rise), (fall, fall_delay, final_fall)):
+            middle = start + word.ramp(slew) / 2 + delay
+            time += [middle - 0.05, middle + 0.05]
+            out += [out[-1], level]
+            other += [0.0, 0.0]
+    time.append(plan[-1][-1] + 1.0)
+    out.append(out[-1])
+    other.append(0.0)
+    names = {"MISS": "v(miss)", "MATCH": "v(match)"}
+    return waves({"time": time, names[output]: out, names["MATCH" if output == "MISS" else "MISS"]: other,
+                  "i(vvdd)": [-1e-6] * len(time), "i(vvss)": [1e-6] * len(time)})
+
+
+class Cycles(unittest.TestCase):
+    def setUp(self):
+        self.plan = word.timeline([0.05], ["miss_one"], 2.0, 0.01)
+
+    def test_delay_from_clock_middle_to_output_middle(self):
+        figures = word.cycle_figures(cycle_waves(self.plan), self.plan, VDD, 2.0, 0.001)[0]
+        self.assertAlmostEqual(figures["rise"]["delay"], 0.5)
+        self.assertAlmostEqual(figures["fall"]["delay"], 0.2)
+        self.assertAlmostEqual(figures["rise"]["transition"], 0.06)
+        self.assertAlmostEqual(figures["rise"]["supplied"], 1e-6 * figures["rise"]["window"] * 1e-9)
+
+    def test_output_just_inside_its_rail_passes_and_just_past_fails(self):
+        word.cycle_figures(cycle_waves(self.plan, final_rise=VDD * 0.981), self.plan, VDD, 2.0, 0.001)
+        with self.assertRaisesRegex(word.WordError, "not settled"):
+            word.cycle_figures(cycle_waves(self.plan, final_rise=VDD * 0.979), self.plan, VDD, 2.0, 0.001)
+
+    def test_wrong_output_fails(self):
+        with self.assertRaisesRegex(word.WordError, "does not switch"):
+            word.cycle_figures(cycle_waves(self.plan, output="MATCH"), self.plan, VDD, 2.0, 0.001)
+
+
+def raw_tables(cell, delays, far_offset=0.0):
+    """Stage figures whose delays follow a table per case, transitions 0.05 ns and energies nil."""
+    def row(case, i, j):
+        figures = {"case": case, "slew": cell["clock_slews_ns"][i]}
+        for edge_name in ("rise", "fall"):
+            figures[edge_name] = {"delay": delays[case][i][j], "transition": 0.05, "window": 1.0, "supplied": 0.0, "returned": 0.0}
+        return figures
+
+    cases = list(word.CASES)
+    far = [row(case, -1, -1) for case in cases]
+    for figures in far:
+        figures["rise"]["delay"] += far_offset
+    return {"by_slew": [row(case, i, 0) for i in range(2) for case in cases],
+            "by_load": [[row(case, 0, j) for case in cases] for j in range(2)], "far": far}
+
+
+class Compose(unittest.TestCase):
+    def setUp(self):
+        self.cell = description()
+        self.delays = {"miss_all": [[0.3, 0.4], [0.7, 0.8]], "miss_one": [[0.5, 0.6], [0.9, 1.0]], "match_masked": [[0.55, 0.65], [0.95, 1.05]]}
+
+    def test_worst_of_the_cases_in_both_orders(self):
+        tables = word.compose(raw_tables(self.cell, self.delays), self.cell, VDD, 0.0)
+        self.assertAlmostEqual(tables["MISS", "rise", "delay"][1][1], 1.0)
+        self.delays["miss_all"], self.delays["miss_one"] = self.delays["miss_one"], self.delays["miss_all"]
+        tables = word.compose(raw_tables(self.cell, self.delays), self.cell, VDD, 0.0)
+        self.assertAlmostEqual(tables["MISS", "rise", "delay"][1][1], 1.0)
+        self.assertAlmostEqual(tables["MATCH", "rise", "delay"][0][1], 0.65)
+
+    def test_far_corner_just_inside_passes_and_just_past_fails(self):
+        word.compose(raw_tables(self.cell, self.delays, far_offset=0.0162), self.cell, VDD, 0.0)
+        with self.assertRaisesRegex(word.WordError, "sum of the slew and load runs"):
+            word.compose(raw_tables(self.cell, self.delays, far_offset=0.0165), self.cell, VDD, 0.0)
+
+    def test_energy_leaves_out_the_load_and_the_leakage(self):
+        figures = {"supplied": 2e-13, "returned": 1e-13, "window": 2.0}
+        energy = word.internal_energy(figures, 0.01, VDD, 1e-9)
+        self.assertAlmostEqual(energy, VDD * 1.5e-13 - 0.01e-12 * VDD ** 2 / 2 - 2e-18)
+
+
+class SearchTables(unittest.TestCase):
+    def setUp(self):
+        self.cell = description()
+        self.delays = {(output, "rise", "delay"): [[0.5, 0.6], [0.9, 1.0]] for output in word.OUTPUTS}
+        base = {f"{line}_{kind}_{j}": 0.1 * (j + 1) for line in ("SL", "SLB") for kind in word.SEARCH_KINDS for j in (0, 1)}
+        self.raw = {"base": base, "shift": {kind: 0.4 for kind in word.SEARCH_KINDS}}
+
+    def test_setup_falls_and_hold_rises_with_the_clock_slew(self):
+        found = word.search_tables(self.raw, self.cell, self.delays)
+        self.assertAlmostEqual(found["SL", "setup_rise"][1][0], 0.1 - 0.4)
+        self.assertAlmostEqual(found["SLB", "hold_fall"][1][1], 0.2 + 0.4)
+        self.assertAlmostEqual(found["SL", "hold_rise"][0][1], 0.2)
+
+    def test_shift_apart_from_the_delay_tables_fails(self):
+        self.raw["shift"]["hold_fall"] = 0.4 * 1.06
+        with self.assertRaisesRegex(word.WordError, "hold_fall"):
+            word.search_tables(self.raw, self.cell, self.delays)
+        self.raw["shift"]["hold_fall"] = 0.4 * 1.04
+        word.search_tables(self.raw, self.cell, self.delays)
+
+
+class Margins(unittest.TestCase):
+    def test_a_twentieth_with_a_floor_of_ten_picoseconds(self):
+        self.assertAlmostEqual(word.check_margin(-0.4), 0.02)
+        self.assertAlmostEqual(word.check_margin(0.1), 0.01)
+        self.assertAlmostEqual(word.check_margin(0.2001), 0.010005)
+
+
+def leakage_waves(cell, states, miss_level=VDD, stored_error=0.0, drawn=1e-9):
+    """Waves of every leakage state at rest, each drawing the given current from VDD."""
+    probes, _ = word.leakage_lines(cell, TT, states)
+    columns = {"time": [0.0, 3.0]}
+    for k, name in probes:
+        if name.startswith("i(vvdd"):
+            columns[name] = [-drawn, -drawn]
+        elif name.startswith("i("):
+            columns[name] = [0.0, 0.0]
+        elif name in (f"v(miss_{k})", f"v(match_{k})"):
+            result = states[k][3]
+            columns[name] = [0.0, 0.0] if result is None or result.lower() not in name else [miss_level, miss_level]
+        else:
+            bit, node = int(name.split("xbit")[1].split("_")[0]), name.split("_")[-1].rstrip(")")
+            value = cell["stored"][bit] if node == "x0" else 1 - cell["stored"][bit]
+            columns[name] = [VDD * value, VDD * value + stored_error]
+    return probes, waves(columns)
+
+
+class Leakage(unittest.TestCase):
+    def setUp(self):
+        self.cell = description() | {"netlist": "probe.spice"}
+        self.states = word.leakage_states(self.cell["stored"])
+
+    def figures(self, **changes):
+        probes, found = leakage_waves(self.cell, self.states, **changes)
+        return word.leakage_figures(found, self.cell, TT, self.states, probes)
+
+    def test_power_of_each_state(self):
+        figures = self.figures()
+        self.assertEqual([when for when, _ in figures], ["!CLK", "!CLK", "CLK", "CLK"])
+        self.assertAlmostEqual(figures[0][1], VDD * 1e-9)
+
+    def test_output_just_off_its_rail_fails(self):
+        self.figures(miss_level=VDD * 0.901)
+        with self.assertRaisesRegex(word.WordError, "has MISS at"):
+            self.figures(miss_level=VDD * 0.899)
+
+    def test_storage_node_just_off_its_rail_fails(self):
+        self.figures(stored_error=0.119)
+        with self.assertRaisesRegex(word.WordError, "has xbit"):
+            self.figures(stored_error=0.121)
+
+    def test_power_drawn_back_fails(self):
+        with self.assertRaisesRegex(word.WordError, "gives"):
+            self.figures(drawn=-1e-9)
+
+
+class Storage(unittest.TestCase):
+    def test_a_node_off_its_rail_is_no_level(self):
+        cell = description()
+        columns = {"time": [0.0, 1.0]}
+        for bit in range(8):
+            columns[f"v(x0.xbit{bit}_x0)"] = [VDD, VDD]
+            columns[f"v(x0.xbit{bit}_x1)"] = [0.0, 0.0]
+        columns["v(x0.xbit3_x1)"] = [0.0, 0.121]
+        columns["v(x0.xbit4_x1)"] = [0.0, 0.119]
+        columns["v(x0.xbit5_x0)"] = [0.0, 0.0]
+        columns["v(x0.xbit5_x1)"] = [VDD, VDD]
+        levels = word.stored_levels(waves(columns), cell, 8, 1.0, VDD)
+        self.assertEqual(levels, [1, 1, 1, None, 1, 0, 1, 1])
+
+
+class Description(unittest.TestCase):
+    def test_the_probe_passes(self):
+        word.check(description(), "probe.toml")
+
+    def test_garbled_entries_fail(self):
+        for key, value, message in (("clock_slews_ns", [2.5, 0.01], "clock_slews_ns"), ("stored", [1, 0, 1], "stored"),
+                                    ("stored", [1] * 8, "stored"), ("stored_nodes", ["xbit_x0"], "stored_nodes"),
+                                    ("pushout", 0, "pushout"), ("miss_low_node", None, "miss_low_node")):
+            cell = description() | {key: value}
+            with self.subTest(key=key), self.assertRaisesRegex(word.WordError, message):
+                word.check(cell, "probe.toml")
+
+    def test_unknown_kind_fails(self):
+        with self.assertRaisesRegex(characterise.CharacterisationError, "only search_word"):
+            characterise.check_cell(description() | {"kind": "dynamic"}, "probe.toml")
+
+    def test_netlist_with_other_ports_fails(self):
+        ports = word.ports(8)[:-1] + ["VNW"]
+        with self.assertRaisesRegex(word.WordError, "has ports"):
+            word.run_stage("tables", description(), TT, "unused", ports)
+
+    def test_far_bit_storing_one_fails(self):
+        with self.assertRaisesRegex(word.WordError, "far bit"):
+            word.search_pins([1, 0, 1, 0, 1, 0, 1, 1])
+
+    def test_missing_stage_fails(self):
+        with self.assertRaisesRegex(word.WordError, "lacks the stage write"):
+            word.assemble(description(), TT, {"tables": {}, "static": {}, "search": {}})
+
+
+def word_result(cell):
+    clocks, lines, loads = cell["clock_slews_ns"], cell["line_slews_ns"], cell["loads_pf"]
+    grid = [[0.1 * (i + 1) + 0.01 * j for j in range(len(loads))] for i in range(len(clocks))]
+    tables = {(output, edge_name, kind): grid for output in word.OUTPUTS for edge_name in ("rise", "fall")
+              for kind in ("delay", "transition", "energy")}
+    search = {(line, kind): [[(1 + k) * 0.1 * (i + 1) + 0.01 * j for j in range(len(lines))] for i in range(len(clocks))]
+              for line in ("SL", "SLB") for k, kind in enumerate(word.SEARCH_KINDS)}
+    write = {kind: [[(1 + k) * 0.01 + 0.001 * j for j in range(len(lines))] for _ in lines] for k, kind in enumerate(word.SEARCH_KINDS)}
+    return {"kind": "word", "leakage": [("!CLK", 2e-9), ("!CLK", 4e-9), ("CLK", 3e-9)], "tables": tables, "search": search,
+            "write": write, "pulse": [0.06, 0.7], "capacitance": {pin: (0.005, 0.004) for pin in word.inputs(cell["bits"])}}
+
+
+class Library(unittest.TestCase):
+    def setUp(self):
+        self.cell = description()
+        text = liberty.write("probe", TT, "tt_1p20V_25C", [self.cell], {"probe_word": word_result(self.cell)})
+        library = liberty.read(text)
+        self.group = liberty.groups(library, "cell")[0]
+        self.pins = {pin["arguments"][0]: pin for pin in liberty.groups(self.group, "pin")}
+
+    def constraint(self, pin, kind, edge_name):
+        timing = next(group for group in liberty.groups(self.pins[pin], "timing") if group["attributes"]["timing_type"] == [kind])
+        return liberty.values(liberty.groups(timing, f"{edge_name}_constraint")[0])
+
+    def test_leakage_states_are_the_means_of_their_conditions(self):
+        states = {group["attributes"]["when"][0]: float(group["attributes"]["value"][0]) for group in liberty.groups(self.group, "leakage_power")}
+        self.assertAlmostEqual(states["!CLK"], 3000.0)
+        self.assertAlmostEqual(states["CLK"], 3000.0)
+
+    def test_blb_takes_the_other_edge_of_bl(self):
+        self.assertEqual(self.constraint("BL3", "setup_falling", "rise"), self.constraint("BLB3", "setup_falling", "fall"))
+        self.assertEqual(self.constraint("BL3", "hold_falling", "fall"), self.constraint("BLB3", "hold_falling", "rise"))
+        self.assertNotEqual(self.constraint("BL3", "setup_falling", "rise"), self.constraint("BL3", "setup_falling", "fall"))
+
+    def test_search_tables_run_over_clock_slews_then_line_slews(self):
+        values = self.constraint("SLB6", "hold_rising", "fall")
+        self.assertEqual(len(values), 2)
+        self.assertAlmostEqual(values[1][0], 0.8)
+        self.assertAlmostEqual(values[0][1], 0.41)
+
+    def test_outputs_switch_on_each_clock_edge(self):
+        kinds = [group["attributes"]["timing_type"][0] for group in liberty.groups(self.pins["MISS"], "timing")]
+        self.assertEqual(kinds, ["rising_edge", "falling_edge"])
+        self.assertEqual(self.pins["MATCH"]["attributes"]["function"], ["CLK&!MISSED"])
+
+    def test_flip_flop_reads_every_bit_through_internal_pins(self):
+        flop = liberty.groups(self.group, "ff")[0]
+        self.assertIn("(SLB7&STORED7)", flop["attributes"]["next_state"][0])
+        self.assertEqual(len(liberty.groups(self.group, "latch")), 8)
+        self.assertEqual(self.pins["STORED2"]["attributes"]["function"], ["BIT2"])
+
+    def test_clock_phases_widen_with_a_slower_edge_only(self):
+        timing = liberty.groups(self.pins["CLK"], "timing")[0]
+        high = liberty.values(liberty.groups(timing, "rise_constraint")[0])[0]
+        low = liberty.values(liberty.groups(timing, "fall_constraint")[0])[0]
+        self.assertAlmostEqual(high[0], 1.1)
+        self.assertAlmostEqual(high[1], 1.1 + (2.5 - 0.05) / 0.6, places=5)
+        self.assertAlmostEqual(low[1] - low[0], high[1] - high[0], places=5)
+
+    def test_missing_result_fails(self):
+        with self.assertRaisesRegex(liberty.LibertyError, "no characterisation"):
+            liberty.write("probe", TT, "tt_1p20V_25C", [self.cell], {})
+
+
+CLOCKED = """library (cisla) {
+  cell (probe_word) {
+    pin (SL0) { timing () { related_pin : "CLK"; timing_type : setup_rising; rise_constraint (t) { values ("0.1"); } } }
+    pin (MISS) {
+      timing () { related_pin : "CLK"; timing_type : rising_edge; cell_rise (t) { values ("0.4, 0.5", "0.6, 0.7"); } }
+      timing () { related_pin : "CLK"; timing_type : falling_edge; cell_fall (t) { values ("0.2, 0.3", "0.3, 0.4"); } }
+    }
+  }
+}
+"""
+MODULE = "module probe_word (input CLK, input SL0, output MISS);\n    assign MISS = CLK;\nBLOCK endmodule\n"
+BLOCK = "    specify\n        (CLK => MISS) = (0.700, 0.400);\n    endspecify\n"
+
+
+class Model(unittest.TestCase):
+    def generate(self, source):
+        with tempfile.TemporaryDirectory() as folder:
+            typical = Path(folder) / "typical.lib"
+            typical.write_text(CLOCKED)
+            path = Path(folder) / "probe_word.v"
+            path.write_text(source)
+            return verilog.generate("probe_word", str(path), str(typical), {str(typical): verilog.cell_groups(typical)})
+
+    def test_rise_and_fall_come_from_each_clock_edge(self):
+        self.assertIn("(CLK => MISS) = (0.700, 0.400);", self.generate(MODULE.replace("BLOCK ", "")))
+
+    def test_source_block_that_agrees_is_kept_once(self):
+        text = self.generate(MODULE.replace("BLOCK ", BLOCK))
+        self.assertEqual(text.count("    specify\n"), 1)
+
+    def test_source_block_that_differs_fails(self):
+        with self.assertRaisesRegex(verilog.VerilogError, "other than the one its tables give"):
+            self.generate(MODULE.replace("BLOCK ", BLOCK.replace("0.400", "0.300")))
+
+    def test_shared_delay_is_the_same_whichever_corner_comes_first(self):
+        with tempfile.TemporaryDirectory() as folder:
+            typical, slow = Path(folder) / "typical.lib", Path(folder) / "slow.lib"
+            typical.write_text(CLOCKED.replace('"0.4, 0.5", "0.6, 0.7"', '"0.4, 0.9", "0.6, 0.5"'))
+            slow.write_text(CLOCKED.replace('"0.4, 0.5", "0.6, 0.7"', '"0.65, 0.8", "0.9, 1.1"'))
+            files = {str(path): verilog.cell_groups(path) for path in (typical, slow)}
+            turned = dict(reversed(files.items()))
+            blocks = [verilog.specify_block("probe_word", files[str(typical)]["probe_word"], corners) for corners in (files, turned)]
+        self.assertEqual(blocks[0], blocks[1])
+        self.assertIn("        (CLK => MISS) = (0.650, 0.400);", blocks[0])
+
+    def test_path_with_one_edge_only_fails(self):
+        text = CLOCKED.replace('timing_type : falling_edge; cell_fall (t) { values ("0.2, 0.3", "0.3, 0.4"); }', "timing_type : falling_edge;")
+        with tempfile.TemporaryDirectory() as folder:
+            typical = Path(folder) / "typical.lib"
+            typical.write_text(text)
+            with self.assertRaisesRegex(verilog.VerilogError, "lacks a cell_rise or a cell_fall"):
+                verilog.arcs(verilog.cell_groups(typical)["probe_word"])
+
+
+class Snapshot(unittest.TestCase):
+    def test_cells_point_at_copies_of_their_netlists(self):
+        with tempfile.TemporaryDirectory() as folder:
+            source = Path(folder) / "probe.spice"
+            source.write_text(".subckt probe A Y VDD VSS\n.ends probe\n")
+            cells = [{"name": "probe", "netlist": str(source)}]
+            characterise.snapshot(cells, Path(folder) / "netlists")
+            source.write_text("changed while the runs go on\n")
+            self.assertIn(".subckt probe", Path(cells[0]["netlist"]).read_text())
+
+    def test_missing_netlist_fails(self):
+        with tempfile.TemporaryDirectory() as folder, self.assertRaisesRegex(characterise.CharacterisationError, "cannot read"):
+            characterise.snapshot([{"name": "probe", "netlist": str(Path(folder) / "absent.spice")}], Path(folder) / "netlists")
+
+
+class Costs(unittest.TestCase):
+    def test_each_cell_and_corner_is_predicted_once(self):
+        cell, corner = description(), TT
+        tasks = [(cell, corner, "unused", stage) for stage in word.STAGES]
+        self.assertIn("predicted 2.00 core-min", characterise.predict(tasks, {("probe_word", "tt"): 120.0}))
+
+    def test_measured_cost_names_the_word(self):
+        results = [{"cell": "probe_word", "corner": "tt", "seconds": 90.0, "runs": 20}, {"cell": "probe_word", "corner": "ss", "seconds": 30.0, "runs": 20},
+                   {"cell": "inv_x1", "corner": "tt", "seconds": 6.0, "runs": 1}]
+        lines = characterise.measured(results)
+        self.assertEqual(lines[0], "characterisation: 41 ngspice runs took 2.10 core-min")
+        self.assertEqual(lines[1], "characterisation: probe_word took 2.00 core-min in 40 ngspice runs at tt and ss")
+
+    def test_stages_gather_into_one_result(self):
+        stages = [{"cell": "probe_word", "corner": "tt", "stage": stage, "seconds": 1.0, "runs": 1, "raw": {}} for stage in word.STAGES[:-1]]
+        with self.assertRaisesRegex(word.WordError, f"lacks the stage {word.STAGES[-1]}"):
+            characterise.gather(stages, [description()], [TT])
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,103 @@
+import os
+import re
+import unittest
+from pathlib import Path
+
+import liberty
+import ngspice
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+DECK = ROOT / "tests" / "cases" / "char" / "cam_word_point.sp"
+NETLIST = ROOT / "build" / "extracted" / "cam_word.spice"
+TYPICAL = ROOT / "lib" / "cisla_tt_1p20V_25C.lib"
+CLOCK_INDEX, LOAD_INDEX, LINE_INDEX = 2, 2, 1
+SEARCH_CLOCK_NS = 3.0
+RAMP_NS = 1 / 0.6
+PASS_MARGIN, FAIL_MARGIN = 0.010, 0.020
+PUSHOUT = 0.1
+
+
+def word_tables():
+    library = liberty.read(TYPICAL.read_text())
+    cell = next(group for group in liberty.groups(library, "cell") if group["arguments"] == ["cam_word"])
+    pins = {pin["arguments"][0]: pin for pin in liberty.groups(cell, "pin")}
+
+    def timing(pin, kind):
+        return next(group for group in liberty.groups(pins[pin], "timing") if group["attributes"]["timing_type"] == [kind])
+
+    def index(group, number):
+        return [float(value) for value in group["attributes"][f"index_{number}"][0].split(",")]
+
+    rise = liberty.groups(timing("MISS", "rising_edge"), "cell_rise")[0]
+    fall = liberty.groups(timing("MISS", "falling_edge"), "cell_fall")[0]
+    setup = timing("SL7", "setup_rising")
+    return {"cell_rise": liberty.values(rise), "cell_fall": liberty.values(fall), "clocks": index(rise, 1), "loads": index(rise, 2),
+            "setup_rise": liberty.values(liberty.groups(setup, "rise_constraint")[0]),
+            "setup_fall": liberty.values(liberty.groups(setup, "fall_constraint")[0]),
+            "lines": index(liberty.groups(setup, "rise_constraint")[0], 2)}
+
+
+def measures(text):
+    """{name: seconds, or None for a measure that found nothing}."""
+    if not any(line.strip() == ngspice.END_MARK for line in text.splitlines()):
+        raise ngspice.SimulationError("the output is cut short: no end mark")
+    found = {}
+    for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", text, re.M):
+        found[name] = None if value.lower().startswith("failed") else float(value)
+    return found
+
+
+class SecondDeck(unittest.TestCase):
+    """The committed typical Liberty of cam_word against a deck written apart from the characteriser."""
+
+    @classmethod
+    def setUpClass(cls):
+        if not NETLIST.exists():
+            raise FileNotFoundError(f"{NETLIST} is missing; make views writes it")
+        cls.tables = word_tables()
+        setup = cls.tables["setup_rise"][0][LINE_INDEX]
+        deck = DECK.read_text().replace("KIT", os.environ.get("PDK_ROOT", "")).replace("NETLIST", str(NETLIST))
+        for name, gap in (("PASS", setup + PASS_MARGIN), ("FAIL", setup - FAIL_MARGIN)):
+            middle = SEARCH_CLOCK_NS - gap
+            deck = deck.replace(f"{name}_START", f"{middle - RAMP_NS / 2:.6f}n").replace(f"{name}_END", f"{middle + RAMP_NS / 2:.6f}n")
+        text, _ = ngspice.run(ROOT / "build" / "char" / "crosscheck", "cam_word_point", deck)
+        cls.values = measures(text)
+        for name in ("clock_rise", "clock_fall", "miss_rise", "miss_fall", "search_clock", "reference_miss", "passing_match", "failing_match"):
+            if cls.values.get(name) is None:
+                raise ngspice.SimulationError(f"the deck gave no {name}")
+
+    def test_point_is_where_the_tables_say(self):
+        self.assertAlmostEqual(self.tables["clocks"][CLOCK_INDEX], 0.2)
+        self.assertAlmostEqual(self.tables["loads"][LOAD_INDEX], 0.012)
+        self.assertAlmostEqual(self.tables["clocks"][0], 0.01)
+        self.assertAlmostEqual(self.tables["lines"][LINE_INDEX], 1.0)
+
+    def test_delays_agree_and_a_swap_would_not(self):
+        rise = (self.values["miss_rise"] - self.values["clock_rise"]) * 1e9
+        fall = (self.values["miss_fall"] - self.values["clock_fall"]) * 1e9
+        table_rise = self.tables["cell_rise"][CLOCK_INDEX][LOAD_INDEX]
+        table_fall = self.tables["cell_fall"][CLOCK_INDEX][LOAD_INDEX]
+        self.assertLess(abs(table_rise / rise - 1), 0.02, f"cell_rise {table_rise} ns, deck {rise} ns")
+        self.assertLess(abs(table_fall / fall - 1), 0.02, f"cell_fall {table_fall} ns, deck {fall} ns")
+        self.assertGreater(abs(table_rise / fall - 1), 0.04, "rise and fall are too close for a swap to show")
+
+    def test_setup_holds_just_above_and_fails_just_below(self):
+        clock = self.values["search_clock"]
+        reference = self.values["reference_miss"] - clock
+        passing = self.values.get("passing_miss")
+        self.assertIsNotNone(passing, "MISS never rose with SL7 just before the setup")
+        self.assertLessEqual(passing - clock, (1 + PUSHOUT) * reference)
+        self.assertLess(self.values["passing_match"], 0.12)
+        failing = self.values.get("failing_cross")
+        disturbed = failing is None or failing - clock > (1 + PUSHOUT) * reference or self.values["failing_match"] > 0.6
+        self.assertTrue(disturbed, "the evaluation was undisturbed with SL7 just after the setup")
+
+    def test_a_doubled_or_swapped_setup_lies_outside_the_band(self):
+        setup, other = self.tables["setup_rise"][0][LINE_INDEX], self.tables["setup_fall"][0][LINE_INDEX]
+        band = PASS_MARGIN + FAIL_MARGIN
+        self.assertGreater(abs(setup), band, "a doubled setup would pass")
+        self.assertGreater(abs(setup - other), band, "a setup of the other edge would pass")
+
+
+if __name__ == "__main__":
+    unittest.main()

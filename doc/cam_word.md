@@ -72,6 +72,10 @@ The `costs` stage of `make check` reads signoff's tt run of `ph_word` and predic
 
 One run of sample 5 outside CI took 89.5 s, so the CI figure carries the load of the runs beside it. The 30 samples of `ph_margin` cost about 45 to 66 core-minutes by these two figures.
 
+## Views
+
+The Liberty of the word at tt and ss, its Verilog delays and how they are measured are in the characterisation notes. signoff's `liberty` and `arcs` pass for the word, and its `logic` runs the 24 vectors of the word's `[[cell]]` entry. signoff does not simulate the word's setup, hold and pulse constraints, which rest on the characteriser's own checks and a second deck.
+
 ## Open points
 
 - `ph_margin` fails at tt, as above.

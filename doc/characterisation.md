@@ -1,12 +1,13 @@
 # Characterisation
 
-We characterise every row cell on the netlist that `signoff extract` writes, the same netlist that signoff's `arcs` check simulates again, with the kit's `cornerMOSlv.lib` at each corner of the locked limits. `char/characterise.py` writes one Liberty file a corner (`library (cisla)`), and `char/verilog.py` writes each cell's Verilog model with its `specify` delays from the committed typical Liberty. Both outputs are committed in `lib/` and `verilog/` and compared with the rebuilt ones by signoff's `rebuilt` check.
+We characterise every row cell and the CAM word `cam_word` on the netlist that `signoff extract` writes, the same netlist that signoff's `arcs` check simulates again, with the kit's `cornerMOSlv.lib` at each corner of the locked limits. `char/characterise.py` writes one Liberty file a corner (`library (cisla)`), and `char/verilog.py` writes each cell's Verilog model with its `specify` delays from the committed typical Liberty. Both outputs are committed in `lib/` and `verilog/` and compared with the rebuilt ones by signoff's `rebuilt` check.
 
 ## Runs
 
-- One ngspice process for each cell and corner holds every point of every table of the cell. Each point is a copy of the cell with its own input ramp, load and supply sources, so one transient covers the whole table and one operating point covers the leakage states.
+- One ngspice process for each row cell and corner holds every point of every table of the cell. Each point is a copy of the cell with its own input ramp, load and supply sources, so one transient covers the whole table and one operating point covers the leakage states. The word has runs of its own, in the section below.
+- The characteriser copies each netlist into `build/char/netlists` before the first run, so that every run of one characterisation sees the same extraction.
 - Workers come from `nproc`, each run in its own folder under `build/char/CORNER/CELL`, on one thread (`set num_threads=1`, `OMP_NUM_THREADS=1`). Nothing is random, so two runs on one machine write the same files.
-- `char/costs.csv` keeps the CPU seconds of each run. Before the runs the characteriser prints the predicted core-minutes from that file, and after them the measured ones. `make update-views` renews the file.
+- `char/costs.csv` keeps the CPU seconds of each cell and corner. Before the runs the characteriser prints the predicted core-minutes from that file, and after them the measured ones. `make update-views` renews the file.
 - A failed or missing measure, an error line, an output cut short or an output that has not settled on its rail at the end of a step stops the run with the cell and corner named.
 
 ## Definitions
@@ -28,6 +29,87 @@ Tap and fill cells are physical cells with an area and `dont_use`, the fill cell
 
 Slews run from 0.01 to 1 ns and loads from 1 to 75 fF, five points each on a roughly geometric scale. The largest load is sixteen inverter inputs with their wiring, and the largest slew is beyond the slowest output edge of the library into that load at ss.
 
+## The word `cam_word`
+
+`cam_word` evaluates on the rise of CLK and precharges while CLK is low, so its Liberty describes it as storage rather than as a function of its inputs.
+
+- Each bit is a latch that WL opens, with BL as its data (`latch (BITn, BITn_N)`). The result is a flip-flop on the rise of CLK, `MISSED`, whose next state is true when some bit has SL high and stores 0, or SLB high and stores 1.
+- MATCH is `CLK&!MISSED` and MISS is `CLK&MISSED`, so both read 0 while CLK is low, as the precharge makes them. OpenSTA reads a next state before it makes the latches' names, so the flip-flop reads the bits through internal pins `STOREDn`, each with the function `BITn`.
+- MATCH and MISS rise on the rise of CLK (`rising_edge`) and return to 0 on its fall (`falling_edge`). A timing analysis then sees the precharge as launched by CLK, and times the hold of the match latch against it.
+- SL and SLB carry setup and hold to the rise of CLK, BL and BLB to the fall of WL. WL has a shortest high pulse. CLK has the phases that the word bench states, 1.4 ns high and 0.6 ns low between 50% points at a slew of 0.05 ns, each widened at a slower slew by its longer ramp, as the bench's slew study ran them. These are taken from the bench, not simulated here.
+- OpenSTA reads the files with no warning, and Yosys reads them with and without `-lib`.
+
+The word's `specify` delays stay in `cells/cam_word/cam_word.v`, which signoff reads as its model, and `char/verilog.py` checks that block against the one it would write. The slow corner's delays all lie above the centre of the typical tables, so the writer takes the nearest delay that every corner's table holds, here the least of the ss table. A cell whose corners share no delay stops the writer.
+
+### Runs
+
+Each corner has four stages, each a task of the pool with its runs under `build/char/CORNER/cam_word/STAGE`. A run of several trials is one ngspice process with a transient for each, the sources changed between them with `alter`. Every trial stores the word 0x55, bit 0 a 1, through initial conditions on the DICE nodes, and each stage leaves its figures in `figures.json`.
+
+| Stage | ngspice runs | What they hold |
+|---|---|---|
+| `tables` | 2 | every CLK slew at the first load, then every load at the first CLK slew and the last slew at the last load |
+| `search` | 12 | the undisturbed evaluations, one run for each halving of all the searches, and the checks at the last CLK slew |
+| `write` | 10 | one run for each halving of all the write searches |
+| `static` | 2 | each input's edges one input at a time, then the leakage states |
+
+The constraint trials only tell a pass from a failure, so they run with `reltol=1e-3`, which halves their cost.
+
+### Definitions
+
+| Figure | How it is measured |
+|---|---|
+| Delay and transition of MATCH and MISS | as for the row cells, the slowest of three searches that raise the output, with every bit mismatching, with only the far bit mismatching and every other bit agreeing, and with every bit masked. The evaluations follow one another in that order |
+| Table entry | the figure at its CLK slew and the first load, plus the change that its load makes at the first CLK slew. The load only reaches the output inverters, which OUT and OUTB drive alike whatever the CLK edge. The last slew at the last load is also run as it stands, and the sum must lie within 2% or 2 ps of it, under half of what signoff's `arcs` allows |
+| Internal energy of a CLK edge | as for the row cells, over that edge's half of the evaluation |
+| Setup and hold of SL and SLB | the gap between the 50% points of the search line and of CLK at which the evaluation is late by a tenth of its undisturbed delay at the first CLK slew, or wrong. A rise of the line adds a mismatch and a fall removes one. SL7, bit 7 storing 0, and SLB6, bit 6 storing 1, are searched with every other bit agreeing, at both line slews and the first CLK slew. Every SL pin takes SL7's figures and every SLB pin SLB6's, as the bits differ only in their wiring capacitance |
+| Their change with CLK slew | a slow CLK edge only delays the gate's own phases, so each limit moves by the change of the undisturbed delay. The rise delay tables give its shape and the undisturbed evaluations its size at the last slew, which must agree within 5% or 10 ps. At the last slew each limit must pass 5% (at least 10 ps) past its figure and fail as far short of it |
+| Setup and hold of BL and BLB | the gap between the 50% points of the pair and of WL's fall at which the bit is still written (setup) or still keeps what was written (hold), its four DICE nodes within 10% of their rails. A rise of BL writes a 1, a rise of BLB a 0 |
+| WL pulse | the shortest high pulse between its 50% points that writes every bit |
+| Search for a limit | bisection between a failing and a passing gap, down to 5 ps and at most ten halvings. The figure is the passing end, and a search that never meets both a pass and a failure stops the run |
+| Pin capacitance | as for the row cells, each input moving alone with CLK low, WL low and every bit masked |
+| Leakage | four states, CLK low with the key masked and with every bit mismatching, and CLK high after a one-bit mismatch and after a match. Each is held at its rails by initial conditions, left to settle for 2 ns, and its power from VDD and the inputs held high averaged over the next nanosecond. `leakage_power` gives the mean of each CLK level |
+
+An operating point with nodesets settled both the DICE latches and the sense latch at mid-rail, which is why the leakage states run as a transient.
+
+### Figures
+
+From the committed Liberty.
+
+| Figure | tt | ss |
+|---|---|---|
+| CLK to MATCH rise, 0.01 ns and 1 fF (ps) | 587.6 | 990.9 |
+| CLK to MISS rise, 0.01 ns and 1 fF (ps) | 549.5 | 910.9 |
+| CLK to MISS fall, 0.01 ns and 1 fF (ps) | 213.5 | 333.3 |
+| SL7 setup, rise and fall, 0.01 ns slews (ps) | -245, -232 | -403, -348 |
+| SL7 hold, rise and fall, 0.01 ns slews (ps) | 291, 278 | 526, 443 |
+| BL0 setup, rise and fall, 0.01 ns slews (ps) | 55, 51 | 84, 77 |
+| BL0 hold, rise and fall, 0.01 ns slews (ps) | -51, -47 | -80, -73 |
+| WL pulse, 0.01 and 1 ns slews (ps) | 60, 747 | 95, 893 |
+| Capacitance of CLK, WL, BL0, SL0 and SLB0 (fF) | 5.3, 76.6, 7.1, 5.7, 3.6 | 5.1, 75.5, 7.2, 5.6, 3.5 |
+| Leakage, CLK low and high (nW) | 2.19, 3.09 | 8.82, 12.20 |
+
+At tt the search lines must be steady from about 245 ps to about 290 ps after the CLK rise, a window around ENT and ENL, so the setup is negative. A slow line moves the window, since a search device conducts fully only near VDD: at a line slew of 1 ns the setup of a rise at tt is 137 ps. The write samples BL about 50 ps before WL's 50% fall at quick slews, so setup and hold nearly cancel. A slow WL closes the write well before its 50% point, as the access devices lose the fight with the latch once WL falls below about 80% of VDD.
+
+At ss MATCH reaches its 50% point 1.44 ns after CLK into 75 fF, after the 1.4 ns high phase has ended. The word has decided by then, but a latch that captures MATCH needs a longer high phase at such a load, which a timing analysis sees from the delay tables.
+
+### Cost
+
+From `python3 char/characterise.py --jobs 3` on this tree with the high phase still at 1.1 ns, which moves only the pulse tables, on a machine shared with other jobs. The `characterise` stage of `make check` prints the same figures for each run.
+
+| Stage | tt (CPU s) | ss (CPU s) |
+|---|---|---|
+| `search` | 299.2 | 313.8 |
+| `tables` | 167.7 | 161.1 |
+| `write` | 71.1 | 70.3 |
+| `static` | 38.1 | 33.8 |
+| whole word | 576.0 | 579.0 |
+
+The characteriser printed `characterisation: cam_word took 19.25 core-min in 52 ngspice runs at tt and ss`, against 0.07 core-min for `inv_x1` and `tie`. That is half of the 40 core-min that characterisation has. The searches take most of it, sixteen at each corner of nine or ten halvings each, and every halving a fresh evaluation of the whole word.
+
+### What signoff simulates
+
+signoff's `logic`, `liberty` and `arcs` pass for `cam_word` at tt and ss on the sequence of 24 vectors in its `[[cell]]`, with `legal` and `precharge = "!CLK"`. `arcs` compares every delay and slew table, the pin capacitances, the energy of MATCH and MISS and the leakage of both CLK levels with its own runs. It does not simulate the word's constraints, and its note says why ("constraints were not simulated, which takes a Liberty function that is read here, and no vectors: cam_word"). Without `vectors` its walk over 34 inputs draws a few random searches, while the rise of MISS at tt takes from 341 ps with every bit mismatching to 550 ps with one, so the slowest state it met would seldom be the slowest there is. A write would not show on MATCH or MISS before a later search in any case. The setup, hold and pulse figures therefore rest on the characteriser's own checks and on the second deck below.
+
 ## Cross-check
 
 `tests/char/test_crosscheck.py` runs a deck written apart from the characteriser (`tests/cases/char/inv_x1_point.sp`, a pulse source and `when` measures) on the extracted `inv_x1` at tt and holds the committed typical Liberty against it. The figures below are from that test in `make check` on this tree.
@@ -40,3 +122,13 @@ Slews run from 0.01 to 1 ns and loads from 1 to 75 fF, five points each on a rou
 | internal energy plus 1 fF times VDD squared, per cycle | 4.96 fJ | 4.96 fJ |
 
 The delays must agree within 2%, while rise and fall differ by 10%, so a swapped edge fails. The energies must agree within 3 and 5%, and a doubled internal energy would be 70% off. The internal energy moves by 0.6 fJ between 1 and 75 fF, against 107 fJ of load energy, so the load's share is taken out once.
+
+`tests/char/test_word_crosscheck.py` does the same for `cam_word` with `tests/cases/char/cam_word_point.sp`, four copies of the word that store 0x55 by initial conditions and search with every bit agreeing but bit 7. One evaluates with a CLK slew of 0.2 ns into 12 fF. One holds SL7 high as the undisturbed evaluation at a CLK slew of 0.01 ns, and two move SL7 with a slew of 1 ns, 10 ps before and 20 ps after the setup that the Liberty states. The figures are from that test on this tree.
+
+| Figure | Liberty | Second deck |
+|---|---|---|
+| MISS `cell_rise` at 0.2 ns, 12 fF | 683.3 ps | 681.4 ps |
+| MISS `cell_fall` at 0.2 ns, 12 fF | 318.4 ps | 317.0 ps |
+| SL7 setup of a rise, CLK slew 0.01 ns, SL slew 1 ns | 136.8 ps | MISS 596.9 ps after CLK with SL7 10 ps earlier, inside a tenth over the undisturbed 545.6 ps, and 607.0 ps with SL7 20 ps later |
+
+The delays must agree within 2%, while rise and fall differ by half. The setup must hold 10 ps above its figure and fail 20 ps below it, and both a doubled setup and the setup of SL7's fall (-589.2 ps) lie far outside that band.
