@@ -1,6 +1,7 @@
 #include "symbolic/symbolic.hpp"
 
 #include "router/router.hpp"
+#include "symbolic/line_reader.hpp"
 
 #include <algorithm>
 #include <map>
@@ -63,11 +64,7 @@ private:
     }
 
     Coord rule(const std::string& name, int line) const {
-        try {
-            return rules_.dbu(name);
-        } catch (const RuleError& e) {
-            fail(line, e.what());
-        }
+        return rule_at(rules_, name, src_.file, line);
     }
 
     // RAILS

@@ -4,6 +4,8 @@
 
 #include <cctype>
 #include <cmath>
+#include <fstream>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -101,6 +103,38 @@ void read_lines(const std::string& text, Handle handle) {
         if (hash != std::string::npos) raw.erase(hash);
         auto words = split_words(raw);
         if (!words.empty()) handle(number, std::move(words));
+    }
+}
+
+// The whole text of a source file, or a SourceError naming it as what
+inline std::string read_source(const std::string& path, const std::string& what) {
+    std::ifstream in(path);
+    if (!in) throw SourceError(path, 0, "cannot open the " + what);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+// A pin statement after its keyword, with the pins declared so far
+inline PinSource read_pin(LineReader& reader, std::set<std::string>& names) {
+    PinSource pin;
+    pin.line = reader.line();
+    pin.net = reader.name("pin name");
+    if (pin.net == "VDD" || pin.net == "VSS") reader.fail("the rails are pins of the template");
+    if (!names.insert(pin.net).second) reader.fail("pin '" + pin.net + "' declared twice");
+    pin.direction = reader.word("pin direction");
+    if (pin.direction != "input" && pin.direction != "output" && pin.direction != "inout") {
+        reader.fail("pin direction is input, output or inout, not '" + pin.direction + "'");
+    }
+    return pin;
+}
+
+// A rule in database units, or a SourceError at the source line that needs it
+inline Coord rule_at(const RuleTable& rules, const std::string& name, const std::string& file, int line) {
+    try {
+        return rules.dbu(name);
+    } catch (const RuleError& e) {
+        throw SourceError(file, line, e.what());
     }
 }
 

@@ -2,9 +2,7 @@
 #include "symbolic/line_reader.hpp"
 
 #include <cmath>
-#include <fstream>
 #include <set>
-#include <sstream>
 
 namespace cisla {
 
@@ -149,16 +147,7 @@ CellSource parse_symbolic(const std::string& text, const std::string& file) {
             rowline.track = reader.whole("track");
             cell.rowlines.push_back(rowline);
         } else if (keyword == "pin") {
-            PinSource pin;
-            pin.line = number;
-            pin.net = reader.name("pin name");
-            if (pin.net == "VDD" || pin.net == "VSS") reader.fail("the rails are pins of the template");
-            if (!pin_names.insert(pin.net).second) reader.fail("pin '" + pin.net + "' declared twice");
-            pin.direction = reader.word("pin direction");
-            if (pin.direction != "input" && pin.direction != "output" && pin.direction != "inout") {
-                reader.fail("pin direction is input, output or inout, not '" + pin.direction + "'");
-            }
-            cell.pins.push_back(pin);
+            cell.pins.push_back(read_pin(reader, pin_names));
         } else {
             reader.fail("unknown statement '" + keyword + "'");
         }
@@ -171,11 +160,7 @@ CellSource parse_symbolic(const std::string& text, const std::string& file) {
 }
 
 CellSource load_symbolic(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw SourceError(path, 0, "cannot open the symbolic source");
-    std::ostringstream text;
-    text << in.rdbuf();
-    return parse_symbolic(text.str(), path);
+    return parse_symbolic(read_source(path, "symbolic source"), path);
 }
 
 }  // namespace cisla

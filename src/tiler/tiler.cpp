@@ -3,9 +3,7 @@
 #include "symbolic/line_reader.hpp"
 
 #include <algorithm>
-#include <fstream>
 #include <set>
-#include <sstream>
 
 namespace cisla {
 
@@ -51,16 +49,7 @@ ArraySource parse_array(const std::string& text, const std::string& file) {
             line.track = reader.whole("track");
             array.lines.push_back(line);
         } else if (keyword == "pin") {
-            PinSource pin;
-            pin.line = number;
-            pin.net = reader.name("pin name");
-            if (pin.net == "VDD" || pin.net == "VSS") reader.fail("the rails are pins of the template");
-            if (!pin_names.insert(pin.net).second) reader.fail("pin '" + pin.net + "' declared twice");
-            pin.direction = reader.word("pin direction");
-            if (pin.direction != "input" && pin.direction != "output" && pin.direction != "inout") {
-                reader.fail("pin direction is input, output or inout, not '" + pin.direction + "'");
-            }
-            array.pins.push_back(pin);
+            array.pins.push_back(read_pin(reader, pin_names));
         } else {
             reader.fail("unknown statement '" + keyword + "'");
         }
@@ -73,11 +62,7 @@ ArraySource parse_array(const std::string& text, const std::string& file) {
 }
 
 ArraySource load_array(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw SourceError(path, 0, "cannot open the array description");
-    std::ostringstream text;
-    text << in.rdbuf();
-    return parse_array(text.str(), path);
+    return parse_array(read_source(path, "array description"), path);
 }
 
 // TILING
@@ -118,11 +103,7 @@ private:
     }
 
     Coord rule(const std::string& name, int line) const {
-        try {
-            return rules_.dbu(name);
-        } catch (const RuleError& e) {
-            fail(line, e.what());
-        }
+        return rule_at(rules_, name, src_.file, line);
     }
 
     bool is_port(const std::string& net) const {

@@ -196,7 +196,7 @@ The signoff figure `dcsl_sense_ph.area_um2` is 169.84 um2, since signoff measure
 
 - Each inverter of the generator has its NMOS and PMOS gates in one column, so its input and its output are each one straight Metal1 wire. The long devices of the delay chain have their own pitch, and their strips are offset so that the drains still line up.
 - Fingers of one net in a strip share one poly strap and one pad. A pad sits beside its gate, towards a source, wherever a drain next to it must rise through the pad band.
-- The source draws every local link by hand: the inverters, the links between stages, node A, node B, the foot's F links, the vertical OUT and OUTB wires of T6 to T1 and T7 to T4, and the CLKBUF bar across the centre to both precharge pads. The router wires only OUT, OUTB, ENT, ENL, CLKB, CLKBUF, STACK, F, DELAY3 and the risers of ML and MLR, in under 15 s.
+- The source names every local link as a Metal1 wire of its own: the inverters, the links between stages, node A, node B, the foot's F links, the vertical OUT and OUTB wires of T6 to T1 and T7 to T4, and the CLKBUF bar across the centre to both precharge pads. The router wires only OUT, OUTB, ENT, ENL, CLKB, CLKBUF, STACK, F, DELAY3 and the risers of ML and MLR, in under 15 s.
 - ML and MLR reach the row's Metal3 lines as in `cam_bit`, ML at y = 1.26 and MLR at y = 0.84, each piece with a Metal2 riser. The lines join the pieces, so the clamps and the reference strip sit next to the generator that drives them.
 
 The core is placed mirror-symmetric, but the router's wiring is not. After `signoff extract`, the wiring capacitance is 7.61 fF on OUT and 7.57 fF on OUTB, and 1.66 fF on ML and 1.53 fF on MLR. These are the sums of the `Cw` capacitors on each net in `build/extracted/dcsl_sense_ph.spice` of `make check`. The balance check and its tolerance study are not built yet.
