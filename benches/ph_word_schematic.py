@@ -29,12 +29,13 @@ TOLERANCE = 0.1          # share of the supply MATCH or MISS may lie from its ex
 OUTPUT_LOAD_FF = 5       # a match latch input and its wire on each of MATCH and MISS
 
 # Match-line wire
-# Bit 0 sits next to the sense gate and bit 7 at the far end, each cell 13.44 um wide. The
-# capacitance is the extracted cam_word's 67.10 fF on ML spread over the eight cells, most of it to
-# the lines 0.22 um beside it. The resistance is the kit's OpenROAD RC fit for Metal3, from its
-# LibreLane configuration.
+# Bit 0 sits next to the sense gate and bit 7 at the far end, each cell 13.44 um wide. The extracted
+# cam_word carries 71.54 fF of wiring on ML, 31.18 fF of it to MLR 0.22 um beside it. Both are spread
+# here over the eight cells, the share between the lines as a capacitor from ML to MLR and the rest to
+# ground. The resistance is the kit's OpenROAD RC fit for Metal3, from its LibreLane configuration.
 CELL_PITCH_UM = 13.44
-METAL3_FF_PER_UM = 0.624
+METAL3_FF_PER_UM = 0.665
+COUPLING_FF_PER_UM = 0.290
 METAL3_OHM_PER_UM = 1.54
 
 # Timing in ns
@@ -42,14 +43,20 @@ METAL3_OHM_PER_UM = 1.54
 # ramp, so CLK spends the same time at each rail whatever its slew.
 SLEW_SHARE = 0.6         # 20% to 80% of a linear ramp
 NOMINAL_SLEW_NS = 0.05
-HIGH_NS = 1.4
-LOW_NS = 0.6
+HIGH_NS = 2.0
+LOW_NS = 1.0
 RAMP_NS = 0.05
 SEARCH_RAMP_NS = 0.1
 WL_RISE_NS = 0.2
 WL_FALL_NS = 1.0
 FIRST_KEY_NS = 1.2
 FIRST_RISE_NS = 2.0
+
+# Operating point
+# The direct operating point of the word met a singular matrix at an inner node of a kit device in some
+# mismatch samples and offset runs, and the bench stops on that warning. ngspice then found the point by gmin
+# stepping, so the deck starts there. Every figure of the nominal tt word came out the same either way.
+OPERATING_POINT_OPTION = "noopiter"
 
 # Largest solver step
 # The solver's error control resolves the edges. Against a 5 ps cap, 20 ps moved no figure by
@@ -140,6 +147,41 @@ def latch_sigma_mv(schematic):
         coefficient_mv = float(found[1]) * 1e3
         variance += coefficient_mv ** 2 * sum(1 / gate_area(lines, name) for name in pair)
     return math.sqrt(variance)
+
+
+# THRESHOLD OFFSETS
+def read_offsets(words):
+    """DEVICE=MV pairs of --offset, by device name in upper case."""
+    offsets = {}
+    for word in words:
+        name, _, value = word.partition("=")
+        try:
+            offsets[name.strip().upper()] = float(value)
+        except ValueError:
+            raise BenchError(f"--offset {word!r} is not DEVICE=MV") from None
+        if not name.strip():
+            raise BenchError(f"--offset {word!r} names no device")
+    return offsets
+
+
+def offset_gate(schematic, offsets):
+    """The gate's subcircuit with a source in series with the gate of each named device, so that the
+    device sees its gate net raised by the offset. An NMOS then acts as if its threshold were lower by the
+    offset and a PMOS as if its threshold magnitude were higher."""
+    lines = subckt_lines(schematic, CELL)
+    found = set()
+    for index, line in enumerate(lines[1:-1], start=1):
+        words = line.split()
+        name = words[0].upper() if words else ""
+        if name in offsets and len(words) > 4:
+            shifted = f"{words[2]}_shifted_{name.lower()}"
+            lines[index] = " ".join([words[0], words[1], shifted, *words[3:]])
+            lines[index] += f"\nv_offset_{name.lower()} {shifted} {words[2]} {offsets[name] / 1e3:.6g}"
+            found.add(name)
+    missing = sorted(set(offsets) - found)
+    if missing:
+        raise BenchError(f"{schematic}: {CELL} has no device {', '.join(missing)} to offset")
+    return "\n".join(lines) + "\n"
 
 
 # STIMULUS
@@ -236,14 +278,16 @@ def word_lines(vdd, key, clock=None):
     match-line wire, without one the key is held."""
     lines = source_lines(waveforms(clock) if clock else held_waveforms(key), vdd)
     segment_ohm = CELL_PITCH_UM * METAL3_OHM_PER_UM
-    segment_ff = CELL_PITCH_UM * METAL3_FF_PER_UM
+    ground_ff = CELL_PITCH_UM * (METAL3_FF_PER_UM - COUPLING_FF_PER_UM)
+    coupling_ff = CELL_PITCH_UM * COUPLING_FF_PER_UM
     for bit in range(BITS):
         if clock:
             ml, mlr = f"ml{bit}", f"mlr{bit}"
             previous = ("ml", "mlr") if bit == 0 else (f"ml{bit - 1}", f"mlr{bit - 1}")
             lines += [f"rml{bit} {previous[0]} {ml} {segment_ohm:.4g}",
                       f"rmlr{bit} {previous[1]} {mlr} {segment_ohm:.4g}",
-                      f"cml{bit} {ml} 0 {segment_ff:.4g}f", f"cmlr{bit} {mlr} 0 {segment_ff:.4g}f"]
+                      f"cml{bit} {ml} 0 {ground_ff:.4g}f", f"cmlr{bit} {mlr} 0 {ground_ff:.4g}f",
+                      f"clines{bit} {ml} {mlr} {coupling_ff:.4g}f"]
         else:
             ml, mlr = "ml", "mlr"
         lines.append(f"xbit{bit} wl bl{bit} blb{bit} sl{bit} slb{bit} {ml} {mlr} vdd 0 {BIT_CELL}")
@@ -324,7 +368,7 @@ def gate_probe(net):
 
 def deck(corner, gate, bit_schematic, clock, paths=None, seed=None):
     vdd = corner["vdd"]
-    lines = [f"* {CELL} word at {corner['name']}", *ngspice.header(corner)]
+    lines = [f"* {CELL} word at {corner['name']}", *ngspice.header(corner), f".option {OPERATING_POINT_OPTION}"]
     if seed is not None:
         lines.append(f".option seed={seed}")
     lines += [f".include {Path(bit_schematic).resolve()}", f".include {Path(gate).resolve()}"]
@@ -338,7 +382,7 @@ def deck(corner, gate, bit_schematic, clock, paths=None, seed=None):
 
     lines += [".control", f"tran {STEP_PS}p {clock.end:.6g}n"]
     if paths:
-        lines += [f"source {paths}", "op",
+        lines += [f"source {Path(paths).resolve()}", "op",
                   "let mismatch_path = -i(vout)", "let reference_path = -i(voutb)",
                   "print mismatch_path reference_path"]
         names += ["mismatch_path", "reference_path"]
@@ -404,6 +448,10 @@ def simulate(run):
         if seed is not None:
             return measure(mismatch_corner(corner), options.gate_netlist, options.bit_schematic, clock, folder,
                            seed=seed)
+        if options.offsets:
+            gate = folder / f"{CELL}_offset.spice"
+            gate.write_text(offset_gate(options.schematic, options.offsets))
+            return measure(corner, gate, options.bit_schematic, clock, folder)
         paths = None
         if options.path_study:
             cell_copy = folder / f"{CELL}_paths.spice"
@@ -442,6 +490,8 @@ def main(arguments=None):
     parser.add_argument("--low", type=float, default=LOW_NS, help="CLK low phase at the nominal slew, in ns")
     parser.add_argument("--samples", type=int, default=0, help="mismatch samples, seeds 1 to N")
     parser.add_argument("--sample-corners", nargs="+", default=["tt"])
+    parser.add_argument("--offset", action="append", default=[], metavar="DEVICE=MV",
+                        help="raise the gate of one device of the gate schematic by MV millivolts")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     options = parser.parse_args(arguments)
 
@@ -464,10 +514,21 @@ def main(arguments=None):
         if options.samples and not options.path_study:
             raise BenchError(f"--samples runs on the gate schematic only, not on {options.gate_netlist}")
 
+        # Offset study
+        # The shifted copy is a circuit of its own, so the path study and the samples stay with the
+        # schematic as drawn.
+        options.offsets = read_offsets(options.offset)
+        if options.offsets:
+            if not options.path_study or options.samples:
+                raise BenchError("--offset runs on the gate schematic only, and without --samples")
+            offset_gate(options.schematic, options.offsets)
+            options.path_study = False
+
         sigma = latch_sigma_mv(options.schematic)
         clock = Clock(options.slew, options.high, options.low)
         setting = (options.slew, options.high, options.low)
         tag = "" if setting == (NOMINAL_SLEW_NS, HIGH_NS, LOW_NS) else "_slew{:g}_high{:g}_low{:g}".format(*setting)
+        tag += "".join(f"_{name.lower()}{value:+g}mv" for name, value in sorted(options.offsets.items()))
 
         runs = [(corner, None) for corner in corners]
         runs += [(corner, seed) for corner in corners if corner["name"] in options.sample_corners
@@ -482,7 +543,11 @@ def main(arguments=None):
             results = list(pool.map(simulate, jobs))
 
         print(f"gate_netlist = {options.gate_netlist}")
-        if not options.path_study:
+        for name, value in sorted(options.offsets.items()):
+            print(f"offset_mv.{name} = {value:g}")
+        if options.offsets:
+            print("ph_paths not run, since the offsets change the paths")
+        elif not options.path_study:
             print("ph_paths not run, since the path study needs the named devices of the gate schematic")
         print(f"clk_slew_ns = {options.slew:g}")
         print(f"clk_high_ns = {clock.high:.3f}")

@@ -33,14 +33,12 @@ the closed vertical budget of its section "Budgets that closed" as row T.
      - A non-conducting replica of the reference stack on ML. The
        search-gated device sits next to the line in both the compare pair
        and the dummy pair.
-     - In part. The word's case list runs the full match first. The
-       ``ph_word`` bench on the extracted ``cam_word`` meets ``ph_eval``
-       at tt and ss, and the extracted gate in the schematic word (the
-       ``word`` stage of ``make check``) steers the full match 180.1 mV
-       at tt and 114.1 mV at ss. Under 30 mismatch samples at tt, 6 read
-       the full match as MISS and 3 more read most one-bit misses as
-       MATCH, so ``ph_margin`` stays open
-       (``cam_word`` notes).
+     - The word's case list runs the full match first. On the extracted
+       ``cam_word`` the full match steers 397.9 mV at tt and 297.2 mV at
+       ss, and at least 135.2 and 91.8 mV under 30 mismatch samples at
+       each corner, with no wrong evaluation (``ph_eval`` and
+       ``ph_margin`` in ``make check``, ``cam_word`` notes). It is the
+       weaker case, and its margin hangs on the routing (G2).
    * - 2
      - CI budget does not close
      - Characterising the macro, the word, the comparator and the latch
@@ -79,8 +77,8 @@ the closed vertical budget of its section "Budgets that closed" as row T.
      - medium
      - The margin is defined on the whole paths, and the reference is
        sized for a path ratio of 1.8 to 2.2 at tt and ss.
-     - ``ph_paths`` on the extracted ``cam_word`` gives 78.91 and
-       41.05 uA at tt (ratio 1.92) and 42.32 and 20.36 uA at ss (2.08),
+     - ``ph_paths`` on the extracted ``cam_word`` gives 86.77 and
+       46.14 uA at tt (ratio 1.88) and 46.33 and 23.02 uA at ss (2.01),
        row ``ph_path_ratio`` in ``make check`` (``cam_word`` notes). The
        schematic word gives the same currents.
    * - 5
@@ -93,14 +91,13 @@ the closed vertical budget of its section "Budgets that closed" as row T.
      - ENL enables the latch foot after the tree. T2, T3, T6 and T7 are
        sized for an offset sigma below a quarter of the steered difference
        at ENL. The capacitances of ML and MLR are compared.
-     - In part. The lines of the drawn word carry 67 fF, not the 18.3 fF
-       of the first sizing (W9). On the extracted ``cam_word`` ENL trails
-       ENT by 327 ps at tt and 543 ps at ss, the full match steers 91.1
-       and 70.5 mV and the far-end miss 145.5 and 73.0 mV, against four
-       latch sigmas of 39.1 mV. Under 30 mismatch samples at tt, 9 decide
-       wrongly (``ph_margin`` open), and the schematic gate on
-       the same lines reads one miss wrong at tt (``dcsl_sense_ph``
-       notes). ``ml_balance`` is not built yet.
+     - In part. The lines of the drawn word carry 71 fF (W9), and the
+       gate starts to decide before ENL, through T2, T3, T5 and T8 (G1).
+       On the extracted ``cam_word`` ENL trails ENT by 630 ps at tt and
+       1068 ps at ss, and the full match steers 397.9 and 297.2 mV
+       against four latch sigmas of 39.1 mV. No sample of 30 decides
+       wrongly at tt or ss (``cam_word`` notes), nor on the schematic
+       word (``dcsl_sense_ph`` notes). ``ml_balance`` is not built yet.
    * - 6
      - Clamp overlaps the enabled tree on slow CLK edges
      - With the clamp on CLKB and the tree and latch foot on CLK, at ss
@@ -111,14 +108,13 @@ the closed vertical budget of its section "Budgets that closed" as row T.
      - Local phase generator (CLKB releases the clamp, then ENT, then ENL).
        The gate states its largest CLK slew, which caps the Liberty index
        and ``max_transition``.
-     - On the schematic word of the first sizing, slews of 0.05, 0.5 and
-       2.5 ns at tt and ss, nominal and under mismatch, gave no wrong
-       evaluation, and the steer and ENT to ENL delay hardly moved. The gate states 2.5 ns
-       (``dcsl_sense_ph`` notes). With the extracted gate in the same
-       word, slews of 0.05 ns (the ``word`` stage of ``make check``), 0.5
-       and 2.5 ns gave no wrong evaluation at tt and ss, and the ENT to
-       ENL delay moved by under 4 ps, on lines of 67.1 fF. The slew study
-       under mismatch ran with the first sizing only.
+     - On the schematic word of the third sizing, slews of 0.05, 0.5 and
+       2.5 ns at tt and ss, nominal and under 30, 10 and 10 mismatch
+       samples, gave no wrong evaluation, and the steering and the ENT
+       to ENL delay hardly moved. The gate states 1.3 ns, where the
+       word's Liberty index stops (``dcsl_sense_ph`` and characterisation
+       notes). The extracted gate in the same word ran at 0.05 ns only,
+       in the ``word`` stage of ``make check``.
    * - 7
      - Balance tolerance set from one side only
      - Extra capacitance on OUT helps the full match, so a study that steps
@@ -566,12 +562,87 @@ the ``ph_word`` bench on the extracted word.
        Metal3. The extracted word has 67.10 fF on ML and 65.96 fF on
        MLR, most of it to the neighbouring lines 0.22 um away.
      - high
-     - The wider clamps of W1, and NMOS of 1.00 um after each slow node
-       of the delay chain with a PMOS of 1.00 um after DELAY2, which
-       load the chain so that ENL trails ENT by 327 ps at tt and 543 ps
-       at ss on the word. The high phase is 1.4 ns.
+     - The wider clamps of W1, the six-finger paths and longer delay
+       chain of G1, and phases of 2.0 ns high and 1.0 ns low (G3). The
+       schematic word now takes its lines from the extracted word, with
+       the coupling between ML and MLR as a capacitor of its own.
      - ``ph_word`` on the extracted word in ``make check``
        (``cam_word`` notes).
+
+Review of the sense gate on the drawn word
+------------------------------------------
+
+The second sizing met ``ph_eval`` on the extracted word, but 9 of its 30
+mismatch samples at tt decided wrongly. We looked for the cause with the
+``--offset`` option of the schematic word bench, with the word's own
+benches, and with a scratch script that routed the gate's placement under
+other net orders, extracted each word and ran the ``ph_word`` deck on it
+once at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 7 23 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - G1
+     - The cut-off and enable pairs set the offset on heavy lines
+     - On lines of 71 fF the outputs fall to about 0.7 V as they share
+       charge, and T2, T3, T5 and T8 start to decide before ENL. With
+       T5, T8, T9 and T11 of two fingers, 20 mV on T5 or on T9 alone,
+       under two sigmas of the pair's 10.8 mV, read the full match as
+       MISS at tt and ss on the schematic word, and on the extracted
+       word 9 of 30 samples at tt decided wrongly.
+     - high
+     - Six fingers each, 6.2 mV sigma a pair, and a delay chain with
+       0.90 um long devices. T5 then takes 30 mV and T9 20 mV with
+       every evaluation right.
+     - Row ``ph_margin`` at tt in ``make check``. The offset runs and
+       the 30 samples at tt and ss of the schematic word
+       (``dcsl_sense_ph`` notes), and 30 samples at ss of the extracted
+       word (``cam_word`` notes).
+   * - G2
+     - A fraction of a femtofarad between the halves decides the full
+       match
+     - The committed placement, routed under 13 net orders: OUT less
+       OUTB ran from -2.56 to +1.37 fF, and 9 of the 13 extracted words
+       read the full match as MISS at tt without mismatch. In one of
+       them, giving the 0.67 fF from OUT to B the 0.32 fF of OUTB to A
+       took the full match from 100 to 200 mV of steering.
+     - high
+     - None in the router yet, which would have to wire the two halves
+       as mirror images. The source keeps the order that steered the
+       full match most, 397.9 mV at tt, with OUT 1.37 fF heavier than
+       OUTB.
+     - Pending ``miss:dcsl_sense_ph:route_order_balance``, and the
+       balance check ``ph_balance`` with its study
+       (``unbuilt:row:ph_balance``).
+   * - G3
+     - A one-bit miss after a miss turns at ss
+     - With a low phase of 0.6 ns (``--low 0.6``), the schematic word
+       steered the far-end miss 110.7 mV at ss, and 29 evaluations of 9 among 30
+       samples at ss read MATCH. Every one was a one-bit miss that
+       followed a miss.
+     - high
+     - A low phase of 1.0 ns, which gives the nodes of the gate longer
+       to recover from the previous result. The far-end miss then steers
+       709.4 mV at ss.
+     - The 30 samples at tt and ss of the schematic word, and those of
+       the extracted word.
+   * - G4
+     - The bench stopped on a recovered operating point
+     - The direct operating point met a singular matrix at an inner node
+       of a kit device in some samples. ngspice then found the point by
+       gmin stepping, but the bench counts the warning as a failed run.
+     - low
+     - The word decks go straight to gmin stepping
+       (``.option noopiter``). Every figure of the nominal tt word came
+       out the same.
+     - Every run of 30 samples completes.
 
 Router findings from placement trials
 -------------------------------------

@@ -6,16 +6,16 @@ MACRO dcsl_sense_ph
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN dcsl_sense_ph 0 0 ;
-  SIZE 29.280 BY 5.040 ;
+  SIZE 38.400 BY 5.040 ;
   SYMMETRY X Y ;
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 24.590 1.680 24.850 1.840 ;
-        RECT 24.640 1.840 24.800 3.200 ;
-        RECT 24.590 3.200 24.850 3.360 ;
+        RECT 33.710 1.680 33.970 1.840 ;
+        RECT 33.760 1.840 33.920 3.200 ;
+        RECT 33.710 3.200 33.970 3.360 ;
     END
   END CLK
   PIN ML
@@ -23,10 +23,12 @@ MACRO dcsl_sense_ph
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.505 1.160 2.235 1.360 ;
-        RECT 3.765 0.860 4.055 1.360 ;
-        RECT 20.625 1.160 21.345 1.360 ;
-        RECT 25.610 0.485 25.810 1.405 ;
+        RECT 34.220 0.530 34.975 0.730 ;
+        RECT 2.015 1.160 2.745 1.360 ;
+        RECT 3.035 1.160 3.765 1.360 ;
+        RECT 4.055 1.160 4.785 1.360 ;
+        RECT 29.745 1.160 30.465 1.360 ;
+        RECT 34.220 0.730 34.420 1.405 ;
     END
   END ML
   PIN MLR
@@ -34,10 +36,11 @@ MACRO dcsl_sense_ph
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 9.385 0.740 10.105 0.940 ;
-        RECT 11.425 0.740 12.145 0.940 ;
-        RECT 22.075 0.740 22.795 0.940 ;
-        RECT 28.290 0.345 28.490 1.080 ;
+        RECT 16.815 0.740 17.545 0.940 ;
+        RECT 17.835 0.740 18.565 0.940 ;
+        RECT 18.855 0.740 19.585 0.940 ;
+        RECT 31.195 0.740 31.915 0.940 ;
+        RECT 37.290 0.345 37.490 1.080 ;
     END
   END MLR
   PIN MATCH
@@ -45,9 +48,9 @@ MACRO dcsl_sense_ph
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 12.590 0.560 12.850 1.400 ;
-        RECT 12.640 1.400 12.800 3.580 ;
-        RECT 12.590 3.580 12.850 4.420 ;
+        RECT 20.750 0.560 21.010 1.400 ;
+        RECT 20.800 1.400 20.960 3.580 ;
+        RECT 20.750 3.580 21.010 4.420 ;
     END
   END MATCH
   PIN MISS
@@ -66,7 +69,7 @@ MACRO dcsl_sense_ph
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.820 29.280 5.260 ;
+        RECT 0.000 4.820 38.400 5.260 ;
     END
   END VDD
   PIN VSS
@@ -75,424 +78,477 @@ MACRO dcsl_sense_ph
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 29.280 0.220 ;
+        RECT 0.000 -0.220 38.400 0.220 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 1.150 0.220 1.310 0.560 ;
-      RECT 6.640 0.220 6.800 0.560 ;
-      RECT 12.130 0.220 12.290 0.560 ;
-      RECT 13.150 0.220 13.310 0.560 ;
-      RECT 14.170 0.220 14.330 0.560 ;
-      RECT 15.190 0.220 15.350 0.560 ;
-      RECT 16.210 0.220 16.370 0.560 ;
-      RECT 17.420 0.220 17.580 0.550 ;
-      RECT 19.080 0.220 19.240 0.560 ;
-      RECT 20.100 0.220 20.260 0.560 ;
-      RECT 21.630 0.220 21.790 0.560 ;
-      RECT 22.650 0.220 22.810 0.600 ;
-      RECT 23.670 0.220 23.830 0.600 ;
-      RECT 24.610 0.220 24.770 0.560 ;
-      RECT 26.520 0.220 26.680 1.680 ;
-      RECT 26.970 0.220 27.130 0.550 ;
-      RECT 4.405 0.525 4.695 0.560 ;
-      RECT 5.425 0.525 5.715 0.560 ;
-      RECT 6.065 0.525 6.355 0.735 ;
-      RECT 7.085 0.525 7.375 0.735 ;
-      RECT 7.725 0.525 8.015 0.560 ;
-      RECT 8.745 0.525 9.035 0.560 ;
-      RECT 15.635 0.525 15.925 0.735 ;
-      RECT 16.655 0.525 16.945 0.735 ;
-      RECT 25.565 0.525 25.995 0.735 ;
-      RECT 28.175 0.525 28.605 0.735 ;
-      RECT 17.370 0.550 17.630 0.710 ;
-      RECT 18.200 0.550 18.460 0.710 ;
-      RECT 26.920 0.550 27.180 0.710 ;
+      RECT 10.720 0.220 10.880 0.560 ;
+      RECT 20.290 0.220 20.450 0.560 ;
+      RECT 21.310 0.220 21.470 0.560 ;
+      RECT 22.330 0.220 22.490 0.560 ;
+      RECT 23.350 0.220 23.510 0.560 ;
+      RECT 24.370 0.220 24.530 0.560 ;
+      RECT 25.580 0.220 25.740 0.550 ;
+      RECT 28.140 0.220 28.300 0.560 ;
+      RECT 29.220 0.220 29.380 0.560 ;
+      RECT 30.750 0.220 30.910 0.560 ;
+      RECT 31.770 0.220 31.930 0.600 ;
+      RECT 32.790 0.220 32.950 0.600 ;
+      RECT 33.730 0.220 33.890 0.560 ;
+      RECT 35.640 0.220 35.800 1.680 ;
+      RECT 36.030 0.220 36.190 0.550 ;
+      RECT 5.295 0.525 5.585 0.735 ;
+      RECT 6.315 0.525 6.605 0.735 ;
+      RECT 7.335 0.525 7.625 0.735 ;
+      RECT 8.485 0.525 8.775 0.560 ;
+      RECT 9.505 0.525 9.795 0.560 ;
+      RECT 10.145 0.525 10.435 0.735 ;
+      RECT 11.165 0.525 11.455 0.735 ;
+      RECT 11.805 0.525 12.095 0.560 ;
+      RECT 12.825 0.525 13.115 0.560 ;
+      RECT 13.975 0.525 14.265 0.735 ;
+      RECT 14.995 0.525 15.285 0.735 ;
+      RECT 16.015 0.525 16.305 0.735 ;
+      RECT 23.795 0.525 24.085 0.735 ;
+      RECT 24.815 0.525 25.105 0.735 ;
+      RECT 34.685 0.525 35.115 0.735 ;
+      RECT 37.175 0.525 37.605 0.735 ;
+      RECT 25.530 0.550 25.790 0.710 ;
+      RECT 26.810 0.550 27.070 0.710 ;
+      RECT 35.980 0.550 36.240 0.710 ;
       RECT 1.100 0.560 1.360 1.400 ;
-      RECT 1.740 0.560 2.000 1.155 ;
-      RECT 2.250 0.560 2.510 1.400 ;
-      RECT 2.760 0.560 3.020 1.155 ;
-      RECT 3.270 0.560 3.530 1.400 ;
-      RECT 3.780 0.560 4.040 1.155 ;
-      RECT 4.290 0.560 4.695 0.735 ;
-      RECT 4.930 0.560 5.190 1.400 ;
-      RECT 5.425 0.560 5.830 0.735 ;
-      RECT 6.590 0.560 6.850 1.400 ;
-      RECT 7.610 0.560 8.015 0.735 ;
-      RECT 8.250 0.560 8.510 1.400 ;
-      RECT 8.745 0.560 9.150 0.735 ;
-      RECT 9.400 0.560 9.660 0.735 ;
-      RECT 9.910 0.560 10.170 1.400 ;
-      RECT 10.420 0.560 10.680 0.745 ;
-      RECT 10.930 0.560 11.190 1.400 ;
-      RECT 11.440 0.560 11.700 0.735 ;
-      RECT 12.080 0.560 12.340 1.400 ;
-      RECT 13.100 0.560 13.360 1.400 ;
-      RECT 13.610 0.560 13.870 1.400 ;
-      RECT 14.120 0.560 14.380 1.400 ;
-      RECT 14.630 0.560 14.890 1.400 ;
-      RECT 15.140 0.560 15.400 1.400 ;
-      RECT 16.160 0.560 16.420 1.400 ;
-      RECT 19.030 0.560 19.290 1.400 ;
-      RECT 19.540 0.560 19.800 1.400 ;
-      RECT 20.050 0.560 20.310 1.400 ;
-      RECT 20.560 0.560 20.820 1.400 ;
-      RECT 21.070 0.560 21.330 1.155 ;
-      RECT 21.580 0.560 21.840 1.400 ;
-      RECT 22.090 0.560 22.350 0.735 ;
-      RECT 24.560 0.560 24.820 1.400 ;
-      RECT 25.070 0.560 25.330 1.155 ;
-      RECT 22.600 0.600 22.860 1.100 ;
-      RECT 23.110 0.600 23.370 1.100 ;
-      RECT 23.620 0.600 23.880 1.100 ;
-      RECT 18.250 0.710 18.410 2.440 ;
-      RECT 4.290 0.735 4.550 1.400 ;
-      RECT 5.570 0.735 5.830 0.900 ;
-      RECT 6.065 0.735 6.340 0.900 ;
-      RECT 7.100 0.735 7.375 0.900 ;
-      RECT 7.610 0.735 7.870 0.900 ;
-      RECT 8.890 0.735 9.150 1.400 ;
-      RECT 9.385 0.735 9.675 0.945 ;
-      RECT 11.425 0.735 11.715 0.945 ;
-      RECT 15.650 0.735 15.910 1.400 ;
-      RECT 16.670 0.735 16.930 1.400 ;
-      RECT 22.075 0.735 22.365 0.945 ;
-      RECT 10.405 0.745 10.695 0.955 ;
-      RECT 5.570 0.900 6.340 1.060 ;
-      RECT 7.100 0.900 7.870 1.060 ;
-      RECT 9.400 0.945 9.660 1.400 ;
-      RECT 11.440 0.945 11.700 1.400 ;
-      RECT 22.090 0.945 22.350 1.400 ;
-      RECT 10.420 0.955 10.680 1.400 ;
-      RECT 5.570 1.060 5.830 1.400 ;
-      RECT 6.080 1.060 6.340 1.400 ;
-      RECT 7.100 1.060 7.360 1.400 ;
-      RECT 7.610 1.060 7.870 1.400 ;
-      RECT 23.160 1.100 23.320 3.580 ;
-      RECT 1.725 1.155 2.015 1.365 ;
-      RECT 2.745 1.155 3.035 1.365 ;
-      RECT 3.765 1.155 4.055 1.365 ;
-      RECT 17.165 1.155 17.455 1.180 ;
-      RECT 17.675 1.155 17.965 1.180 ;
-      RECT 21.055 1.155 21.345 1.365 ;
-      RECT 25.055 1.155 25.345 1.365 ;
-      RECT 26.905 1.155 27.195 1.180 ;
-      RECT 17.165 1.180 17.965 1.340 ;
-      RECT 26.905 1.180 28.135 1.340 ;
-      RECT 17.165 1.340 17.455 1.365 ;
-      RECT 17.675 1.340 17.965 1.365 ;
-      RECT 26.905 1.340 27.195 1.365 ;
-      RECT 27.975 1.340 28.135 1.680 ;
-      RECT 1.740 1.365 2.000 1.400 ;
-      RECT 2.760 1.365 3.020 1.400 ;
-      RECT 3.780 1.365 4.040 1.400 ;
-      RECT 21.070 1.365 21.330 1.400 ;
-      RECT 25.070 1.365 25.330 1.400 ;
-      RECT 2.300 1.400 2.460 2.100 ;
-      RECT 3.320 1.400 3.480 2.100 ;
-      RECT 4.980 1.400 5.140 2.060 ;
-      RECT 8.300 1.400 8.460 2.440 ;
-      RECT 9.960 1.400 10.120 2.100 ;
-      RECT 10.980 1.400 11.140 2.100 ;
-      RECT 13.660 1.400 13.820 1.680 ;
-      RECT 14.680 1.400 14.840 2.440 ;
-      RECT 15.700 1.400 15.860 2.440 ;
-      RECT 16.720 1.400 16.880 2.440 ;
-      RECT 19.590 1.400 19.750 2.440 ;
-      RECT 20.610 1.400 20.770 2.795 ;
-      RECT 25.120 1.400 25.280 2.415 ;
-      RECT 10.315 1.585 10.525 1.680 ;
-      RECT 1.655 1.655 2.085 1.865 ;
-      RECT 2.675 1.655 3.105 1.865 ;
-      RECT 3.765 1.655 4.055 1.680 ;
-      RECT 4.405 1.655 4.695 1.680 ;
-      RECT 5.485 1.655 5.915 1.680 ;
-      RECT 6.505 1.655 6.935 1.865 ;
-      RECT 8.745 1.655 9.035 1.680 ;
-      RECT 9.385 1.655 9.675 1.680 ;
-      RECT 11.355 1.655 11.785 1.865 ;
-      RECT 13.085 1.655 13.375 1.680 ;
-      RECT 16.145 1.655 16.435 1.865 ;
-      RECT 21.565 1.655 21.855 1.680 ;
-      RECT 22.075 1.655 22.365 1.680 ;
-      RECT 25.565 1.655 25.855 1.680 ;
+      RECT 1.740 0.560 2.000 1.400 ;
+      RECT 2.250 0.560 2.510 1.155 ;
+      RECT 2.760 0.560 3.020 1.400 ;
+      RECT 3.270 0.560 3.530 1.155 ;
+      RECT 3.780 0.560 4.040 1.400 ;
+      RECT 4.290 0.560 4.550 1.155 ;
+      RECT 4.800 0.560 5.060 1.400 ;
+      RECT 5.820 0.560 6.080 1.400 ;
+      RECT 6.840 0.560 7.100 1.400 ;
+      RECT 7.860 0.560 8.120 1.400 ;
+      RECT 8.370 0.560 8.775 0.735 ;
+      RECT 9.010 0.560 9.270 1.400 ;
+      RECT 9.505 0.560 9.910 0.735 ;
+      RECT 10.670 0.560 10.930 1.400 ;
+      RECT 11.690 0.560 12.095 0.735 ;
+      RECT 12.330 0.560 12.590 1.400 ;
+      RECT 12.825 0.560 13.230 0.735 ;
+      RECT 13.480 0.560 13.740 1.400 ;
+      RECT 14.500 0.560 14.760 1.400 ;
+      RECT 15.520 0.560 15.780 1.400 ;
+      RECT 16.540 0.560 16.800 1.400 ;
+      RECT 17.050 0.560 17.310 0.735 ;
+      RECT 17.560 0.560 17.820 1.400 ;
+      RECT 18.070 0.560 18.330 0.735 ;
+      RECT 18.580 0.560 18.840 1.400 ;
+      RECT 19.090 0.560 19.350 0.735 ;
+      RECT 19.600 0.560 19.860 1.400 ;
+      RECT 20.240 0.560 20.500 1.400 ;
+      RECT 21.260 0.560 21.520 1.400 ;
+      RECT 21.770 0.560 22.030 1.155 ;
+      RECT 22.280 0.560 22.540 1.400 ;
+      RECT 22.790 0.560 23.050 1.400 ;
+      RECT 23.300 0.560 23.560 1.400 ;
+      RECT 24.320 0.560 24.580 1.400 ;
+      RECT 28.090 0.560 28.350 1.400 ;
+      RECT 28.600 0.560 28.860 1.400 ;
+      RECT 29.170 0.560 29.430 1.400 ;
+      RECT 29.680 0.560 29.940 1.400 ;
+      RECT 30.190 0.560 30.450 1.155 ;
+      RECT 30.700 0.560 30.960 1.400 ;
+      RECT 31.210 0.560 31.470 0.735 ;
+      RECT 33.680 0.560 33.940 1.400 ;
+      RECT 34.190 0.560 34.450 1.400 ;
+      RECT 31.720 0.600 31.980 1.100 ;
+      RECT 32.230 0.600 32.490 1.100 ;
+      RECT 32.740 0.600 33.000 1.100 ;
+      RECT 26.860 0.710 27.020 2.440 ;
+      RECT 5.310 0.735 5.570 1.155 ;
+      RECT 6.330 0.735 6.590 1.400 ;
+      RECT 7.350 0.735 7.610 1.155 ;
+      RECT 8.370 0.735 8.630 1.400 ;
+      RECT 9.650 0.735 9.910 0.900 ;
+      RECT 10.145 0.735 10.420 0.900 ;
+      RECT 11.180 0.735 11.455 0.900 ;
+      RECT 11.690 0.735 11.950 0.900 ;
+      RECT 12.970 0.735 13.230 1.400 ;
+      RECT 13.990 0.735 14.250 1.155 ;
+      RECT 15.010 0.735 15.270 1.400 ;
+      RECT 16.030 0.735 16.290 1.155 ;
+      RECT 17.035 0.735 17.325 0.945 ;
+      RECT 18.055 0.735 18.345 0.945 ;
+      RECT 19.075 0.735 19.365 0.945 ;
+      RECT 23.810 0.735 24.070 1.400 ;
+      RECT 24.830 0.735 25.090 1.400 ;
+      RECT 31.195 0.735 31.485 0.945 ;
+      RECT 9.650 0.900 10.420 1.060 ;
+      RECT 11.180 0.900 11.950 1.060 ;
+      RECT 17.050 0.945 17.310 1.400 ;
+      RECT 18.070 0.945 18.330 1.400 ;
+      RECT 19.090 0.945 19.350 1.400 ;
+      RECT 31.210 0.945 31.470 1.400 ;
+      RECT 9.650 1.060 9.910 1.400 ;
+      RECT 10.160 1.060 10.420 1.400 ;
+      RECT 11.180 1.060 11.440 1.400 ;
+      RECT 11.690 1.060 11.950 1.400 ;
+      RECT 32.280 1.100 32.440 3.580 ;
+      RECT 2.235 1.155 2.525 1.365 ;
+      RECT 3.255 1.155 3.545 1.365 ;
+      RECT 4.275 1.155 4.565 1.365 ;
+      RECT 5.295 1.155 5.585 1.365 ;
+      RECT 7.335 1.155 7.625 1.365 ;
+      RECT 13.975 1.155 14.265 1.365 ;
+      RECT 16.015 1.155 16.305 1.365 ;
+      RECT 21.755 1.155 22.045 1.365 ;
+      RECT 25.325 1.155 25.615 1.180 ;
+      RECT 26.285 1.155 26.575 1.180 ;
+      RECT 30.175 1.155 30.465 1.365 ;
+      RECT 25.325 1.180 26.575 1.340 ;
+      RECT 25.325 1.340 25.615 1.365 ;
+      RECT 26.285 1.340 26.575 1.365 ;
+      RECT 2.250 1.365 2.510 1.400 ;
+      RECT 3.270 1.365 3.530 1.400 ;
+      RECT 4.290 1.365 4.550 1.400 ;
+      RECT 5.310 1.365 5.570 1.400 ;
+      RECT 7.350 1.365 7.610 1.400 ;
+      RECT 13.990 1.365 14.250 1.400 ;
+      RECT 16.030 1.365 16.290 1.400 ;
+      RECT 21.770 1.365 22.030 1.400 ;
+      RECT 30.190 1.365 30.450 1.400 ;
+      RECT 1.790 1.400 1.950 2.100 ;
+      RECT 2.810 1.400 2.970 2.100 ;
+      RECT 3.830 1.400 3.990 2.100 ;
+      RECT 4.850 1.400 5.010 2.100 ;
+      RECT 5.870 1.400 6.030 2.100 ;
+      RECT 6.890 1.400 7.050 2.100 ;
+      RECT 7.910 1.400 8.070 2.100 ;
+      RECT 9.060 1.400 9.220 2.820 ;
+      RECT 12.380 1.400 12.540 1.680 ;
+      RECT 13.530 1.400 13.690 2.100 ;
+      RECT 14.550 1.400 14.710 2.100 ;
+      RECT 15.570 1.400 15.730 2.100 ;
+      RECT 16.590 1.400 16.750 2.100 ;
+      RECT 17.610 1.400 17.770 2.100 ;
+      RECT 18.630 1.400 18.790 2.100 ;
+      RECT 19.650 1.400 19.810 2.100 ;
+      RECT 21.820 1.400 21.980 2.060 ;
+      RECT 22.840 1.400 23.000 2.440 ;
+      RECT 23.860 1.400 24.020 2.440 ;
+      RECT 24.880 1.400 25.040 2.440 ;
+      RECT 28.650 1.400 28.810 2.440 ;
+      RECT 29.730 1.400 29.890 2.035 ;
+      RECT 34.240 1.400 34.400 2.415 ;
+      RECT 3.185 1.655 3.615 1.865 ;
+      RECT 6.245 1.655 6.675 1.865 ;
+      RECT 9.565 1.655 9.995 1.680 ;
+      RECT 11.165 1.655 11.455 1.680 ;
+      RECT 12.955 1.655 13.245 1.680 ;
+      RECT 14.925 1.655 15.355 1.865 ;
+      RECT 17.985 1.655 18.415 1.865 ;
+      RECT 31.195 1.655 31.485 1.680 ;
+      RECT 32.655 1.655 33.085 1.865 ;
+      RECT 34.685 1.655 34.975 1.680 ;
+      RECT 37.245 1.655 37.535 1.680 ;
       RECT 1.070 1.680 1.330 1.840 ;
-      RECT 3.750 1.680 4.695 1.840 ;
-      RECT 5.475 1.680 5.915 1.840 ;
-      RECT 7.150 1.680 7.965 1.840 ;
-      RECT 8.745 1.680 9.690 1.840 ;
-      RECT 10.315 1.680 10.680 1.840 ;
-      RECT 12.110 1.680 12.370 1.840 ;
-      RECT 13.085 1.680 13.820 1.840 ;
-      RECT 14.090 1.680 14.350 1.840 ;
-      RECT 15.110 1.680 15.370 1.840 ;
-      RECT 17.560 1.680 17.820 1.840 ;
-      RECT 18.900 1.680 19.160 1.840 ;
-      RECT 20.080 1.680 20.340 1.840 ;
-      RECT 21.100 1.680 21.360 1.840 ;
-      RECT 21.565 1.680 22.365 1.840 ;
-      RECT 22.630 1.680 22.890 1.840 ;
-      RECT 23.590 1.680 23.850 1.840 ;
-      RECT 25.565 1.680 26.175 1.840 ;
-      RECT 26.470 1.680 26.730 1.840 ;
-      RECT 27.255 1.680 27.515 1.840 ;
-      RECT 27.925 1.680 28.185 1.840 ;
+      RECT 9.555 1.680 9.995 1.840 ;
+      RECT 10.670 1.680 10.930 1.840 ;
+      RECT 11.165 1.680 12.045 1.840 ;
+      RECT 12.380 1.680 13.245 1.840 ;
+      RECT 20.270 1.680 20.530 1.840 ;
+      RECT 22.250 1.680 22.510 1.840 ;
+      RECT 23.270 1.680 23.530 1.840 ;
+      RECT 24.320 1.680 24.580 1.840 ;
+      RECT 26.330 1.680 26.590 1.840 ;
+      RECT 28.110 1.680 28.370 1.840 ;
+      RECT 29.200 1.680 29.460 1.840 ;
+      RECT 30.220 1.680 31.485 1.840 ;
+      RECT 31.750 1.680 32.010 1.840 ;
+      RECT 34.685 1.680 35.280 1.840 ;
+      RECT 35.590 1.680 35.850 1.840 ;
+      RECT 36.300 1.680 36.560 1.840 ;
+      RECT 36.940 1.680 37.535 1.840 ;
       RECT 1.120 1.840 1.280 2.820 ;
-      RECT 3.765 1.840 4.055 1.865 ;
-      RECT 4.405 1.840 4.695 1.865 ;
-      RECT 5.485 1.840 5.915 1.865 ;
-      RECT 7.150 1.840 7.310 2.060 ;
-      RECT 8.745 1.840 9.035 1.865 ;
-      RECT 9.385 1.840 9.675 1.865 ;
-      RECT 10.315 1.840 10.525 1.905 ;
-      RECT 12.160 1.840 12.320 2.820 ;
-      RECT 13.085 1.840 13.375 1.865 ;
-      RECT 13.660 1.840 13.820 2.415 ;
-      RECT 14.140 1.840 14.300 2.440 ;
-      RECT 15.160 1.840 15.320 2.440 ;
-      RECT 17.610 1.840 17.770 2.440 ;
-      RECT 18.950 1.840 19.110 2.440 ;
-      RECT 20.130 1.840 20.290 2.440 ;
-      RECT 21.150 1.840 21.310 2.440 ;
-      RECT 21.565 1.840 21.855 1.865 ;
-      RECT 22.075 1.840 22.365 1.865 ;
-      RECT 22.680 1.840 22.840 2.820 ;
-      RECT 23.670 1.840 23.830 2.375 ;
-      RECT 25.565 1.840 25.855 1.865 ;
-      RECT 27.305 1.840 27.465 4.820 ;
-      RECT 16.210 1.865 16.370 3.200 ;
-      RECT 7.725 2.035 8.015 2.060 ;
-      RECT 4.980 2.060 8.015 2.220 ;
-      RECT 2.300 2.100 3.480 2.260 ;
-      RECT 9.960 2.100 11.140 2.260 ;
-      RECT 4.980 2.220 5.140 2.820 ;
-      RECT 7.725 2.220 8.015 2.245 ;
-      RECT 23.645 2.375 23.855 2.665 ;
-      RECT 1.725 2.415 2.015 2.440 ;
-      RECT 3.765 2.415 4.055 2.440 ;
-      RECT 5.555 2.415 5.845 2.440 ;
-      RECT 9.385 2.415 9.675 2.440 ;
-      RECT 11.425 2.415 11.715 2.440 ;
-      RECT 13.595 2.415 13.885 2.625 ;
-      RECT 22.075 2.415 22.365 2.440 ;
-      RECT 25.055 2.415 25.345 2.625 ;
-      RECT 1.725 2.440 4.055 2.600 ;
-      RECT 5.555 2.440 8.460 2.600 ;
-      RECT 9.385 2.440 11.715 2.600 ;
-      RECT 14.140 2.440 14.840 2.600 ;
-      RECT 15.160 2.440 15.860 2.600 ;
-      RECT 16.720 2.440 17.770 2.600 ;
-      RECT 18.250 2.440 19.110 2.600 ;
-      RECT 19.590 2.440 20.290 2.600 ;
-      RECT 21.150 2.440 22.365 2.600 ;
-      RECT 1.725 2.600 2.015 2.625 ;
-      RECT 3.765 2.600 4.055 2.625 ;
-      RECT 5.555 2.600 5.845 2.625 ;
-      RECT 8.300 2.600 8.460 2.820 ;
-      RECT 9.385 2.600 9.675 2.625 ;
-      RECT 11.425 2.600 11.715 2.625 ;
-      RECT 14.140 2.600 14.300 3.200 ;
-      RECT 14.680 2.600 14.840 3.580 ;
-      RECT 15.160 2.600 15.320 3.175 ;
-      RECT 15.700 2.600 15.860 3.580 ;
-      RECT 16.720 2.600 16.880 3.580 ;
-      RECT 17.610 2.600 17.770 3.200 ;
-      RECT 18.250 2.600 18.410 3.670 ;
-      RECT 18.950 2.600 19.110 3.200 ;
-      RECT 19.590 2.600 19.750 3.570 ;
-      RECT 20.130 2.600 20.290 3.200 ;
-      RECT 21.150 2.600 21.310 3.200 ;
-      RECT 22.075 2.600 22.365 2.625 ;
-      RECT 13.660 2.625 13.820 3.580 ;
-      RECT 25.120 2.625 25.280 3.580 ;
-      RECT 2.745 2.795 3.035 2.820 ;
-      RECT 3.255 2.795 3.545 2.820 ;
-      RECT 10.915 2.795 11.205 2.820 ;
-      RECT 20.545 2.795 20.835 3.005 ;
-      RECT 21.565 2.795 21.855 2.820 ;
-      RECT 1.120 2.820 5.140 2.980 ;
-      RECT 8.300 2.820 12.320 2.980 ;
-      RECT 21.565 2.820 22.840 2.980 ;
+      RECT 9.565 1.840 9.995 1.865 ;
+      RECT 10.720 1.840 10.880 2.060 ;
+      RECT 11.165 1.840 11.455 1.865 ;
+      RECT 12.380 1.840 12.540 2.440 ;
+      RECT 12.955 1.840 13.245 1.865 ;
+      RECT 20.320 1.840 20.480 3.200 ;
+      RECT 22.300 1.840 22.460 2.440 ;
+      RECT 23.320 1.840 23.480 2.440 ;
+      RECT 24.370 1.840 24.530 2.795 ;
+      RECT 26.380 1.840 26.540 2.440 ;
+      RECT 28.160 1.840 28.320 2.440 ;
+      RECT 29.250 1.840 29.410 2.440 ;
+      RECT 30.270 1.840 30.430 2.795 ;
+      RECT 31.195 1.840 31.485 1.865 ;
+      RECT 31.800 1.840 31.960 2.060 ;
+      RECT 34.685 1.840 34.975 1.865 ;
+      RECT 36.350 1.840 36.510 4.820 ;
+      RECT 37.245 1.840 37.535 1.865 ;
+      RECT 11.805 2.035 12.095 2.060 ;
+      RECT 21.245 2.035 21.535 2.060 ;
+      RECT 29.665 2.035 29.955 2.245 ;
+      RECT 30.685 2.035 30.975 2.060 ;
+      RECT 10.720 2.060 12.095 2.220 ;
+      RECT 21.245 2.060 21.980 2.220 ;
+      RECT 30.685 2.060 31.960 2.220 ;
+      RECT 1.790 2.100 8.070 2.260 ;
+      RECT 13.530 2.100 19.810 2.260 ;
+      RECT 11.805 2.220 12.095 2.245 ;
+      RECT 21.245 2.220 21.535 2.245 ;
+      RECT 21.820 2.220 21.980 3.580 ;
+      RECT 30.685 2.220 30.975 2.245 ;
+      RECT 31.800 2.220 31.960 3.200 ;
+      RECT 29.730 2.245 29.890 3.580 ;
+      RECT 8.485 2.415 8.775 2.440 ;
+      RECT 9.635 2.415 9.925 2.440 ;
+      RECT 12.825 2.415 13.115 2.440 ;
+      RECT 34.175 2.415 34.465 2.625 ;
+      RECT 5.870 2.440 8.775 2.600 ;
+      RECT 9.635 2.440 12.540 2.600 ;
+      RECT 12.825 2.440 19.300 2.600 ;
+      RECT 22.300 2.440 23.000 2.600 ;
+      RECT 23.320 2.440 24.020 2.600 ;
+      RECT 24.880 2.440 26.540 2.600 ;
+      RECT 26.860 2.440 28.320 2.600 ;
+      RECT 28.650 2.440 29.410 2.600 ;
+      RECT 5.870 2.600 6.030 3.200 ;
+      RECT 8.485 2.600 8.775 2.625 ;
+      RECT 9.635 2.600 9.925 2.625 ;
+      RECT 12.380 2.600 12.540 2.820 ;
+      RECT 12.825 2.600 13.115 2.625 ;
+      RECT 19.140 2.600 19.300 2.795 ;
+      RECT 22.300 2.600 22.460 3.200 ;
+      RECT 22.840 2.600 23.000 3.580 ;
+      RECT 23.320 2.600 23.480 3.175 ;
+      RECT 23.860 2.600 24.020 3.580 ;
+      RECT 24.880 2.600 25.040 3.580 ;
+      RECT 26.380 2.600 26.540 3.200 ;
+      RECT 26.860 2.600 27.020 3.670 ;
+      RECT 28.160 2.600 28.320 3.200 ;
+      RECT 28.650 2.600 28.810 3.570 ;
+      RECT 29.250 2.600 29.410 3.200 ;
+      RECT 34.240 2.625 34.400 3.580 ;
+      RECT 5.295 2.795 5.585 2.820 ;
+      RECT 7.335 2.795 7.625 2.820 ;
+      RECT 7.975 2.795 8.265 2.820 ;
+      RECT 10.655 2.795 10.945 2.820 ;
+      RECT 14.485 2.795 14.775 2.820 ;
+      RECT 17.035 2.795 17.325 2.820 ;
+      RECT 18.565 2.795 18.855 2.820 ;
+      RECT 19.075 2.795 19.365 2.820 ;
+      RECT 24.305 2.795 24.595 3.005 ;
+      RECT 30.175 2.795 30.465 3.005 ;
+      RECT 1.120 2.820 5.585 2.980 ;
+      RECT 7.335 2.820 10.945 2.980 ;
+      RECT 12.380 2.820 14.070 2.980 ;
+      RECT 14.485 2.820 17.325 2.980 ;
+      RECT 18.565 2.820 19.365 2.980 ;
       RECT 1.120 2.980 1.280 3.200 ;
-      RECT 2.745 2.980 3.035 3.005 ;
-      RECT 3.255 2.980 3.545 3.005 ;
-      RECT 4.980 2.980 5.140 3.580 ;
-      RECT 8.300 2.980 8.460 3.580 ;
-      RECT 9.830 2.980 9.990 3.580 ;
-      RECT 10.915 2.980 11.205 3.005 ;
-      RECT 12.160 2.980 12.320 3.200 ;
-      RECT 21.565 2.980 21.855 3.005 ;
-      RECT 22.680 2.980 22.840 3.200 ;
-      RECT 20.610 3.005 20.770 3.580 ;
-      RECT 2.235 3.175 2.525 3.200 ;
-      RECT 4.405 3.175 4.695 3.200 ;
-      RECT 7.085 3.175 7.375 3.200 ;
-      RECT 8.745 3.175 9.035 3.200 ;
-      RECT 9.255 3.175 9.545 3.200 ;
-      RECT 10.205 3.175 10.635 3.385 ;
-      RECT 15.125 3.175 15.415 3.200 ;
-      RECT 22.075 3.175 22.365 3.200 ;
+      RECT 5.295 2.980 5.585 3.005 ;
+      RECT 7.335 2.980 7.625 3.005 ;
+      RECT 7.975 2.980 8.265 3.005 ;
+      RECT 9.060 2.980 9.220 3.580 ;
+      RECT 10.655 2.980 10.945 3.005 ;
+      RECT 12.380 2.980 12.540 3.580 ;
+      RECT 13.910 2.980 14.070 3.580 ;
+      RECT 14.485 2.980 14.775 3.005 ;
+      RECT 17.035 2.980 17.325 3.005 ;
+      RECT 18.565 2.980 18.855 3.005 ;
+      RECT 19.075 2.980 19.365 3.005 ;
+      RECT 24.370 3.005 24.530 3.200 ;
+      RECT 30.270 3.005 30.430 3.200 ;
+      RECT 3.255 3.175 3.545 3.200 ;
+      RECT 6.315 3.175 6.605 3.200 ;
+      RECT 8.485 3.175 8.775 3.200 ;
+      RECT 11.165 3.175 11.455 3.200 ;
+      RECT 14.995 3.175 15.285 3.200 ;
+      RECT 15.505 3.175 15.795 3.200 ;
+      RECT 16.015 3.175 16.305 3.200 ;
+      RECT 23.285 3.175 23.575 3.200 ;
       RECT 1.070 3.200 1.330 3.360 ;
-      RECT 2.235 3.200 4.695 3.360 ;
-      RECT 5.410 3.200 8.030 3.360 ;
-      RECT 8.745 3.200 9.545 3.360 ;
-      RECT 12.110 3.200 12.370 3.360 ;
-      RECT 14.090 3.200 14.350 3.360 ;
-      RECT 15.110 3.200 15.415 3.360 ;
-      RECT 16.160 3.200 16.420 3.360 ;
-      RECT 17.560 3.200 17.820 3.360 ;
-      RECT 18.900 3.200 19.160 3.360 ;
-      RECT 20.080 3.200 20.340 3.360 ;
-      RECT 21.100 3.200 21.360 3.360 ;
-      RECT 21.630 3.200 22.365 3.360 ;
-      RECT 22.630 3.200 22.890 3.360 ;
-      RECT 2.235 3.360 2.525 3.385 ;
-      RECT 4.405 3.360 4.695 3.385 ;
-      RECT 7.085 3.360 7.375 3.385 ;
-      RECT 8.745 3.360 9.035 3.385 ;
-      RECT 9.255 3.360 9.545 3.385 ;
-      RECT 15.125 3.360 15.415 3.385 ;
-      RECT 21.630 3.360 21.790 3.545 ;
-      RECT 22.075 3.360 22.365 3.385 ;
-      RECT 3.385 3.545 3.675 3.755 ;
-      RECT 21.565 3.545 21.855 3.755 ;
-      RECT 22.585 3.545 22.875 3.755 ;
-      RECT 18.710 3.570 18.970 3.730 ;
-      RECT 19.540 3.570 19.800 3.730 ;
+      RECT 3.255 3.200 6.030 3.360 ;
+      RECT 6.315 3.200 8.775 3.360 ;
+      RECT 9.490 3.200 12.110 3.360 ;
+      RECT 14.340 3.200 15.795 3.360 ;
+      RECT 16.015 3.200 20.530 3.360 ;
+      RECT 22.250 3.200 22.510 3.360 ;
+      RECT 23.270 3.200 23.575 3.360 ;
+      RECT 24.320 3.200 24.580 3.360 ;
+      RECT 26.330 3.200 26.590 3.360 ;
+      RECT 28.110 3.200 28.370 3.360 ;
+      RECT 29.200 3.200 29.460 3.360 ;
+      RECT 30.220 3.200 30.480 3.360 ;
+      RECT 31.750 3.200 32.010 3.360 ;
+      RECT 3.255 3.360 3.545 3.385 ;
+      RECT 6.315 3.360 6.605 3.385 ;
+      RECT 8.485 3.360 8.775 3.385 ;
+      RECT 11.165 3.360 11.455 3.385 ;
+      RECT 14.995 3.360 15.285 3.385 ;
+      RECT 15.505 3.360 15.795 3.385 ;
+      RECT 16.015 3.360 16.305 3.385 ;
+      RECT 23.285 3.360 23.575 3.385 ;
+      RECT 7.465 3.545 7.755 3.755 ;
+      RECT 30.685 3.545 30.975 3.755 ;
+      RECT 31.705 3.545 31.995 3.755 ;
+      RECT 27.320 3.570 27.580 3.730 ;
+      RECT 28.600 3.570 28.860 3.730 ;
       RECT 1.100 3.580 1.360 4.420 ;
-      RECT 2.890 3.580 3.150 4.420 ;
-      RECT 3.910 3.580 4.170 4.420 ;
-      RECT 4.420 3.580 4.680 4.420 ;
-      RECT 4.930 3.580 5.190 4.420 ;
-      RECT 5.440 3.580 5.700 4.420 ;
-      RECT 7.740 3.580 8.000 4.420 ;
-      RECT 8.250 3.580 8.510 4.420 ;
-      RECT 8.760 3.580 9.020 4.420 ;
-      RECT 9.270 3.580 9.530 4.420 ;
-      RECT 9.780 3.580 10.040 4.420 ;
-      RECT 10.290 3.580 10.550 4.420 ;
-      RECT 12.080 3.580 12.340 4.420 ;
-      RECT 13.100 3.580 13.360 4.420 ;
-      RECT 13.610 3.580 13.870 4.420 ;
-      RECT 14.120 3.580 14.380 4.420 ;
-      RECT 14.630 3.580 14.890 4.420 ;
-      RECT 15.140 3.580 15.400 4.420 ;
-      RECT 15.650 3.580 15.910 4.420 ;
-      RECT 16.160 3.580 16.420 4.420 ;
-      RECT 16.670 3.580 16.930 4.420 ;
-      RECT 17.180 3.580 17.440 4.420 ;
-      RECT 20.050 3.580 20.310 4.420 ;
-      RECT 20.560 3.580 20.820 4.420 ;
-      RECT 21.070 3.580 21.330 4.420 ;
-      RECT 22.090 3.580 22.350 4.420 ;
-      RECT 23.110 3.580 23.370 3.895 ;
-      RECT 23.620 3.580 23.880 3.645 ;
-      RECT 24.560 3.580 24.820 4.420 ;
-      RECT 25.070 3.580 25.330 4.420 ;
-      RECT 25.580 3.580 25.840 4.420 ;
-      RECT 23.605 3.645 23.895 3.855 ;
-      RECT 17.690 3.670 17.950 3.830 ;
-      RECT 18.200 3.670 18.460 3.830 ;
-      RECT 18.760 3.730 18.920 4.820 ;
-      RECT 3.400 3.755 3.660 4.420 ;
-      RECT 21.580 3.755 21.840 4.420 ;
-      RECT 22.600 3.755 22.860 4.420 ;
-      RECT 17.740 3.830 17.900 4.820 ;
-      RECT 23.620 3.855 23.880 4.420 ;
-      RECT 10.915 3.895 11.205 3.920 ;
-      RECT 11.425 3.895 11.715 3.920 ;
-      RECT 23.095 3.895 23.385 4.105 ;
-      RECT 10.915 3.920 11.715 4.080 ;
-      RECT 10.915 4.080 11.205 4.105 ;
-      RECT 11.425 4.080 11.715 4.105 ;
-      RECT 23.110 4.105 23.370 4.420 ;
-      RECT 6.575 4.385 6.865 4.410 ;
-      RECT 7.085 4.385 7.375 4.410 ;
-      RECT 10.915 4.385 11.205 4.410 ;
-      RECT 11.425 4.385 11.715 4.410 ;
-      RECT 6.575 4.410 7.375 4.570 ;
-      RECT 10.915 4.410 11.715 4.570 ;
+      RECT 6.970 3.580 7.230 4.420 ;
+      RECT 7.990 3.580 8.250 4.420 ;
+      RECT 8.500 3.580 8.760 4.420 ;
+      RECT 9.010 3.580 9.270 4.420 ;
+      RECT 9.520 3.580 9.780 4.420 ;
+      RECT 11.820 3.580 12.080 4.420 ;
+      RECT 12.330 3.580 12.590 4.420 ;
+      RECT 12.840 3.580 13.100 4.420 ;
+      RECT 13.350 3.580 13.610 4.420 ;
+      RECT 13.860 3.580 14.120 4.420 ;
+      RECT 14.370 3.580 14.630 4.420 ;
+      RECT 20.240 3.580 20.500 4.420 ;
+      RECT 21.260 3.580 21.520 4.420 ;
+      RECT 21.770 3.580 22.030 4.420 ;
+      RECT 22.280 3.580 22.540 4.420 ;
+      RECT 22.790 3.580 23.050 4.420 ;
+      RECT 23.300 3.580 23.560 4.420 ;
+      RECT 23.810 3.580 24.070 4.420 ;
+      RECT 24.320 3.580 24.580 4.420 ;
+      RECT 24.830 3.580 25.090 4.420 ;
+      RECT 25.340 3.580 25.600 4.420 ;
+      RECT 29.170 3.580 29.430 4.420 ;
+      RECT 29.680 3.580 29.940 4.420 ;
+      RECT 30.190 3.580 30.450 4.420 ;
+      RECT 31.210 3.580 31.470 4.420 ;
+      RECT 32.230 3.580 32.490 3.895 ;
+      RECT 32.740 3.580 33.000 3.645 ;
+      RECT 33.680 3.580 33.940 4.420 ;
+      RECT 34.190 3.580 34.450 4.420 ;
+      RECT 34.700 3.580 34.960 4.420 ;
+      RECT 14.995 3.645 15.285 3.670 ;
+      RECT 19.585 3.645 19.875 3.670 ;
+      RECT 32.725 3.645 33.015 3.855 ;
+      RECT 14.995 3.670 19.875 3.830 ;
+      RECT 26.300 3.670 26.560 3.830 ;
+      RECT 26.810 3.670 27.070 3.830 ;
+      RECT 27.370 3.730 27.530 4.820 ;
+      RECT 7.480 3.755 7.740 4.420 ;
+      RECT 30.700 3.755 30.960 4.420 ;
+      RECT 31.720 3.755 31.980 4.420 ;
+      RECT 14.995 3.830 15.285 3.855 ;
+      RECT 19.585 3.830 19.875 3.855 ;
+      RECT 26.350 3.830 26.510 4.820 ;
+      RECT 32.740 3.855 33.000 4.420 ;
+      RECT 32.215 3.895 32.505 4.105 ;
+      RECT 32.230 4.105 32.490 4.420 ;
+      RECT 10.655 4.385 10.945 4.410 ;
+      RECT 11.165 4.385 11.455 4.410 ;
+      RECT 14.995 4.385 15.285 4.410 ;
+      RECT 15.505 4.385 15.795 4.410 ;
+      RECT 17.035 4.385 17.325 4.410 ;
+      RECT 19.585 4.385 19.875 4.410 ;
+      RECT 28.075 4.385 28.365 4.410 ;
+      RECT 28.585 4.385 28.875 4.410 ;
+      RECT 10.655 4.410 11.455 4.570 ;
+      RECT 14.995 4.410 15.795 4.570 ;
+      RECT 17.035 4.410 19.875 4.570 ;
+      RECT 28.075 4.410 28.875 4.570 ;
       RECT 1.150 4.420 1.310 4.820 ;
-      RECT 2.940 4.420 3.100 4.820 ;
-      RECT 3.960 4.420 4.120 4.820 ;
-      RECT 4.470 4.420 4.630 4.820 ;
-      RECT 5.490 4.420 5.650 4.820 ;
-      RECT 7.790 4.420 7.950 4.820 ;
-      RECT 8.810 4.420 8.970 4.820 ;
-      RECT 9.320 4.420 9.480 4.820 ;
-      RECT 10.340 4.420 10.500 4.820 ;
-      RECT 12.130 4.420 12.290 4.820 ;
-      RECT 13.150 4.420 13.310 4.820 ;
-      RECT 14.170 4.420 14.330 4.820 ;
-      RECT 15.190 4.420 15.350 4.820 ;
-      RECT 16.210 4.420 16.370 4.820 ;
-      RECT 17.230 4.420 17.390 4.820 ;
-      RECT 20.100 4.420 20.260 4.820 ;
-      RECT 21.120 4.420 21.280 4.820 ;
-      RECT 22.140 4.420 22.300 4.820 ;
-      RECT 24.610 4.420 24.770 4.820 ;
-      RECT 25.630 4.420 25.790 4.820 ;
-      RECT 6.575 4.570 6.865 4.595 ;
-      RECT 7.085 4.570 7.375 4.595 ;
-      RECT 10.915 4.570 11.205 4.595 ;
-      RECT 11.425 4.570 11.715 4.595 ;
+      RECT 7.020 4.420 7.180 4.820 ;
+      RECT 8.040 4.420 8.200 4.820 ;
+      RECT 8.550 4.420 8.710 4.820 ;
+      RECT 9.570 4.420 9.730 4.820 ;
+      RECT 11.870 4.420 12.030 4.820 ;
+      RECT 12.890 4.420 13.050 4.820 ;
+      RECT 13.400 4.420 13.560 4.820 ;
+      RECT 14.420 4.420 14.580 4.820 ;
+      RECT 20.290 4.420 20.450 4.820 ;
+      RECT 21.310 4.420 21.470 4.820 ;
+      RECT 22.330 4.420 22.490 4.820 ;
+      RECT 23.350 4.420 23.510 4.820 ;
+      RECT 24.370 4.420 24.530 4.820 ;
+      RECT 25.390 4.420 25.550 4.820 ;
+      RECT 29.220 4.420 29.380 4.820 ;
+      RECT 30.240 4.420 30.400 4.820 ;
+      RECT 31.260 4.420 31.420 4.820 ;
+      RECT 33.730 4.420 33.890 4.820 ;
+      RECT 34.750 4.420 34.910 4.820 ;
+      RECT 10.655 4.570 10.945 4.595 ;
+      RECT 11.165 4.570 11.455 4.595 ;
+      RECT 14.995 4.570 15.285 4.595 ;
+      RECT 15.505 4.570 15.795 4.595 ;
+      RECT 17.035 4.570 17.325 4.595 ;
+      RECT 19.585 4.570 19.875 4.595 ;
+      RECT 28.075 4.570 28.365 4.595 ;
+      RECT 28.585 4.570 28.875 4.595 ;
     LAYER Metal2 ;
-      RECT 4.405 0.530 5.715 0.730 ;
-      RECT 6.065 0.530 7.375 0.730 ;
-      RECT 7.725 0.530 9.035 0.730 ;
-      RECT 15.635 0.530 16.945 0.730 ;
-      RECT 10.405 0.750 11.160 0.950 ;
-      RECT 19.060 0.750 21.810 0.950 ;
-      RECT 10.960 0.950 11.160 3.045 ;
-      RECT 19.060 0.950 19.260 1.160 ;
-      RECT 21.610 0.950 21.810 1.160 ;
-      RECT 2.745 1.160 3.500 1.360 ;
-      RECT 4.450 1.160 8.480 1.360 ;
-      RECT 16.190 1.160 17.455 1.360 ;
-      RECT 17.675 1.160 19.260 1.360 ;
-      RECT 21.610 1.160 25.345 1.360 ;
-      RECT 26.280 1.160 27.195 1.360 ;
-      RECT 3.300 1.360 3.500 3.045 ;
-      RECT 4.450 1.360 4.650 1.905 ;
-      RECT 8.280 1.360 8.480 1.660 ;
-      RECT 16.190 1.360 16.390 1.905 ;
-      RECT 26.280 1.360 26.480 1.660 ;
-      RECT 1.770 1.615 1.970 2.665 ;
-      RECT 3.810 1.615 4.010 2.665 ;
-      RECT 5.600 1.615 5.800 3.180 ;
-      RECT 6.620 1.615 6.820 4.635 ;
-      RECT 9.430 1.615 9.630 2.665 ;
-      RECT 10.320 1.615 10.520 3.180 ;
-      RECT 11.470 1.615 11.670 1.660 ;
-      RECT 2.280 1.660 3.035 1.860 ;
-      RECT 8.280 1.660 9.035 1.860 ;
-      RECT 11.470 1.660 13.375 1.860 ;
-      RECT 18.740 1.660 21.855 1.860 ;
-      RECT 22.075 1.660 26.480 1.860 ;
-      RECT 2.280 1.860 2.480 3.425 ;
-      RECT 11.470 1.860 11.670 2.665 ;
-      RECT 18.740 1.860 18.940 2.420 ;
-      RECT 7.770 1.995 7.970 3.180 ;
-      RECT 13.595 2.420 18.940 2.620 ;
-      RECT 22.075 2.420 25.345 2.620 ;
-      RECT 2.790 2.755 2.990 3.550 ;
-      RECT 20.545 2.800 21.855 3.000 ;
-      RECT 7.130 3.135 7.330 3.900 ;
-      RECT 4.405 3.180 5.800 3.380 ;
-      RECT 7.770 3.180 9.035 3.380 ;
-      RECT 9.255 3.180 10.565 3.380 ;
-      RECT 11.470 3.180 15.415 3.380 ;
-      RECT 22.075 3.180 23.850 3.380 ;
-      RECT 11.470 3.380 11.670 4.145 ;
-      RECT 22.075 3.380 22.875 3.550 ;
-      RECT 23.650 3.380 23.850 3.895 ;
-      RECT 2.790 3.550 3.675 3.750 ;
-      RECT 21.565 3.550 22.875 3.750 ;
-      RECT 23.140 3.855 23.340 4.390 ;
-      RECT 7.130 3.900 11.205 4.100 ;
-      RECT 7.085 4.390 11.205 4.590 ;
-      RECT 11.425 4.390 23.340 4.590 ;
+      RECT 5.295 0.530 7.625 0.730 ;
+      RECT 8.485 0.530 9.795 0.730 ;
+      RECT 10.145 0.530 11.455 0.730 ;
+      RECT 11.805 0.530 13.115 0.730 ;
+      RECT 13.975 0.530 16.305 0.730 ;
+      RECT 23.795 0.530 25.105 0.730 ;
+      RECT 26.840 0.750 30.930 0.950 ;
+      RECT 26.840 0.950 27.040 1.160 ;
+      RECT 30.730 0.950 30.930 1.160 ;
+      RECT 5.340 1.115 5.540 3.045 ;
+      RECT 7.380 1.115 7.580 3.045 ;
+      RECT 16.060 1.115 16.260 3.425 ;
+      RECT 8.530 1.160 12.560 1.360 ;
+      RECT 13.510 1.160 14.265 1.360 ;
+      RECT 21.755 1.160 25.615 1.360 ;
+      RECT 26.285 1.160 27.040 1.360 ;
+      RECT 30.730 1.160 33.910 1.360 ;
+      RECT 8.530 1.360 8.730 2.665 ;
+      RECT 12.360 1.360 12.560 2.420 ;
+      RECT 13.510 1.360 13.710 1.660 ;
+      RECT 33.710 1.360 33.910 1.660 ;
+      RECT 3.300 1.615 3.500 3.425 ;
+      RECT 6.360 1.615 6.560 3.425 ;
+      RECT 9.680 1.615 9.880 3.180 ;
+      RECT 15.040 1.615 15.240 3.425 ;
+      RECT 32.770 1.615 32.970 1.660 ;
+      RECT 10.700 1.660 11.455 1.860 ;
+      RECT 12.955 1.660 13.710 1.860 ;
+      RECT 18.055 1.660 18.810 1.860 ;
+      RECT 31.195 1.660 32.970 1.860 ;
+      RECT 33.710 1.660 37.535 1.860 ;
+      RECT 10.700 1.860 10.900 4.635 ;
+      RECT 18.610 1.860 18.810 3.045 ;
+      RECT 32.770 1.860 32.970 2.420 ;
+      RECT 11.850 1.995 12.050 3.180 ;
+      RECT 14.020 2.040 14.730 2.240 ;
+      RECT 19.120 2.040 21.535 2.240 ;
+      RECT 29.665 2.040 30.975 2.240 ;
+      RECT 14.020 2.240 14.220 3.180 ;
+      RECT 14.530 2.240 14.730 3.045 ;
+      RECT 19.120 2.240 19.320 3.045 ;
+      RECT 12.360 2.420 13.115 2.620 ;
+      RECT 31.750 2.420 32.460 2.620 ;
+      RECT 32.770 2.420 34.465 2.620 ;
+      RECT 31.750 2.620 31.950 3.550 ;
+      RECT 32.260 2.620 32.460 3.180 ;
+      RECT 8.020 2.755 8.220 3.550 ;
+      RECT 17.080 2.755 17.280 4.635 ;
+      RECT 24.305 2.800 30.465 3.000 ;
+      RECT 11.210 3.135 11.410 3.650 ;
+      RECT 15.550 3.135 15.750 4.635 ;
+      RECT 8.485 3.180 9.880 3.380 ;
+      RECT 11.850 3.180 14.220 3.380 ;
+      RECT 19.630 3.180 23.575 3.380 ;
+      RECT 32.260 3.180 32.970 3.380 ;
+      RECT 19.630 3.380 19.830 3.895 ;
+      RECT 32.770 3.380 32.970 3.895 ;
+      RECT 7.465 3.550 8.220 3.750 ;
+      RECT 30.685 3.550 31.995 3.750 ;
+      RECT 11.210 3.650 15.285 3.850 ;
+      RECT 32.260 3.855 32.460 4.390 ;
+      RECT 11.165 4.390 15.285 4.590 ;
+      RECT 19.585 4.390 28.365 4.590 ;
+      RECT 28.585 4.390 32.460 4.590 ;
   END
 END dcsl_sense_ph
 

@@ -70,7 +70,7 @@ module cam_word (
     // DELAYS
     // Kept here for signoff, which reads this model, and checked by char/verilog.py against the Liberty files
     specify
-        (CLK => MATCH) = (0.991, 0.334);
-        (CLK => MISS) = (0.911, 0.334);
+        (CLK => MATCH) = (1.440, 0.419);
+        (CLK => MISS) = (0.971, 0.421);
     endspecify
 endmodule

@@ -158,6 +158,41 @@ class GateNetlist(unittest.TestCase):
                 bench.gate_ports(unnamed)
 
 
+class Deck(unittest.TestCase):
+    def test_path_deck_is_sourced_by_its_full_path(self):
+        # ngspice runs in the run folder, so a path relative to the project would not be found there
+        text, _ = bench.deck(TT, SCHEMATIC, BIT_SCHEMATIC, bench.Clock(bench.NOMINAL_SLEW_NS),
+                             paths=Path("build/bench/relative/paths.sp"))
+        sourced = [line for line in text.splitlines() if line.startswith("source ")]
+        self.assertEqual(sourced, [f"source {Path('build/bench/relative/paths.sp').resolve()}"])
+
+
+class Offsets(unittest.TestCase):
+    def test_source_raises_the_gate_of_the_named_device(self):
+        lines = bench.offset_gate(SCHEMATIC, {"XT5": 10.0, "XT2": -5.0}).splitlines()
+        self.assertIn("XT5 OUT OUTB_shifted_xt5 A VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=6", lines)
+        self.assertIn("v_offset_xt5 OUTB_shifted_xt5 OUTB 0.01", lines)
+        self.assertIn("v_offset_xt2 OUTB_shifted_xt2 OUTB -0.005", lines)
+        self.assertEqual(sum("shifted" in line for line in lines), 4)
+
+    def test_unknown_device_fails(self):
+        with self.assertRaisesRegex(bench.BenchError, "no device XT99 to offset"):
+            bench.offset_gate(SCHEMATIC, {"XT5": 10.0, "XT99": 10.0})
+
+    def test_pair_without_a_value_fails(self):
+        with self.assertRaisesRegex(bench.BenchError, "is not DEVICE=MV"):
+            bench.read_offsets(["XT5"])
+        with self.assertRaisesRegex(bench.BenchError, "is not DEVICE=MV"):
+            bench.read_offsets(["XT5=ten"])
+
+    def test_pair_without_a_device_fails(self):
+        with self.assertRaisesRegex(bench.BenchError, "names no device"):
+            bench.read_offsets(["=10"])
+
+    def test_names_are_upper_case(self):
+        self.assertEqual(bench.read_offsets(["xt5=10", "XT8=-2.5"]), {"XT5": 10.0, "XT8": -2.5})
+
+
 class SerialPool:
     """Runs the jobs in this process, in order."""
     def __init__(self, max_workers):
@@ -218,6 +253,29 @@ class Main(unittest.TestCase):
         status, lines, errors, calls = self.run_main(["--gate-netlist", str(REORDERED), "--samples", "2"])
         self.assertEqual((status, lines, calls), (1, [], []))
         self.assertEqual(errors.splitlines(), [f"ph_word_schematic: --samples runs on the gate schematic only, not on {REORDERED}"])
+
+    def test_offset_runs_a_shifted_copy_without_path_study(self):
+        status, lines, _, calls = self.run_main(["--offset", "XT5=10"])
+        self.assertEqual(status, 0)
+        self.assertEqual([(name, gate.name, paths) for name, gate, paths in calls],
+                         [("tt", "dcsl_sense_ph_offset.spice", None), ("ss", "dcsl_sense_ph_offset.spice", None)])
+        self.assertIn("offset_mv.XT5 = 10", lines)
+        self.assertIn("ph_paths not run, since the offsets change the paths", lines)
+
+    def test_offset_of_another_gate_is_refused(self):
+        status, lines, errors, calls = self.run_main(["--gate-netlist", str(REORDERED), "--offset", "XT5=10"])
+        self.assertEqual((status, lines, calls), (1, [], []))
+        self.assertIn("--offset runs on the gate schematic only", errors)
+
+    def test_offset_with_samples_is_refused(self):
+        status, lines, errors, calls = self.run_main(["--offset", "XT5=10", "--samples", "2"])
+        self.assertEqual((status, lines, calls), (1, [], []))
+        self.assertIn("--offset runs on the gate schematic only, and without --samples", errors)
+
+    def test_offset_of_an_unknown_device_is_refused(self):
+        status, lines, errors, calls = self.run_main(["--offset", "XT99=10"])
+        self.assertEqual((status, lines, calls), (1, [], []))
+        self.assertIn("has no device XT99 to offset", errors)
 
     def test_gate_with_an_extra_port_stops_the_bench(self):
         status, lines, errors, calls = self.run_main(["--gate-netlist", str(CASES / "extra_port.spice")])

@@ -11,12 +11,12 @@ XENT_P ENT ENTB VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=2
 * Skewed delay stages
 * The long device of each stage sets the delay from ENT to ENL, the short one resets the chain
 * within the low phase.
-XDELAY1_N DELAY1 CLKBUF VSS VSS sg13_lv_nmos w=0.30u l=0.45u ng=1 m=1
+XDELAY1_N DELAY1 CLKBUF VSS VSS sg13_lv_nmos w=0.30u l=0.90u ng=1 m=1
 XDELAY1_P DELAY1 CLKBUF VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
-XDELAY2_N DELAY2 DELAY1 VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-XDELAY2_P DELAY2 DELAY1 VDD VDD sg13_lv_pmos w=0.30u l=0.45u ng=1 m=1
-XDELAY3_N DELAY3 DELAY2 VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-XDELAY3_P DELAY3 DELAY2 VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1 m=1
+XDELAY2_N DELAY2 DELAY1 VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
+XDELAY2_P DELAY2 DELAY1 VDD VDD sg13_lv_pmos w=0.30u l=0.90u ng=1 m=1
+XDELAY3_N DELAY3 DELAY2 VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
+XDELAY3_P DELAY3 DELAY2 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
 * ENL falls with CLKB, not after the delay chain, so the latch foot lets go as the precharge starts.
 XENL_NA ENL CLKB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XENL_NB ENL DELAY3 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
@@ -34,18 +34,18 @@ XT7 OUTB OUT F VSS sg13_lv_nmos w=1.00u l=0.26u ng=1 m=2
 XT10 F ENL VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=2
 
 * TREE
-XT5 OUT OUTB A VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=2
-XT8 OUTB OUT B VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=2
-XT9 A ENT ML VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=2
-XT11 B ENT MLR VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=2
-XT12A ML CLKB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XT12B MLR CLKB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XT5 OUT OUTB A VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=6
+XT8 OUTB OUT B VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=6
+XT9 A ENT ML VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=6
+XT11 B ENT MLR VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=6
+XT12A ML CLKB VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
+XT12B MLR CLKB VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1
 
 * REFERENCE AND REPLICA
-XREFERENCE_CLOCKED MLR ENT REFERENCE VSS sg13_lv_nmos w=0.30u l=0.29u ng=1 m=1
-XREFERENCE_BIAS REFERENCE VDD VSS VSS sg13_lv_nmos w=0.30u l=0.29u ng=1 m=1
-XREPLICA_CLOCKED ML ENT REPLICA VSS sg13_lv_nmos w=0.30u l=0.29u ng=1 m=1
-XREPLICA_OFF REPLICA VSS VSS VSS sg13_lv_nmos w=0.30u l=0.29u ng=1 m=1
+XREFERENCE_CLOCKED MLR ENT REFERENCE VSS sg13_lv_nmos w=0.30u l=0.26u ng=1 m=1
+XREFERENCE_BIAS REFERENCE VDD VSS VSS sg13_lv_nmos w=0.30u l=0.26u ng=1 m=1
+XREPLICA_CLOCKED ML ENT REPLICA VSS sg13_lv_nmos w=0.30u l=0.26u ng=1 m=1
+XREPLICA_OFF REPLICA VSS VSS VSS sg13_lv_nmos w=0.30u l=0.26u ng=1 m=1
 
 * OUTPUT BUFFERS
 XMISS_N MISS OUTB VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 m=1

@@ -24,16 +24,16 @@
 
 | Item | Value |
 |---|---|
-| Size | 136.80 by 5.04 um, 689.47 um2 |
-| Leaves | eight `cam_bit` of 13.44 um, then `dcsl_sense_ph` of 29.28 um |
+| Size | 145.92 by 5.04 um, 735.44 um2 |
+| Leaves | eight `cam_bit` of 13.44 um, then `dcsl_sense_ph` of 38.40 um |
 | Metal2 | each leaf's own wiring, and the column lines over the columns that `cam_bit` keeps free |
 | Metal3 | four lines over the whole row, WL at y = 0.42, MLR at 0.84, ML at 1.26 and VSS at 1.68 |
 
-The signoff figure `cam_word.area_um2` is 777.33 um2, since signoff measures a block over all its drawn layers, the wells' overhang of the cell edge included.
+The signoff figure `cam_word.area_um2` is 828.86 um2, since signoff measures a block over all its drawn layers, the wells' overhang of the cell edge included.
 
 The tiler compiles each leaf from its symbolic source and places them side by side, so that the rails and ring bars abut. Each leaf records where the level above lands its vias. Under a column it is a Via1 on the leaf's Metal1, and the tiler draws a Metal2 column over the full height of the row there. On a row line it is a Via2 on the end of a Metal2 riser, and the tiler draws the line. The column and line nets take their pins from what the tiler draws, and the rails keep the leaves' pins.
 
-The VSS line gives ML the same neighbours as MLR, a line on each side. Each `cam_bit` ties it down with a Metal2 riser from its VSS metal. After `signoff extract` ML carries 67.10 fF and MLR 65.96 fF, and OUT and OUTB of the gate 7.77 and 7.72 fF. These are the sums of the capacitors on each net in `build/extracted/cam_word.spice` of `make check`.
+The VSS line gives ML the same neighbours as MLR, a line on each side. Each `cam_bit` ties it down with a Metal2 riser from its VSS metal. After `signoff extract` ML carries 71.54 fF and MLR 70.31 fF, 31.18 fF of it between the two, and OUT and OUTB of the gate 10.68 and 9.32 fF. These are the sums of the capacitors on each net in `build/extracted/cam_word.spice` of `make check`.
 
 signoff's `drc`, `lvs`, `pex`, `lef` and `original` pass for the word in `make check`, with 199 devices and 38 ports matched.
 
@@ -41,36 +41,40 @@ signoff's `drc`, `lvs`, `pex`, `lef` and `original` pass for the word in `make c
 
 signoff runs `benches/ph_word.py` and `benches/ph_paths.py` on the word that it extracts, at each corner and for each mismatch sample.
 
-- `ph_word` runs the case list of the `dcsl_sense_ph` notes at a CLK high phase of 1.4 ns and a low phase of 0.6 ns. After each evaluation CLK stays high 1.2 ns longer. Every search line toggles, and one stored bit is written to its complement and back through WL, BL and BLB. `lockout_mv` is the largest excursion of MATCH or MISS from its expected rail in that window.
+- `ph_word` runs the case list of the `dcsl_sense_ph` notes at a CLK high phase of 2.0 ns and a low phase of 1.0 ns. After each evaluation CLK stays high 1.2 ns longer. Every search line toggles, and one stored bit is written to its complement and back through WL, BL and BLB. `lockout_mv` is the largest excursion of MATCH or MISS from its expected rail in that window.
 - `ph_paths` holds OUT and OUTB at VDD and ENL at VSS with CLK high, the far bit mismatching and every other search pair active, and gives the currents of the two paths and their ratio.
 
-From `signoff sim signoff/cisla.toml ph_word --corner tt,ss --samples 0` and `signoff sim signoff/cisla.toml ph_paths --corner tt,ss`, and the mismatch samples from the `signoff` stage of `make check` on this tree.
+From `signoff sim signoff/cisla.toml ph_word --corner tt --samples 30` and the same with `--corner ss`, each of which runs the corner without mismatch as well, and from `signoff sim signoff/cisla.toml ph_paths --corner tt,ss`. The row `ph_margin` takes its samples at tt. Those at ss are our own run.
 
 | Figure | tt | ss | Row |
 |---|---|---|---|
 | `ph_word.wrong` | 0 | 0 | `ph_eval`, met |
-| `ph_word.lockout_mv` | 7.417 | 9.999 | `ph_lockout`, met |
-| `ph_paths.ratio` | 1.9221 | 2.0784 | `ph_path_ratio`, met |
-| `ph_word.wrong`, 30 mismatch samples | 9 samples wrong, up to 9 evaluations | | `ph_margin`, not met |
-| `ph_word.ent_to_enl_ps` | 326.96 | 543.38 | |
-| `ph_word.full_match_steer_mv` | 91.05 | 70.47 | |
-| `ph_word.miss_bit7_steer_mv` | 145.54 | 72.99 | |
-| `ph_word.full_match_clk_to_output_ps` | 629.66 | 1046 | |
-| `ph_word.miss_bit7_clk_to_output_ps` | 594.63 | 1008.4 | |
+| `ph_word.lockout_mv` | 9.386 | 12.348 | `ph_lockout`, met |
+| `ph_paths.ratio` | 1.8808 | 2.0127 | `ph_path_ratio`, met |
+| `ph_word.wrong`, 30 mismatch samples | 0 | 0 | `ph_margin`, met |
+| `ph_word.ent_to_enl_ps` | 629.83 | 1068.4 | |
+| `ph_word.full_match_steer_mv` | 397.86 | 297.17 | |
+| the same, least of 30 samples | 135.18 | 91.81 | |
+| `ph_word.miss_bit7_steer_mv` | 931.22 | 845.13 | |
+| the same, least of 30 samples | 583.4 | 262.1 | |
+| `ph_word.full_match_clk_to_output_ps` | 881.2 | 1495.4 | |
+| `ph_word.miss_bit7_clk_to_output_ps` | 641.25 | 1084.2 | |
 
-Six of the failing samples read all three full matches as MISS, and three read seven to nine of the one-bit mismatches as MATCH. The mismatch of the gate thus outweighs the steering in both directions. The gate was sized for lines of 18.3 fF, and those of the word carry 67 fF. The second sizing of the `dcsl_sense_ph` notes fixed the wrong evaluations that the first showed here without mismatch, but not the margin.
+The full match is the weaker case at both corners, and the decision of the far-end miss is complete before ENL in every sample. At ss the slowest full match under mismatch reaches MATCH 1.61 ns after CLK, inside the high phase of 2.0 ns.
 
-The `costs` stage of `make check` reads signoff's tt run of `ph_word` and predicts one run of the macro's `cam_search` from it. That bench runs the eight words of `cam8x8` over a key walk of about 20 ns, and an ngspice run costs about the same per device and per simulated nanosecond. On the signoff run of the CI clone at 88b760e, `python3 benches/word_cost.py` gives:
+The gate's first two sizings failed here. The first read misses wrongly after a write, through the coupling of WL to MLR (finding W1). The second met `ph_eval` but decided wrongly in 9 of 30 samples at tt (finding G1). The third sizing is sensitive to the routing of the gate, and the net order in its source is one of 4 of 13 that read the full match right at tt (finding G2).
+
+The `costs` stage of `make check` reads signoff's tt run of `ph_word` and predicts one run of the macro's `cam_search` from it. That bench runs the eight words of `cam8x8` over a key walk of about 20 ns, and an ngspice run costs about the same per device and per simulated nanosecond. After the tt samples above, `python3 benches/word_cost.py --run build/signoff/cisla.sim.ph_word/spec/ph_word/tt` gave:
 
 | Figure | Value |
 |---|---|
-| `ph_word.cpu_s`, one run at tt | 131.9 |
-| `ph_word.devices`, extracted | 218 |
-| `ph_word.simulated_ns` | 53.2 |
-| `cam_search.devices` | 1744 |
-| `cam_search.predicted_core_min`, one run | 6.61 |
+| `ph_word.cpu_s`, one run at tt | 92.1 |
+| `ph_word.devices`, extracted | 234 |
+| `ph_word.simulated_ns` | 69.2 |
+| `cam_search.devices` | 1872 |
+| `cam_search.predicted_core_min`, one run | 3.55 |
 
-One run of sample 5 outside CI took 89.5 s, so the CI figure carries the load of the runs beside it. The 30 samples of `ph_margin` cost about 45 to 66 core-minutes by these two figures.
+The 30 samples at tt took 90.0 s of CPU each, 45.0 core-minutes in all. CI prints the same figures from its own signoff run.
 
 ## Views
 
@@ -78,6 +82,6 @@ The Liberty of the word at tt and ss, its Verilog delays and how they are measur
 
 ## Open points
 
-- `ph_margin` fails at tt, as above.
 - The router is not extended to Metal3. The tiler draws the row lines as straight wires over the row, which is all that one word needs.
 - ML and MLR keep WL and VSS as neighbours at 0.22 um. `cam_bit` did not route with a quiet line between WL and MLR or with the lines 0.84 um apart, in any of the orders tried.
+- ML carries 1.23 fF more than MLR, and the balance check `ml_balance` with its study is not built yet.

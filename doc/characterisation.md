@@ -36,8 +36,9 @@ Slews run from 0.01 to 1 ns and loads from 1 to 75 fF, five points each on a rou
 - Each bit is a latch that WL opens, with BL as its data (`latch (BITn, BITn_N)`). The result is a flip-flop on the rise of CLK, `MISSED`, whose next state is true when some bit has SL high and stores 0, or SLB high and stores 1.
 - MATCH is `CLK&!MISSED` and MISS is `CLK&MISSED`, so both read 0 while CLK is low, as the precharge makes them. OpenSTA reads a next state before it makes the latches' names, so the flip-flop reads the bits through internal pins `STOREDn`, each with the function `BITn`.
 - MATCH and MISS rise on the rise of CLK (`rising_edge`) and return to 0 on its fall (`falling_edge`). A timing analysis then sees the precharge as launched by CLK, and times the hold of the match latch against it.
-- SL and SLB carry setup and hold to the rise of CLK, BL and BLB to the fall of WL. WL has a shortest high pulse. CLK has the phases that the word bench states, 1.4 ns high and 0.6 ns low between 50% points at a slew of 0.05 ns, each widened at a slower slew by its longer ramp, as the bench's slew study ran them. These are taken from the bench, not simulated here.
+- SL and SLB carry setup and hold to the rise of CLK, BL and BLB to the fall of WL. WL has a shortest high pulse. CLK has the phases that the word bench states, 2.0 ns high and 1.0 ns low between 50% points at a slew of 0.05 ns, each widened at a slower slew by its longer ramp, as the bench's slew study ran them. These are taken from the bench, not simulated here.
 - OpenSTA reads the files with no warning, and Yosys reads them with and without `-lib`.
+- The CLK slews reach 1.3 ns, the largest that `dcsl_sense_ph` states. At 1.4 ns the rise transition of MATCH at ss into 75 fF ran 593.2 ps, against 580.5 ps from the sum of the slew and load runs, 2.2% apart and past the 2% that a table entry may take (`python3 char/characterise.py` on a copy of the description with 1.4 ns as its last CLK slew).
 
 The word's `specify` delays stay in `cells/cam_word/cam_word.v`, which signoff reads as its model, and `char/verilog.py` checks that block against the one it would write. The slow corner's delays all lie above the centre of the typical tables, so the writer takes the nearest delay that every corner's table holds, here the least of the ss table. A cell whose corners share no delay stops the writer.
 
@@ -77,38 +78,30 @@ From the committed Liberty.
 
 | Figure | tt | ss |
 |---|---|---|
-| CLK to MATCH rise, 0.01 ns and 1 fF (ps) | 587.6 | 990.9 |
-| CLK to MISS rise, 0.01 ns and 1 fF (ps) | 549.5 | 910.9 |
-| CLK to MISS fall, 0.01 ns and 1 fF (ps) | 213.5 | 333.3 |
-| SL7 setup, rise and fall, 0.01 ns slews (ps) | -245, -232 | -403, -348 |
-| SL7 hold, rise and fall, 0.01 ns slews (ps) | 291, 278 | 526, 443 |
+| CLK to MATCH rise, 0.01 ns and 1 fF (ps) | 829.6 | 1439.3 |
+| CLK to MISS rise, 0.01 ns and 1 fF (ps) | 577.9 | 970.2 |
+| CLK to MISS fall, 0.01 ns and 1 fF (ps) | 269.5 | 420.8 |
+| SL7 setup, rise and fall, 0.01 ns slews (ps) | -212, -230 | -338, -371 |
+| SL7 hold, rise and fall, 0.01 ns slews (ps) | 312, 414 | 543, 686 |
 | BL0 setup, rise and fall, 0.01 ns slews (ps) | 55, 51 | 84, 77 |
 | BL0 hold, rise and fall, 0.01 ns slews (ps) | -51, -47 | -80, -73 |
 | WL pulse, 0.01 and 1 ns slews (ps) | 60, 747 | 95, 893 |
-| Capacitance of CLK, WL, BL0, SL0 and SLB0 (fF) | 5.3, 76.6, 7.1, 5.7, 3.6 | 5.1, 75.5, 7.2, 5.6, 3.5 |
-| Leakage, CLK low and high (nW) | 2.19, 3.09 | 8.82, 12.20 |
+| Capacitance of CLK, WL, BL0, SL0 and SLB0 (fF) | 5.3, 78.9, 7.1, 5.7, 3.6 | 5.1, 77.7, 7.2, 5.6, 3.5 |
+| Leakage, CLK low and high (nW) | 2.40, 3.59 | 10.37, 12.73 |
 
-At tt the search lines must be steady from about 245 ps to about 290 ps after the CLK rise, a window around ENT and ENL, so the setup is negative. A slow line moves the window, since a search device conducts fully only near VDD: at a line slew of 1 ns the setup of a rise at tt is 137 ps. The write samples BL about 50 ps before WL's 50% fall at quick slews, so setup and hold nearly cancel. A slow WL closes the write well before its 50% point, as the access devices lose the fight with the latch once WL falls below about 80% of VDD.
+At tt the search lines must be steady from about 212 ps to about 310 ps after the CLK rise for a rise, and to about 410 ps for a fall, a window around ENT and the time the lines take to part, so the setup is negative. A slow line moves the window, since a search device conducts fully only near VDD: at a line slew of 1 ns the setup of a rise at tt is 328 ps. The write samples BL about 50 ps before WL's 50% fall at quick slews, so setup and hold nearly cancel. A slow WL closes the write well before its 50% point, as the access devices lose the fight with the latch once WL falls below about 80% of VDD.
 
-At ss MATCH reaches its 50% point 1.44 ns after CLK into 75 fF, after the 1.4 ns high phase has ended. The word has decided by then, but a latch that captures MATCH needs a longer high phase at such a load, which a timing analysis sees from the delay tables.
+At ss MATCH reaches its 50% point 1.44 ns after CLK at the quickest slew and load, and 2.32 ns at the slowest slew into 75 fF. The word has decided well before, but a latch that captures MATCH into such a load needs a longer high phase than the 2.0 ns that the word bench states, which a timing analysis sees from the delay tables.
 
 ### Cost
 
-From `python3 char/characterise.py --jobs 3` on this tree with the high phase still at 1.1 ns, which moves only the pulse tables, on a machine shared with other jobs. The `characterise` stage of `make check` prints the same figures for each run.
+From `make update-views JOBS=8` on this tree, on a machine shared with other jobs. The `characterise` stage of `make check` prints the same figures for each run.
 
-| Stage | tt (CPU s) | ss (CPU s) |
-|---|---|---|
-| `search` | 299.2 | 313.8 |
-| `tables` | 167.7 | 161.1 |
-| `write` | 71.1 | 70.3 |
-| `static` | 38.1 | 33.8 |
-| whole word | 576.0 | 579.0 |
-
-The characteriser printed `characterisation: cam_word took 19.25 core-min in 52 ngspice runs at tt and ss`, against 0.07 core-min for `inv_x1` and `tie`. That is half of the 40 core-min that characterisation has. The searches take most of it, sixteen at each corner of nine or ten halvings each, and every halving a fresh evaluation of the whole word.
+The characteriser printed `characterisation: cam_word took 13.76 core-min in 52 ngspice runs at tt and ss`, out of 13.82 core-min for the whole library, 417.8 s of CPU at tt and 407.9 s at ss (`char/costs.csv`). The searches are sixteen at each corner of nine or ten halvings each, and every halving is a fresh evaluation of the whole word.
 
 ### What signoff simulates
 
-signoff's `logic`, `liberty` and `arcs` pass for `cam_word` at tt and ss on the sequence of 24 vectors in its `[[cell]]`, with `legal` and `precharge = "!CLK"`. `arcs` compares every delay and slew table, the pin capacitances, the energy of MATCH and MISS and the leakage of both CLK levels with its own runs. It does not simulate the word's constraints, and its note says why ("constraints were not simulated, which takes a Liberty function that is read here, and no vectors: cam_word"). Without `vectors` its walk over 34 inputs draws a few random searches, while the rise of MISS at tt takes from 341 ps with every bit mismatching to 550 ps with one, so the slowest state it met would seldom be the slowest there is. A write would not show on MATCH or MISS before a later search in any case. The setup, hold and pulse figures therefore rest on the characteriser's own checks and on the second deck below.
+signoff's `logic`, `liberty` and `arcs` pass for `cam_word` at tt and ss on the sequence of 24 vectors in its `[[cell]]`, with `legal` and `precharge = "!CLK"`. `arcs` compares every delay and slew table, the pin capacitances, the energy of MATCH and MISS and the leakage of both CLK levels with its own runs. It does not simulate the word's constraints, and its note says why ("constraints were not simulated, which takes a Liberty function that is read here, and no vectors: cam_word"). Without `vectors` its walk over 34 inputs draws a few random searches, while the rise of MISS at tt takes longer with one bit mismatching than with every bit, so the slowest state it met would seldom be the slowest there is. A write would not show on MATCH or MISS before a later search in any case. The setup, hold and pulse figures therefore rest on the characteriser's own checks and on the second deck below.
 
 ## Cross-check
 
@@ -127,8 +120,8 @@ The delays must agree within 2%, while rise and fall differ by 10%, so a swapped
 
 | Figure | Liberty | Second deck |
 |---|---|---|
-| MISS `cell_rise` at 0.2 ns, 12 fF | 683.3 ps | 681.4 ps |
-| MISS `cell_fall` at 0.2 ns, 12 fF | 318.4 ps | 317.0 ps |
-| SL7 setup of a rise, CLK slew 0.01 ns, SL slew 1 ns | 136.8 ps | MISS 596.9 ps after CLK with SL7 10 ps earlier, inside a tenth over the undisturbed 545.6 ps, and 607.0 ps with SL7 20 ps later |
+| MISS `cell_rise` at 0.2 ns, 12 fF | 750.0 ps | 749.6 ps |
+| MISS `cell_fall` at 0.2 ns, 12 fF | 378.0 ps | 375.3 ps |
+| SL7 setup of a rise, CLK slew 0.01 ns, SL slew 1 ns | 328.2 ps | MISS 624.1 ps after CLK with SL7 10 ps earlier, inside a tenth over the undisturbed 573.5 ps, and 635.6 ps with SL7 20 ps later |
 
-The delays must agree within 2%, while rise and fall differ by half. The setup must hold 10 ps above its figure and fail 20 ps below it, and both a doubled setup and the setup of SL7's fall (-589.2 ps) lie far outside that band.
+The delays must agree within 2%, while rise and fall differ by half. The setup must hold 10 ps above its figure and fail 20 ps below it, and both a doubled setup and the setup of SL7's fall (-575.0 ps) lie far outside that band.

@@ -1,6 +1,6 @@
 # dcsl_sense_ph
 
-`dcsl_sense_ph` senses the match line of one CAM word. It compares the pull-down on the match line ML, one conducting compare stack per mismatching bit, with a reference stack of about half that strength on the reference line MLR, and latches the answer on MATCH and MISS. It is the precharge-high gate of "Differential Current Switch Logic: A Low Power DCVS Logic Family", section "Differential Current Switch Logic", Figure 1, and the schematic keeps the report's device names T1 to T12. This note records the schematic sizing on a word of eight `cam_bit` schematics, the layout, the same word run with the extracted gate, and the second sizing that the extracted `cam_word` asked for.
+`dcsl_sense_ph` senses the match line of one CAM word. It compares the pull-down on the match line ML, one conducting compare stack per mismatching bit, with a reference stack of about half that strength on the reference line MLR, and latches the answer on MATCH and MISS. It is the precharge-high gate of "Differential Current Switch Logic: A Low Power DCVS Logic Family", section "Differential Current Switch Logic", Figure 1, and the schematic keeps the report's device names T1 to T12. This note records the sizing on a word of eight `cam_bit` schematics, the layout, and the word run with the extracted gate. The gate is in its third sizing, made for the 71 fF lines of the drawn word. The two earlier sizings are summed up at the end.
 
 ## Circuit
 
@@ -18,9 +18,11 @@ The precharge devices follow CLKBUF rather than CLK itself. A slow CLK edge then
 
 CLK rises, CLKB falls and releases the clamp, then CLKBUF rises and ends the precharge. Two inverters later ENT rises. Both outputs share charge with the clamped lines, equally because the lines and their loads are balanced, and the two paths start to pull OUT and OUTB apart. ENL rises after a delay chain of three inverters, the first two of them skewed with one long, narrow device each, and the latch foot T10 lets the latch regenerate. The falling output cuts off its partner's path through T5 or T8.
 
+On the lines of the drawn word the charge sharing is not small. Each line carries about 71 fF against about 10 fF on each output, so OUT and OUTB fall to about 0.7 V before the lines settle. T2 and T3 then conduct, and T5 and T8 work as a cross-coupled pair whose sources reach the lines through T9 and T11. The gate starts to decide in that phase, before ENL, on the difference that the lines build up. ENL completes the decision and brings the low output to VSS. So the threshold offsets of T5, T8, T9 and T11 count against the steering as much as those of the latch, and we size them with it.
+
 When CLK falls, CLKB rises and clamps the lines again. ENL is a NOR of CLKB and the end of the delay chain, so it falls with CLKB and not after the chain. CLKBUF falls and starts the precharge, and ENT falls after it. The short devices of the delay chain reset it within the low phase.
 
-A fast and complete precharge matters here. Nodes A and B recharge through T5 and T8 as source followers while the outputs rise. When one output starts from VSS, after an evaluation, the two nodes end the low phase at slightly different levels, and the difference carries into the next evaluation as an offset that depends on the previous result. Wide precharge devices and a strong buffered clock keep it small at the low phase we state.
+A fast and complete precharge matters here. Nodes A and B recharge through T5 and T8 as source followers while the outputs rise. When one output starts from VSS, after an evaluation, the two nodes end the low phase at slightly different levels, and the difference carries into the next evaluation as an offset that depends on the previous result. Wide precharge devices and a strong buffered clock keep it small, and a low phase of 1.0 ns gives the nodes time to settle at ss (finding G3 of the review table).
 
 ## Ports
 
@@ -44,116 +46,125 @@ All devices are `sg13_lv_nmos` and `sg13_lv_pmos`, NMOS bulk on VSS and PMOS bul
 | T2, T3 | PMOS | 1.00 x 2 | 0.13 | latch pull-up |
 | T6, T7 | NMOS | 1.00 x 2 | 0.26 | latch pull-down on F |
 | T10 | NMOS | 1.00 x 2 | 0.13 | latch foot, gate ENL |
-| T5, T8 | NMOS | 1.00 x 2 | 0.13 | cut-off, gates OUTB and OUT |
-| T9, T11 | NMOS | 1.00 x 2 | 0.13 | tree enable, gate ENT |
+| T5, T8 | NMOS | 1.00 x 6 | 0.13 | cut-off, gates OUTB and OUT |
+| T9, T11 | NMOS | 1.00 x 6 | 0.13 | tree enable, gate ENT |
 | T12a, T12b | NMOS | 1.00 | 0.13 | line clamp, gate CLKB |
-| XREFERENCE_CLOCKED, XREFERENCE_BIAS | NMOS | 0.30 | 0.29 | reference stack on MLR, gates ENT and VDD |
-| XREPLICA_CLOCKED, XREPLICA_OFF | NMOS | 0.30 | 0.29 | replica on ML, gates ENT and VSS |
+| XREFERENCE_CLOCKED, XREFERENCE_BIAS | NMOS | 0.30 | 0.26 | reference stack on MLR, gates ENT and VDD |
+| XREPLICA_CLOCKED, XREPLICA_OFF | NMOS | 0.30 | 0.26 | replica on ML, gates ENT and VSS |
 | XMISS_N, XMATCH_N | NMOS | 1.00 | 0.13 | output inverters |
 | XMISS_P, XMATCH_P | PMOS | 1.00 | 0.13 | output inverters |
 | XCLKB_N, XCLKB_P | NMOS, PMOS | 1.00, 1.00 x 2 | 0.13 | CLK to CLKB |
 | XCLKBUF_N, XCLKBUF_P | NMOS, PMOS | 1.00 x 2, 1.00 x 3 | 0.13 | CLKB to CLKBUF |
 | XENTB_N, XENTB_P | NMOS, PMOS | 1.00, 1.00 | 0.13 | CLKBUF to ENTB |
 | XENT_N, XENT_P | NMOS, PMOS | 1.00 x 2, 1.00 x 2 | 0.13 | ENTB to ENT |
-| XDELAY1_N, XDELAY1_P | NMOS, PMOS | 0.30, 0.50 | 0.45, 0.13 | CLKBUF to DELAY1, slow fall |
-| XDELAY2_N, XDELAY2_P | NMOS, PMOS | 1.00, 0.30 | 0.13, 0.45 | DELAY1 to DELAY2, slow rise |
+| XDELAY1_N, XDELAY1_P | NMOS, PMOS | 0.30, 0.50 | 0.90, 0.13 | CLKBUF to DELAY1, slow fall |
+| XDELAY2_N, XDELAY2_P | NMOS, PMOS | 1.00, 0.30 | 0.13, 0.90 | DELAY1 to DELAY2, slow rise |
 | XDELAY3_N, XDELAY3_P | NMOS, PMOS | 1.00, 1.00 | 0.13 | DELAY2 to DELAY3 |
 | XENL_NA, XENL_NB | NMOS | 0.74 | 0.13 | NOR of CLKB and DELAY3 into ENL |
 | XENL_PA, XENL_PB | PMOS | 1.00 x 2 | 0.13 | NOR of CLKB and DELAY3 into ENL |
 
 How the sizes were chosen:
 
-- The compare stacks of `cam_bit` are fixed at two 0.50 um devices. T5, T9, T8 and T11 are two fingers each, so that the stacks rather than the cut-off and enable devices set the path currents.
-- The reference devices are the narrowest we draw, lengthened until the path ratio sits near the middle of its window at both corners. The replica copies them exactly.
+- The compare stacks of `cam_bit` are fixed at two 0.50 um devices.
+- T5, T8, T9 and T11 are six fingers each. Their threshold offsets shift the charge that each output hands to its line, and in the second sizing one or two sigmas of them turned the full match. Six fingers lower the offset of each pair from 10.8 to 6.2 mV sigma. The offset study below shows what each pair takes.
+- The reference devices are the narrowest we draw, with the length that keeps the path ratio inside its window at both corners, 1.88 at tt and 2.01 at ss. The replica copies them exactly.
 - T6 and T7 are long for a small offset. T2 and T3 are two fingers each, which lowers their offset and restores the high output quickly after the decision.
 - The output inverters are one full finger in each zone, enough to bring MATCH and MISS to their rails through the 5 fF load within the high phase at ss.
-- The delay from ENT to ENL sets how far the paths steer OUT and OUTB apart before the latch fires. A shorter chain steered less at both corners, a longer one steered more but added its length to every evaluation.
-- The clamps are full fingers. A write edge on WL kicks MLR below VSS through the 30 fF between their lines, and the clamp must bring it back within the low phase (finding W1 of the review table).
-- The devices after each slow node of the delay chain are full fingers as well. They load DELAY1 and DELAY2, so that ENL trails ENT longer on lines of 67 fF.
+- The long devices of the delay chain are 0.90 um, which makes ENL trail ENT by about 0.6 ns at tt and 1.0 ns at ss on the word. The lines need that long to part far enough before the pairs decide.
+- The devices after each slow node of the delay chain are full fingers, and so are the clamps. A write edge on WL kicks MLR below VSS through the 32 fF between their lines, and the clamp must bring it back within the low phase (finding W1 of the review table).
+- The high phase is 2.0 ns, since at ss the outputs of the extracted word arrive up to 1.61 ns after CLK. The low phase is 1.0 ns, for nodes A and B (finding G3).
 
 ## Word bench
 
 `benches/ph_word_schematic.py` simulates one word of eight `cam_bit` schematics and the gate's schematic, one ngspice run a corner (or a mismatch sample), each in its own folder under `build/bench/ph_word_schematic/`.
 
-- ML and MLR each carry the wire of eight cells of 13.44 um on Metal3. The capacitance is the 67.10 fF that ML carries in the extracted `cam_word`, spread over the eight cells, and the resistance is the kit's OpenROAD RC fit for Metal3 (in its LibreLane configuration), 1.54 ohm/um, so each line has 67.1 fF and 166 ohm in eight segments. Bit 0 sits next to the gate and bit 7 at the far end. The gate was first sized with the RC fit's 0.183 fF/um, 18.3 fF a line, which the extracted word showed to be almost four times too little (finding W9 of the review table).
+- ML and MLR each carry the wire of eight cells of 13.44 um on Metal3, bit 0 next to the gate and bit 7 at the far end. The extracted `cam_word` carries 71.54 fF of wiring on ML, 31.18 fF of it to MLR beside it. The bench spreads both over the eight cells, the share between the lines as a capacitor from ML to MLR and the rest to ground. The resistance is the kit's OpenROAD RC fit for Metal3 (in its LibreLane configuration), 1.54 ohm/um, 166 ohm a line.
 - WL, BL and BLB write the stored word before the first evaluation, a 1 in bits 0, 2, 4 and 6 and a 0 in the others. The bits start from the complement, so the write flips every one.
 - SL and SLB change with 100 ps ramps at the end of each falling CLK edge, to the key of the next evaluation.
 - MATCH and MISS each carry 5 fF, a match latch input and its wire.
 - The case list is a full match, a one-bit mismatch at each of the eight positions, a full mismatch, the two alternating patterns (bits 0, 2, 4, 6 and bits 1, 3, 5, 7 mismatching), then a full mismatch followed by a full match, and the far-end one-bit mismatch followed by a full match.
 - An evaluation is wrong when MATCH or MISS lies more than 10% of VDD from its expected rail at the end of evaluation, where CLK starts to fall.
-- `steer_mv` is OUT less OUTB when ENL crosses VDD/2, signed towards the right answer. `resolve_ps` runs from ENL at VDD/2 to OUT and OUTB lying VDD/2 apart. Both are printed for the first full match and for the far-end one-bit mismatch, which follows the one-bit mismatch at bit 6.
+- `steer_mv` is OUT less OUTB when ENL crosses VDD/2, signed towards the right answer. `resolve_ps` runs from ENL at VDD/2 to OUT and OUTB lying VDD/2 apart, and is negative where they part before ENL. Both are printed for the first full match and for the far-end one-bit mismatch, which follows the one-bit mismatch at bit 6.
 - `ph_paths` is a DC operating point in the same ngspice run. OUT and OUTB are held at VDD, ENL at VSS, CLK high, and the far bit mismatches with every other search pair active. The currents drawn from OUT and OUTB are the mismatch path (T5, T9 and one compare stack) and the reference path (T8, T11 and the reference stack).
+- The deck finds its operating point by gmin stepping (`.option noopiter`). The direct attempt met a singular matrix at an inner node of a kit device in some samples, which the bench counts as a failed run.
 
-The clock has a 0.05 ns slew (20% to 80%), a high phase of 1.4 ns and a low phase of 0.6 ns, 50% to 50%. On the extracted `cam_word` at ss the outputs arrive 1.05 ns after CLK, and at a high phase of 1.1 ns ten of its evaluations had not settled. The section on clock phases of the first sizing shows how the low phase was chosen.
+The clock has a 0.05 ns slew (20% to 80%), a high phase of 2.0 ns and a low phase of 0.6 ns, 50% to 50%.
 
-`--gate-netlist PATH` runs another netlist of the gate in the word, such as the one `signoff extract` writes, in place of the schematic. The bench connects it by port name, so its ports may come in any order, but they must be CLK, ML, MLR, MATCH, MISS, VDD and VSS with none missing and none added. The netlist must also keep the nets OUT, OUTB, ENT and ENL, which the deck probes. The latch offset still comes from the schematic. The path study rewrites the schematic's named devices, so with another netlist the bench leaves it out and refuses `--samples`. The report names the gate netlist that ran. A copy of the schematic with its ports reordered and its devices renamed X0 to X38 gave the same figures as the schematic at tt and ss.
+`--gate-netlist PATH` runs another netlist of the gate in the word, such as the one `signoff extract` writes, in place of the schematic. The bench connects it by port name, so its ports may come in any order, but they must be CLK, ML, MLR, MATCH, MISS, VDD and VSS with none missing and none added. The netlist must also keep the nets OUT, OUTB, ENT and ENL, which the deck probes. The latch offset still comes from the schematic. The path study rewrites the schematic's named devices, so with another netlist the bench leaves it out and refuses `--samples`. The report names the gate netlist that ran.
+
+`--offset DEVICE=MV` raises the gate of one named device of the schematic by MV millivolts through a source in series, which acts on an NMOS as a threshold lower by that much. It runs without path study and samples.
 
 ## Results at tt and ss
 
-From `python3 benches/ph_word_schematic.py --jobs 2`, nominal, with lines of 67.1 fF and a high phase of 1.4 ns.
+From `python3 benches/ph_word_schematic.py --samples 30 --sample-corners tt ss --jobs 8`, nominal devices.
 
 | Figure | tt | ss |
 |---|---|---|
-| `wrong`, 16 evaluations | 1 | 0 |
-| `ent_to_enl_ps` | 308.70 | 503.36 |
-| `full_match.steer_mv` | 256.23 | 157.53 |
-| `full_match.resolve_ps` | 63.02 | 138.12 |
-| `full_match.clk_to_output_ps`, CLK to MATCH | 531.99 | 881.31 |
-| `miss_bit7.steer_mv` | 44.20 | 6.23 |
-| `miss_bit7.resolve_ps` | 128.55 | 310.75 |
-| `miss_bit7.clk_to_output_ps`, CLK to MISS | 587.76 | 1019.39 |
-| `ml_max_mv`, highest ML | 142.19 | 125.81 |
-| `mlr_max_mv`, highest MLR | 151.47 | 125.59 |
-| `cpu_s`, one run | 66.2 | 46.4 |
+| `wrong`, 16 evaluations | 0 | 0 |
+| `ent_to_enl_ps` | 577.63 | 962.00 |
+| `full_match.steer_mv` | 453.61 | 276.23 |
+| `full_match.resolve_ps` | 46.04 | 129.29 |
+| `full_match.clk_to_output_ps`, CLK to MATCH | 780.88 | 1339.83 |
+| `miss_bit7.steer_mv` | 783.07 | 709.43 |
+| `miss_bit7.resolve_ps` | -58.86 | -90.49 |
+| `miss_bit7.clk_to_output_ps`, CLK to MISS | 668.36 | 1094.10 |
+| `ml_max_mv`, highest ML | 299.82 | 264.72 |
+| `mlr_max_mv`, highest MLR | 283.23 | 251.27 |
+| `cpu_s`, one run | 42.0 | 38.7 |
 
-At tt the one-bit mismatch at bit 6 reads MATCH, and at ss the far-end one-bit mismatch steers 6.23 mV, under one latch sigma. On lines of 67 fF the one-bit mismatch has far less margin than the full match. The extracted gate in the same word decides every case right (below), so the schematic falls short where the layout's own wiring does not, but the margin of the one-bit mismatch is too small in both. The gate needs another sizing for the lines of the drawn word.
+The far-end one-bit mismatch has parted its outputs by VDD/2 before ENL at both corners, and the full match has most of its steering there. The full match is the slower case at both corners.
 
 ## Path currents
 
-From the same run. The clamps and the delay chain do not take part, so the figures are those of the first sizing too.
+From the same run.
 
 | Figure | tt | ss |
 |---|---|---|
-| `ph_paths.mismatch_ua` | 78.91 | 42.32 |
-| `ph_paths.reference_ua` | 41.05 | 20.36 |
-| `ph_paths.ratio` | 1.92 | 2.08 |
+| `ph_paths.mismatch_ua` | 86.77 | 46.33 |
+| `ph_paths.reference_ua` | 46.14 | 23.02 |
+| `ph_paths.ratio` | 1.88 | 2.01 |
 
-Both ratios lie inside the window of 1.8 to 2.2.
+Both ratios lie inside the window of 1.8 to 2.2. The six-finger paths pass more current than the two-finger paths of the second sizing (78.91 uA at tt), and the reference is 0.26 um long against 0.29 um before, to keep the ratio near the middle.
 
 ## Latch offset and steered difference
 
 We take the latch offset from the kit's Pelgrom coefficients, the threshold mismatch parameters of its mismatch model file: 3.9 mV um for `sg13_lv_nmos` and 2.2 mV um for `sg13_lv_pmos`, divided by the square root of W L m. Each pair contributes the root sum of squares of its two devices, and we add the NMOS pair T6, T7 and the PMOS pair T2, T3 in full. That bounds the offset from above, since each pair's share of the decision is less than one.
 
-The bench prints `latch_sigma_mv = 9.78`, which does not depend on the corner, so four sigma is 39.12 mV. In the results table the far-end one-bit mismatch steers less than that at both corners, and the full match more.
+The bench prints `latch_sigma_mv = 9.78`, which does not depend on the corner, so four sigma is 39.12 mV. Both cases steer far more than that at both corners.
 
-## First sizing
+The latch pairs are not the only offset that counts, since the decision starts before ENL (see Phases). We raised the gate of one device at a time with `--offset` and looked for the smallest offset that turns the full match, the case that a stronger T5 or T9 harms. The second sizing ran on its own schematic (`git show 47123d5:cells/dcsl_sense_ph/dcsl_sense_ph.spice`) at its own phases, `--high 1.4 --low 0.6`.
 
-The tables below come from the first sizing, with T12a and T12b of 0.30 um, DELAY2_N and DELAY3_N of 0.50 um, DELAY3_P of 0.74 um, lines of 18.3 fF from the kit's RC fit and a high phase of 1.1 ns. The bench gave these figures with those values, so the same commands give other figures today.
+| Sizing | Device raised | Offset (mV) | tt `wrong` | ss `wrong` | tt `full_match.steer_mv` | ss `full_match.steer_mv` |
+|---|---|---|---|---|---|---|
+| second | none | 0 | 1 | 2 | 166.14 | 103.00 |
+| second | T5 | 10 | 0 | 0 | 69.70 | 23.47 |
+| second | T5 | 20 | 3 | 3 | -31.87 | -60.85 |
+| second | T9 | 10 | 0 | 0 | 57.38 | 17.12 |
+| second | T9 | 20 | 3 | 1 | -49.51 | -67.86 |
+| third | none | 0 | 0 | 0 | 453.61 | 276.23 |
+| third | T5 | 20 | 0 | 0 | 227.13 | 95.80 |
+| third | T5 | 30 | 0 | 0 | 108.99 | 3.67 |
+| third | T5 | 40 | 3 | 3 | -16.65 | -95.27 |
+| third | T9 | 20 | 0 | 0 | 87.16 | 5.40 |
+| third | T9 | 30 | 3 | 3 | -68.79 | -113.71 |
 
-| Figure | tt | ss |
-|---|---|---|
-| `wrong`, 16 evaluations | 0 | 0 |
-| `ent_to_enl_ps` | 237.60 | 389.00 |
-| `full_match.steer_mv` | 126.84 | 93.10 |
-| `miss_bit7.steer_mv` | 127.17 | 107.80 |
-| `full_match.clk_to_output_ps`, CLK to MATCH | 496.28 | 815.34 |
-| `miss_bit7.clk_to_output_ps`, CLK to MISS | 482.51 | 779.51 |
+Each row is `python3 benches/ph_word_schematic.py --offset XT5=20` or the like. A wrong count of 3 is the three full matches of the case list read as MISS. The second sizing's wrong evaluations without offset are one-bit misses on these lines, which a stronger T5 or T9 helps.
 
-### Clock phases
+In the second sizing an offset between 10 and 20 mV on T5 or T9 alone turns the full match, one to two sigmas of the pair's 10.8 mV. In the third it takes between 30 and 40 mV on T5 and between 20 and 30 mV on T9, three to six sigmas of the pair's 6.2 mV. A sample draws all of them at once, and the latch pairs besides, so the margin is set on the samples below.
 
-The high phase must cover ENT, the ENL delay, the resolution and the output inverter at ss. The low phase must restore OUT and OUTB, clamp the lines and reset the delay chain. Each row is one run with the named option, the other phase at its stated value.
+The other devices of the gate count for less. Each row is one run of the third sizing.
 
-| Command | tt `wrong` | ss `wrong` | ss `miss_bit7.steer_mv` |
-|---|---|---|---|
-| `python3 benches/ph_word_schematic.py --high 1.0` | 0 | 0 | 109.48 |
-| `python3 benches/ph_word_schematic.py --high 0.9` | 0 | 1 | 111.65 |
-| `python3 benches/ph_word_schematic.py --low 0.5` | 0 | 0 | 89.45 |
-| `python3 benches/ph_word_schematic.py --low 0.4` | 0 | 0 | 53.74 |
-| `python3 benches/ph_word_schematic.py --low 0.3` | 0 | 0 | 47.44 |
+| Device raised | Offset (mV) | tt `full_match.steer_mv` | ss `full_match.steer_mv` | tt `miss_bit7.steer_mv` | ss `miss_bit7.steer_mv` |
+|---|---|---|---|---|---|
+| none | 0 | 453.61 | 276.23 | 783.07 | 709.43 |
+| XREFERENCE_BIAS | 15 | 458.76 | 280.84 | 781.40 | 707.78 |
+| XREFERENCE_CLOCKED | 15 | 463.13 | 283.66 | 779.58 | 706.49 |
+| T2 | 10 | 390.31 | 233.70 | 811.30 | 735.10 |
+| T6 | 10 | 453.61 | 276.30 | 787.33 | 715.06 |
 
-A high phase of 0.9 ns leaves the first full match with MATCH short of its rail at ss, so we state 1.1 ns, one step above the last passing value. The low phase fails no evaluation down to 0.3 ns, but the far-end mismatch, which follows a mismatch, loses steering as the nodes A and B have less time to settle. At 0.4 ns it keeps half the steering it has at 0.6 ns. We state 0.6 ns, where the mismatch samples below pass at both corners.
+One sigma on a reference device, 14 mV, moves the steering by under 10 mV. T6 hardly counts, as the decision is made before ENL, while 10 mV on T2, 1.6 sigmas of its pair, takes 63 mV from the full match at tt.
 
-### Mismatch
+## Mismatch
 
 The mismatch runs use the kit's sections `mos_tt_mismatch` and `mos_ss_mismatch` of `cornerMOSlv.lib`, with `.option seed=N` for seeds 1 to N. Every device of the word varies, the bits included. From the run of the results above.
 
@@ -161,23 +172,24 @@ The mismatch runs use the kit's sections `mos_tt_mismatch` and `mos_ss_mismatch`
 |---|---|---|
 | `mismatch.samples` | 30 | 30 |
 | `mismatch.wrong` | 0 | 0 |
-| `mismatch.steer_mv_min`, both cases | 53.95 | 26.89 |
-| `mismatch.cpu_s_per_sample` | 59.2 | 54.2 |
+| `mismatch.steer_mv_min`, both cases | 129.24 | 35.88 |
+| `mismatch.cpu_s_per_sample` | 43.1 | 42.9 |
 
-Under mismatch the steered difference spreads far more than the latch offset alone would make it. The smallest value at ss, for the full match of seed 17, is in the right direction but below four latch sigmas. Before ENL the steering already runs through the cross-coupled pairs T2, T3 and T5, T8 and through the path devices, so their mismatch reaches `steer_mv` as well. We have not yet split the spread by device. The decision stayed right in all 960 evaluations.
+The smallest steering at each corner is that of the full match of seed 17. At ss it lies under four latch sigmas, and the decision was still right.
 
-### CLK slew study
+## CLK slew study
 
 Each slew widens both phases by its longer ramp, so CLK spends the same time at each rail as at 0.05 ns. The 0.05 ns point is the run of the results and mismatch tables above, with thirty samples a corner. At 0.5 and 2.5 ns we ran ten samples a corner.
 
 | CLK slew (ns) | Command | Corner | `wrong`, nominal | `mismatch.wrong` | `mismatch.steer_mv_min` | `full_match.steer_mv`, nominal | `ent_to_enl_ps`, nominal | `cpu_s`, nominal |
 |---|---|---|---|---|---|---|---|---|
-| 0.5 | `python3 benches/ph_word_schematic.py --slew 0.5 --samples 10 --sample-corners tt ss --jobs 6` | tt | 0 | 0 of 10 | 78.24 | 125.45 | 236.43 | 65.3 |
-| 0.5 | same | ss | 0 | 0 of 10 | 55.91 | 93.11 | 387.93 | 59.0 |
-| 2.5 | `python3 benches/ph_word_schematic.py --slew 2.5 --samples 10 --sample-corners tt ss --jobs 6` | tt | 0 | 0 of 10 | 84.60 | 122.53 | 233.69 | 100.3 |
-| 2.5 | same | ss | 0 | 0 of 10 | 55.84 | 91.87 | 384.60 | 94.3 |
+| 0.5 | `python3 benches/ph_word_schematic.py --slew 0.5 --samples 10 --sample-corners tt ss --jobs 8` | tt | 0 | 0 of 10 | 224.38 | 447.49 | 576.09 | 58.7 |
+| 0.5 | same | ss | 0 | 0 of 10 | 89.82 | 274.09 | 960.34 | 51.6 |
+| 2.5 | `python3 benches/ph_word_schematic.py --slew 2.5 --samples 10 --sample-corners tt ss --jobs 8` | tt | 0 | 0 of 10 | 229.64 | 444.11 | 575.09 | 71.9 |
+| 2.5 | same | ss | 0 | 0 of 10 | 94.08 | 271.33 | 957.37 | 67.9 |
 
-The steered difference of the full match and the delay from ENT to ENL hardly move with the slew. The gate's phases come from its own generator, not from the shape of CLK, so the clamp, the tree and the latch foot switch in the same order whatever the edge. The gate supports a CLK slew of 2.5 ns, the largest we ran. The one-bit mismatch gains steering at the slower slews because the low phase, counted from the 50% points, is longer there.
+The steering of the full match and the delay from ENT to ENL hardly move with the slew, since the gate's phases come from its own generator and not from the shape of CLK. The word decides right at 2.5 ns, but the gate states 1.3 ns, where the word's Liberty index stops. Past it, the rise transition of MATCH at ss departs from the characteriser's table model by more than its 2% (characterisation notes).
+
 
 ## Layout
 
@@ -185,58 +197,73 @@ CISLA draws the gate from `cells/dcsl_sense_ph/dcsl_sense_ph.sym` on the row tem
 
 | Item | Value |
 |---|---|
-| Size | 61 sites, 29.28 by 5.04 um, 147.57 um2 |
-| Core | T1 to T11 mirrored about the VSS contact of the foot T10 at x = 6.72, the OUT half on the left |
+| Size | 80 sites, 38.40 by 5.04 um, 193.54 um2 |
+| Core | T1 to T11 mirrored about the VSS contact of the foot T10 at x = 10.80, the OUT half on the left |
+| Tree strips | T9 then T5 in one strip on the OUT side, T8 then T11 mirrored on the OUTB side, six fingers each |
 | Output inverters | MISS at the left end of the core, MATCH at the right end, mirrored |
 | Phase generator | right of the core, in the order ENT, ENTB, CLKBUF, the delay chain, the ENL NOR, CLKB |
 | Line devices | T12a and T12b in one strip under the CLKB half of the NOR, the replica and reference in one strip at the right end, mirrored about their shared source |
 | Routing | Metal1 and Metal2 with Via1, Metal2 on the diffusion columns only |
 
-The signoff figure `dcsl_sense_ph.area_um2` is 169.84 um2, since signoff measures a block over all its drawn layers, the wells' overhang of the cell edge included.
+The signoff figure `dcsl_sense_ph.area_um2` is 221.37 um2, since signoff measures a block over all its drawn layers, the wells' overhang of the cell edge included.
 
+- Each tree strip runs from its line to its output: six T9 fingers share three ML diffusions and four A diffusions, and the last A diffusion starts the six T5 fingers. The six ENT gates share one poly comb and one pad, and so do the six OUTB gates. Node A is one Metal1 wire above the pads.
 - Each inverter of the generator has its NMOS and PMOS gates in one column, so its input and its output are each one straight Metal1 wire. The long devices of the delay chain have their own pitch, and their strips are offset so that the drains still line up.
-- Fingers of one net in a strip share one poly strap and one pad. A pad sits beside its gate, towards a source, wherever a drain next to it must rise through the pad band.
-- The source names every local link as a Metal1 wire of its own: the inverters, the links between stages, node A, node B, the foot's F links, the vertical OUT and OUTB wires of T6 to T1 and T7 to T4, and the CLKBUF bar across the centre to both precharge pads. The router wires only OUT, OUTB, ENT, ENL, CLKB, CLKBUF, STACK, F, DELAY3 and the risers of ML and MLR, in under 15 s.
+- A pad sits beside its gate, towards a source, wherever a drain next to it must rise through the pad band.
+- The source names every local link as a Metal1 wire of its own: the inverters, the links between stages, node A, node B, the foot's F links, the vertical OUT and OUTB wires of T6 to T1 and T7 to T4, and the CLKBUF bar across the centre to both precharge pads. The router wires only OUT, OUTB, ENT, ENL, CLKB, CLKBUF, STACK, F, DELAY3 and the risers of ML and MLR, in about 2 s.
 - ML and MLR reach the row's Metal3 lines as in `cam_bit`, ML at y = 1.26 and MLR at y = 0.84, each piece with a Metal2 riser. The lines join the pieces, so the clamps and the reference strip sit next to the generator that drives them.
 
-The core is placed mirror-symmetric, but the router's wiring is not. After `signoff extract`, the wiring capacitance is 7.61 fF on OUT and 7.57 fF on OUTB, and 1.66 fF on ML and 1.53 fF on MLR. These are the sums of the `Cw` capacitors on each net in `build/extracted/dcsl_sense_ph.spice` of `make check`. The balance check and its tolerance study are not built yet.
+The core is placed mirror-symmetric, but the router's wiring is not, and the word is sensitive to it (finding G2 of the review table). We routed the committed placement under 13 net orders and ran each extracted word once at tt. Nine read the full match as MISS, and the order in the source gave the best steering of the four that passed. After `signoff extract` of that order the wiring capacitance is as follows, summed from the `Cw` capacitors of `build/extracted/dcsl_sense_ph.spice`.
 
-OUT and OUTB lie 2.940 um apart between their NMOS diffusions and between their PMOS diffusions, and 3.567 um apart across the wells. `cisla spacing` prints these figures in the `output spacing` stage of `make check`, and `tests/spacing_readback.py` measures the same pairs on the GDS with KLayout and agrees to the nanometre.
+| Net | OUT side (fF) | OUTB side (fF) |
+|---|---|---|
+| OUT, OUTB | 10.38 | 9.02 |
+| A, B | 3.83 | 4.45 |
+| ML, MLR | 2.17 | 1.95 |
+| OUT to B, OUTB to A | 0.31 | 0.32 |
 
-signoff's `drc`, `lvs`, `pex`, `lef` and `original` pass for the gate in `make check`. Its logic is left to the word bench on `cam_word`, which is not built yet, and `cells/dcsl_sense_ph/dcsl_sense_ph.v` is its model for the word's Verilog.
+OUT and OUTB lie 2.940 um apart between their NMOS diffusions and between their PMOS diffusions, and 3.567 um apart across the wells. `cisla spacing` prints these figures in the `output spacing` stage of `make check`, and `tests/spacing_readback.py` measures the same pairs on the GDS with KLayout.
+
+signoff's `drc`, `lvs`, `pex`, `lef` and `original` pass for the gate in `make check`. Its logic is left to the `ph_word` bench on `cam_word`, and `cells/dcsl_sense_ph/dcsl_sense_ph.v` is its model for the word's Verilog.
 
 ## Extracted gate in the word
 
-The `word` stage of `make check` runs `benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice`, the word of eight `cam_bit` schematics with the extracted gate in place of its schematic. It runs without mismatch samples and path study, as the word bench section explains.
+The `word` stage of `make check` runs `benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice`, the word of eight `cam_bit` schematics with the extracted gate in place of its schematic. It runs without mismatch samples and path study, as the word bench section explains. From `python3 benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice --jobs 2` on this tree.
 
 | Figure | tt | ss |
 |---|---|---|
 | `wrong`, 16 evaluations | 0 | 0 |
-| `ent_to_enl_ps` | 326.66 | 542.71 |
-| `full_match.steer_mv` | 180.07 | 114.11 |
-| `full_match.resolve_ps` | 87.36 | 182.60 |
-| `full_match.clk_to_output_ps`, CLK to MATCH | 590.89 | 991.87 |
-| `miss_bit7.steer_mv` | 46.49 | 47.52 |
-| `miss_bit7.resolve_ps` | 137.02 | 230.10 |
-| `miss_bit7.clk_to_output_ps`, CLK to MISS | 629.12 | 1025.20 |
+| `ent_to_enl_ps` | 628.84 | 1066.07 |
+| `full_match.steer_mv` | 520.44 | 345.81 |
+| `full_match.resolve_ps` | 33.85 | 104.66 |
+| `full_match.clk_to_output_ps`, CLK to MATCH | 836.71 | 1459.11 |
+| `miss_bit7.steer_mv` | 870.35 | 798.34 |
+| `miss_bit7.resolve_ps` | -103.38 | -167.93 |
+| `miss_bit7.clk_to_output_ps`, CLK to MISS | 692.45 | 1151.76 |
 
-The wiring slows the generator, so ENL trails ENT by 18 ps more at tt and 39 ps more at ss than in the schematic, and the far-end one-bit mismatch steers about 47 mV at both corners, just over four latch sigmas.
-
-We ran the extracted gate at the slower CLK slews once, without mismatch samples.
-
-| CLK slew (ns) | Command | Corner | `wrong` | `full_match.steer_mv` | `miss_bit7.steer_mv` | `ent_to_enl_ps` |
-|---|---|---|---|---|---|---|
-| 0.5 | `python3 benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice --slew 0.5 --jobs 2` | tt | 0 | 181.77 | 67.15 | 325.52 |
-| 0.5 | same | ss | 0 | 115.62 | 83.67 | 541.66 |
-| 2.5 | `python3 benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice --slew 2.5 --jobs 2` | tt | 0 | 187.59 | 93.38 | 324.70 |
-| 2.5 | same | ss | 0 | 117.94 | 99.35 | 539.54 |
-
-The steering of the full match and the ENT to ENL delay hardly move with the slew. The one-bit mismatch gains steering at the slower slews because the low phase, counted from the 50% points, is longer there.
+The wiring slows the generator, so ENL trails ENT by 51 ps more at tt and 104 ps more at ss than in the schematic. The full match steers more than with the schematic gate. OUT of the drawn gate is the heavier output (see Layout), which the net-order trial of finding G2 showed to favour the full match. We did not run the extracted gate at the slower CLK slews this time.
 
 The drawn word is the real test of the gate. The `ph_word` and `ph_paths` benches on the extracted `cam_word` are in the `cam_word` notes.
 
+## Earlier sizings
+
+Each column gives what the bench printed for that sizing on the line model of its time, so the same commands give other figures today.
+
+- The first sizing had clamps of 0.30 um, DELAY2_N and DELAY3_N of 0.50 um, DELAY3_P of 0.74 um, two fingers of T5, T8, T9 and T11, and reference devices 0.29 um long. It took 18.3 fF a line from the kit's RC fit and stated phases of 1.1 ns high and 0.6 ns low.
+- The second sizing widened the clamps and the devices after the slow nodes of the delay chain for the 67 fF of the drawn word, and stated a high phase of 1.4 ns. On the extracted `cam_word` it met `ph_eval`, but 9 of 30 samples at tt decided wrongly.
+
+| Figure | first, tt | first, ss | second, tt | second, ss |
+|---|---|---|---|---|
+| `wrong`, 16 evaluations | 0 | 0 | 1 | 0 |
+| `ent_to_enl_ps` | 237.60 | 389.00 | 308.70 | 503.36 |
+| `full_match.steer_mv` | 126.84 | 93.10 | 256.23 | 157.53 |
+| `miss_bit7.steer_mv` | 127.17 | 107.80 | 44.20 | 6.23 |
+
+The first sizing chose its low phase of 0.6 ns on lines of 18.3 fF, where the far-end mismatch kept half its steering down to 0.4 ns. On the lines of the drawn word that was too short at ss (finding G3 of the review table).
+
 ## Open points
 
-- The gate does not yet hold the one-bit mismatch with margin on lines of 67 fF. The schematic reads one such case wrong at tt, and on the extracted `cam_word` 9 of 30 mismatch samples at tt decide wrongly, six of them the full match and three the one-bit misses. The next sizing must raise the steering of both cases on these lines.
-- The ENT to ENL delay is above the plan's estimate of 200 to 300 ps at both corners, and the high phase is now 1.4 ns.
-- The 30 mismatch samples on the schematic word stopped at tt seed 1 on a singular-matrix warning with lines of 67.1 fF, which the bench treats as an error, so the mismatch figures of the schematic word are those of the first sizing.
+- The margin of the full match depends on how the router wires the two halves (finding G2). We keep the best net order of a trial of 13, and the balance check with its study is not built yet.
+- The ENT to ENL delay is about 0.6 ns at tt and 1.0 ns at ss, far above the plan's estimate of 200 to 300 ps, and the phases are 2.0 ns high and 1.0 ns low.
+- At ss the full match of one schematic sample steers 35.88 mV, under four latch sigmas, though it decides right.
+- The cell is 80 sites wide, against 61 for the second sizing, mostly for the six-finger tree strips.
