@@ -113,8 +113,9 @@ the closed vertical budget of its section "Budgets that closed" as row T.
        samples, gave no wrong evaluation, and the steering and the ENT
        to ENL delay hardly moved. The gate states 1.3 ns, where the
        word's Liberty index stops (``dcsl_sense_ph`` and characterisation
-       notes). The extracted gate in the same word ran at 0.05 ns only,
-       in the ``word`` stage of ``make check``.
+       notes). The extracted gate in the same word gave no wrong
+       evaluation at 0.05 ns (the ``word`` stage of ``make check``), 0.5
+       and 2.5 ns, at tt and ss without mismatch.
    * - 7
      - Balance tolerance set from one side only
      - Extra capacitance on OUT helps the full match, so a study that steps

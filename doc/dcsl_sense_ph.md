@@ -88,7 +88,7 @@ How the sizes were chosen:
 - `ph_paths` is a DC operating point in the same ngspice run. OUT and OUTB are held at VDD, ENL at VSS, CLK high, and the far bit mismatches with every other search pair active. The currents drawn from OUT and OUTB are the mismatch path (T5, T9 and one compare stack) and the reference path (T8, T11 and the reference stack).
 - The deck finds its operating point by gmin stepping (`.option noopiter`). The direct attempt met a singular matrix at an inner node of a kit device in some samples, which the bench counts as a failed run.
 
-The clock has a 0.05 ns slew (20% to 80%), a high phase of 2.0 ns and a low phase of 0.6 ns, 50% to 50%.
+The clock has a 0.05 ns slew (20% to 80%), a high phase of 2.0 ns and a low phase of 1.0 ns, 50% to 50%.
 
 `--gate-netlist PATH` runs another netlist of the gate in the word, such as the one `signoff extract` writes, in place of the schematic. The bench connects it by port name, so its ports may come in any order, but they must be CLK, ML, MLR, MATCH, MISS, VDD and VSS with none missing and none added. The netlist must also keep the nets OUT, OUTB, ENT and ENL, which the deck probes. The latch offset still comes from the schematic. The path study rewrites the schematic's named devices, so with another netlist the bench leaves it out and refuses `--samples`. The report names the gate netlist that ran.
 
@@ -112,7 +112,7 @@ From `python3 benches/ph_word_schematic.py --samples 30 --sample-corners tt ss -
 | `mlr_max_mv`, highest MLR | 283.23 | 251.27 |
 | `cpu_s`, one run | 42.0 | 38.7 |
 
-The far-end one-bit mismatch has parted its outputs by VDD/2 before ENL at both corners, and the full match has most of its steering there. The full match is the slower case at both corners.
+The far-end one-bit mismatch has parted its outputs by VDD/2 before ENL at both corners. The full match is the slower case at both corners, and parts after ENL.
 
 ## Path currents
 
@@ -190,7 +190,6 @@ Each slew widens both phases by its longer ramp, so CLK spends the same time at 
 
 The steering of the full match and the delay from ENT to ENL hardly move with the slew, since the gate's phases come from its own generator and not from the shape of CLK. The word decides right at 2.5 ns, but the gate states 1.3 ns, where the word's Liberty index stops. Past it, the rise transition of MATCH at ss departs from the characteriser's table model by more than its 2% (characterisation notes).
 
-
 ## Layout
 
 CISLA draws the gate from `cells/dcsl_sense_ph/dcsl_sense_ph.sym` on the row template, and its grid router wires the nets that the source leaves open. It is an array leaf, so its LEF says CLASS BLOCK.
@@ -241,7 +240,18 @@ The `word` stage of `make check` runs `benches/ph_word_schematic.py --gate-netli
 | `miss_bit7.resolve_ps` | -103.38 | -167.93 |
 | `miss_bit7.clk_to_output_ps`, CLK to MISS | 692.45 | 1151.76 |
 
-The wiring slows the generator, so ENL trails ENT by 51 ps more at tt and 104 ps more at ss than in the schematic. The full match steers more than with the schematic gate. OUT of the drawn gate is the heavier output (see Layout), which the net-order trial of finding G2 showed to favour the full match. We did not run the extracted gate at the slower CLK slews this time.
+The wiring slows the generator, so ENL trails ENT by 51 ps more at tt and 104 ps more at ss than in the schematic. The full match steers more than with the schematic gate. OUT of the drawn gate is the heavier output (see Layout), which the net-order trial of finding G2 showed to favour the full match.
+
+We ran the extracted gate at the slower CLK slews once, without mismatch samples.
+
+| CLK slew (ns) | Command | Corner | `wrong` | `full_match.steer_mv` | `miss_bit7.steer_mv` | `ent_to_enl_ps` |
+|---|---|---|---|---|---|---|
+| 0.5 | `python3 benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice --slew 0.5 --jobs 2` | tt | 0 | 511.36 | 888.73 | 627.20 |
+| 0.5 | same | ss | 0 | 340.89 | 824.88 | 1064.28 |
+| 2.5 | `python3 benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice --slew 2.5 --jobs 2` | tt | 0 | 499.32 | 905.88 | 626.41 |
+| 2.5 | same | ss | 0 | 328.78 | 836.90 | 1060.55 |
+
+The ENT to ENL delay moves by under 6 ps over the three slews, and the steering by under 40 mV.
 
 The drawn word is the real test of the gate. The `ph_word` and `ph_paths` benches on the extracted `cam_word` are in the `cam_word` notes.
 
