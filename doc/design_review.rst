@@ -609,7 +609,7 @@ once at tt.
    * - G2
      - A fraction of a femtofarad between the halves decides the full
        match
-     - The committed placement, routed under 13 net orders: OUT less
+     - We routed the committed placement under 13 net orders. OUT less
        OUTB ran from -2.56 to +1.37 fF, and 9 of the 13 extracted words
        read the full match as MISS at tt without mismatch. In one of
        them, giving the 0.67 fF from OUT to B the 0.32 fF of OUTB to A

@@ -89,7 +89,7 @@ From the committed Liberty.
 | Capacitance of CLK, WL, BL0, SL0 and SLB0 (fF) | 5.3, 78.9, 7.1, 5.7, 3.6 | 5.1, 77.7, 7.2, 5.6, 3.5 |
 | Leakage, CLK low and high (nW) | 2.40, 3.59 | 10.37, 12.73 |
 
-At tt the search lines must be steady from about 212 ps to about 310 ps after the CLK rise for a rise, and to about 410 ps for a fall, a window around ENT and the time the lines take to part, so the setup is negative. A slow line moves the window, since a search device conducts fully only near VDD: at a line slew of 1 ns the setup of a rise at tt is 328 ps. The write samples BL about 50 ps before WL's 50% fall at quick slews, so setup and hold nearly cancel. A slow WL closes the write well before its 50% point, as the access devices lose the fight with the latch once WL falls below about 80% of VDD.
+At tt the search lines must be steady from about 212 ps to about 310 ps after the CLK rise for a rise, and to about 410 ps for a fall, a window around ENT and the time the lines take to part, so the setup is negative. A slow line moves the window, since a search device conducts fully only near VDD. At a line slew of 1 ns the setup of a rise at tt is 328 ps. The write samples BL about 50 ps before WL's 50% fall at quick slews, so setup and hold nearly cancel. A slow WL closes the write well before its 50% point, as the access devices lose the fight with the latch once WL falls below about 80% of VDD.
 
 At ss MATCH reaches its 50% point 1.44 ns after CLK at the quickest slew and load, and 2.32 ns at the slowest slew into 75 fF. The word has decided well before, but a latch that captures MATCH into such a load needs a longer high phase than the 2.0 ns that the word bench states, which a timing analysis sees from the delay tables.
 

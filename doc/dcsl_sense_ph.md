@@ -206,7 +206,7 @@ CISLA draws the gate from `cells/dcsl_sense_ph/dcsl_sense_ph.sym` on the row tem
 
 The signoff figure `dcsl_sense_ph.area_um2` is 221.37 um2, since signoff measures a block over all its drawn layers, the wells' overhang of the cell edge included.
 
-- Each tree strip runs from its line to its output: six T9 fingers share three ML diffusions and four A diffusions, and the last A diffusion starts the six T5 fingers. The six ENT gates share one poly comb and one pad, and so do the six OUTB gates. Node A is one Metal1 wire above the pads.
+- Each tree strip runs from its line to its output. Six T9 fingers share three ML diffusions and four A diffusions, and the last A diffusion starts the six T5 fingers. The six ENT gates share one poly comb and one pad, and so do the six OUTB gates. Node A is one Metal1 wire above the pads.
 - Each inverter of the generator has its NMOS and PMOS gates in one column, so its input and its output are each one straight Metal1 wire. The long devices of the delay chain have their own pitch, and their strips are offset so that the drains still line up.
 - A pad sits beside its gate, towards a source, wherever a drain next to it must rise through the pad band.
 - The source names every local link as a Metal1 wire of its own: the inverters, the links between stages, node A, node B, the foot's F links, the vertical OUT and OUTB wires of T6 to T1 and T7 to T4, and the CLKBUF bar across the centre to both precharge pads. The router wires only OUT, OUTB, ENT, ENL, CLKB, CLKBUF, STACK, F, DELAY3 and the risers of ML and MLR, in about 2 s.
