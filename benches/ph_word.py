@@ -8,9 +8,9 @@ sys.path.insert(0, str(ROOT / "char"))
 
 import characterise
 import ngspice
-from ph_word_schematic import (BITS, CASES, NOMINAL_SLEW_NS, OPERATING_POINT_OPTION, OUTPUT_LOAD_FF, STEP_PS, STORED,
-                               TOLERANCE, BenchError, Clock, evaluation_lines, figures as evaluation_figures, number,
-                               source_lines, start_levels, waveforms as case_waveforms, wrong_evaluations)
+from ph_word_schematic import (BITS, CASES, NOMINAL_SLEW_NS, OUTPUT_LOAD_FF, STEP_PS, STORED, TOLERANCE, WORD_OPTIONS,
+                               BenchError, Clock, evaluation_lines, figures as evaluation_figures, number, source_lines,
+                               start_levels, waveforms as case_waveforms, wrong_evaluations)
 
 CELL = "cam_word"
 GATE = "xsense"
@@ -67,8 +67,7 @@ class Setting:
             raise BenchError(f"{self.header} does not load section {section} of {library}")
 
     def include_lines(self):
-        return [f".include {self.header.resolve()}", f".option {ngspice.OPTIONS}", f".option {OPERATING_POINT_OPTION}",
-                f".include {self.netlist.resolve()}"]
+        return [f".include {self.header.resolve()}", f".option {WORD_OPTIONS}", f".include {self.netlist.resolve()}"]
 
 
 # WORD NETLIST

@@ -52,11 +52,11 @@ WL_FALL_NS = 1.0
 FIRST_KEY_NS = 1.2
 FIRST_RISE_NS = 2.0
 
-# Operating point
+# Solver options
 # The direct operating point of the word met a singular matrix at an inner node of a kit device in some
 # mismatch samples and offset runs, and the bench stops on that warning. ngspice then found the point by gmin
-# stepping, so the deck starts there. Every figure of the nominal tt word came out the same either way.
-OPERATING_POINT_OPTION = "noopiter"
+# stepping, so every word deck starts there. Every figure of the nominal tt word came out the same either way.
+WORD_OPTIONS = f"{ngspice.OPTIONS} noopiter"
 
 # Largest solver step
 # The solver's error control resolves the edges. Against a 5 ps cap, 20 ps moved no figure by
@@ -306,7 +306,7 @@ def paths_deck(corner, bit_schematic, cell_copy):
     """OUT and OUTB held at VDD with the tree enabled, the latch foot off and the far bit mismatching.
     WL stays high so that the operating point holds the stored word."""
     vdd = corner["vdd"]
-    lines = [f"* {CELL} path currents at {corner['name']}", *ngspice.header(corner),
+    lines = [f"* {CELL} path currents at {corner['name']}", *ngspice.header(corner, WORD_OPTIONS),
              f".include {Path(bit_schematic).resolve()}", f".include {Path(cell_copy).resolve()}"]
     lines += word_lines(vdd, STORED ^ (1 << FAR_BIT))
     lines += [f"vclk clk 0 {vdd}", f"vout out 0 {vdd}", f"voutb outb 0 {vdd}", "venl enl 0 0",
@@ -368,7 +368,7 @@ def gate_probe(net):
 
 def deck(corner, gate, bit_schematic, clock, paths=None, seed=None):
     vdd = corner["vdd"]
-    lines = [f"* {CELL} word at {corner['name']}", *ngspice.header(corner), f".option {OPERATING_POINT_OPTION}"]
+    lines = [f"* {CELL} word at {corner['name']}", *ngspice.header(corner, WORD_OPTIONS)]
     if seed is not None:
         lines.append(f".option seed={seed}")
     lines += [f".include {Path(bit_schematic).resolve()}", f".include {Path(gate).resolve()}"]
