@@ -7,6 +7,7 @@ PYTHON ?= python3
 RULES := rules/sg13g2.rules
 LAYERS := rules/sg13g2.layers
 SETUP_FOR := build
+UNIT_TESTS := OFF
 
 CORNERS := tt_1p20V_25C ss_1p08V_125C
 KIT_INVERTER := sg13g2_inv_1
@@ -31,11 +32,18 @@ setup:
 	$(call stage,setup,scripts/setup.sh $(SETUP_FOR))
 
 # BUILD
-cisla: setup
-	$(call stage,build,cmake -S . -B $(BUILD)/cisla -DCMAKE_BUILD_TYPE=Release > /dev/null && cmake --build $(BUILD)/cisla --target cisla -j $(JOBS))
+# A failed configuration prints the first line of CMake's error, such as a missing GoogleTest under make check
+CONFIGURE = mkdir -p $(BUILD)/cisla && { cmake -S . -B $(BUILD)/cisla -DCMAKE_BUILD_TYPE=Release \
+	-DCISLA_UNIT_TESTS=$(UNIT_TESTS) > $(BUILD)/cisla/configure.log 2>&1 || \
+	{ sed -n '/^CMake Error/{n;s/^ *//;p;q;}' $(BUILD)/cisla/configure.log >&2; false; }; }
 
+cisla: setup
+	$(call stage,build,$(CONFIGURE) && cmake --build $(BUILD)/cisla --target cisla -j $(JOBS))
+
+# The rule tables and the word schematic are generated again into build, where signoff's rebuilt check finds them
 tables: setup
-	$(call stage,tables,$(PYTHON) rules/make_tables.py --check && $(PYTHON) scripts/array_netlist.py --check cells/cam_word/cam_word.array)
+	$(call stage,tables,$(PYTHON) rules/make_tables.py --folder $(BUILD)/rules && \
+		$(PYTHON) scripts/array_netlist.py --folder $(BUILD)/cells/cam_word cells/cam_word/cam_word.array)
 
 # LAYOUTS AND LEF
 layouts: cisla tables
@@ -110,6 +118,7 @@ signoff: views block
 	$(call stage,costs,$(PYTHON) benches/word_cost.py)
 
 views compare block cam-bit sense-word unit signoff check: SETUP_FOR = check
+views compare block cam-bit sense-word unit signoff check: UNIT_TESTS = ON
 check: views compare block cam-bit sense-word unit signoff
 	@echo "== pending"; cat signoff/pending
 

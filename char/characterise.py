@@ -335,8 +335,8 @@ def read_costs(path):
     costs = {}
     try:
         lines = [line for line in Path(path).read_text().splitlines() if line and not line.startswith("#")]
-    except OSError:
-        return costs
+    except OSError as error:
+        raise CharacterisationError(f"cannot read the run costs {path}: {error.strerror}") from None
     for row in csv.DictReader(lines):
         try:
             costs[row["cell"], row["corner"]] = float(row["seconds"])

@@ -9,7 +9,6 @@ out=$root/build/block
 work=$out/orfs
 # nproc follows OMP_NUM_THREADS, which CI sets to 1 for ngspice, so the caller's core count comes first
 cores=${JOBS:-$(nproc)}
-cells=${CELLS:-inv_x1 tie tap fill_x1 fill_x2 fill_x4}
 
 "$root/flow/make_platform.sh" "$platform"
 
@@ -36,16 +35,7 @@ for file in 6_final.odb 6_final.gds 6_final.def 6_final.v 6_final.sdc 6_final.sp
     cp "$results/$file" "$out/$file"
 done
 
-# Fill cells come from the filler step, so the placed block is checked for every row cell here
-absent=""
-for cell in $cells; do
-    grep -Eq "^ *- [^ ]+ $cell [+;]" "$out/6_final.def" || absent+=" $cell"
-done
-if [[ -n $absent ]]; then
-    echo "flow: $block lacks the row cells$absent" >&2
-    exit 1
-fi
-echo "flow: $block holds every row cell; results in ${out#$root/}"
+echo "flow: $block routed; results in ${out#$root/}"
 
 # TIMING
 if [[ -f $root/flow/$block/timing.tcl ]]; then

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import difflib
 import json
 import math
 import os
@@ -130,30 +129,11 @@ def layer_lines(path):
     return lines
 
 
-# WRITE OR CHECK
-def compare(path, lines):
-    wanted = [line + "\n" for line in lines]
-    try:
-        present = path.read_text(encoding="utf-8").splitlines(keepends=True)
-    except OSError as error:
-        print(f"rules/{path.name}: cannot read the committed table ({error.strerror})",
-              file=sys.stderr)
-        return False
-    if present == wanted:
-        return True
-    diff = difflib.unified_diff(present, wanted, f"rules/{path.name} (committed)",
-                                f"rules/{path.name} (from the kit)")
-    sys.stderr.writelines(diff)
-    print(f"rules/{path.name} differs from the kit; run python3 rules/make_tables.py",
-          file=sys.stderr)
-    return False
-
-
 def main():
     parser = argparse.ArgumentParser(
-        description="Write rules/sg13g2.rules and rules/sg13g2.layers from the kit under PDK_ROOT.")
-    parser.add_argument("--check", action="store_true",
-                        help="regenerate in memory and fail if the committed tables differ")
+        description="Write sg13g2.rules and sg13g2.layers from the kit under PDK_ROOT.")
+    parser.add_argument("--folder", type=Path, default=RULES_DIR,
+                        help="where the tables go (default: rules/, beside this script)")
     options = parser.parse_args()
 
     pdk_root = os.environ.get("PDK_ROOT")
@@ -174,21 +154,13 @@ def main():
         note += f" ({', '.join(skipped)})"
     print(note)
 
-    rules_path = RULES_DIR / "sg13g2.rules"
-    layers_path = RULES_DIR / "sg13g2.layers"
-    if options.check:
-        same = compare(rules_path, rules)
-        same = compare(layers_path, layers) and same
-        if not same:
-            return 1
-        print(f"rules/{rules_path.name} ({len(rules) - 1} rules) and "
-              f"rules/{layers_path.name} ({len(layers) - 1} layers) match the kit")
-        return 0
-
+    options.folder.mkdir(parents=True, exist_ok=True)
+    rules_path = options.folder / "sg13g2.rules"
+    layers_path = options.folder / "sg13g2.layers"
     rules_path.write_text("\n".join(rules) + "\n", encoding="utf-8")
     layers_path.write_text("\n".join(layers) + "\n", encoding="utf-8")
-    print(f"wrote rules/{rules_path.name} with {len(rules) - 1} rules")
-    print(f"wrote rules/{layers_path.name} with {len(layers) - 1} layers")
+    print(f"wrote {rules_path} with {len(rules) - 1} rules")
+    print(f"wrote {layers_path} with {len(layers) - 1} layers")
     return 0
 
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import dataclasses
-import difflib
 import re
 import sys
 from pathlib import Path
@@ -209,29 +208,12 @@ def schematic(array):
     return "".join(line + "\n" for line in lines)
 
 
-# WRITE OR CHECK
-def compare(path, text, source):
-    try:
-        present = path.read_text(encoding="utf-8")
-    except OSError as error:
-        print(f"{show(path)}: cannot read the committed schematic ({error.strerror})", file=sys.stderr)
-        return False
-    if present == text:
-        return True
-    diff = difflib.unified_diff(present.splitlines(keepends=True), text.splitlines(keepends=True),
-                                f"{show(path)} (committed)", f"{show(path)} (from the array)")
-    sys.stderr.writelines(diff)
-    print(f"{show(path)} differs from its array description; run python3 scripts/array_netlist.py {show(source)}",
-          file=sys.stderr)
-    return False
-
-
 def main():
     parser = argparse.ArgumentParser(
         description="Write the SPICE schematic of an array cell from its array description.")
     parser.add_argument("array", type=Path, help="the array description, such as cells/cam_word/cam_word.array")
-    parser.add_argument("--check", action="store_true",
-                        help="generate in memory and fail if the committed schematic differs")
+    parser.add_argument("--folder", type=Path,
+                        help="where the schematic goes (default: beside the description)")
     options = parser.parse_args()
 
     try:
@@ -241,14 +223,10 @@ def main():
         print(f"array_netlist: {error}", file=sys.stderr)
         return 2
 
-    path = options.array.parent / f"{array.cell}.spice"
+    folder = options.folder or options.array.parent
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{array.cell}.spice"
     count = f"{len(array.leaves)} leaves and {len(array.pins) + len(SUPPLIES)} ports"
-    if options.check:
-        if not compare(path, text, options.array):
-            return 1
-        print(f"{show(path)} ({count}) matches {show(options.array)}")
-        return 0
-
     path.write_text(text, encoding="utf-8")
     print(f"wrote {show(path)} with {count}")
     return 0

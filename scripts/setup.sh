@@ -9,7 +9,7 @@ esac
 
 # DEBIAN PACKAGES
 packages=(cmake g++ make libboost-dev python3)
-[ "$purpose" = check ] && packages+=(libgtest-dev)
+[ "$purpose" = check ] && packages+=(libgtest-dev patch)
 
 missing=()
 for package in "${packages[@]}"; do

@@ -67,7 +67,8 @@ int build_views(const Arguments& args, const std::string& what, Make make) {
     const Cell cell = make(args.inputs.front(), rules, tmpl);
 
     // The abstract is made first, so that a cell it refuses leaves no GDS either
-    const std::string abstract = lef != args.options.end() ? cell_lef(cell) : "";
+    const std::string generated_by = "cisla " + args.command + " from " + args.inputs.front();
+    const std::string abstract = lef != args.options.end() ? cell_lef(cell, generated_by) : "";
     write_gds(gds, {&cell}, layers);
     if (lef != args.options.end()) write_text_file(lef->second, abstract);
     return 0;
@@ -114,7 +115,8 @@ int measure_spacing(const Arguments& args) {
 int build_site(const Arguments& args) {
     const RuleTable rules = RuleTable::load(required(args, "rules"));
     const Template tmpl = Template::from_rules(rules);
-    write_text_file(required(args, "lef"), site_lef({"cisla_site", tmpl.site_width, tmpl.height}));
+    const std::string generated_by = "cisla site from " + required(args, "rules");
+    write_text_file(required(args, "lef"), site_lef({"cisla_site", tmpl.site_width, tmpl.height}, generated_by));
     return 0;
 }
 

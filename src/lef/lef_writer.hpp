@@ -12,8 +12,9 @@ struct SiteSpec {
     Coord height = 0;
 };
 
-std::string cell_lef(const Cell& cell);
-std::string site_lef(const SiteSpec& site);
+// generated_by names the command and source, such as "cisla cell from cells/inv_x1/inv_x1.sym"
+std::string cell_lef(const Cell& cell, const std::string& generated_by);
+std::string site_lef(const SiteSpec& site, const std::string& generated_by);
 
 void write_text_file(const std::string& path, const std::string& text);
 

@@ -5,6 +5,7 @@ import unittest
 from pathlib import Path
 
 import cam_bit_write as bench
+import planted
 
 CASES = Path(__file__).resolve().parents[1] / "cases" / "cam_bit"
 TT = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25}
@@ -67,7 +68,8 @@ class Inputs(unittest.TestCase):
 class Simulation(unittest.TestCase):
     def test_swapped_data_gates_fail_every_compare(self):
         with tempfile.TemporaryDirectory() as folder:
-            values = bench.measure(TT, CASES / "swapped_compare.spice", folder)
+            schematic = planted.patched(CASES / "swapped_compare.patch", Path(folder) / "source")
+            values = bench.measure(TT, schematic, folder)
         wrong = bench.wrong_results(values, VDD)
         self.assertEqual(len(wrong), 2 * len(bench.WRITES))
         self.assertTrue(all(" ML " in line for line in wrong), wrong)

@@ -7,8 +7,10 @@ from pathlib import Path
 import characterise
 import fo4
 import ngspice
+import planted
 
-CASES = Path(__file__).resolve().parents[1] / "cases" / "fo4"
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases" / "fo4"
 NETS = {"A": "in", "Y": "out", "VDD": "supply", "VSS": "0"}
 TT = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25}
 
@@ -27,8 +29,10 @@ class Inputs(unittest.TestCase):
             fo4.subckt_ports(CASES / "other_cell.spice", "inv_x1")
 
     def test_cell_with_an_extra_port_fails(self):
-        with self.assertRaisesRegex(fo4.BenchError, "has ports A Y VDD VSS VNW, not A Y VDD VSS"):
-            fo4.subckt_ports(CASES / "extra_port.spice", "inv_x1")
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = planted.patched(CASES / "extra_port.patch", folder)
+            with self.assertRaisesRegex(fo4.BenchError, "has ports A Y VDD VSS VNW, not A Y VDD VSS"):
+                fo4.subckt_ports(netlist, "inv_x1")
 
 
 class PortOrder(unittest.TestCase):
@@ -38,7 +42,7 @@ class PortOrder(unittest.TestCase):
         self.assertEqual(fo4.instance("stage", "sg13g2_inv_1", ports, NETS), "xstage out in supply 0 sg13g2_inv_1")
 
     def test_input_first(self):
-        ports = fo4.subckt_ports(CASES / "a_first.spice", "inv_x1")
+        ports = fo4.subckt_ports(ROOT / "cells" / "inv_x1" / "inv_x1.spice", "inv_x1")
         self.assertEqual(ports, ["A", "Y", "VDD", "VSS"])
         self.assertEqual(fo4.instance("stage", "inv_x1", ports, NETS), "xstage in out supply 0 inv_x1")
 

@@ -8,11 +8,13 @@ from unittest import mock
 import characterise
 import ngspice
 import ph_word_schematic as bench
+import planted
 
 CASES = Path(__file__).resolve().parents[1] / "cases" / "ph_word"
 SCHEMATIC = bench.ROOT / "cells" / bench.CELL / f"{bench.CELL}.spice"
 BIT_SCHEMATIC = bench.ROOT / "cells" / bench.BIT_CELL / f"{bench.BIT_CELL}.spice"
-REORDERED = CASES / "reordered_ports.spice"
+PLANTED = tempfile.TemporaryDirectory()
+REORDERED = planted.patched(CASES / "reordered_ports.patch", Path(PLANTED.name) / "reordered")
 TT = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25}
 VDD = TT["vdd"]
 MARGIN = bench.TOLERANCE * VDD
@@ -140,8 +142,11 @@ class GateNetlist(unittest.TestCase):
             bench.gate_ports(CASES / "absent.spice")
 
     def test_netlist_cut_short_fails(self):
-        with self.assertRaisesRegex(bench.BenchError, "no complete .subckt dcsl_sense_ph"):
-            bench.gate_ports(CASES / "truncated.spice")
+        with tempfile.TemporaryDirectory() as folder:
+            truncated = Path(folder) / "truncated.spice"
+            truncated.write_text("".join(SCHEMATIC.read_text().splitlines(keepends=True)[:12]))
+            with self.assertRaisesRegex(bench.BenchError, "no complete .subckt dcsl_sense_ph"):
+                bench.gate_ports(truncated)
 
     def test_binary_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -153,7 +158,7 @@ class GateNetlist(unittest.TestCase):
     def test_unnamed_probe_net_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             unnamed = Path(folder) / "unnamed.spice"
-            unnamed.write_text(REORDERED.read_text().replace(" enl ", " a_412_88# "))
+            unnamed.write_text(REORDERED.read_text().replace(" ENL ", " a_412_88# "))
             with self.assertRaisesRegex(bench.BenchError, "no net ENL"):
                 bench.gate_ports(unnamed)
 
@@ -237,10 +242,13 @@ class Main(unittest.TestCase):
 
     def test_sigma_comes_from_the_schematic(self):
         sigma = f"latch_sigma_mv = {bench.latch_sigma_mv(SCHEMATIC):.2f}"
-        _, lines, _, _ = self.run_main(["--gate-netlist", str(REORDERED)])
-        self.assertIn(sigma, lines)
-        with self.assertRaisesRegex(bench.BenchError, "no device XT6"):
-            bench.latch_sigma_mv(REORDERED)
+        with tempfile.TemporaryDirectory() as folder:
+            renamed = Path(folder) / "renamed.spice"
+            renamed.write_text(REORDERED.read_text().replace("XT6 ", "X6 "))
+            _, lines, _, _ = self.run_main(["--gate-netlist", str(renamed)])
+            self.assertIn(sigma, lines)
+            with self.assertRaisesRegex(bench.BenchError, "no device XT6"):
+                bench.latch_sigma_mv(renamed)
 
     def test_schematic_as_gate_keeps_the_path_study(self):
         status, lines, _, calls = self.run_main(["--gate-netlist", str(SCHEMATIC)])
@@ -287,7 +295,8 @@ class Main(unittest.TestCase):
 class Simulation(unittest.TestCase):
     def test_swapped_outputs_fail_every_evaluation(self):
         with tempfile.TemporaryDirectory() as folder:
-            values, _ = bench.measure(TT, CASES / "swapped_outputs.spice", BIT_SCHEMATIC,
+            swapped = planted.patched(CASES / "swapped_outputs.patch", Path(folder) / "source")
+            values, _ = bench.measure(TT, swapped, BIT_SCHEMATIC,
                                       bench.Clock(bench.NOMINAL_SLEW_NS), ngspice.prepare(folder))
         wrong = bench.wrong_evaluations(values, VDD)
         self.assertEqual(len(wrong), len(bench.CASES))

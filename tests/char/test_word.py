@@ -525,6 +525,24 @@ class Costs(unittest.TestCase):
         self.assertEqual(lines[0], "characterisation: 41 ngspice runs took 2.10 core-min")
         self.assertEqual(lines[1], "characterisation: probe_word took 2.00 core-min in 40 ngspice runs at tt and ss")
 
+    def test_costs_are_read_by_cell_and_corner(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "costs.csv"
+            path.write_text("# generated\ncell,corner,seconds\nprobe_word,tt,120.00\n")
+            self.assertEqual(characterise.read_costs(path), {("probe_word", "tt"): 120.0})
+
+    def test_missing_costs_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(characterise.CharacterisationError, "cannot read the run costs .*absent.csv"):
+                characterise.read_costs(Path(folder) / "absent.csv")
+
+    def test_garbled_costs_row_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "costs.csv"
+            path.write_text("cell,corner,seconds\nprobe_word,tt,slow\n")
+            with self.assertRaisesRegex(characterise.CharacterisationError, "unreadable row"):
+                characterise.read_costs(path)
+
     def test_stages_gather_into_one_result(self):
         stages = [{"cell": "probe_word", "corner": "tt", "stage": stage, "seconds": 1.0, "runs": 1, "raw": {}} for stage in word.STAGES[:-1]]
         with self.assertRaisesRegex(word.WordError, f"lacks the stage {word.STAGES[-1]}"):

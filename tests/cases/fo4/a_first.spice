@@ -1,4 +1,0 @@
-.subckt inv_x1 A Y VDD VSS
-XN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-XP Y A VDD VDD sg13_lv_pmos w=1.06u l=0.13u
-.ends inv_x1

@@ -8,8 +8,8 @@ On a fresh Debian machine with the kit and `signoff` present, these two commands
 
 | Command | What it does |
 |---|---|
-| `make` | installs CMake, g++ and Boost if missing, builds CISLA, checks the rule tables against the kit, and draws every cell's GDS and LEF into `build/` |
-| `make check` | installs GoogleTest too if missing, extracts and characterises the cells, places and routes `row_block` with OpenROAD, runs the unit tests and `signoff run signoff/cisla.toml`, then prints `signoff/pending` |
+| `make` | installs CMake, g++ and Boost if missing, builds CISLA, writes the rule tables and the word schematic again into `build/` for signoff's `rebuilt` check, and draws every cell's GDS and LEF into `build/` |
+| `make check` | installs GoogleTest and patch too if missing (and stops with a line naming GoogleTest where it cannot build the unit tests), extracts and characterises the cells, places and routes `row_block` with OpenROAD, runs the unit tests and `signoff run signoff/cisla.toml`, then prints `signoff/pending` |
 
 `make update-lef` copies the rebuilt LEF over the committed views in `lef/`, and `make update-views` does the same for the Liberty files in `lib/`, the Verilog models in `verilog/` and the measured run costs in `char/costs.csv`.
 
@@ -35,4 +35,4 @@ On a fresh Debian machine with the kit and `signoff` present, these two commands
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, their input cases and the readback scripts |
 | `scripts/` | the set-up step that `make`, `make check` and CI share |
-| `doc/` | the template and the table of review findings |
+| `doc/` | notes on the template, each drawn cell, characterisation and results, and the table of review findings |
