@@ -50,6 +50,8 @@ class SecondDeck(unittest.TestCase):
         rise = (self.values["output_rise"] - self.values["input_fall"]) * 1e9
         table_rise = self.tables["cell_rise"][SLEW_INDEX][MID]
         table_fall = self.tables["cell_fall"][SLEW_INDEX][MID]
+        print(f"\ninv_x1 cell_rise: Liberty {table_rise * 1e3:.2f} ps, deck {rise * 1e3:.2f} ps")
+        print(f"inv_x1 cell_fall: Liberty {table_fall * 1e3:.2f} ps, deck {fall * 1e3:.2f} ps")
         self.assertLess(abs(table_rise / rise - 1), 0.02, f"cell_rise {table_rise} ns, deck {rise} ns")
         self.assertLess(abs(table_fall / fall - 1), 0.02, f"cell_fall {table_fall} ns, deck {fall} ns")
         self.assertGreater(abs(table_rise / fall - 1), 0.04, "rise and fall are too close for a swap to show")
@@ -57,12 +59,15 @@ class SecondDeck(unittest.TestCase):
     def test_supply_energy_grows_by_c_vdd_squared(self):
         energy = {key: -self.values[f"charge_{name}"] * VDD for key, name in ((LIGHT, "light"), (MID, "mid"), (HEAVY, "heavy"))}
         hand = (LOADS[HEAVY] - LOADS[MID]) * VDD ** 2
+        print(f"\ninv_x1 supply energy from 12 to 75 fF: deck {(energy[HEAVY] - energy[MID]) * 1e15:.1f} fJ, "
+              f"hand {hand * 1e15:.1f} fJ")
         self.assertLess(abs((energy[HEAVY] - energy[MID]) / hand - 1), 0.03)
 
     def test_internal_energy_plus_load_is_the_supply_energy(self):
         drawn = -self.values["charge_light"] * VDD
         internal = (self.tables["rise_power"][SLEW_INDEX][LIGHT] + self.tables["fall_power"][SLEW_INDEX][LIGHT]) * 1e-12
         load = LOADS[LIGHT] * VDD ** 2
+        print(f"\ninv_x1 internal energy plus 1 fF load: Liberty {(internal + load) * 1e15:.2f} fJ, deck {drawn * 1e15:.2f} fJ")
         self.assertLess(abs((internal + load) / drawn - 1), 0.05, f"Liberty {internal + load} J, deck {drawn} J")
         self.assertGreater(abs((2 * internal + load) / drawn - 1), 0.15, "a doubled internal energy would pass")
 

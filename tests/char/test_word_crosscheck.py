@@ -77,6 +77,8 @@ class SecondDeck(unittest.TestCase):
         fall = (self.values["miss_fall"] - self.values["clock_fall"]) * 1e9
         table_rise = self.tables["cell_rise"][CLOCK_INDEX][LOAD_INDEX]
         table_fall = self.tables["cell_fall"][CLOCK_INDEX][LOAD_INDEX]
+        print(f"\ncam_word MISS cell_rise: Liberty {table_rise * 1e3:.1f} ps, deck {rise * 1e3:.1f} ps")
+        print(f"cam_word MISS cell_fall: Liberty {table_fall * 1e3:.1f} ps, deck {fall * 1e3:.1f} ps")
         self.assertLess(abs(table_rise / rise - 1), 0.02, f"cell_rise {table_rise} ns, deck {rise} ns")
         self.assertLess(abs(table_fall / fall - 1), 0.02, f"cell_fall {table_fall} ns, deck {fall} ns")
         self.assertGreater(abs(table_rise / fall - 1), 0.04, "rise and fall are too close for a swap to show")
@@ -85,10 +87,14 @@ class SecondDeck(unittest.TestCase):
         clock = self.values["search_clock"]
         reference = self.values["reference_miss"] - clock
         passing = self.values.get("passing_miss")
+        failing = self.values.get("failing_cross")
+        print(f"\ncam_word SL7 setup of a rise: Liberty {self.tables['setup_rise'][0][LINE_INDEX] * 1e3:.1f} ps; undisturbed MISS "
+              f"{reference * 1e12:.1f} ps after CLK, {'none' if passing is None else f'{(passing - clock) * 1e12:.1f} ps'} with SL7 "
+              f"{PASS_MARGIN * 1e3:.0f} ps earlier, {'none' if failing is None else f'{(failing - clock) * 1e12:.1f} ps'} with SL7 "
+              f"{FAIL_MARGIN * 1e3:.0f} ps later")
         self.assertIsNotNone(passing, "MISS never rose with SL7 just before the setup")
         self.assertLessEqual(passing - clock, (1 + PUSHOUT) * reference)
         self.assertLess(self.values["passing_match"], 0.12)
-        failing = self.values.get("failing_cross")
         disturbed = failing is None or failing - clock > (1 + PUSHOUT) * reference or self.values["failing_match"] > 0.6
         self.assertTrue(disturbed, "the evaluation was undisturbed with SL7 just after the setup")
 
