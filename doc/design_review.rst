@@ -159,14 +159,13 @@ the closed vertical budget of its section "Budgets that closed" as row T.
 Second review of the plan
 -------------------------
 
-These cases came from reading the plan and the specification, with nothing
-simulated. We checked each by working the circuit through against the
-plan's sections "DCSL sense gates" and "The CAM bit" and against
-"Differential Current Switch Logic: A Low Power DCVS Logic Family",
-section "Differential Current Switch Logic". All five hold. Each belongs to
-a part not built yet, so the fix column gives the rule that part must
-follow and the test column the check it brings and its key on the pending
-list.
+These cases came from reading the plan and the specification. We worked
+each one by reasoning about the circuit against the plan's sections "DCSL
+sense gates" and "The CAM bit" and against "Differential Current Switch
+Logic: A Low Power DCVS Logic Family", section "Differential Current
+Switch Logic", and simulated none of them. All five hold. The fix column
+gives the rule the part must follow, and the test column the check it
+brings, or its key on the pending list where the part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -235,8 +234,12 @@ list.
        mismatch, at the shortest CLK low and high phases the Liberty file
        allows. The converse, a one-bit mismatch right after the full
        match, is already the list's second case.
-     - Not built yet. Comes with the ``ph_word`` bench, and ``pl_word``
-       repeats it. Pending ``unbuilt:case:match_after_mismatch``.
+     - ``ph_word`` runs a full match directly after a full mismatch and
+       directly after the far-end one-bit mismatch, at the 2.0 ns high and
+       1.0 ns low phases that the word's Liberty states, on the extracted
+       ``cam_word`` at tt and ss and in the 30 samples of ``ph_margin``
+       (``signoff`` stage of ``.ci/run``). ``pl_word`` repeats it with
+       ``dcsl_sense_pl``, pending ``cisla:spec:pl_eval``.
    * - S5
      - Neighbouring DICE nodes of opposite polarity
      - Holds. With the PMOS of each node gated by the node before it and
@@ -254,8 +257,8 @@ list.
      - ``cam_bit`` puts X0 and X3 in the left strips and X1 and X2 in
        the right ones. ``cisla spacing`` in ``make check`` gives 9.154 um
        and more for all four pairs, and
-       ``SpacingCheck.KlayoutAgreesOnCamBit`` measures the same on the GDS
-       with KLayout.
+       ``SpacingCheck.KlayoutAgreesOnCamBitAndSenseGate`` measures the
+       same on the GDS with KLayout.
 
 Review of the template
 ----------------------
@@ -403,13 +406,15 @@ and LVS matched 480 devices.
        gave 51.9 and 52.5 fF in the same word. The cam_bit notes state
        it.
      - In part. ``cam_word`` draws the line and each ``cam_bit`` ties it
-       down. The extracted word gives 67.10 fF on ML and 65.96 fF on MLR
-       (``cam_word`` notes, ``make check``). ``ml_balance`` is not built
+       down. The word that the ``extract`` stage of ``.ci/run`` wrote at
+       af37a6e gives 71.54 fF on ML and 70.31 fF on MLR, 31.18 fF of it
+       between the two (``cam_word`` notes). ``ml_balance`` is not built
        yet.
    * - C2
      - Search lines couple unequally to ML and MLR
-     - In the extracted cell SL couples 0.116 fF to ML and 0.026 fF to
-       MLR, since SL's Metal1 and column landing lie near the ML risers.
+     - In the extracted cell SL couples 0.126 fF to ML and 0.040 fF to
+       MLR (``extract`` stage of ``.ci/run`` at af37a6e), since SL's
+       Metal1 and column landing lie near the ML risers.
        The notes claimed equal charge from a search line.
      - medium
      - Search lines move only while the clamp holds both lines, which
@@ -489,7 +494,8 @@ the ``ph_word`` bench on the extracted word.
      - Test or run
    * - W1
      - A write just before a search turns a miss into MATCH
-     - MLR couples 30.06 fF to the WL line beside it, ML only 0.56 fF.
+     - MLR couples 31.96 fF to the WL line beside it (the word of the
+       ``extract`` stage of ``.ci/run`` at af37a6e), ML only 0.55 fF.
        With 0.30 um clamps, a WL edge that ends 0.5 ns before CLK rises
        at tt, or 1.0 ns at ss, left MLR near -0.4 V and the far-end
        miss read MATCH. The ``ph_word`` lockout writes gave 4 wrong
@@ -560,8 +566,9 @@ the ``ph_word`` bench on the extracted word.
    * - W9
      - The lines carry almost four times the estimated capacitance
      - The schematic word took 18.3 fF a line from the kit's RC fit for
-       Metal3. The extracted word has 67.10 fF on ML and 65.96 fF on
-       MLR, most of it to the neighbouring lines 0.22 um away.
+       Metal3. The extracted word has 71.54 fF on ML and 70.31 fF on
+       MLR (``extract`` stage of ``.ci/run`` at af37a6e), most of it to
+       the neighbouring lines 0.22 um away.
      - high
      - The wider clamps of W1, the six-finger paths and longer delay
        chain of G1, and phases of 2.0 ns high and 1.0 ns low (G3). The

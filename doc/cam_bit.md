@@ -10,7 +10,7 @@
 - The compare pair is two NMOS stacks from ML to VSS. In stack one the device next to ML is gated by SL and the one below it by X1. In stack two the device next to ML is gated by SLB and the one below it by X0.
 - The dummy pair repeats both stacks from MLR to VSS with the same devices. Its search devices share SL and SLB with the compare pair, and its data devices have their gates on VSS, so it never conducts.
 
-The search-gated device sits next to the line in both pairs, as finding 1 of "Design review findings", section "Review of the plan", asks. An active search line then adds the same stack node to ML and to MLR. The wiring does not match as well: in the extracted cell SL couples 0.116 fF to ML and 0.026 fF to MLR. Search lines move only while CLK is low, when the clamp holds both lines at VSS and takes that charge away, so the difference reaches the race only if a search line moves during evaluation.
+The search-gated device sits next to the line in both pairs, as finding 1 of "Design review findings", section "Review of the plan", asks. An active search line then adds the same stack node to ML and to MLR. The wiring does not match as well: in the cell that the `extract` stage of `.ci/run` wrote at af37a6e, SL couples 0.126 fF to ML and 0.040 fF to MLR. Search lines move only while CLK is low, when the clamp holds both lines at VSS and takes that charge away, so the difference reaches the race only if a search line moves during evaluation.
 
 ## Ports
 
@@ -67,7 +67,7 @@ ML is precharged high and released, and then one of SL and SLB goes high. A stor
 - A stored node, or ML at the end of a search, counts as wrong when it lies more than 10% of VDD from its rail. MLR counts as wrong when it falls by more than that at any time after the first release.
 - The write time runs from WL rising to X0 crossing VDD/2 on the write of the 1.
 
-These are the figures that `python3 benches/cam_bit_write.py` prints on this tree.
+These are the figures that `python3 benches/cam_bit_write.py` printed in the `bench` stage of `.ci/run` at af37a6e.
 
 | Figure | tt | ss |
 |---|---|---|
@@ -106,9 +106,9 @@ The array reaches the cell from above. BL, BLB, SL and SLB come down from Metal2
 | ML | Metal3 row line, two pieces | y = 1.26 |
 | VSS | Metal3 row line, one riser from the cell's VSS metal | y = 1.68 |
 
-The word draws a VSS line on the Metal3 track at y = 1.68, and each cell ties it down. Without it MLR has WL and ML beside it while ML has only MLR. In the scratch word of eight cells extracted for finding C1 of the review table, MLR carried 51.9 fF against 34.1 fF on ML, and 51.9 against 52.5 fF with the VSS line. On `cam_word`, which carries the line, ML has 67.10 fF and MLR 65.96 fF (`cam_word` notes).
+The word draws a VSS line on the Metal3 track at y = 1.68, and each cell ties it down. Without it MLR has WL and ML beside it while ML has only MLR. In the scratch word of eight cells extracted for finding C1 of the review table, MLR carried 51.9 fF against 34.1 fF on ML, and 51.9 against 52.5 fF with the VSS line. On `cam_word`, which carries the line, ML has 71.54 fF and MLR 70.31 fF, 31.18 fF of it between the two (`cam_word` notes).
 
-signoff's `drc`, `lvs`, `pex`, `lef` and `original` pass for the cell in `make check`. Its logic is left to the `ph_word` bench on `cam_word`, which is not built yet.
+signoff's `drc`, `lvs`, `pex`, `lef` and `original` pass for the cell in `make check`. Its logic is left to the `ph_word` bench on the extracted `cam_word`, which signoff runs in place of the `logic` check for both leaves.
 
 ## DICE spacing
 
@@ -127,4 +127,4 @@ A particle that upsets two sensitive nodes at once can flip the latch. The nodes
 
 The readback finds each node in the GDS at the place the source gives it, so it checks the distances on the drawn polygons but not which node each polygon belongs to.
 
-The figures are those of the `spacing` stage of `make check`.
+The figures are those that the `spacing` stage of `.ci/run` printed at af37a6e.

@@ -33,7 +33,7 @@ The signoff figure `cam_word.area_um2` is 828.86 um2, since signoff measures a b
 
 The tiler compiles each leaf from its symbolic source and places them side by side, so that the rails and ring bars abut. Each leaf records where the level above lands its vias. Under a column it is a Via1 on the leaf's Metal1, and the tiler draws a Metal2 column over the full height of the row there. On a row line it is a Via2 on the end of a Metal2 riser, and the tiler draws the line. The column and line nets take their pins from what the tiler draws, and the rails keep the leaves' pins.
 
-The VSS line gives ML the same neighbours as MLR, a line on each side. Each `cam_bit` ties it down with a Metal2 riser from its VSS metal. After `signoff extract` ML carries 71.54 fF and MLR 70.31 fF, 31.18 fF of it between the two, and OUT and OUTB of the gate 10.68 and 9.32 fF. These are the sums of the capacitors on each net in `build/extracted/cam_word.spice` of `make check`.
+The VSS line gives ML the same neighbours as MLR, a line on each side. Each `cam_bit` ties it down with a Metal2 riser from its VSS metal. After `signoff extract` ML carries 71.54 fF and MLR 70.31 fF, 31.18 fF of it between the two, and OUT and OUTB of the gate 10.68 and 9.32 fF. These are the sums of the capacitors on each net in `build/extracted/cam_word.spice`, which the `extract` stage of `.ci/run` wrote at af37a6e.
 
 signoff's `drc`, `lvs`, `pex`, `lef` and `original` pass for the word in `make check`, with 199 devices and 38 ports matched.
 
@@ -44,7 +44,7 @@ signoff runs `benches/ph_word.py` and `benches/ph_paths.py` on the word that it 
 - `ph_word` runs the case list of the `dcsl_sense_ph` notes at a CLK high phase of 2.0 ns and a low phase of 1.0 ns. After each evaluation CLK stays high 1.2 ns longer. Every search line toggles, and one stored bit is written to its complement and back through WL, BL and BLB. `lockout_mv` is the largest excursion of MATCH or MISS from its expected rail in that window.
 - `ph_paths` holds OUT and OUTB at VDD and ENL at VSS with CLK high, the far bit mismatching and every other search pair active, and gives the currents of the two paths and their ratio.
 
-From `signoff sim signoff/cisla.toml ph_word --corner tt --samples 30` and the same with `--corner ss`, each of which runs the corner without mismatch as well, and from `signoff sim signoff/cisla.toml ph_paths --corner tt,ss`. The row `ph_margin` takes its samples at tt. Those at ss are our own run.
+The tt column is the `signoff` stage of `.ci/run` at af37a6e, which runs `ph_word` at tt and ss and in the 30 samples of `ph_margin` at tt. The ss column is our own run, `signoff sim signoff/cisla.toml ph_word --corner ss --samples 30` at eafb333, which runs the corner without mismatch as well, and the path ratios are from `signoff sim signoff/cisla.toml ph_paths --corner tt,ss` at the same commit.
 
 | Figure | tt | ss | Row |
 |---|---|---|---|
@@ -64,17 +64,17 @@ The full match is the weaker case at both corners, and the decision of the far-e
 
 The gate's first two sizings failed here. The first read misses wrongly after a write, through the coupling of WL to MLR (finding W1). The second met `ph_eval` but decided wrongly in 9 of 30 samples at tt (finding G1). The third sizing is sensitive to the routing of the gate, and the net order in its source is one of 4 of 13 that read the full match right at tt (finding G2).
 
-The `costs` stage of `make check` reads signoff's tt run of `ph_word` and predicts one run of the macro's `cam_search` from it. That bench runs the eight words of `cam8x8` over a key walk of about 20 ns, and an ngspice run costs about the same per device and per simulated nanosecond. After the tt samples above, `python3 benches/word_cost.py --run build/signoff/cisla.sim.ph_word/spec/ph_word/tt` gave:
+The `costs` stage of `make check` reads signoff's tt run of `ph_word` and predicts one run of the macro's `cam_search` from it. That bench runs the eight words of `cam8x8` over a key walk of about 20 ns, and an ngspice run costs about the same per device and per simulated nanosecond. The `costs` stage of `.ci/run` at af37a6e printed:
 
 | Figure | Value |
 |---|---|
-| `ph_word.cpu_s`, one run at tt | 92.1 |
+| `ph_word.cpu_s`, one run at tt | 111.0 |
 | `ph_word.devices`, extracted | 234 |
 | `ph_word.simulated_ns` | 69.2 |
 | `cam_search.devices` | 1872 |
-| `cam_search.predicted_core_min`, one run | 3.55 |
+| `cam_search.predicted_core_min`, one run | 4.28 |
 
-The 30 samples at tt took 90.0 s of CPU each, 45.0 core-minutes in all. CI prints the same figures from its own signoff run.
+The 30 samples at tt in the same run took 105.3 s of CPU each, 52.6 core-minutes in all, as their logs under `build/signoff/cisla/spec/ph_word` give.
 
 ## Views
 

@@ -74,7 +74,7 @@ An operating point with nodesets settled both the DICE latches and the sense lat
 
 ### Figures
 
-From the committed Liberty.
+From the committed Liberty, which `make update-views` wrote and signoff's `rebuilt` check holds within 1% of the one that the `characterise` stage of `.ci/run` rebuilt at af37a6e.
 
 | Figure | tt | ss |
 |---|---|---|
@@ -95,9 +95,7 @@ At ss MATCH reaches its 50% point 1.44 ns after CLK at the quickest slew and loa
 
 ### Cost
 
-From `make update-views JOBS=8` on this tree, on a machine shared with other jobs. The `characterise` stage of `make check` prints the same figures for each run.
-
-The characteriser printed `characterisation: cam_word took 13.76 core-min in 52 ngspice runs at tt and ss`, out of 13.82 core-min for the whole library, 417.8 s of CPU at tt and 407.9 s at ss (`char/costs.csv`). The searches are sixteen at each corner of nine or ten halvings each, and every halving is a fresh evaluation of the whole word.
+In the `characterise` stage of `.ci/run` at af37a6e, on 8 cores that other runs shared, the characteriser printed `characterisation: cam_word took 16.49 core-min in 52 ngspice runs at tt and ss`, out of 16.57 core-min for the whole library, 507.2 s of CPU at tt and 482.4 s at ss. The committed `char/costs.csv`, which an earlier `make update-views` wrote and from which the stage predicted 13.82 core-min, holds 417.8 and 407.9 s for the same runs. The searches are sixteen at each corner of nine or ten halvings each, and every halving is a fresh evaluation of the whole word.
 
 ### What signoff simulates
 
@@ -105,7 +103,7 @@ signoff's `logic`, `liberty` and `arcs` pass for `cam_word` at tt and ss on the 
 
 ## Cross-check
 
-`tests/char/test_crosscheck.py` runs a deck written apart from the characteriser (`tests/cases/char/inv_x1_point.sp`, a pulse source and `when` measures) on the extracted `inv_x1` at tt and holds the committed typical Liberty against it. The figures below are from that test in `make check` on this tree.
+`tests/char/test_crosscheck.py` runs a deck written apart from the characteriser (`tests/cases/char/inv_x1_point.sp`, a pulse source and `when` measures) on the extracted `inv_x1` at tt and holds the committed typical Liberty against it. The figures below are what `python3 -m unittest -v tests/char/test_crosscheck.py` printed at eafb333.
 
 | Figure | Liberty | Second deck or hand calculation |
 |---|---|---|
@@ -116,12 +114,12 @@ signoff's `logic`, `liberty` and `arcs` pass for `cam_word` at tt and ss on the 
 
 The delays must agree within 2%, while rise and fall differ by 10%, so a swapped edge fails. The energies must agree within 3 and 5%, and a doubled internal energy would be 70% off. The internal energy moves by 0.6 fJ between 1 and 75 fF, against 107 fJ of load energy, so the load's share is taken out once.
 
-`tests/char/test_word_crosscheck.py` does the same for `cam_word` with `tests/cases/char/cam_word_point.sp`, four copies of the word that store 0x55 by initial conditions and search with every bit agreeing but bit 7. One evaluates with a CLK slew of 0.2 ns into 12 fF. One holds SL7 high as the undisturbed evaluation at a CLK slew of 0.01 ns, and two move SL7 with a slew of 1 ns, 10 ps before and 20 ps after the setup that the Liberty states. The figures are from that test on this tree.
+`tests/char/test_word_crosscheck.py` does the same for `cam_word` with `tests/cases/char/cam_word_point.sp`, four copies of the word that store 0x55 by initial conditions and search with every bit agreeing but bit 7. One evaluates with a CLK slew of 0.2 ns into 12 fF. One holds SL7 high as the undisturbed evaluation at a CLK slew of 0.01 ns, and two move SL7 with a slew of 1 ns, 10 ps before and 20 ps after the setup that the Liberty states. The figures are what `python3 -m unittest -v tests/char/test_word_crosscheck.py` printed at eafb333.
 
 | Figure | Liberty | Second deck |
 |---|---|---|
 | MISS `cell_rise` at 0.2 ns, 12 fF | 750.0 ps | 749.6 ps |
 | MISS `cell_fall` at 0.2 ns, 12 fF | 378.0 ps | 375.3 ps |
-| SL7 setup of a rise, CLK slew 0.01 ns, SL slew 1 ns | 328.2 ps | MISS 624.1 ps after CLK with SL7 10 ps earlier, inside a tenth over the undisturbed 573.5 ps, and 635.6 ps with SL7 20 ps later |
+| SL7 setup of a rise, CLK slew 0.01 ns, SL slew 1 ns | 328.2 ps | MISS 624.1 ps after CLK with SL7 10 ps earlier, inside a tenth over the undisturbed 573.5 ps, and 635.5 ps with SL7 20 ps later |
 
 The delays must agree within 2%, while rise and fall differ by half. The setup must hold 10 ps above its figure and fail 20 ps below it, and both a doubled setup and the setup of SL7's fall (-575.0 ps) lie far outside that band.

@@ -71,7 +71,7 @@ How the sizes were chosen:
 - T6 and T7 are long for a small offset. T2 and T3 are two fingers each, which lowers their offset and restores the high output quickly after the decision.
 - The output inverters are one full finger in each zone, enough to bring MATCH and MISS to their rails through the 5 fF load within the high phase at ss.
 - The long devices of the delay chain are 0.90 um, which makes ENL trail ENT by about 0.6 ns at tt and 1.0 ns at ss on the word. The lines need that long to part far enough before the pairs decide.
-- The devices after each slow node of the delay chain are full fingers, and so are the clamps. A write edge on WL kicks MLR below VSS through the 32 fF between their lines, and the clamp must bring it back within the low phase (finding W1 of the review table).
+- The devices after each slow node of the delay chain are full fingers, and so are the clamps. A write edge on WL kicks MLR below VSS through the 31.96 fF between their lines (the word of the `extract` stage of `.ci/run` at af37a6e), and the clamp must bring it back within the low phase (finding W1 of the review table).
 - The high phase is 2.0 ns, since at ss the outputs of the extracted word arrive up to 1.61 ns after CLK. The low phase is 1.0 ns, for nodes A and B (finding G3).
 
 ## Word bench
@@ -96,7 +96,7 @@ The clock has a 0.05 ns slew (20% to 80%), a high phase of 2.0 ns and a low phas
 
 ## Results at tt and ss
 
-From `python3 benches/ph_word_schematic.py --samples 30 --sample-corners tt ss --jobs 8`, nominal devices.
+From `python3 benches/ph_word_schematic.py --samples 30 --sample-corners tt ss --jobs 6` at eafb333, nominal devices.
 
 | Figure | tt | ss |
 |---|---|---|
@@ -110,7 +110,7 @@ From `python3 benches/ph_word_schematic.py --samples 30 --sample-corners tt ss -
 | `miss_bit7.clk_to_output_ps`, CLK to MISS | 668.36 | 1094.10 |
 | `ml_max_mv`, highest ML | 299.82 | 264.72 |
 | `mlr_max_mv`, highest MLR | 283.23 | 251.27 |
-| `cpu_s`, one run | 42.0 | 38.7 |
+| `cpu_s`, one run | 49.7 | 43.7 |
 
 The far-end one-bit mismatch has parted its outputs by VDD/2 before ENL at both corners. The full match is the slower case at both corners, and parts after ENL.
 
@@ -148,7 +148,7 @@ The latch pairs are not the only offset that counts, since the decision starts b
 | third | T9 | 20 | 0 | 0 | 87.16 | 5.40 |
 | third | T9 | 30 | 3 | 3 | -68.79 | -113.71 |
 
-Each row is `python3 benches/ph_word_schematic.py --offset XT5=20` or the like. A wrong count of 3 is the three full matches of the case list read as MISS. The second sizing's wrong evaluations without offset are one-bit misses on these lines, which a stronger T5 or T9 helps.
+Each row is `python3 benches/ph_word_schematic.py --offset XT5=20 --jobs 6` or the like at eafb333, and for the second sizing the same with `--schematic` naming a copy of its schematic and `--high 1.4 --low 0.6`. A wrong count of 3 is the three full matches of the case list read as MISS. The second sizing's wrong evaluations without offset are one-bit misses on these lines, which a stronger T5 or T9 helps.
 
 In the second sizing an offset between 10 and 20 mV on T5 or T9 alone turns the full match, one to two sigmas of the pair's 10.8 mV. In the third it takes between 30 and 40 mV on T5 and between 20 and 30 mV on T9, three to six sigmas of the pair's 6.2 mV. A sample draws all of them at once, and the latch pairs besides, so the margin is set on the samples below.
 
@@ -173,20 +173,20 @@ The mismatch runs use the kit's sections `mos_tt_mismatch` and `mos_ss_mismatch`
 | `mismatch.samples` | 30 | 30 |
 | `mismatch.wrong` | 0 | 0 |
 | `mismatch.steer_mv_min`, both cases | 129.24 | 35.88 |
-| `mismatch.cpu_s_per_sample` | 43.1 | 42.9 |
+| `mismatch.cpu_s_per_sample` | 47.1 | 42.8 |
 
 The smallest steering at each corner is that of the full match of seed 17. At ss it lies under four latch sigmas, and the decision was still right.
 
 ## CLK slew study
 
-Each slew widens both phases by its longer ramp, so CLK spends the same time at each rail as at 0.05 ns. The 0.05 ns point is the run of the results and mismatch tables above, with thirty samples a corner. At 0.5 and 2.5 ns we ran ten samples a corner.
+Each slew widens both phases by its longer ramp, so CLK spends the same time at each rail as at 0.05 ns. The 0.05 ns point is the run of the results and mismatch tables above, with thirty samples a corner. At 0.5 and 2.5 ns we ran ten samples a corner, each command at eafb333.
 
 | CLK slew (ns) | Command | Corner | `wrong`, nominal | `mismatch.wrong` | `mismatch.steer_mv_min` | `full_match.steer_mv`, nominal | `ent_to_enl_ps`, nominal | `cpu_s`, nominal |
 |---|---|---|---|---|---|---|---|---|
-| 0.5 | `python3 benches/ph_word_schematic.py --slew 0.5 --samples 10 --sample-corners tt ss --jobs 8` | tt | 0 | 0 of 10 | 224.38 | 447.49 | 576.09 | 58.7 |
-| 0.5 | same | ss | 0 | 0 of 10 | 89.82 | 274.09 | 960.34 | 51.6 |
-| 2.5 | `python3 benches/ph_word_schematic.py --slew 2.5 --samples 10 --sample-corners tt ss --jobs 8` | tt | 0 | 0 of 10 | 229.64 | 444.11 | 575.09 | 71.9 |
-| 2.5 | same | ss | 0 | 0 of 10 | 94.08 | 271.33 | 957.37 | 67.9 |
+| 0.5 | `python3 benches/ph_word_schematic.py --slew 0.5 --samples 10 --sample-corners tt ss --jobs 6` | tt | 0 | 0 of 10 | 224.38 | 447.49 | 576.09 | 55.2 |
+| 0.5 | same | ss | 0 | 0 of 10 | 89.82 | 274.09 | 960.34 | 50.1 |
+| 2.5 | `python3 benches/ph_word_schematic.py --slew 2.5 --samples 10 --sample-corners tt ss --jobs 6` | tt | 0 | 0 of 10 | 229.64 | 444.11 | 575.09 | 77.0 |
+| 2.5 | same | ss | 0 | 0 of 10 | 94.08 | 271.33 | 957.37 | 73.6 |
 
 The steering of the full match and the delay from ENT to ENL hardly move with the slew, since the gate's phases come from its own generator and not from the shape of CLK. The word decides right at 2.5 ns, but the gate states 1.3 ns, where the word's Liberty index stops. Past it, the rise transition of MATCH at ss departs from the characteriser's table model by more than its 2% (characterisation notes).
 
@@ -212,7 +212,7 @@ The signoff figure `dcsl_sense_ph.area_um2` is 221.37 um2, since signoff measure
 - The source names every local link as a Metal1 wire of its own: the inverters, the links between stages, node A, node B, the foot's F links, the vertical OUT and OUTB wires of T6 to T1 and T7 to T4, and the CLKBUF bar across the centre to both precharge pads. The router wires only OUT, OUTB, ENT, ENL, CLKB, CLKBUF, STACK, F, DELAY3 and the risers of ML and MLR, in about 2 s.
 - ML and MLR reach the row's Metal3 lines as in `cam_bit`, ML at y = 1.26 and MLR at y = 0.84, each piece with a Metal2 riser. The lines join the pieces, so the clamps and the reference strip sit next to the generator that drives them.
 
-The core is placed mirror-symmetric, but the router's wiring is not, and the word is sensitive to it (finding G2 of the review table). We routed the committed placement under 13 net orders and ran each extracted word once at tt. Nine read the full match as MISS, and the order in the source gave the best steering of the four that passed. After `signoff extract` of that order the wiring capacitance is as follows, summed from the `Cw` capacitors of `build/extracted/dcsl_sense_ph.spice`.
+The core is placed mirror-symmetric, but the router's wiring is not, and the word is sensitive to it (finding G2 of the review table). We routed the committed placement under 13 net orders and ran each extracted word once at tt. Nine read the full match as MISS, and the order in the source gave the best steering of the four that passed. The wiring capacitance of that order is as follows, summed from the `Cw` capacitors of `build/extracted/dcsl_sense_ph.spice`, which the `extract` stage of `.ci/run` wrote at af37a6e.
 
 | Net | OUT side (fF) | OUTB side (fF) |
 |---|---|---|
@@ -221,13 +221,13 @@ The core is placed mirror-symmetric, but the router's wiring is not, and the wor
 | ML, MLR | 2.17 | 1.95 |
 | OUT to B, OUTB to A | 0.31 | 0.32 |
 
-OUT and OUTB lie 2.940 um apart between their NMOS diffusions and between their PMOS diffusions, and 3.567 um apart across the wells. `cisla spacing` prints these figures in the `output spacing` stage of `make check`, and `tests/spacing_readback.py` measures the same pairs on the GDS with KLayout.
+OUT and OUTB lie 2.940 um apart between their NMOS diffusions and between their PMOS diffusions, and 3.567 um apart across the wells. `cisla spacing` printed these figures in the `output spacing` stage of `.ci/run` at af37a6e, and `tests/spacing_readback.py` measures the same pairs on the GDS with KLayout.
 
 signoff's `drc`, `lvs`, `pex`, `lef` and `original` pass for the gate in `make check`. Its logic is left to the `ph_word` bench on `cam_word`, and `cells/dcsl_sense_ph/dcsl_sense_ph.v` is its model for the word's Verilog.
 
 ## Extracted gate in the word
 
-The `word` stage of `make check` runs `benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice`, the word of eight `cam_bit` schematics with the extracted gate in place of its schematic. It runs without mismatch samples and path study, as the word bench section explains. From `python3 benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice --jobs 2` on this tree.
+The `word` stage of `make check` runs `benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice`, the word of eight `cam_bit` schematics with the extracted gate in place of its schematic. It runs without mismatch samples and path study, as the word bench section explains. The figures are those that the `word` stage of `.ci/run` printed at af37a6e.
 
 | Figure | tt | ss |
 |---|---|---|
@@ -242,13 +242,13 @@ The `word` stage of `make check` runs `benches/ph_word_schematic.py --gate-netli
 
 The wiring slows the generator, so ENL trails ENT by 51 ps more at tt and 104 ps more at ss than in the schematic. The full match steers more than with the schematic gate. OUT of the drawn gate is the heavier output (see Layout), which the net-order trial of finding G2 showed to favour the full match.
 
-We ran the extracted gate at the slower CLK slews once, without mismatch samples.
+We ran the extracted gate at the slower CLK slews once, without mismatch samples, each command at eafb333 on the gate that the `extract` stage of `.ci/run` wrote there.
 
 | CLK slew (ns) | Command | Corner | `wrong` | `full_match.steer_mv` | `miss_bit7.steer_mv` | `ent_to_enl_ps` |
 |---|---|---|---|---|---|---|
-| 0.5 | `python3 benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice --slew 0.5 --jobs 2` | tt | 0 | 511.36 | 888.73 | 627.20 |
+| 0.5 | `python3 benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice --slew 0.5 --jobs 6` | tt | 0 | 511.36 | 888.73 | 627.20 |
 | 0.5 | same | ss | 0 | 340.89 | 824.88 | 1064.28 |
-| 2.5 | `python3 benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice --slew 2.5 --jobs 2` | tt | 0 | 499.32 | 905.88 | 626.41 |
+| 2.5 | `python3 benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice --slew 2.5 --jobs 6` | tt | 0 | 499.32 | 905.88 | 626.41 |
 | 2.5 | same | ss | 0 | 328.78 | 836.90 | 1060.55 |
 
 The ENT to ENL delay moves by under 6 ps over the three slews, and the steering by under 40 mV.

@@ -30,7 +30,7 @@ The corners are those of the sign-off limits, tt at 1.2 V and 25 C, and ss at 1.
 
 Our inverter is about 14% slower and draws about 11% more energy a cycle, on 1.78 times the area. Both cells pull their output low through the same 0.74 um NMOS, yet our fall is as much slower as our rise. That points at the larger wiring capacitance of our taller cell more than at its 1.06 um PMOS against the kit's 1.12 um. The area follows from our 12-track template, 5.04 um high against the kit's 3.78 um, and from our four sites, 1.92 um wide against the kit's 1.44 um.
 
-The figures are those that `python3 benches/fo4.py` prints in the `compare` stage of `make check`.
+The figures are those that `python3 benches/fo4.py` printed in the `compare` stage of `.ci/run` at af37a6e.
 
 ## CI on two cores
 

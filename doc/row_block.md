@@ -69,5 +69,5 @@ corner.
 
 ## Run
 
-The figures come from `flow/run_block.sh` with OR_SEED 17, on OpenROAD 26Q2 and OpenSTA 3.1.0. Its 6_final.odb has
+The figures come from `flow/run_block.sh` with OR_SEED 17, on OpenROAD 26Q2 and OpenSTA 3.1.0, in the `block` stage of `.ci/run` at af37a6e. Its 6_final.odb has
 the SHA-256 `746d854945380ce64a0fe4570cf443e61184722f1ba027d0efb91e0ae6519559`, and two runs gave the same database.

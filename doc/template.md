@@ -64,7 +64,7 @@ We keep the plan's vertical stack and change two numbers.
 | `tap` | 1 | 2.42 | none; contact columns from each rail across its tap zone |
 | `fill_x1`, `fill_x2`, `fill_x4` | 1, 2, 4 | 2.42, 4.84, 9.68 | none |
 
-The areas are the `*.area_um2` figures of `make check` (its `signoff run signoff/cisla.toml`).
+The areas are the `*.area_um2` figures that `signoff run signoff/cisla.toml` gave in the `signoff` stage of `.ci/run` at af37a6e.
 
 Each drive is drawn with the fewest fingers that its width needs. `inv_x1` takes one 1.06 um PMOS, the widest finger of the zone, and a 0.74 um NMOS in 4 sites. It covers 9.68 um2 (its `inv_x1.area_um2` in `signoff run signoff/cisla.toml`) against 5.44 um2 for the kit's `sg13g2_inv_1` (its Liberty area), 1.78 times, with 5% less PMOS width than the kit's 1.12 um. Folding 1.12 um into two fingers of 0.56 would need 1.32 um of device Activ in x (two end diffusions of 0.34, two gates of 0.13 and a shared drain of 0.38) where 4 sites leave 1.20, so it costs a fifth site (12.10 um2) for 6% more pull-up. The unit test `FoldedPmosOf112NeedsFiveSites` keeps that folded source, and CISLA refuses it at 4 sites (Act_b).
 
