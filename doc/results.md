@@ -34,16 +34,19 @@ The figures are those that `python3 benches/fo4.py` printed in the `compare` sta
 
 ## CI on two cores
 
-We ran `.ci/run` once on a clean clone of commit 38f8f2c, held to two cores by `taskset -c 0,1`, with an empty HOME. It passed (128 passed, 0 failed) in 125 s, far inside the 60 minutes that CI has on a machine of 2 cores. The tools and packages were already installed, so the install stage took no time. This is a figure, not a gate.
+We ran `.ci/run` on a clean clone of commit 1d41f87, held to two cores by `taskset -c 0,1`, with an empty HOME, under bash's `time`. Other jobs ran on the other six cores of the machine. It passed (177 passed, 0 failed) in 2972 s, 49.5 minutes, inside the 60 minutes that CI has on a machine of 2 cores. Its processes took 5724 s of CPU, 95.4 core-minutes, 96% of the two cores over the run. A first run of the same commit the same way took 2849 s, and its CPU time was not taken. These are figures, not a gate.
 
 | Stage | Wall time (s) |
 |---|---|
-| build | 33.2 |
-| extract | 3.9 |
-| characterise | 3.2 |
-| compare | 12.5 |
-| unit | 27.8 |
-| signoff | 42.5 |
-| whole run | 125 |
+| build | 39.8 |
+| tables, layouts, extract | 10.0 |
+| characterise | 431.5 |
+| compare | 11.6 |
+| block | 40.8 |
+| spacing, bench, output spacing | 10.4 |
+| word | 52.8 |
+| unit | 90.1 |
+| signoff | 2283.8 |
+| whole run | 2972 |
 
-The characteriser made 4 ngspice runs, `inv_x1` and `tie` at tt and ss, for 0.09 core-minutes of the 40 that the budget gives characterisation. It predicted 0.09 core-minutes beforehand from `char/costs.csv`.
+The characteriser made 56 ngspice runs, 14.29 core-minutes of the 40 that the budget gives characterisation, against 13.82 that it predicted beforehand from `char/costs.csv`. The signoff stage took 38 minutes of the run's 49.5. Its 32 runs of `ph_word` on the extracted word, nominal at tt and ss and in the 30 samples of `ph_margin` at tt, took 49.2 core-minutes, as their logs under `build/signoff/cisla/spec/ph_word` give, about half of the whole run's CPU.
