@@ -10,10 +10,11 @@ import characterise
 import ngspice
 from ph_word_schematic import (BITS, CASES, NOMINAL_SLEW_NS, OUTPUT_LOAD_FF, STEP_PS, STORED, TOLERANCE, WORD_OPTIONS,
                                BenchError, Clock, evaluation_lines, figures as evaluation_figures, number, source_lines,
-                               start_levels, waveforms as case_waveforms, wrong_evaluations)
+                               start_levels, waveforms as case_waveforms, write_end_ns, wrong_evaluations)
 
 CELL = "cam_word"
 GATE = "xsense"
+LIMITS = ROOT / "signoff" / "cisla.limits.toml"
 PORTS = ("CLK", "WL", *(f"{line}{bit}" for line in ("BL", "BLB", "SL", "SLB") for bit in range(BITS)),
          "MATCH", "MISS", "VDD", "VSS")
 SETTINGS = ("DIR", "NETLIST", "HEADER", "CORNER", "PROCESS", "VDD", "SEED")
@@ -65,6 +66,17 @@ class Setting:
             raise BenchError(f"{self.header} is not a text header") from None
         if not re.search(rf"^\.lib\s+\S*{re.escape(library)}\s+{section}\s*$", text, re.I | re.M):
             raise BenchError(f"{self.header} does not load section {section} of {library}")
+
+    def limits_corner(self):
+        """The corner of the locked limits that the run belongs to, which names its Liberty file."""
+        try:
+            corners = ngspice.read_corners(LIMITS)
+        except ngspice.SimulationError as error:
+            raise BenchError(str(error)) from None
+        for corner in corners:
+            if corner["name"] == self.corner:
+                return corner
+        raise BenchError(f"{LIMITS} has no corner {self.corner}")
 
     def include_lines(self):
         return [f".include {self.header.resolve()}", f".option {WORD_OPTIONS}", f".include {self.netlist.resolve()}"]
@@ -143,7 +155,7 @@ def waveforms(clock):
     """The case list, and after each evaluation every search line toggled and one stored bit
     written to its complement and back."""
     events = case_waveforms(clock)
-    for index, (_, key) in enumerate(CASES):
+    for index, case in enumerate(CASES):
         end = clock.sample(index)
         bit = flipped_bit(index)
         data = (STORED >> bit) & 1
@@ -151,10 +163,20 @@ def waveforms(clock):
                          ((FLIP_WRITE_NS[0], 1), (FLIP_WRITE_NS[1], 0), (RESTORE_WRITE_NS[0], 1), (RESTORE_WRITE_NS[1], 0))]
         events[f"bl{bit}"] += [(end + FLIP_DATA_NS, 1 - data), (end + RESTORE_DATA_NS, data)]
         for line in range(BITS):
-            level = (key >> line) & 1
-            events[f"sl{line}"].append((end, 1 - level))
-            events[f"slb{line}"].append((end, level))
+            sl, slb = toggled(case, line)
+            events[f"sl{line}"].append((end, sl))
+            events[f"slb{line}"].append((end, slb))
     return {name: sorted(levels) for name, levels in events.items()}
+
+
+def toggled(case, bit):
+    """SL and SLB of one bit in the lockout window. A masked bit turns into a mismatch, since both lines high
+    is no legal key."""
+    sl, slb = case.lines(bit)
+    if (sl, slb) == (0, 0):
+        data = (STORED >> bit) & 1
+        return 1 - data, data
+    return 1 - sl, 1 - slb
 
 
 def lockout_lines(clock, word):
@@ -195,8 +217,8 @@ def lockout_excursions(values, vdd):
     """(excursion in V, evaluation index, output) for MATCH and MISS in every lockout window,
     each from the rail that its evaluation should have left it on."""
     found = []
-    for index, (_, key) in enumerate(CASES):
-        match = key == STORED
+    for index, case in enumerate(CASES):
+        match = case.match
         for output, level in (("MATCH", match), ("MISS", not match)):
             rail = level * vdd
             top, bottom = (values[f"case{index}_{output.lower()}_{kind}"] for kind in ("top", "bottom"))
@@ -228,14 +250,15 @@ def figures(values, vdd):
     evaluation = evaluation_figures(values, vdd)
     excursion, _, _ = max(lockout_excursions(values, vdd))
     printed = {"wrong": str(evaluation.pop("wrong")), "lockout_mv": f"{excursion * 1e3:.10g}"}
-    printed.update({name.replace(".", "_"): number(value) for name, value in evaluation.items()})
+    printed.update({name.replace(".", "_"): str(value) if isinstance(value, int) else number(value)
+                    for name, value in evaluation.items()})
     return printed
 
 
 def measure(setting):
     """The printed figures and the notes of one run."""
     word = Word(setting.netlist)
-    clock = Clock(NOMINAL_SLEW_NS, hold_ns=LOCKOUT_NS)
+    clock = Clock(NOMINAL_SLEW_NS, hold_ns=LOCKOUT_NS, write_end_ns=write_end_ns(setting.limits_corner()))
     text, names = deck(setting, word, clock)
     output, seconds = ngspice.run(setting.folder, "ph_word", text)
     values = ngspice.parse(output, names)
@@ -243,7 +266,8 @@ def measure(setting):
     excursion, index, output_name = max(lockout_excursions(values, setting.vdd))
     notes = wrong_evaluations(values, setting.vdd)
     notes += [f"largest lockout excursion {excursion * 1e3:.1f} mV on {output_name} after evaluation "
-              f"{index + 1} ({CASES[index][0]})", f"ngspice took {seconds:.1f} s of CPU"]
+              f"{index + 1} ({CASES[index].label})", f"write end {clock.write_end * 1e3:.1f} ps",
+              f"ngspice took {seconds:.1f} s of CPU"]
     return printed, notes
 
 

@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import math
 import os
 import re
@@ -10,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "char"))
 
 import characterise
+import liberty
 import ngspice
 
 CELL = "dcsl_sense_ph"
@@ -21,8 +23,11 @@ PROBES = ("OUT", "OUTB", "ENT", "ENL")
 WORD_NETS = {"CLK": "clk", "ML": "ml", "MLR": "mlr", "MATCH": "match", "MISS": "miss", "VDD": "vdd", "VSS": "0"}
 LATCH_PAIRS = {"nmos": ("XT6", "XT7"), "pmos": ("XT2", "XT3")}
 MISMATCH_FILE = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
+WORD_CELL = "cam_word"
+LIBRARY = "cisla"
 
 BITS = 8
+EVERY_BIT = (1 << BITS) - 1
 STORED = 0b01010101
 FAR_BIT = BITS - 1
 TOLERANCE = 0.1          # share of the supply MATCH or MISS may lie from its expected rail
@@ -51,6 +56,7 @@ WL_RISE_NS = 0.2
 WL_FALL_NS = 1.0
 FIRST_KEY_NS = 1.2
 FIRST_RISE_NS = 2.0
+WRITE_LEAD_NS = 0.1      # from the end of CLK's fall to the rise of WL before a search that follows a write
 
 # Solver options
 # The direct operating point of the word met a singular matrix at an inner node of a kit device in some
@@ -69,24 +75,54 @@ class BenchError(Exception):
 
 
 # CASES
+@dataclasses.dataclass(frozen=True)
+class Case:
+    """One evaluation: the key, the bits masked by holding both search lines low, and whether a write of the
+    stored word ends just before it, at the least WL to CLK time that the word's Liberty states."""
+    label: str
+    key: int
+    masked: int = 0
+    after_write: bool = False
+
+    @property
+    def match(self):
+        return (self.key ^ STORED) & ~self.masked & EVERY_BIT == 0
+
+    def lines(self, bit):
+        """SL and SLB of one bit."""
+        if (self.masked >> bit) & 1:
+            return 0, 0
+        level = (self.key >> bit) & 1
+        return level, 1 - level
+
+
 def case_list():
-    """(label, key) in the order they are searched. The stored word never changes."""
-    every_bit = (1 << BITS) - 1
-    far_miss = (f"miss_bit{FAR_BIT}", STORED ^ (1 << FAR_BIT))
-    cases = [("full_match", STORED)]
-    cases += [(f"miss_bit{bit}", STORED ^ (1 << bit)) for bit in range(BITS)]
-    cases += [("full_miss", STORED ^ every_bit),
-              ("miss_even_bits", STORED ^ 0b01010101),
-              ("miss_odd_bits", STORED ^ 0b10101010),
-              ("full_miss", STORED ^ every_bit),
-              ("full_match", STORED),
-              far_miss,
-              ("full_match", STORED)]
+    """The evaluations in the order they are searched. The stored word never changes, and each write
+    writes it again."""
+    far_miss = STORED ^ (1 << FAR_BIT)
+    cases = [Case("full_match", STORED)]
+    cases += [Case(f"miss_bit{bit}", STORED ^ (1 << bit)) for bit in range(BITS)]
+    cases += [Case("full_miss", STORED ^ EVERY_BIT),
+              Case("miss_even_bits", STORED ^ 0b01010101),
+              Case("miss_odd_bits", STORED ^ 0b10101010),
+              Case("full_miss", STORED ^ EVERY_BIT),
+              Case("full_match", STORED),
+              Case(f"miss_bit{FAR_BIT}", far_miss),
+              Case("full_match", STORED),
+              Case("masked_far_half", STORED, masked=0b11110000),
+              Case("masked_all", STORED, masked=EVERY_BIT),
+              Case(f"write_then_miss_bit{FAR_BIT}", far_miss, after_write=True),
+              Case("write_then_full_match", STORED, after_write=True)]
     return cases
 
 
 CASES = case_list()
-STEER_CASES = (0, 1 + FAR_BIT)
+# resolve_ps and clk_to_output_ps are printed for the first full match and the far-end miss after a miss
+NAMED_CASES = (0, 1 + FAR_BIT)
+
+
+def case_name(index):
+    return f"e{index + 1:02d}_{CASES[index].label}"
 
 
 # INPUTS
@@ -184,10 +220,52 @@ def offset_gate(schematic, offsets):
     return "\n".join(lines) + "\n"
 
 
+# WRITE TO SEARCH TIME
+def interpolate(index, value):
+    """The two neighbouring points of an index and the share of the way from the first to the second."""
+    if not index[0] <= value <= index[-1]:
+        raise BenchError(f"{value:g} ns lies outside the index {index[0]:g} to {index[-1]:g} ns")
+    upper = next(k for k in range(1, len(index)) if value <= index[k])
+    return upper - 1, upper, (value - index[upper - 1]) / (index[upper] - index[upper - 1])
+
+
+def write_end_ns(corner, folder=ROOT / "lib"):
+    """The least time from WL falling to CLK rising that the word's Liberty at the corner states, at the bench's
+    CLK slew and WL slew, interpolated in its table."""
+    path = Path(folder) / f"{LIBRARY}_{characterise.corner_label(corner)}.lib"
+    try:
+        library = liberty.read(path.read_text())
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    except liberty.LibertyError as error:
+        raise BenchError(f"{path}: {error}") from None
+    cells = [cell for cell in liberty.groups(library, "cell") if cell["arguments"] == [WORD_CELL]]
+    pins = [pin for cell in cells for pin in liberty.groups(cell, "pin") if pin["arguments"] == ["WL"]]
+    tables = [table for pin in pins for timing in liberty.groups(pin, "timing")
+              if timing["attributes"].get("related_pin") == ["CLK"] and timing["attributes"].get("timing_type") == ["setup_rising"]
+              for table in liberty.groups(timing, "fall_constraint")]
+    if len(tables) != 1:
+        raise BenchError(f"{path}: {WORD_CELL} gives {len(tables)} tables of WL falling before CLK rises, not one")
+    try:
+        clocks, lines = ([float(word) for word in tables[0]["attributes"][key][0].split(",")] for key in ("index_1", "index_2"))
+        values = liberty.values(tables[0])
+    except (KeyError, ValueError, liberty.LibertyError) as error:
+        raise BenchError(f"{path}: the WL to CLK table cannot be read ({error})") from None
+    if len(values) != len(clocks) or any(len(row) != len(lines) for row in values):
+        raise BenchError(f"{path}: the WL to CLK table does not fit its indices")
+    i0, i1, s = interpolate(clocks, NOMINAL_SLEW_NS)
+    j0, j1, r = interpolate(lines, RAMP_NS * SLEW_SHARE)
+    near = values[i0][j0] + r * (values[i0][j1] - values[i0][j0])
+    far = values[i1][j0] + r * (values[i1][j1] - values[i1][j0])
+    return near + s * (far - near)
+
+
 # STIMULUS
 class Clock:
-    """With hold_ns, CLK stays high for that long after the end of each evaluation."""
-    def __init__(self, slew_ns, high_ns=HIGH_NS, low_ns=LOW_NS, hold_ns=0.0):
+    """With hold_ns, CLK stays high for that long after the end of each evaluation. write_end_ns is the time from
+    WL falling to CLK rising, both at 50%, of a write that ends just before an evaluation."""
+    def __init__(self, slew_ns, high_ns=HIGH_NS, low_ns=LOW_NS, hold_ns=0.0, write_end_ns=None):
+        self.write_end = write_end_ns
         self.ramp = slew_ns / SLEW_SHARE
         widen = self.ramp - NOMINAL_SLEW_NS / SLEW_SHARE
         self.high = high_ns + widen
@@ -233,17 +311,36 @@ def search_events(clock, bit):
     """SL and SLB of one bit: both low through the write, then each key from the end of the
     previous falling CLK edge."""
     sl, slb = [(0.0, 0)], [(0.0, 0)]
-    for index, (_, key) in enumerate(CASES):
+    for index, case in enumerate(CASES):
         start = FIRST_KEY_NS if index == 0 else clock.fall(index - 1) + clock.ramp / 2
-        level = (key >> bit) & 1
-        sl.append((start, level))
-        slb.append((start, 1 - level))
+        levels = case.lines(bit)
+        sl.append((start, levels[0]))
+        slb.append((start, levels[1]))
     return sl, slb
 
 
+def write_events(clock):
+    """WL of the first write, then a pulse in the low phase before each evaluation that follows a write,
+    falling write_end before CLK rises. Each edge is a ramp of RAMP_NS that starts at its event."""
+    events = [(0.0, 0), (WL_RISE_NS, 1), (WL_FALL_NS, 0)]
+    for index, case in enumerate(CASES):
+        if not case.after_write:
+            continue
+        if clock.write_end is None or index == 0:
+            raise BenchError(f"evaluation {index + 1} follows a write, which needs the WL to CLK time and an evaluation before it")
+        rise = clock.fall(index - 1) + clock.ramp / 2 + WRITE_LEAD_NS
+        fall = clock.rises[index] - clock.write_end - RAMP_NS / 2
+        if fall - rise < RAMP_NS:
+            raise BenchError(f"a write that ends {clock.write_end * 1e3:.0f} ps before CLK rises leaves no WL pulse "
+                             f"in a low phase of {clock.low:.3f} ns")
+        events += [(rise, 1), (fall, 0)]
+    return events
+
+
 def waveforms(clock):
-    """WL, BL, SL and SLB as (time in ns, level) pairs: the write of the stored word, then the case list."""
-    events = {"wl": [(0.0, 0), (WL_RISE_NS, 1), (WL_FALL_NS, 0)]}
+    """WL, BL, SL and SLB as (time in ns, level) pairs: the write of the stored word, then the case list,
+    in which each write writes the stored word again."""
+    events = {"wl": write_events(clock)}
     for bit in range(BITS):
         events[f"bl{bit}"] = [(0.0, (STORED >> bit) & 1)]
         events[f"sl{bit}"], events[f"slb{bit}"] = search_events(clock, bit)
@@ -350,14 +447,16 @@ def evaluation_lines(clock, vdd, probe):
     # to the outputs lying half the supply apart either way, so that a wrong decision still gives a
     # time and leaves its count to wrong. It is negative where the paths alone split the outputs
     # before ENL. The delay runs to the first output that rises, for the same reason.
-    for index in STEER_CASES:
+    for index in range(len(CASES)):
         start = clock.rises[index] - clock.ramp / 2
-        lines += [f".meas tran case{index}_steer find v(steer) when v({probe('enl')})={middle:.6g} rise=1 td={start:.6g}n",
-                  f".meas tran case{index}_resolve trig v({probe('enl')}) val={middle:.6g} rise=1 td={start:.6g}n "
-                  f"targ v(apart) val={middle:.6g} rise=1 td={start:.6g}n",
-                  f".meas tran case{index}_delay trig v(clk) val={middle:.6g} rise=1 td={start:.6g}n "
-                  f"targ v(decided) val={middle:.6g} rise=1 td={start:.6g}n"]
-        names += [f"case{index}_{kind}" for kind in ("steer", "resolve", "delay")]
+        lines.append(f".meas tran case{index}_steer find v(steer) when v({probe('enl')})={middle:.6g} rise=1 td={start:.6g}n")
+        names.append(f"case{index}_steer")
+        if index in NAMED_CASES:
+            lines += [f".meas tran case{index}_resolve trig v({probe('enl')}) val={middle:.6g} rise=1 td={start:.6g}n "
+                      f"targ v(apart) val={middle:.6g} rise=1 td={start:.6g}n",
+                      f".meas tran case{index}_delay trig v(clk) val={middle:.6g} rise=1 td={start:.6g}n "
+                      f"targ v(decided) val={middle:.6g} rise=1 td={start:.6g}n"]
+            names += [f"case{index}_{kind}" for kind in ("resolve", "delay")]
     return lines, names
 
 
@@ -395,8 +494,8 @@ def wrong_evaluations(values, vdd):
     """One line for each evaluation whose MATCH or MISS lies more than TOLERANCE from its expected rail."""
     margin = TOLERANCE * vdd
     wrong = []
-    for index, (label, key) in enumerate(CASES):
-        match = key == STORED
+    for index, case in enumerate(CASES):
+        label, match = case.label, case.match
         off = []
         for output, level in (("MATCH", match), ("MISS", not match)):
             value = values[f"case{index}_{output.lower()}"]
@@ -413,10 +512,13 @@ def figures(values, vdd):
               "ent_to_enl_ps": values["ent_to_enl"] * 1e12,
               "ml_max_mv": values["ml_max"] * 1e3,
               "mlr_max_mv": values["mlr_max"] * 1e3}
-    for index in STEER_CASES:
-        label, key = CASES[index]
-        toward = 1 if key == STORED else -1
-        result[f"{label}.steer_mv"] = toward * values[f"case{index}_steer"] * 1e3
+    steering = [(1 if case.match else -1) * values[f"case{index}_steer"] * 1e3 for index, case in enumerate(CASES)]
+    for index, steer in enumerate(steering):
+        result[f"{case_name(index)}.steer_mv"] = steer
+    result["steer_mv_min"] = min(steering)
+    result["steer_mv_min_evaluation"] = 1 + steering.index(min(steering))
+    for index in NAMED_CASES:
+        label = CASES[index].label
         result[f"{label}.resolve_ps"] = values[f"case{index}_resolve"] * 1e12
         result[f"{label}.clk_to_output_ps"] = values[f"case{index}_delay"] * 1e12
     if "mismatch_path" in values:
@@ -470,7 +572,7 @@ def number(value):
 
 def report(prefix, values, vdd, seconds):
     for name, value in figures(values, vdd).items():
-        print(f"{prefix}.{name} = {value if name == 'wrong' else number(value)}")
+        print(f"{prefix}.{name} = {value if isinstance(value, int) else number(value)}")
     print(f"{prefix}.cpu_s = {seconds:.1f}", flush=True)
     for line in wrong_evaluations(values, vdd):
         print(f"ph_word_schematic: {prefix}: {line}", file=sys.stderr)
@@ -492,6 +594,8 @@ def main(arguments=None):
     parser.add_argument("--sample-corners", nargs="+", default=["tt"])
     parser.add_argument("--offset", action="append", default=[], metavar="DEVICE=MV",
                         help="raise the gate of one device of the gate schematic by MV millivolts")
+    parser.add_argument("--write-end", type=float, help="time from WL falling to CLK rising of the writes in the case "
+                        "list, in ns (default: what the word's Liberty states at each corner)")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     options = parser.parse_args(arguments)
 
@@ -504,8 +608,9 @@ def main(arguments=None):
         unknown = set(options.sample_corners) - {corner["name"] for corner in corners}
         if unknown:
             raise BenchError(f"no corner {', '.join(sorted(unknown))} in {options.limits}")
-        if min(options.slew, options.high, options.low) <= 0 or options.samples < 0 or options.jobs < 1:
-            raise BenchError("slew, phases and jobs must be positive, samples at least 0")
+        if min(options.slew, options.high, options.low) <= 0 or options.samples < 0 or options.jobs < 1 \
+                or (options.write_end is not None and options.write_end <= 0):
+            raise BenchError("slew, phases, write end and jobs must be positive, samples at least 0")
 
         # Gate other than the schematic
         # The path study rewrites the schematic's named devices, so with another gate it would measure a
@@ -525,15 +630,17 @@ def main(arguments=None):
             options.path_study = False
 
         sigma = latch_sigma_mv(options.schematic)
-        clock = Clock(options.slew, options.high, options.low)
+        clocks = {corner["name"]: Clock(options.slew, options.high, options.low,
+                                        write_end_ns=options.write_end or write_end_ns(corner)) for corner in corners}
         setting = (options.slew, options.high, options.low)
         tag = "" if setting == (NOMINAL_SLEW_NS, HIGH_NS, LOW_NS) else "_slew{:g}_high{:g}_low{:g}".format(*setting)
         tag += "".join(f"_{name.lower()}{value:+g}mv" for name, value in sorted(options.offsets.items()))
+        tag += f"_write_end{options.write_end:g}" if options.write_end else ""
 
         runs = [(corner, None) for corner in corners]
         runs += [(corner, seed) for corner in corners if corner["name"] in options.sample_corners
                  for seed in range(1, options.samples + 1)]
-        jobs = [(corner, seed, options, clock,
+        jobs = [(corner, seed, options, clocks[corner["name"]],
                  Path(options.work) / f"{corner['name']}{'' if seed is None else f'_seed{seed}'}{tag}")
                 for corner, seed in runs]
 
@@ -550,8 +657,10 @@ def main(arguments=None):
         elif not options.path_study:
             print("ph_paths not run, since the path study needs the named devices of the gate schematic")
         print(f"clk_slew_ns = {options.slew:g}")
-        print(f"clk_high_ns = {clock.high:.3f}")
-        print(f"clk_low_ns = {clock.low:.3f}")
+        print(f"clk_high_ns = {next(iter(clocks.values())).high:.3f}")
+        print(f"clk_low_ns = {next(iter(clocks.values())).low:.3f}")
+        for name, clock in clocks.items():
+            print(f"{name}.write_end_ps = {clock.write_end * 1e3:.1f}")
         print(f"latch_sigma_mv = {sigma:.2f}")
         failed = False
         totals = {}
@@ -563,7 +672,7 @@ def main(arguments=None):
                 total = totals.setdefault(corner["name"], {"wrong": 0, "steer": [], "seconds": 0.0})
                 sample = figures(values, corner["vdd"])
                 total["wrong"] += sample["wrong"]
-                total["steer"] += [sample[f"{CASES[index][0]}.steer_mv"] for index in STEER_CASES]
+                total["steer"].append(sample["steer_mv_min"])
                 total["seconds"] += seconds
         for name, total in totals.items():
             print(f"{name}.mismatch.samples = {options.samples}")

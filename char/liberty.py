@@ -158,7 +158,12 @@ def word_group(cell, result):
               "      }", "    }"]
     lines += pin_head("WL", capacitance["WL"], lines_slews, clock=True)
     lines += ["      timing () {", '        related_pin : "WL";', "        timing_type : min_pulse_width;",
-              *pulse("rise_constraint", f"{name}_pulse", lines_slews, result["pulse"]), "      }", "    }"]
+              *pulse("rise_constraint", f"{name}_pulse", lines_slews, result["pulse"]), "      }"]
+
+    # The fall of WL ends a write, and must come the least write-to-search time before CLK rises
+    lines += ["      timing () {", '        related_pin : "CLK";', "        timing_type : setup_rising;"]
+    lines += table("fall_constraint", f"{name}_search", clocks, lines_slews, result["write_end"], 8)
+    lines += ["      }", "    }"]
 
     # WRITE DATA
     write = result["write"]

@@ -55,9 +55,66 @@ def arcs(cell):
     return [(related, output, path["rise"], path["fall"]) for (related, output), path in found.items()]
 
 
+def shared_value(group, ranges, what):
+    """The centre of the typical table, or the nearest value that every corner's table holds."""
+    low, high = max(low for low, _ in ranges), min(high for _, high in ranges)
+    value = min(max(round(centre(group), 3), math.ceil(low * 1000) / 1000), math.floor(high * 1000) / 1000)
+    if not low <= value <= high:
+        raise VerilogError(f"{what} share no value")
+    return value
+
+
+def constraints(cell):
+    """{(pin, pin edge, related pin, clock edge): {"setup" or "hold": table}} of each setup and hold in a Liberty cell."""
+    found = {}
+    for pin in liberty.groups(cell, "pin"):
+        for timing in liberty.groups(pin, "timing"):
+            kind = timing["attributes"].get("timing_type", [""])[0]
+            step, _, clock_edge = kind.partition("_")
+            if step not in ("setup", "hold") or clock_edge not in ("rising", "falling"):
+                continue
+            related = timing["attributes"].get("related_pin", [""])[0]
+            for edge in ("rise", "fall"):
+                for table in liberty.groups(timing, f"{edge}_constraint"):
+                    checks = found.setdefault((pin["arguments"][0], edge, related, clock_edge), {})
+                    if step in checks:
+                        raise VerilogError(f"{cell['arguments'][0]}: two {kind} {edge} constraints of {pin['arguments'][0]}")
+                    checks[step] = table
+    return found
+
+
+def timing_checks(name, typical, corners):
+    """A $setuphold for each constrained edge with both limits, else a $setup or a $hold, whose lone limit
+    must not be negative."""
+    lines = []
+    for (pin, edge, related, clock_edge), checks in constraints(typical).items():
+        limits = {}
+        for step, group in checks.items():
+            ranges = []
+            for label, cells in corners.items():
+                other = constraints(cells[name]).get((pin, edge, related, clock_edge), {})
+                if step not in other:
+                    raise VerilogError(f"{name}: {label} has no {step} of {pin} to {related}")
+                ranges.append(table_range(other[step]))
+            limits[step] = shared_value(group, ranges, f"{name}: the corners' {step} tables of {pin} {edge} to {related}")
+        data = f"{'posedge' if edge == 'rise' else 'negedge'} {pin}"
+        clock = f"{'posedge' if clock_edge == 'rising' else 'negedge'} {related}"
+        if len(limits) == 2:
+            lines.append(f"        $setuphold({clock}, {data}, {limits['setup']:.3f}, {limits['hold']:.3f});")
+            continue
+        step, limit = next(iter(limits.items()))
+        if limit < 0:
+            raise VerilogError(f"{name}: the lone {step} of {pin} {edge} to {related} is negative, {limit:.3f} ns")
+        if step == "setup":
+            lines.append(f"        $setup({data}, {clock}, {limit:.3f});")
+        else:
+            lines.append(f"        $hold({clock}, {data}, {limit:.3f});")
+    return lines
+
+
 def specify_block(name, typical, corners):
-    """Delays at the centre of the typical tables. Where a centre lies outside another corner's table, as a slow
-    corner's tables can all lie above it, the delay is the nearest value that every corner's table holds."""
+    """Delays and timing checks at the centre of the typical tables. Where a centre lies outside another corner's
+    table, as a slow corner's tables can all lie above it, the value is the nearest that every corner's table holds."""
     lines = []
     for related, output, rise, fall in arcs(typical):
         delays = []
@@ -68,12 +125,10 @@ def specify_block(name, typical, corners):
                 if not matching:
                     raise VerilogError(f"{name}: {label} has no arc from {related} to {output}")
                 ranges.append(table_range(matching[0][2 if edge == "cell_rise" else 3]))
-            low, high = max(low for low, _ in ranges), min(high for _, high in ranges)
-            value = min(max(round(centre(group), 3), math.ceil(low * 1000) / 1000), math.floor(high * 1000) / 1000)
-            if not low <= value <= high:
-                raise VerilogError(f"{name}: the corners' {edge} tables from {related} to {output} share no delay")
+            value = shared_value(group, ranges, f"{name}: the corners' {edge} tables from {related} to {output}")
             delays.append(f"{value:.3f}")
         lines.append(f"        ({related} => {output}) = ({delays[0]}, {delays[1]});")
+    lines += timing_checks(name, typical, corners)
     if not lines:
         return []
     return ["    specify", *lines, "    endspecify"]

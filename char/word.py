@@ -19,7 +19,7 @@ FAR_SHARE = 0.02
 MOST_STEPS = 10
 OUTPUTS = ("MATCH", "MISS")
 SEARCH_KINDS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
-STAGES = ("search", "tables", "write", "static")  # longest first
+STAGES = ("search", "tables", "write_end", "write", "static")  # longest first
 
 
 class WordError(Exception):
@@ -238,6 +238,8 @@ def keys(stored, case):
         return agree[:-1] + differ[-1:]
     if case == "match_masked":
         return [(0, 0)] * len(stored)
+    if case == "match":
+        return agree
     raise WordError(f"no search named {case}")
 
 
@@ -488,11 +490,12 @@ def leakage_figures(waves, cell, corner, states, probes):
 class Bisection:
     """The least passing gap between a failing and a passing one, halved a limited number of times.
 
-    Nothing is taken on trust at either end, so a search that never sees both a pass and a failure has no limit."""
+    Nothing is taken on trust at either end, so a search that never sees both a pass and a failure has no limit.
+    seen holds the outcomes of trials already run at an end."""
 
-    def __init__(self, name, failing, passing, steps):
+    def __init__(self, name, failing, passing, steps, seen=()):
         self.name, self.failing, self.passing, self.steps = name, failing, passing, steps
-        self.taken, self.outcomes = 0, set()
+        self.taken, self.outcomes = 0, set(seen)
 
     @property
     def done(self):
@@ -799,12 +802,133 @@ def write_tables(raw):
     return {kind: [[raw["setup_hold"][f"{kind}_{j}_{k}"] for j in (0, 1)] for k in (0, 1)] for kind in SEARCH_KINDS}
 
 
+# WRITE TO SEARCH
+# The word line's fall kicks the lines below VSS, and the clamp must restore them before CLK releases it.
+# The least time from WL falling to CLK rising is bisected at the first and the last CLK slew, at both WL
+# slews, each gap judged on a far-end one-bit mismatch and on a full match after a write of the stored word.
+# It cannot lie below the gap at which WL has fallen before CLK starts to rise, which legal demands anyway.
+WRITE_END_CASES = (("miss_one", "MISS"), ("match", "MATCH"))
+WRITE_END_PULSE_NS = 0.4
+WRITE_END_SPAN_NS = 0.8
+
+
+def write_end_trial(cell, name, case, gap, clock_slew, wl_slew, stop_after, quick, write=True):
+    """A write of the stored word whose WL falls gap ns before CLK rises, both at 50%, then one evaluation.
+
+    The key stands from the start. Without write, WL stays low and the run gives the undisturbed delay.
+    Returns the trial and the time of CLK at 50%."""
+    stored = cell["stored"]
+    drives = data_drives(stored)
+    for bit, (sl, slb) in enumerate(keys(stored, case)):
+        drives[f"SL{bit}"], drives[f"SLB{bit}"] = still(sl), still(slb)
+    rise = START_NS + max(ramp(wl_slew), ramp(clock_slew)) / 2 + ramp(quick)
+    fall = rise + ramp(wl_slew) + WRITE_END_PULSE_NS
+    clock = fall + gap
+    drives["WL"] = Drive(0, [(rise, wl_slew), (fall, wl_slew)]) if write else still(0)
+    drives["CLK"] = Drive(0, [(clock, clock_slew)])
+    return Trial(name, drives, {output: cell["loads_pf"][0] for output in OUTPUTS}, clock + stop_after), clock
+
+
+def write_end_floor(clock_slew, wl_slew):
+    """The gap at which WL has fallen as CLK starts to rise."""
+    return (ramp(clock_slew) + ramp(wl_slew)) / 2
+
+
+def write_end_stage(cell, corner, folder):
+    bench = Bench(cell, corner, folder, TRIAL_OPTIONS)
+    vdd, pushout, settle = corner["vdd"], cell["pushout"], cell["settle_ns"]
+    slews, lines = cell["clock_slews_ns"], cell["line_slews_ns"]
+    quick = lines[0]
+    probes = ["v(clk)", "v(match)", "v(miss)"]
+    conditions = bench.storage(cell["stored"])
+    ends = (0, len(slews) - 1)
+
+    def stop_after(k, case):
+        return references[k, case] * (1 + pushout) + 0.05
+
+    def measure_references(indices, label):
+        trials, clocks = [], {}
+        for k in indices:
+            for case, _ in WRITE_END_CASES:
+                name = f"reference_{k}_{case}"
+                trial, clocks[name] = write_end_trial(cell, name, case, 0.0, slews[k], quick, settle, quick, write=False)
+                trials.append(trial)
+        waves = bench.run(label, trials, probes, conditions)
+        for k in indices:
+            for case, output in WRITE_END_CASES:
+                name = f"reference_{k}_{case}"
+                crossed = waves[name].crossing(f"v({output.lower()})", vdd / 2, True, clocks[name])
+                if crossed is None:
+                    raise WordError(f"{output} does not rise after CLK at CLK slew {slews[k]:g} ns without a write ({case})")
+                references[k, case] = crossed - clocks[name]
+
+    references = {}
+    measure_references(ends, "reference")
+
+    def round_trials(gaps, label):
+        """Both cases at each (k, j) gap, and their verdicts once run."""
+        trials, judged = [], {}
+        for (k, j), gap in gaps.items():
+            for case, output in WRITE_END_CASES:
+                name = f"{label}_{k}_{j}_{case}"
+                trial, clock = write_end_trial(cell, name, case, gap, slews[k], lines[j], stop_after(k, case), quick)
+                trials.append(trial)
+                judged[name] = ((k, j), clock, output, references[k, case], pushout * references[k, case], trial.stop)
+        waves = bench.run(label, trials, probes, conditions)
+        verdicts = {}
+        for name, (key, clock, output, reference, allowed, stop) in judged.items():
+            passed = judge(waves[name], clock, output, reference, allowed, vdd, stop)
+            verdicts[key] = verdicts.get(key, True) and passed
+        return verdicts
+
+    floors = {(k, j): write_end_floor(slews[k], lines[j]) for k in ends for j in (0, 1)}
+    at_floor = round_trials(floors, "floor")
+    searches, found = {}, {}
+    for key, floor in floors.items():
+        if at_floor[key]:
+            found[key] = floor
+        else:
+            k, j = key
+            name = f"WL fall to CLK rise at CLK slew {slews[k]:g} ns, WL slew {lines[j]:g} ns"
+            searches[key] = Bisection(name, floor, floor + WRITE_END_SPAN_NS, steps_for(WRITE_END_SPAN_NS), seen=(False,))
+    round_number = 0
+    while not all(search.done for search in searches.values()):
+        round_number += 1
+        verdicts = round_trials({key: search.probe() for key, search in searches.items() if not search.done}, f"round{round_number}")
+        for key, passed in verdicts.items():
+            searches[key].record(passed)
+    found |= {key: search.result() for key, search in searches.items()}
+
+    # Between the two CLK slews the limit is interpolated on CLK slew, and each value so stated must hold
+    table = write_end_table(found, slews)
+    middle = {(k, j): table[k][j] for k in range(1, len(slews) - 1) for j in (0, 1)}
+    if middle:
+        measure_references(range(1, len(slews) - 1), "reference_middle")
+        failed = [key for key, passed in round_trials(middle, "check").items() if not passed]
+        if failed:
+            shown = ", ".join(f"{table[k][j] * 1e3:.1f} ps at CLK slew {slews[k]:g} ns and WL slew {lines[j]:g} ns" for k, j in failed)
+            raise WordError(f"the WL fall to CLK rise limit interpolated between the CLK slews fails at {shown}")
+    return {"table": table, "bisected": {f"{k}_{j}": value for (k, j), value in found.items()},
+            "seconds": bench.seconds, "runs": bench.runs}
+
+
+def write_end_table(found, slews):
+    """The limit at each CLK slew and WL slew, linear in CLK slew between the first and the last."""
+    last = len(slews) - 1
+    table = []
+    for k, slew in enumerate(slews):
+        share = (slew - slews[0]) / (slews[last] - slews[0])
+        table.append([found[0, j] + share * (found[last, j] - found[0, j]) for j in (0, 1)])
+    return table
+
+
 # STAGES
 def run_stage(stage, cell, corner, folder, netlist_ports):
     """A stage's figures, also kept as figures.json in its folder for a reader."""
     if sorted(netlist_ports) != sorted(ports(cell["bits"])):
         raise WordError(f"{cell['netlist']}: {cell['name']} has ports {' '.join(netlist_ports)}, not {' '.join(ports(cell['bits']))} in any order")
-    runner = {"tables": tables_stage, "static": static_stage, "search": search_stage, "write": write_stage}[stage]
+    runner = {"tables": tables_stage, "static": static_stage, "search": search_stage, "write": write_stage,
+              "write_end": write_end_stage}[stage]
     found = runner(cell, corner, Path(folder) / stage)
     (Path(folder) / stage / "figures.json").write_text(json.dumps(found, indent=1, default=str) + "\n")
     return found
@@ -824,6 +948,6 @@ def assemble(cell, corner, stages):
         raise WordError(f"{cell['name']} at {corner['name']}: {error}") from None
     return {"kind": "word", "cell": cell["name"], "corner": corner["name"], "inputs": inputs(cell["bits"]), "outputs": list(OUTPUTS),
             "leakage": leakage, "capacitance": stages["static"]["capacitance"], "tables": tables,
-            "search": search, "write": write_tables(stages["write"]),
+            "search": search, "write": write_tables(stages["write"]), "write_end": stages["write_end"]["table"],
             "pulse": stages["write"]["pulse"], "seconds": sum(stages[stage]["seconds"] for stage in STAGES),
             "runs": sum(stages[stage]["runs"] for stage in STAGES)}

@@ -18,15 +18,17 @@ INNER_NETS = ("ml", "mlr", *(f"xsense_{net}" for net in ("out", "outb", "ent", "
 def clean_values(vdd=VDD):
     """Every value of a run in which each output holds its rail and each lockout write takes."""
     values = {"ent_to_enl": 2.4e-10, "ml_max": 0.25, "mlr_max": 0.22}
-    for index, (_, key) in enumerate(bench.CASES):
-        match = key == bench.STORED
+    for index, case in enumerate(bench.CASES):
+        match = case.match
         for output, level in (("match", match), ("miss", not match)):
             for kind in ("", "_top", "_bottom"):
                 values[f"case{index}_{output}{kind}"] = level * vdd
         data = (bench.STORED >> bench.flipped_bit(index)) & 1
         values[f"case{index}_flipped"], values[f"case{index}_restored"] = (1 - data) * vdd, data * vdd
-    for index in ph_word_schematic.STEER_CASES:
-        values.update({f"case{index}_steer": 0.1, f"case{index}_resolve": 1e-10, f"case{index}_delay": 5e-10})
+    for index, case in enumerate(bench.CASES):
+        values[f"case{index}_steer"] = 0.1 if case.match else -0.1
+    for index in ph_word_schematic.NAMED_CASES:
+        values.update({f"case{index}_resolve": 1e-10, f"case{index}_delay": 5e-10})
     return values
 
 

@@ -23,8 +23,8 @@ MARGIN = bench.TOLERANCE * VDD
 def clean_values(vdd=VDD):
     """MATCH and MISS of every evaluation on the rails they should reach."""
     values = {}
-    for index, (_, key) in enumerate(bench.CASES):
-        match = key == bench.STORED
+    for index, case in enumerate(bench.CASES):
+        match = case.match
         values[f"case{index}_match"] = vdd if match else 0.0
         values[f"case{index}_miss"] = 0.0 if match else vdd
     return values
@@ -71,8 +71,10 @@ def run_values(vdd=VDD):
     """Every value of a clean run of the word, without the path currents."""
     values = clean_values(vdd)
     values.update({"ent_to_enl": 2.4e-10, "ml_max": 0.25, "mlr_max": 0.22})
-    for index in bench.STEER_CASES:
-        values.update({f"case{index}_steer": 0.1, f"case{index}_resolve": 1e-10, f"case{index}_delay": 5e-10})
+    for index, case in enumerate(bench.CASES):
+        values[f"case{index}_steer"] = 0.1 if case.match else -0.1
+    for index in bench.NAMED_CASES:
+        values.update({f"case{index}_resolve": 1e-10, f"case{index}_delay": 5e-10})
     return values
 
 
@@ -90,9 +92,20 @@ class Figures(unittest.TestCase):
             bench.figures(self.values(80e-6, 0.0), VDD)
 
     def test_steer_counts_toward_the_expected_result(self):
-        result = bench.figures(self.values(80e-6, 40e-6), VDD)
-        self.assertAlmostEqual(result["full_match.steer_mv"], 100.0)
-        self.assertAlmostEqual(result["miss_bit7.steer_mv"], -100.0)
+        values = self.values(80e-6, 40e-6)
+        values["case0_steer"], values["case8_steer"] = 0.1, 0.1
+        result = bench.figures(values, VDD)
+        self.assertAlmostEqual(result["e01_full_match.steer_mv"], 100.0)
+        self.assertAlmostEqual(result["e09_miss_bit7.steer_mv"], -100.0)
+
+    def test_least_steer_over_the_evaluations(self):
+        for early, late in ((0.03, 0.05), (0.05, 0.03)):
+            with self.subTest(early=early, late=late):
+                values = self.values(80e-6, 40e-6)
+                values["case0_steer"], values["case19_steer"] = early, late
+                result = bench.figures(values, VDD)
+                self.assertAlmostEqual(result["steer_mv_min"], 1e3 * min(early, late))
+                self.assertEqual(result["steer_mv_min_evaluation"], 1 if early < late else 20)
 
 
 class LatchOffset(unittest.TestCase):

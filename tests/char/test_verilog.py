@@ -57,7 +57,7 @@ class Specify(unittest.TestCase):
         typical = LIBRARY.replace("RISE_LOW", "0.04").replace("RISE_MID", "0.08")
         slow = SLOW.replace('"RISE_LOW, 0.10, 0.11", "0.12, 0.13, 0.14"', '"0.201, 0.21, 0.22", "0.23, 0.24, 0.25"')
         slow = slow.replace('"0.10, 0.11, 0.20"', '"0.26, 0.27, 0.28"')
-        with self.assertRaisesRegex(verilog.VerilogError, "share no delay"):
+        with self.assertRaisesRegex(verilog.VerilogError, "share no value"):
             self.generate(typical, slow)
 
     def test_source_with_two_modules_fails(self):
@@ -67,6 +67,70 @@ class Specify(unittest.TestCase):
     def test_library_without_the_cell_fails(self):
         with self.assertRaisesRegex(verilog.VerilogError, "no cell inv_x1"):
             self.generate(LIBRARY.replace("cell (inv_x1)", "cell (other)"))
+
+
+WORD = """library (cisla) {
+  cell (word) {
+    pin (D) {
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (t) { values ("0.02, 0.04", "0.06, 0.08"); }
+        fall_constraint (t) { values ("-0.30, -0.20", "-0.10, 0.00"); }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (t) { values ("0.10, 0.12", "0.14, 0.16"); }
+        fall_constraint (t) { values ("0.30, 0.32", "0.34, 0.36"); }
+      }
+    }
+    pin (WL) {
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (t) { values ("WRITE_END, 0.21", "0.22, 0.23"); }
+      }
+    }
+  }
+}
+"""
+
+WORD_SOURCE = "// A latch word.\nmodule word (input CLK, input D, input WL);\nendmodule\n"
+
+
+class TimingChecks(unittest.TestCase):
+    def generate(self, typical_text, slow_text=None):
+        with tempfile.TemporaryDirectory() as folder:
+            typical = write(folder, "typical.lib", typical_text)
+            files = {typical: verilog.cell_groups(typical)}
+            if slow_text:
+                slow = write(folder, "slow.lib", slow_text)
+                files[slow] = verilog.cell_groups(slow)
+            return verilog.generate("word", write(folder, "word.v", WORD_SOURCE), typical, files)
+
+    def test_setup_and_hold_of_each_edge(self):
+        text = self.generate(WORD.replace("WRITE_END", "0.20"))
+        self.assertIn("$setuphold(posedge CLK, posedge D, 0.080, 0.160);", text)
+        self.assertIn("$setuphold(posedge CLK, negedge D, 0.000, 0.360);", text)
+
+    def test_lone_setup_of_the_word_line(self):
+        self.assertIn("$setup(negedge WL, posedge CLK, 0.230);", self.generate(WORD.replace("WRITE_END", "0.20")))
+
+    def test_lone_setup_below_zero_fails(self):
+        typical = WORD.replace("WRITE_END", "-0.50").replace('"0.22, 0.23"', '"-0.22, -0.23"')
+        with self.assertRaisesRegex(verilog.VerilogError, "lone setup of WL fall to CLK is negative"):
+            self.generate(typical)
+
+    def test_corner_without_the_check_fails(self):
+        slow = WORD.replace("WRITE_END", "0.30").replace("timing_type : setup_rising;\n        fall_constraint", "timing_type : removal_rising;\n        fall_constraint")
+        with self.assertRaisesRegex(verilog.VerilogError, "has no setup of WL to CLK"):
+            self.generate(WORD.replace("WRITE_END", "0.20"), slow)
+
+    def test_two_tables_of_one_edge_fail(self):
+        doubled = WORD.replace('fall_constraint (t) { values ("WRITE_END', 'fall_constraint (t) { values ("0.2, 0.2", "0.2, 0.2"); }\n        fall_constraint (t) { values ("WRITE_END')
+        with self.assertRaisesRegex(verilog.VerilogError, "two setup_rising fall constraints of WL"):
+            self.generate(doubled.replace("WRITE_END", "0.20"))
 
 
 class Reader(unittest.TestCase):

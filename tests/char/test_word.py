@@ -279,6 +279,32 @@ class SearchTables(unittest.TestCase):
         word.search_tables(self.raw, self.cell, self.delays)
 
 
+class WriteEnd(unittest.TestCase):
+    def test_limit_is_linear_in_clock_slew_between_the_ends(self):
+        table = word.write_end_table({(0, 0): 0.3, (0, 1): 0.2, (2, 0): 0.1, (2, 1): 0.4}, [0.01, 0.51, 1.01])
+        self.assertEqual([[round(value, 6) for value in row] for row in table], [[0.3, 0.2], [0.2, 0.3], [0.1, 0.4]])
+
+    def test_word_line_falls_the_gap_before_clock(self):
+        cell = description()
+        trial, clock = word.write_end_trial(cell, "probe", "miss_one", 0.25, 0.01, 0.01, 1.0, 0.01)
+        (rise, _), (fall, _) = trial.drives["WL"].edges
+        self.assertAlmostEqual(clock - fall, 0.25)
+        self.assertAlmostEqual(fall - rise, word.ramp(0.01) + word.WRITE_END_PULSE_NS)
+        self.assertEqual(trial.drives["CLK"].edges, [(clock, 0.01)])
+        self.assertEqual((trial.drives["SL7"].level, trial.drives["SLB7"].level), (1, 0))
+        self.assertEqual((trial.drives["SL6"].level, trial.drives["SLB6"].level), (1, 0))
+
+    def test_full_match_and_the_reference_without_a_write(self):
+        cell = description()
+        trial, clock = word.write_end_trial(cell, "probe", "match", 0.25, 2.5, 0.01, 1.0, 0.01, write=False)
+        self.assertEqual(trial.drives["WL"].edges, [])
+        self.assertEqual((trial.drives["SL7"].level, trial.drives["SLB7"].level), (0, 1))
+        self.assertGreaterEqual(trial.drives["CLK"].points(VDD)[1][0], 0.0)
+
+    def test_floor_is_where_the_ramps_meet(self):
+        self.assertAlmostEqual(word.write_end_floor(0.06, 0.6), 0.55)
+
+
 class Margins(unittest.TestCase):
     def test_a_twentieth_with_a_floor_of_ten_picoseconds(self):
         self.assertAlmostEqual(word.check_margin(-0.4), 0.02)
@@ -387,8 +413,10 @@ def word_result(cell):
     search = {(line, kind): [[(1 + k) * 0.1 * (i + 1) + 0.01 * j for j in range(len(lines))] for i in range(len(clocks))]
               for line in ("SL", "SLB") for k, kind in enumerate(word.SEARCH_KINDS)}
     write = {kind: [[(1 + k) * 0.01 + 0.001 * j for j in range(len(lines))] for _ in lines] for k, kind in enumerate(word.SEARCH_KINDS)}
+    write_end = [[0.2 + 0.01 * i, 0.25 + 0.01 * i] for i in range(len(clocks))]
     return {"kind": "word", "leakage": [("!CLK", 2e-9), ("!CLK", 4e-9), ("CLK", 3e-9)], "tables": tables, "search": search,
-            "write": write, "pulse": [0.06, 0.7], "capacitance": {pin: (0.005, 0.004) for pin in word.inputs(cell["bits"])}}
+            "write": write, "write_end": write_end, "pulse": [0.06, 0.7],
+            "capacitance": {pin: (0.005, 0.004) for pin in word.inputs(cell["bits"])}}
 
 
 class Library(unittest.TestCase):
@@ -418,6 +446,15 @@ class Library(unittest.TestCase):
         self.assertEqual(len(values), 2)
         self.assertAlmostEqual(values[1][0], 0.8)
         self.assertAlmostEqual(values[0][1], 0.41)
+
+    def test_word_line_falls_the_write_end_before_clock_rises(self):
+        timing = [group for group in liberty.groups(self.pins["WL"], "timing") if group["attributes"]["related_pin"] == ["CLK"]]
+        self.assertEqual(len(timing), 1)
+        self.assertEqual(timing[0]["attributes"]["timing_type"], ["setup_rising"])
+        self.assertEqual(liberty.groups(timing[0], "rise_constraint"), [])
+        values = liberty.values(liberty.groups(timing[0], "fall_constraint")[0])
+        self.assertAlmostEqual(values[1][0], 0.21)
+        self.assertAlmostEqual(values[0][1], 0.25)
 
     def test_outputs_switch_on_each_clock_edge(self):
         kinds = [group["attributes"]["timing_type"][0] for group in liberty.groups(self.pins["MISS"], "timing")]
@@ -454,7 +491,7 @@ CLOCKED = """library (cisla) {
 }
 """
 MODULE = "module probe_word (input CLK, input SL0, output MISS);\n    assign MISS = CLK;\nBLOCK endmodule\n"
-BLOCK = "    specify\n        (CLK => MISS) = (0.700, 0.400);\n    endspecify\n"
+BLOCK = "    specify\n        (CLK => MISS) = (0.700, 0.400);\n        $setup(posedge SL0, posedge CLK, 0.100);\n    endspecify\n"
 
 
 class Model(unittest.TestCase):
