@@ -135,7 +135,7 @@ def wrong_results(values, vdd):
     if values["mlr_min"] < vdd - margin:
         wrong.append(f"MLR falls to {values['mlr_min']:.3f} V")
     if values["write_delay"] <= 0:
-        wrong.append(f"X0 crosses VDD/2 {-values['write_delay'] * 1e12:.1f} ps before WL rises on the write of a 1")
+        wrong.append(f"X0 crosses VDD/2 {-values['write_delay'] * 1e12 + 0.0:.1f} ps before WL rises on the write of a 1")
     return wrong
 
 

@@ -54,15 +54,72 @@ class StoredNodes(unittest.TestCase):
                                                             "write1: X3 at 0.121 V, not 0 V"])
 
 
+class MatchLines(unittest.TestCase):
+    def setUp(self):
+        self.margin = bench.TOLERANCE * VDD
+
+    def test_match_just_inside_passes_and_just_past_fails(self):
+        values = clean_values()
+        values["write1_sl_ml"] = VDD - self.margin + 0.001
+        self.assertEqual(bench.wrong_results(values, VDD), [])
+        values["write1_sl_ml"] = VDD - self.margin - 0.001
+        self.assertEqual(bench.wrong_results(values, VDD), ["write1: SL high pulls ML to 1.079 V on a match"])
+
+    def test_mismatch_just_inside_passes_and_just_past_fails(self):
+        values = clean_values()
+        values["write0_sl_ml"] = self.margin - 0.001
+        self.assertEqual(bench.wrong_results(values, VDD), [])
+        values["write0_sl_ml"] = self.margin + 0.001
+        self.assertEqual(bench.wrong_results(values, VDD), ["write0: SL high leaves ML at 0.121 V on a mismatch"])
+
+    def test_reference_line_just_inside_passes_and_just_past_fails(self):
+        values = clean_values()
+        values["mlr_min"] = VDD - self.margin + 0.001
+        self.assertEqual(bench.wrong_results(values, VDD), [])
+        values["mlr_min"] = VDD - self.margin - 0.001
+        self.assertEqual(bench.wrong_results(values, VDD), ["MLR falls to 1.079 V"])
+
+
+class WriteTime(unittest.TestCase):
+    def test_least_positive_delay_passes(self):
+        values = clean_values()
+        values["write_delay"] = 1e-13
+        self.assertEqual(bench.wrong_results(values, VDD), [])
+
+    def test_zero_and_negative_delays_fail(self):
+        values = clean_values()
+        for delay, line in ((0.0, "0.0 ps"), (-1e-13, "0.1 ps")):
+            values["write_delay"] = delay
+            with self.subTest(delay=delay):
+                self.assertEqual(bench.wrong_results(values, VDD), [f"X0 crosses VDD/2 {line} before WL rises on the write of a 1"])
+
+
 class Inputs(unittest.TestCase):
-    def test_missing_schematic_fails(self):
+    def run_main(self, schematic):
         stderr = io.StringIO()
         with tempfile.TemporaryDirectory() as folder:
             with contextlib.redirect_stderr(stderr), contextlib.redirect_stdout(io.StringIO()):
-                status = bench.main(["--schematic", str(CASES / "absent.spice"), "--work", folder])
+                status = bench.main(["--schematic", str(schematic), "--work", folder])
+        return status, stderr.getvalue().splitlines()
+
+    def test_missing_schematic_fails(self):
+        status, lines = self.run_main(CASES / "absent.spice")
         self.assertEqual(status, 1)
-        self.assertEqual(len(stderr.getvalue().splitlines()), 1)
-        self.assertIn("absent.spice", stderr.getvalue())
+        self.assertEqual(len(lines), 1)
+        self.assertIn("absent.spice", lines[0])
+
+    def test_binary_schematic_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            schematic = Path(folder) / "cam_bit.spice"
+            schematic.write_bytes(bytes(range(256)))
+            status, lines = self.run_main(schematic)
+        self.assertEqual(status, 1)
+        self.assertEqual(lines, [f"cam_bit_write: cam_bit: {schematic} is not a text netlist"])
+
+    def test_schematic_without_the_cell_fails(self):
+        status, lines = self.run_main(CASES / "other_cell.spice")
+        self.assertEqual(status, 1)
+        self.assertEqual(lines, [f"cam_bit_write: {CASES / 'other_cell.spice'} has no .subckt cam_bit"])
 
 
 class Simulation(unittest.TestCase):
