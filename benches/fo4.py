@@ -97,25 +97,26 @@ def deck(corner, cells):
 
 
 # FIGURES
+def cell_figures(values, name, corner):
+    """Delays in ps and energy per cycle in fJ of one cell's measured stage, which must settle and give positive figures."""
+    vdd = corner["vdd"]
+    if abs(values[f"{name}_high"] - vdd) > SETTLED * vdd or abs(values[f"{name}_low"]) > SETTLED * vdd:
+        raise BenchError(f"{name} at {corner['name']}: the measured stage does not reach its rails between edges")
+    rise = values[f"{name}_rise"] * 1e12
+    fall = values[f"{name}_fall"] * 1e12
+    energy = -values[f"{name}_charge"] * vdd * 1e15
+    if rise <= 0 or fall <= 0 or energy <= 0:
+        raise BenchError(f"{name} at {corner['name']}: rise {rise:.3g} ps, fall {fall:.3g} ps, "
+                         f"energy {energy:.3g} fJ, each must be positive")
+    return {"fall_ps": fall, "rise_ps": rise, "delay_ps": (rise + fall) / 2, "energy_fj": energy}
+
+
 def measure(corner, cells, folder):
-    """Delays in ps and energy per cycle in fJ of each cell's measured stage at one corner."""
+    """Figures of each cell's measured stage at one corner."""
     text, names = deck(corner, cells)
     output, _ = ngspice.run(folder, "fo4", text)
     values = ngspice.parse(output, names)
-    vdd = corner["vdd"]
-    figures = {}
-    for cell in cells:
-        name = cell["name"]
-        if abs(values[f"{name}_high"] - vdd) > SETTLED * vdd or abs(values[f"{name}_low"]) > SETTLED * vdd:
-            raise BenchError(f"{name} at {corner['name']}: the measured stage does not reach its rails between edges")
-        rise = values[f"{name}_rise"] * 1e12
-        fall = values[f"{name}_fall"] * 1e12
-        energy = -values[f"{name}_charge"] * vdd * 1e15
-        if rise <= 0 or fall <= 0 or energy <= 0:
-            raise BenchError(f"{name} at {corner['name']}: rise {rise:.3g} ps, fall {fall:.3g} ps, "
-                             f"energy {energy:.3g} fJ, each must be positive")
-        figures[name] = {"fall_ps": fall, "rise_ps": rise, "delay_ps": (rise + fall) / 2, "energy_fj": energy}
-    return figures
+    return {cell["name"]: cell_figures(values, cell["name"], corner) for cell in cells}
 
 
 # MAIN

@@ -47,6 +47,43 @@ class PortOrder(unittest.TestCase):
         self.assertEqual(fo4.instance("stage", "inv_x1", ports, NETS), "xstage in out supply 0 inv_x1")
 
 
+def settled_values(**changes):
+    """A clean run of inv_x1, 30 ps each way and 2 fC drawn over the period."""
+    values = {"inv_x1_rise": 3e-11, "inv_x1_fall": 3e-11, "inv_x1_high": TT["vdd"], "inv_x1_low": 0.0, "inv_x1_charge": -2e-15}
+    return values | {f"inv_x1_{key}": value for key, value in changes.items()}
+
+
+class Figures(unittest.TestCase):
+    def test_clean_run(self):
+        figures = fo4.cell_figures(settled_values(rise=2e-11), "inv_x1", TT)
+        self.assertAlmostEqual(figures["delay_ps"], 25.0)
+        self.assertAlmostEqual(figures["energy_fj"], 2.4)
+
+    def test_rails_just_inside_the_settle_limit_pass(self):
+        margin = fo4.SETTLED * TT["vdd"]
+        for key, value in (("high", TT["vdd"] - margin + 1e-4), ("high", TT["vdd"] + margin - 1e-4),
+                           ("low", margin - 1e-4), ("low", -margin + 1e-4)):
+            with self.subTest(key=key, value=value):
+                fo4.cell_figures(settled_values(**{key: value}), "inv_x1", TT)
+
+    def test_rails_just_past_the_settle_limit_fail(self):
+        margin = fo4.SETTLED * TT["vdd"]
+        for key, value in (("high", TT["vdd"] - margin - 1e-4), ("high", TT["vdd"] + margin + 1e-4),
+                           ("low", margin + 1e-4), ("low", -margin - 1e-4)):
+            with self.subTest(key=key, value=value), self.assertRaisesRegex(fo4.BenchError, "inv_x1 at tt: .* does not reach its rails"):
+                fo4.cell_figures(settled_values(**{key: value}), "inv_x1", TT)
+
+    def test_least_positive_figures_pass(self):
+        for key, value in (("rise", 1e-16), ("fall", 1e-16), ("charge", -1e-21)):
+            with self.subTest(key=key):
+                fo4.cell_figures(settled_values(**{key: value}), "inv_x1", TT)
+
+    def test_zero_and_negative_figures_fail(self):
+        for key, value in (("rise", 0.0), ("rise", -1e-16), ("fall", 0.0), ("fall", -1e-16), ("charge", 0.0), ("charge", 1e-21)):
+            with self.subTest(key=key, value=value), self.assertRaisesRegex(fo4.BenchError, "each must be positive"):
+                fo4.cell_figures(settled_values(**{key: value}), "inv_x1", TT)
+
+
 class Simulation(unittest.TestCase):
     def test_stuck_output_fails(self):
         cell = {"name": "inv_x1", "netlist": CASES / "stuck_low.spice", "ports": ["A", "Y", "VDD", "VSS"]}
