@@ -85,6 +85,19 @@ class Tables(unittest.TestCase):
         self.assertIn(f"m{self.copies[0]['copy']}_e2_delay", self.names)
 
 
+class Leakage(unittest.TestCase):
+    def setUp(self):
+        self.states = [{"A": 0}, {"A": 1}]
+
+    def test_least_positive_leakage_passes(self):
+        figures = characterise.leakage_figures({"ml0_power": 1e-15, "ml1_power": 3e-11}, self.states)
+        self.assertEqual(figures, [({"A": 0}, 1e-15), ({"A": 1}, 3e-11)])
+
+    def test_negative_leakage_fails(self):
+        with self.assertRaisesRegex(characterise.CharacterisationError, "state {'A': 1} gives negative leakage power -1e-15 W"):
+            characterise.leakage_figures({"ml0_power": 3e-11, "ml1_power": -1e-15}, self.states)
+
+
 class Inputs(unittest.TestCase):
     def test_missing_description_fails(self):
         with self.assertRaises(characterise.CharacterisationError):

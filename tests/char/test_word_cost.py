@@ -63,6 +63,24 @@ class Runs(unittest.TestCase):
         self.assertEqual(status, 1)
         self.assertIn("is not a number", err)
 
+    def test_zero_and_negative_costs_fail(self):
+        for cost in ("0.0", "-100.0"):
+            self.write(f"ph_word: ngspice took {cost} s of CPU\n", "tran 20p 50n\n")
+            with self.subTest(cost=cost):
+                status, out, err = self.run_main()
+                self.assertEqual(status, 1)
+                self.assertEqual(out, "")
+                self.assertIn(f"CPU seconds {cost} is not positive", err)
+
+    def test_zero_and_negative_simulated_times_fail(self):
+        for time in ("0", "-50"):
+            self.write("ph_word: ngspice took 100.0 s of CPU\n", f"tran 20p {time}n\n")
+            with self.subTest(time=time):
+                status, out, err = self.run_main()
+                self.assertEqual(status, 1)
+                self.assertEqual(out, "")
+                self.assertIn(f"simulated time {time} is not positive", err)
+
     def test_netlist_without_devices_fails(self):
         (self.root / "cam_word.spice").write_text(".subckt cam_word A\n.ends\n")
         status, _, err = self.run_main()
