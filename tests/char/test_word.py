@@ -2,6 +2,7 @@ import copy
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 import characterise
 import liberty
@@ -277,6 +278,130 @@ class SearchTables(unittest.TestCase):
             word.search_tables(self.raw, self.cell, self.delays)
         self.raw["shift"]["hold_fall"] = 0.4 * 1.04
         word.search_tables(self.raw, self.cell, self.delays)
+
+    def test_share_just_inside_passes_and_just_past_fails_either_way(self):
+        for shift, passes in ((0.4210, True), (0.4211, False), (0.3810, True), (0.3809, False)):
+            self.raw["shift"]["setup_fall"] = shift
+            with self.subTest(shift=shift):
+                if passes:
+                    word.search_tables(self.raw, self.cell, self.delays)
+                else:
+                    with self.assertRaisesRegex(word.WordError, "^setup_fall: "):
+                        word.search_tables(self.raw, self.cell, self.delays)
+
+    def test_floor_just_inside_passes_and_just_past_fails_either_way(self):
+        self.delays = {(output, "rise", "delay"): [[0.5, 0.6], [0.6, 0.7]] for output in word.OUTPUTS}
+        self.raw["shift"] = {kind: 0.1 for kind in word.SEARCH_KINDS}
+        for shift, passes in ((0.1099, True), (0.1101, False), (0.0901, True), (0.0899, False)):
+            self.raw["shift"]["hold_rise"] = shift
+            with self.subTest(shift=shift):
+                if passes:
+                    word.search_tables(self.raw, self.cell, self.delays)
+                else:
+                    with self.assertRaisesRegex(word.WordError, "^hold_rise: "):
+                        word.search_tables(self.raw, self.cell, self.delays)
+
+
+# MODEL WORD
+KIND_OF_EDGE = {(True, "MISS"): "setup_rise", (False, "MATCH"): "setup_fall", (True, "MATCH"): "hold_rise", (False, "MISS"): "hold_fall"}
+
+
+class ModelWord:
+    """Stands in for ngspice with a word whose limits are sharp. Its output rises a fixed delay after CLK at
+    each CLK slew, and a search passes when its gap reaches the limit of its line, kind, CLK slew and line slew."""
+
+    def __init__(self, cell, delays, first, last):
+        self.cell, self.delays, self.first, self.last = cell, delays, first, last
+
+    def limit(self, line, kind, k, j):
+        if k == 0:
+            return self.first[line, kind] + 0.03 * j
+        if j != 0:
+            raise AssertionError("the checks run at the first line slew only")
+        return self.last[line, kind]
+
+    def run(self, name, trials, *settings):
+        return {trial.name: ModelWaves(self, trial) for trial in trials}
+
+    def judge(self, waves, clock, output, reference, allowance, vdd, stop):
+        trial = waves.trial
+        (pin,) = [pin for pin, drive in trial.drives.items() if pin != "CLK" and drive.edges]
+        (middle, line_slew), = trial.drives[pin].edges
+        kind = KIND_OF_EDGE[trial.drives[pin].level == 0, output]
+        gap = clock - middle if kind.startswith("setup") else middle - clock
+        line = "SLB" if pin.startswith("SLB") else "SL"
+        k = self.cell["clock_slews_ns"].index(trial.drives["CLK"].edges[0][1])
+        j = self.cell["line_slews_ns"].index(line_slew)
+        return gap >= self.limit(line, kind, k, j)
+
+    def search(self):
+        with mock.patch.object(word.Bench, "run", lambda bench, *args, **kwargs: self.run(*args, **kwargs)), \
+                mock.patch.object(word, "judge", self.judge):
+            return word.search_stage(self.cell, TT, "unused")
+
+
+class ModelWaves:
+    def __init__(self, word_model, trial):
+        self.model, self.trial = word_model, trial
+
+    def crossing(self, name, level, rising, start, stop=None):
+        (clock, slew), = self.trial.drives["CLK"].edges
+        return clock + self.model.delays[self.model.cell["clock_slews_ns"].index(slew)]
+
+
+class CarryOver(unittest.TestCase):
+    """The limits at the last CLK slew lie where the first slew's bisected limits and the shift predict,
+    give or take the check margin."""
+
+    def setUp(self):
+        self.cell = description()
+        self.delays = [0.5, 0.7]
+        first = {"setup_rise": 0.05, "setup_fall": -0.12, "hold_rise": 0.3, "hold_fall": 0.004}
+        self.first = {(line, kind): value + (0.01 if line == "SLB" else 0.0) for line in ("SL", "SLB") for kind, value in first.items()}
+        exact = {(line, kind): value + self.sign(kind) * 0.2 for (line, kind), value in self.first.items()}
+        found = ModelWord(self.cell, self.delays, self.first, exact).search()
+        self.shift = found["shift"]
+        self.predicted = {(line, kind): found["base"][f"{line}_{kind}_0"] + self.sign(kind) * self.shift[kind] for line, kind in self.first}
+
+    def sign(self, kind):
+        return -1 if kind.startswith("setup") else 1
+
+    def last(self, side, offset, only=None):
+        """Last-slew limits a margin past (side 1) or short of (side -1) each prediction, moved by offset.
+        The margin is 5% of the prediction and at least 10 ps."""
+        return {key: value + (side * max(0.05 * abs(value), 0.01) + offset if only in (None, key) else 0.0)
+                for key, value in self.predicted.items()}
+
+    def test_shift_and_bisection_follow_the_model(self):
+        for kind in word.SEARCH_KINDS:
+            self.assertAlmostEqual(self.shift[kind], 0.2)
+        for key, value in self.predicted.items():
+            exact = self.first[key] + self.sign(key[1]) * 0.2
+            self.assertGreaterEqual(value, exact - 1e-12)
+            self.assertLess(value - exact, word.RESOLUTION_NS)
+        self.assertLess(abs(self.predicted["SL", "setup_rise"]), 0.2)
+        self.assertGreater(abs(self.predicted["SL", "hold_rise"]), 0.2)
+
+    def test_limits_just_inside_both_margins_pass(self):
+        for side in (1, -1):
+            with self.subTest(side=side):
+                ModelWord(self.cell, self.delays, self.first, self.last(side, -side * 1e-4)).search()
+
+    def test_limit_just_past_the_passing_check_fails(self):
+        for line, kind in self.predicted:
+            with self.subTest(line=line, kind=kind):
+                model = ModelWord(self.cell, self.delays, self.first, self.last(1, 1e-4, (line, kind)))
+                pin = word.search_pins(self.cell["stored"])[line][0]
+                with self.assertRaisesRegex(word.WordError, f"do not carry over, not {kind} of {pin} at CLK slew 2.5 ns, passing at "):
+                    model.search()
+
+    def test_limit_just_past_the_failing_check_fails(self):
+        for line, kind in self.predicted:
+            with self.subTest(line=line, kind=kind):
+                model = ModelWord(self.cell, self.delays, self.first, self.last(-1, -1e-4, (line, kind)))
+                pin = word.search_pins(self.cell["stored"])[line][0]
+                with self.assertRaisesRegex(word.WordError, f"do not carry over, not {kind} of {pin} at CLK slew 2.5 ns, failing at "):
+                    model.search()
 
 
 class Margins(unittest.TestCase):
