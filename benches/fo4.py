@@ -57,16 +57,25 @@ def chain(cell, ports, vdd):
         f"vin_{cell} {node('in')} 0 pwl({ramp})",
         f"vvdd_{cell} {node('vdd')} 0 {vdd}",
         f"vvdd_{cell}_stage {node('vdd_stage')} 0 {vdd}",
-        stage("shape", "in", "a"),
+        stage("first", "in", "first"),
+        stage("shape", "first", "a"),
         stage("stage", "a", "y", "vdd_stage"),
     ]
-    lines += [stage(f"side{k}", "a", f"side{k}") for k in range(1, FANOUT)]
+
+    # Loads
+    # Each node of the chain drives four inputs and each of those drives four more, so that the measured stage
+    # sees the edge of a long FO4 chain on its input as well as its load. Two stages shape the ideal ramp.
+    for net in ("first", "a"):
+        for k in range(1, FANOUT):
+            side = f"{net}_side{k}"
+            lines.append(stage(side, net, side))
+            lines += [stage(f"{side}_far{j}", side, f"{side}_far{j}") for j in range(1, FANOUT + 1)]
     for i in range(1, FANOUT + 1):
         lines.append(stage(f"load{i}", "y", f"load{i}"))
         lines += [stage(f"far{i}_{j}", f"load{i}", f"far{i}_{j}") for j in range(1, FANOUT + 1)]
 
     # Measures
-    # The ramp rises first, so the measured stage sees its input fall and its output rise first.
+    # The ramp rises first, so the measured stage sees its input rise and its output fall first.
     # Its supply charge is taken over one whole period between two instants in the same state,
     # so that charge coupled in from its input through the cell's capacitances cancels.
     a, y = node("a"), node("y")
@@ -75,8 +84,8 @@ def chain(cell, ports, vdd):
     lines += [
         f".meas tran {cell}_rise trig v({a}) val={middle:.6g} fall=1 targ v({y}) val={middle:.6g} rise=1",
         f".meas tran {cell}_fall trig v({a}) val={middle:.6g} rise=1 targ v({y}) val={middle:.6g} fall=1",
-        f".meas tran {cell}_high find v({y}) at={t2 - QUIET_NS:.6g}n",
-        f".meas tran {cell}_low find v({y}) at={last:.6g}n",
+        f".meas tran {cell}_low find v({y}) at={t2 - QUIET_NS:.6g}n",
+        f".meas tran {cell}_high find v({y}) at={last:.6g}n",
         f".meas tran {cell}_charge integ i(vvdd_{cell}_stage) from={first:.6g}n to={last:.6g}n",
     ]
     names = [f"{cell}_{kind}" for kind in ("rise", "fall", "high", "low", "charge")]

@@ -55,10 +55,10 @@ def arcs(cell):
     return [(related, output, path["rise"], path["fall"]) for (related, output), path in found.items()]
 
 
-def shared_value(group, ranges, what):
-    """The centre of the typical table, or the nearest value that every corner's table holds."""
+def shared_value(wanted, ranges, what):
+    """The wanted value, or the nearest value that every corner's table holds."""
     low, high = max(low for low, _ in ranges), min(high for _, high in ranges)
-    value = min(max(round(centre(group), 3), math.ceil(low * 1000) / 1000), math.floor(high * 1000) / 1000)
+    value = min(max(round(wanted, 3), math.ceil(low * 1000) / 1000), math.floor(high * 1000) / 1000)
     if not low <= value <= high:
         raise VerilogError(f"{what} share no value")
     return value
@@ -85,7 +85,8 @@ def constraints(cell):
 
 def timing_checks(name, typical, corners):
     """A $setuphold for each constrained edge with both limits, else a $setup or a $hold, whose lone limit
-    must not be negative."""
+    must not be negative. A simulation's edges take no time, so each limit is the typical table's value at its
+    quickest edges, or the nearest value that every corner's table holds."""
     lines = []
     for (pin, edge, related, clock_edge), checks in constraints(typical).items():
         limits = {}
@@ -96,7 +97,8 @@ def timing_checks(name, typical, corners):
                 if step not in other:
                     raise VerilogError(f"{name}: {label} has no {step} of {pin} to {related}")
                 ranges.append(table_range(other[step]))
-            limits[step] = shared_value(group, ranges, f"{name}: the corners' {step} tables of {pin} {edge} to {related}")
+            quickest = liberty.values(group)[0][0]
+            limits[step] = shared_value(quickest, ranges, f"{name}: the corners' {step} tables of {pin} {edge} to {related}")
         data = f"{'posedge' if edge == 'rise' else 'negedge'} {pin}"
         clock = f"{'posedge' if clock_edge == 'rising' else 'negedge'} {related}"
         if len(limits) == 2:
@@ -125,7 +127,7 @@ def specify_block(name, typical, corners):
                 if not matching:
                     raise VerilogError(f"{name}: {label} has no arc from {related} to {output}")
                 ranges.append(table_range(matching[0][2 if edge == "cell_rise" else 3]))
-            value = shared_value(group, ranges, f"{name}: the corners' {edge} tables from {related} to {output}")
+            value = shared_value(centre(group), ranges, f"{name}: the corners' {edge} tables from {related} to {output}")
             delays.append(f"{value:.3f}")
         lines.append(f"        ({related} => {output}) = ({delays[0]}, {delays[1]});")
     lines += timing_checks(name, typical, corners)

@@ -66,9 +66,75 @@ module cam_word (
     assign MATCH = CLK & ~missed;
 
     // DELAYS
-    // Kept here for signoff, which reads this model, and checked by char/verilog.py against the Liberty files
+    // Kept here for signoff, which reads this model, and checked by char/verilog.py against the Liberty files.
+    // Each timing check takes the Liberty value at the quickest edges that every corner's table holds.
     specify
         (CLK => MATCH) = (1.440, 0.419);
         (CLK => MISS) = (0.971, 0.421);
+        $setup(negedge WL, posedge CLK, 0.386);
+        $setuphold(negedge WL, posedge BL0, 0.084, -0.081);
+        $setuphold(negedge WL, negedge BL0, 0.077, -0.073);
+        $setuphold(negedge WL, posedge BLB0, 0.077, -0.073);
+        $setuphold(negedge WL, negedge BLB0, 0.084, -0.081);
+        $setuphold(negedge WL, posedge BL1, 0.084, -0.081);
+        $setuphold(negedge WL, negedge BL1, 0.077, -0.073);
+        $setuphold(negedge WL, posedge BLB1, 0.077, -0.073);
+        $setuphold(negedge WL, negedge BLB1, 0.084, -0.081);
+        $setuphold(negedge WL, posedge BL2, 0.084, -0.081);
+        $setuphold(negedge WL, negedge BL2, 0.077, -0.073);
+        $setuphold(negedge WL, posedge BLB2, 0.077, -0.073);
+        $setuphold(negedge WL, negedge BLB2, 0.084, -0.081);
+        $setuphold(negedge WL, posedge BL3, 0.084, -0.081);
+        $setuphold(negedge WL, negedge BL3, 0.077, -0.073);
+        $setuphold(negedge WL, posedge BLB3, 0.077, -0.073);
+        $setuphold(negedge WL, negedge BLB3, 0.084, -0.081);
+        $setuphold(negedge WL, posedge BL4, 0.084, -0.081);
+        $setuphold(negedge WL, negedge BL4, 0.077, -0.073);
+        $setuphold(negedge WL, posedge BLB4, 0.077, -0.073);
+        $setuphold(negedge WL, negedge BLB4, 0.084, -0.081);
+        $setuphold(negedge WL, posedge BL5, 0.084, -0.081);
+        $setuphold(negedge WL, negedge BL5, 0.077, -0.073);
+        $setuphold(negedge WL, posedge BLB5, 0.077, -0.073);
+        $setuphold(negedge WL, negedge BLB5, 0.084, -0.081);
+        $setuphold(negedge WL, posedge BL6, 0.084, -0.081);
+        $setuphold(negedge WL, negedge BL6, 0.077, -0.073);
+        $setuphold(negedge WL, posedge BLB6, 0.077, -0.073);
+        $setuphold(negedge WL, negedge BLB6, 0.084, -0.081);
+        $setuphold(negedge WL, posedge BL7, 0.084, -0.081);
+        $setuphold(negedge WL, negedge BL7, 0.077, -0.073);
+        $setuphold(negedge WL, posedge BLB7, 0.077, -0.073);
+        $setuphold(negedge WL, negedge BLB7, 0.084, -0.081);
+        $setuphold(posedge CLK, posedge SL0, -0.212, 0.312);
+        $setuphold(posedge CLK, negedge SL0, -0.371, 0.686);
+        $setuphold(posedge CLK, posedge SLB0, -0.218, 0.316);
+        $setuphold(posedge CLK, negedge SLB0, -0.381, 0.691);
+        $setuphold(posedge CLK, posedge SL1, -0.212, 0.312);
+        $setuphold(posedge CLK, negedge SL1, -0.371, 0.686);
+        $setuphold(posedge CLK, posedge SLB1, -0.218, 0.316);
+        $setuphold(posedge CLK, negedge SLB1, -0.381, 0.691);
+        $setuphold(posedge CLK, posedge SL2, -0.212, 0.312);
+        $setuphold(posedge CLK, negedge SL2, -0.371, 0.686);
+        $setuphold(posedge CLK, posedge SLB2, -0.218, 0.316);
+        $setuphold(posedge CLK, negedge SLB2, -0.381, 0.691);
+        $setuphold(posedge CLK, posedge SL3, -0.212, 0.312);
+        $setuphold(posedge CLK, negedge SL3, -0.371, 0.686);
+        $setuphold(posedge CLK, posedge SLB3, -0.218, 0.316);
+        $setuphold(posedge CLK, negedge SLB3, -0.381, 0.691);
+        $setuphold(posedge CLK, posedge SL4, -0.212, 0.312);
+        $setuphold(posedge CLK, negedge SL4, -0.371, 0.686);
+        $setuphold(posedge CLK, posedge SLB4, -0.218, 0.316);
+        $setuphold(posedge CLK, negedge SLB4, -0.381, 0.691);
+        $setuphold(posedge CLK, posedge SL5, -0.212, 0.312);
+        $setuphold(posedge CLK, negedge SL5, -0.371, 0.686);
+        $setuphold(posedge CLK, posedge SLB5, -0.218, 0.316);
+        $setuphold(posedge CLK, negedge SLB5, -0.381, 0.691);
+        $setuphold(posedge CLK, posedge SL6, -0.212, 0.312);
+        $setuphold(posedge CLK, negedge SL6, -0.371, 0.686);
+        $setuphold(posedge CLK, posedge SLB6, -0.218, 0.316);
+        $setuphold(posedge CLK, negedge SLB6, -0.381, 0.691);
+        $setuphold(posedge CLK, posedge SL7, -0.212, 0.312);
+        $setuphold(posedge CLK, negedge SL7, -0.371, 0.686);
+        $setuphold(posedge CLK, posedge SLB7, -0.218, 0.316);
+        $setuphold(posedge CLK, negedge SLB7, -0.381, 0.691);
     endspecify
 endmodule

@@ -111,11 +111,15 @@ class TimingChecks(unittest.TestCase):
 
     def test_setup_and_hold_of_each_edge(self):
         text = self.generate(WORD.replace("WRITE_END", "0.20"))
-        self.assertIn("$setuphold(posedge CLK, posedge D, 0.080, 0.160);", text)
-        self.assertIn("$setuphold(posedge CLK, negedge D, 0.000, 0.360);", text)
+        self.assertIn("$setuphold(posedge CLK, posedge D, 0.020, 0.100);", text)
+        self.assertIn("$setuphold(posedge CLK, negedge D, -0.300, 0.300);", text)
 
     def test_lone_setup_of_the_word_line(self):
-        self.assertIn("$setup(negedge WL, posedge CLK, 0.230);", self.generate(WORD.replace("WRITE_END", "0.20")))
+        self.assertIn("$setup(negedge WL, posedge CLK, 0.200);", self.generate(WORD.replace("WRITE_END", "0.20")))
+
+    def test_quickest_edges_move_to_the_nearest_value_that_every_corner_holds(self):
+        slow = WORD.replace("WRITE_END", "0.30").replace('"0.22, 0.23"', '"0.32, 0.33"')
+        self.assertIn("$setup(negedge WL, posedge CLK, 0.210);", self.generate(WORD.replace("WRITE_END", "0.20"), slow))
 
     def test_lone_setup_below_zero_fails(self):
         typical = WORD.replace("WRITE_END", "-0.50").replace('"0.22, 0.23"', '"-0.22, -0.23"')
