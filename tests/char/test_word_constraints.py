@@ -1,0 +1,245 @@
+import os
+import re
+import unittest
+from pathlib import Path
+
+import liberty
+import ngspice
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+CASES = ROOT / "tests" / "cases" / "char"
+NETLIST = ROOT / "build" / "extracted" / "cam_word.spice"
+TYPICAL = ROOT / "lib" / "cisla_tt_1p20V_25C.lib"
+FOLDER = ROOT / "build" / "char" / "constraints"
+VDD = 1.2
+RAMP_PER_SLEW = 1 / 0.6
+QUICK, SLOW = 0.01, 1.0
+PUSHOUT = 0.1
+RAIL_SHARE = 0.1
+MARGIN = 0.010
+
+# Fixed times of the decks, in ns
+SEARCH_CLOCK = 0.2
+WL_FALL = 1.233333
+PULSE_RISE = 0.1
+
+
+# LIBERTY
+def word_cell():
+    library = liberty.read(TYPICAL.read_text())
+    return next(group for group in liberty.groups(library, "cell") if group["arguments"] == ["cam_word"])
+
+
+def timing(cell, pin, kind, related):
+    group = next(group for group in liberty.groups(cell, "pin") if group["arguments"] == [pin])
+    found = [entry for entry in liberty.groups(group, "timing") if entry["attributes"]["timing_type"] == [kind]]
+    if len(found) != 1:
+        raise LookupError(f"{pin} has {len(found)} {kind} groups")
+    if found[0]["attributes"]["related_pin"] != [related]:
+        raise LookupError(f"{pin} {kind} is related to {found[0]['attributes']['related_pin']}, not {related}")
+    return found[0]
+
+
+def grid_value(group, *slews):
+    """The table entry at the given index values, each of which must lie on its index."""
+    position = []
+    for number, slew in enumerate(slews, 1):
+        index = [float(value) for value in group["attributes"][f"index_{number}"][0].split(",")]
+        hits = [k for k, value in enumerate(index) if abs(value - slew) < 1e-9]
+        if not hits:
+            raise LookupError(f"{slew} ns is not on index_{number} ({index})")
+        position.append(hits[0])
+    values = liberty.values(group)
+    return values[position[0]][position[1]] if len(position) == 2 else values[0][position[0]]
+
+
+def constraint(cell, pin, kind, related, edge, *slews):
+    """One figure of a constraint table in ns."""
+    return grid_value(liberty.groups(timing(cell, pin, kind, related), f"{edge}_constraint")[0], *slews)
+
+
+def wl_pulses(cell):
+    group = timing(cell, "WL", "min_pulse_width", "WL")
+    high = liberty.groups(group, "rise_constraint")
+    if len(high) != 1 or liberty.groups(group, "fall_constraint"):
+        raise LookupError("WL must state one high pulse and no low pulse")
+    return high[0]
+
+
+# DECKS
+def ramp(middle, slew):
+    """The start and end of a straight ramp whose 20 to 80% time is the slew, as PWL times."""
+    half = slew * RAMP_PER_SLEW / 2
+    return f"{middle - half:.6f}n", f"{middle + half:.6f}n"
+
+
+def run(name, edges):
+    """Runs a deck of tests/cases/char with each PREFIX_START and PREFIX_END filled from edges, a
+    {prefix: (50% time in ns, slew in ns)}. Returns (its output, the CPU seconds)."""
+    if not NETLIST.exists():
+        raise FileNotFoundError(f"{NETLIST} is missing; make views writes it")
+    deck = (CASES / f"{name}.sp").read_text()
+    filled = {"KIT": os.environ.get("PDK_ROOT", ""), "NETLIST": str(NETLIST)}
+    for prefix, (middle, slew) in edges.items():
+        filled[f"{prefix}_START"], filled[f"{prefix}_END"] = ramp(middle, slew)
+    for key, value in filled.items():
+        deck, count = re.subn(rf"\b{key}\b", value, deck)
+        if not count:
+            raise KeyError(f"{name}.sp has no {key}")
+    return ngspice.run(FOLDER / name, name, deck)
+
+
+def measures(text, names, may_fail=()):
+    """{name: value} of every named measure, None for one in may_fail that found nothing."""
+    lines = text.splitlines()
+    if not any(line.strip() == ngspice.END_MARK for line in lines):
+        raise ngspice.SimulationError("the output is cut short: no end mark")
+    for line in lines:
+        excused = "meas" in line.lower() and any(re.search(rf"\b{name}\b", line) for name in may_fail)
+        if ngspice.ERROR_LINE.search(line) and not excused:
+            raise ngspice.SimulationError(f"ngspice reported: {line.strip()[:160]}")
+    found = {}
+    for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", text, re.M):
+        found[name.lower()] = None if value.lower().startswith("failed") else float(value)
+    for name in may_fail:
+        if name not in found and any(re.search(rf"\.meas\w*\s+tran\s+{name}\b.*failed", line, re.I) for line in lines):
+            found[name] = None
+    for name in names:
+        if name not in found:
+            raise ngspice.SimulationError(f"the deck gave no {name}")
+        if found[name] is None and name not in may_fail:
+            raise ngspice.SimulationError(f"measure {name} failed")
+    return {name: found[name] for name in names}
+
+
+def stored(values, prefix):
+    """The bit that four DICE nodes hold, X0 and X2 its value and X1 and X3 its complement, or None
+    where a node lies off its rail."""
+    true = [values[f"{prefix}_x0"], values[f"{prefix}_x2"]]
+    false = [values[f"{prefix}_x1"], values[f"{prefix}_x3"]]
+    high, low = (1 - RAIL_SHARE) * VDD, RAIL_SHARE * VDD
+    if all(v > high for v in true) and all(v < low for v in false):
+        return 1
+    if all(v < low for v in true) and all(v > high for v in false):
+        return 0
+    return None
+
+
+# COMPARISON
+def bracketed(figure, failing, passing):
+    """Whether a stated limit agrees with a gap that failed and a longer one that passed."""
+    return failing < figure <= passing
+
+
+class SearchHold(unittest.TestCase):
+    """The hold of a rise of SL7 after the CLK rise, both slews 0.01 ns. SL7 rising adds a mismatch at bit 7,
+    which stores 0, so the evaluation must still show the match of the key before it."""
+
+    @classmethod
+    def setUpClass(cls):
+        cell = word_cell()
+        cls.hold = constraint(cell, "SL7", "hold_rising", "CLK", "rise", QUICK, QUICK)
+        cls.other = constraint(cell, "SL7", "hold_rising", "CLK", "fall", QUICK, QUICK)
+        cls.passing, cls.failing = cls.hold + MARGIN, cls.hold - MARGIN
+        edges = {"PASS": (SEARCH_CLOCK + cls.passing, QUICK), "FAIL": (SEARCH_CLOCK + cls.failing, QUICK)}
+        text, cls.seconds = run("cam_word_search_hold", edges)
+        names = ["clock", "reference_match", "reference_miss", "passing_match", "passing_miss", "failing_match", "failing_miss"]
+        cls.values = measures(text, names, may_fail=("failing_match",))
+        cls.clock = cls.values["clock"]
+        cls.reference = cls.values["reference_match"] - cls.clock
+
+    def in_time(self, copy):
+        match = self.values[f"{copy}_match"]
+        return match is not None and match - self.clock <= (1 + PUSHOUT) * self.reference
+
+    def test_reference_matches(self):
+        self.assertLess(self.values["reference_miss"], RAIL_SHARE * VDD)
+
+    def test_matches_in_time_a_margin_after_the_hold(self):
+        delay = (self.values["passing_match"] - self.clock) * 1e12
+        limit = (1 + PUSHOUT) * self.reference * 1e12
+        self.assertTrue(self.in_time("passing"), f"SL7 {self.passing * 1e3:.1f} ps after CLK: MATCH {delay:.1f} ps, limit {limit:.1f} ps")
+        self.assertLess(self.values["passing_miss"], RAIL_SHARE * VDD)
+
+    def test_fails_or_pushes_out_a_margin_short_of_it(self):
+        wrong = self.values["failing_miss"] > RAIL_SHARE * VDD
+        self.assertTrue(wrong or not self.in_time("failing"), f"SL7 {self.failing * 1e3:.1f} ps after CLK left the evaluation undisturbed")
+
+    def test_doubled_or_other_edge_hold_is_refused(self):
+        self.assertTrue(bracketed(self.hold, self.failing, self.passing))
+        self.assertFalse(bracketed(2 * self.hold, self.failing, self.passing))
+        self.assertFalse(bracketed(self.other, self.failing, self.passing))
+
+
+class WriteSetupHold(unittest.TestCase):
+    """The setup and hold of a rise of BL0 to the fall of WL, WL slew 1 ns and BL slew 0.01 ns, where the
+    rise and fall figures lie further apart than the two margins. A rise of BL0 writes a 1, so a setup
+    copy must end at 1 from 0, and a hold copy must keep the 0 written before BL0 rose."""
+
+    @classmethod
+    def setUpClass(cls):
+        cell = word_cell()
+        cls.figures = {kind: {edge: constraint(cell, "BL0", f"{kind}_falling", "WL", edge, SLOW, QUICK) for edge in ("rise", "fall")}
+                       for kind in ("setup", "hold")}
+        cls.gaps = {kind: (cls.figures[kind]["rise"] - MARGIN, cls.figures[kind]["rise"] + MARGIN) for kind in ("setup", "hold")}
+        setup_failing, setup_passing = cls.gaps["setup"]
+        hold_failing, hold_passing = cls.gaps["hold"]
+        edges = {"SETUP_PASSING": (WL_FALL - setup_passing, QUICK), "SETUP_FAILING": (WL_FALL - setup_failing, QUICK),
+                 "HOLD_PASSING": (WL_FALL + hold_passing, QUICK), "HOLD_FAILING": (WL_FALL + hold_failing, QUICK)}
+        text, cls.seconds = run("cam_word_write", edges)
+        copies = ("setup_passing", "setup_failing", "hold_passing", "hold_failing")
+        values = measures(text, [f"{copy}_{node}" for copy in copies for node in ("x0", "x1", "x2", "x3")])
+        cls.bits = {copy: stored(values, copy) for copy in copies}
+
+    def test_setup_writes_a_margin_inside_and_not_outside(self):
+        self.assertEqual(self.bits["setup_passing"], 1, f"BL0 rising {self.gaps['setup'][1] * 1e3:.1f} ps before WL")
+        self.assertNotEqual(self.bits["setup_failing"], 1, f"BL0 rising {self.gaps['setup'][0] * 1e3:.1f} ps before WL")
+
+    def test_hold_keeps_a_margin_inside_and_not_outside(self):
+        self.assertEqual(self.bits["hold_passing"], 0, f"BL0 rising {self.gaps['hold'][1] * 1e3:.1f} ps after WL")
+        self.assertNotEqual(self.bits["hold_failing"], 0, f"BL0 rising {self.gaps['hold'][0] * 1e3:.1f} ps after WL")
+
+    def test_doubled_or_other_edge_figures_are_refused(self):
+        for kind in ("setup", "hold"):
+            failing, passing = self.gaps[kind]
+            figure, other = self.figures[kind]["rise"], self.figures[kind]["fall"]
+            self.assertTrue(bracketed(figure, failing, passing))
+            self.assertFalse(bracketed(2 * figure, failing, passing), f"a doubled {kind}")
+            self.assertFalse(bracketed(other, failing, passing), f"the {kind} of a fall")
+
+    def test_setup_and_hold_are_not_swapped(self):
+        setup_failing, setup_passing = self.gaps["setup"]
+        hold_failing, hold_passing = self.gaps["hold"]
+        self.assertFalse(bracketed(self.figures["hold"]["rise"], setup_failing, setup_passing))
+        self.assertFalse(bracketed(self.figures["setup"]["rise"], hold_failing, hold_passing))
+
+
+class WordLinePulse(unittest.TestCase):
+    """The shortest WL high pulse at a WL slew of 0.01 ns, every bit's data the opposite of what it holds.
+    WL states no low pulse, so the figure of the other slew stands in for a swapped figure."""
+
+    @classmethod
+    def setUpClass(cls):
+        table = wl_pulses(word_cell())
+        cls.width, cls.other = grid_value(table, QUICK), grid_value(table, SLOW)
+        cls.passing, cls.failing = cls.width + MARGIN, cls.width - MARGIN
+        edges = {"PASSING": (PULSE_RISE + cls.passing, QUICK), "FAILING": (PULSE_RISE + cls.failing, QUICK)}
+        text, cls.seconds = run("cam_word_pulse", edges)
+        copies = ("passing", "failing")
+        values = measures(text, [f"{copy}_bit{bit}_{node}" for copy in copies for bit in range(8) for node in ("x0", "x1", "x2", "x3")])
+        cls.words = {copy: [stored(values, f"{copy}_bit{bit}") for bit in range(8)] for copy in copies}
+
+    def test_a_longer_pulse_writes_every_bit(self):
+        self.assertEqual(self.words["passing"], [0, 1] * 4, f"a WL pulse of {self.passing * 1e3:.1f} ps")
+
+    def test_a_shorter_pulse_misses_a_bit(self):
+        self.assertNotEqual(self.words["failing"], [0, 1] * 4, f"a WL pulse of {self.failing * 1e3:.1f} ps")
+
+    def test_doubled_or_other_slew_pulse_is_refused(self):
+        self.assertTrue(bracketed(self.width, self.failing, self.passing))
+        self.assertFalse(bracketed(2 * self.width, self.failing, self.passing))
+        self.assertFalse(bracketed(self.other, self.failing, self.passing))
+
+
+if __name__ == "__main__":
+    unittest.main()
