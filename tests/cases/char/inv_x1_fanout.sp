@@ -31,7 +31,8 @@ xsecond_side1 n2 vdd loaded
 xsecond_side2 n2 vdd loaded
 xsecond_side3 n2 vdd loaded
 xstage n2 y vdd ground inv_x1
-xload1 y vdd loaded
+xnext y next vdd 0 inv_x1
+xnext_load next vdd quad
 xload2 y vdd loaded
 xload3 y vdd loaded
 xload4 y vdd loaded
@@ -40,6 +41,8 @@ xload4 y vdd loaded
 .meas tran output_fall when v(y)=0.6 fall=1
 .meas tran input_fall when v(n2)=0.6 fall=1
 .meas tran output_rise when v(y)=0.6 rise=1
+.meas tran next_rise when v(next)=0.6 rise=1
+.meas tran next_fall when v(next)=0.6 fall=1
 .meas tran ground_charge integ i(vground) from=0.2n to=4.2n
 
 .control
