@@ -49,7 +49,7 @@ def bench_figures(folder):
     cell_copy.write_text(bench.paths_cell(SCHEMATIC))
     paths = folder / "paths.sp"
     paths.write_text(bench.paths_deck(TT, BIT_SCHEMATIC, cell_copy))
-    text, _ = bench.deck(TT, SCHEMATIC, BIT_SCHEMATIC, bench.Clock(bench.NOMINAL_SLEW_NS), paths)
+    text, _ = bench.deck(TT, SCHEMATIC, BIT_SCHEMATIC, bench.Clock(bench.NOMINAL_SLEW_NS, write_end_ns=bench.write_end_ns(TT)), paths)
     lines = text.splitlines()
     kept = [line for line in lines if not line.startswith("tran ")]
     if len(kept) != len(lines) - 1:

@@ -18,6 +18,7 @@ REORDERED = planted.patched(CASES / "reordered_ports.patch", Path(PLANTED.name) 
 TT = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25}
 VDD = TT["vdd"]
 MARGIN = bench.TOLERANCE * VDD
+WRITE_END_NS = bench.write_end_ns(TT)
 
 
 def clean_values(vdd=VDD):
@@ -131,7 +132,7 @@ class Inputs(unittest.TestCase):
 
 class GateNetlist(unittest.TestCase):
     def instance(self, gate):
-        text, _ = bench.deck(TT, gate, BIT_SCHEMATIC, bench.Clock(bench.NOMINAL_SLEW_NS))
+        text, _ = bench.deck(TT, gate, BIT_SCHEMATIC, bench.Clock(bench.NOMINAL_SLEW_NS, write_end_ns=WRITE_END_NS))
         return [line for line in text.splitlines() if line.startswith("xsense ")]
 
     def test_schematic_order(self):
@@ -179,7 +180,7 @@ class GateNetlist(unittest.TestCase):
 class Deck(unittest.TestCase):
     def test_path_deck_is_sourced_by_its_full_path(self):
         # ngspice runs in the run folder, so a path relative to the project would not be found there
-        text, _ = bench.deck(TT, SCHEMATIC, BIT_SCHEMATIC, bench.Clock(bench.NOMINAL_SLEW_NS),
+        text, _ = bench.deck(TT, SCHEMATIC, BIT_SCHEMATIC, bench.Clock(bench.NOMINAL_SLEW_NS, write_end_ns=WRITE_END_NS),
                              paths=Path("build/bench/relative/paths.sp"))
         sourced = [line for line in text.splitlines() if line.startswith("source ")]
         self.assertEqual(sourced, [f"source {Path('build/bench/relative/paths.sp').resolve()}"])
@@ -310,7 +311,7 @@ class Simulation(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             swapped = planted.patched(CASES / "swapped_outputs.patch", Path(folder) / "source")
             values, _ = bench.measure(TT, swapped, BIT_SCHEMATIC,
-                                      bench.Clock(bench.NOMINAL_SLEW_NS), ngspice.prepare(folder))
+                                      bench.Clock(bench.NOMINAL_SLEW_NS, write_end_ns=WRITE_END_NS), ngspice.prepare(folder))
         wrong = bench.wrong_evaluations(values, VDD)
         self.assertEqual(len(wrong), len(bench.CASES))
         self.assertTrue(all("MATCH" in line and "MISS" in line for line in wrong), wrong)
