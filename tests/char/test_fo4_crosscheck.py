@@ -43,6 +43,10 @@ class FanoutChain(unittest.TestCase):
         ours, same_sense = chain_figures(folder / "chain")
         cell = {"name": "inv_x1", "netlist": NETLIST, "ports": fo4.subckt_ports(NETLIST, "inv_x1")}
         figures = fo4.measure(TT, [cell], folder / "bench")["inv_x1"]
+        print(f"\ninv_x1 FO4 rise at tt: bench {figures['rise_ps']:.2f} ps, chain {ours['rise_ps']:.2f} ps")
+        print(f"inv_x1 FO4 fall at tt: bench {figures['fall_ps']:.2f} ps, chain {ours['fall_ps']:.2f} ps")
+        print(f"inv_x1 FO4 delay at tt: bench {figures['delay_ps']:.2f} ps, chain {ours['delay_ps']:.2f} ps")
+        print(f"inv_x1 FO4 energy per cycle at tt: bench {figures['energy_fj']:.2f} fJ, chain {ours['energy_fj']:.2f} fJ")
         for name, value in ours.items():
             with self.subTest(figure=name):
                 self.assertLess(abs(figures[name] / value - 1), TOLERANCE, f"bench {figures[name]:.2f}, chain {value:.2f}")
@@ -55,8 +59,6 @@ class FanoutChain(unittest.TestCase):
             self.assertGreater(abs(2 * figures[name] / value - 1), TOLERANCE, f"a doubled {name} would pass")
         for name, value in same_sense.items():
             self.assertGreater(abs(figures[name] / value - 1), TOLERANCE, f"{name} of the same edge sense would pass")
-        print(f"\ninv_x1 FO4 at tt: bench {figures['delay_ps']:.2f} ps and {figures['energy_fj']:.2f} fJ, "
-              f"chain {ours['delay_ps']:.2f} ps and {ours['energy_fj']:.2f} fJ")
 
 
 if __name__ == "__main__":

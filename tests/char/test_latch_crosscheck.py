@@ -62,6 +62,10 @@ class LatchOffset(unittest.TestCase):
 
         samples = {kind: statistics.stdev(values) for kind, values in offsets(ngspice.prepare(FOLDER)).items()}
         formula = {kind: formula_sigma_mv(kind) for kind in PAIRS}
+        print(f"\ndcsl_sense_ph NMOS latch pair offset sigma: formula {formula['nmos']:.2f} mV, "
+              f"Monte Carlo {samples['nmos']:.2f} mV over {COPIES} copies")
+        print(f"dcsl_sense_ph PMOS latch pair offset sigma: formula {formula['pmos']:.2f} mV, "
+              f"Monte Carlo {samples['pmos']:.2f} mV over {COPIES} copies")
         self.assertAlmostEqual(math.hypot(*formula.values()), bench.latch_sigma_mv(SCHEMATIC))
         for kind in PAIRS:
             with self.subTest(pair=kind):

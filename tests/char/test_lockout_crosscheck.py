@@ -96,12 +96,18 @@ class Lockout(unittest.TestCase):
     def test_lockout_agrees_and_a_doubled_figure_or_the_other_rail_would_not(self):
         ours = max(self.ours.values()) * 1e3
         other = max(self.swapped.values()) * 1e3
+        print(f"\ncam_word lockout_mv at tt: bench {self.figure:.3f} mV, waveforms {ours:.3f} mV")
         self.assertLess(abs(self.figure / ours - 1), TOLERANCE, f"bench {self.figure:.3f} mV, waveforms {ours:.3f} mV")
         self.assertGreater(abs(2 * self.figure / ours - 1), TOLERANCE, "a doubled lockout would pass")
         self.assertGreater(abs(other / ours - 1), TOLERANCE, f"the excursion from the other rail, {other:.1f} mV, would pass")
 
     def test_every_window_agrees(self):
-        for excursion, index, output in bench.lockout_excursions(self.values, VDD):
+        windows = bench.lockout_excursions(self.values, VDD)
+        excursion, index, output = max(windows, key=lambda window: abs(window[0] - self.ours[window[1], window[2]]))
+        print(f"\ncam_word lockout at tt, largest difference over {len(windows)} windows: "
+              f"{abs(excursion - self.ours[index, output]) * 1e3:.4f} mV on {output} after evaluation {index + 1}, "
+              f"bench {excursion * 1e3:.3f} mV, waveforms {self.ours[index, output] * 1e3:.3f} mV")
+        for excursion, index, output in windows:
             with self.subTest(evaluation=index + 1, output=output):
                 ours = self.ours[index, output]
                 self.assertLess(abs(excursion - ours) * 1e3, WINDOW_MV, f"bench {excursion * 1e3:.3f} mV, waveforms {ours * 1e3:.3f} mV")

@@ -69,6 +69,11 @@ class LineCurrents(unittest.TestCase):
         self.assertGreater(reference, 0, "no current flows from the tree into MLR")
         ours = {"mismatch_ua": mismatch * 1e6, "reference_ua": reference * 1e6, "ratio": mismatch / reference}
         figures, _ = bench_figures(folder)
+        print(f"\ndcsl_sense_ph mismatch path current into ML at tt: bench {figures['mismatch_ua']:.3f} uA, "
+              f"lines {ours['mismatch_ua']:.3f} uA")
+        print(f"dcsl_sense_ph reference path current into MLR at tt: bench {figures['reference_ua']:.3f} uA, "
+              f"lines {ours['reference_ua']:.3f} uA")
+        print(f"dcsl_sense_ph ratio of the paths at tt: bench {figures['ratio']:.4f}, lines {ours['ratio']:.4f}")
 
         for name, value in ours.items():
             with self.subTest(figure=name):

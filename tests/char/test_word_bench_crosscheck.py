@@ -92,6 +92,14 @@ class WordBench(unittest.TestCase):
         self.assertTrue(any(case.masked and matches(case) for case in bench.CASES))
 
     def test_steer_agrees_and_a_doubled_figure_or_the_other_sign_would_not(self):
+        pairs = [(self.figures[f"{bench.case_name(index)}.steer_mv"], self.ours[index]["steer_mv"]) for index in range(len(bench.CASES))]
+        worst = max(range(len(pairs)), key=lambda index: abs(pairs[index][0] - pairs[index][1]))
+        print(f"\nph_word_schematic steer_mv at tt, largest difference over {len(pairs)} evaluations: "
+              f"{abs(pairs[worst][0] - pairs[worst][1]):.4f} mV in {bench.case_name(worst)}, "
+              f"bench {pairs[worst][0]:.2f} mV, waveforms {pairs[worst][1]:.2f} mV")
+        for index in bench.NAMED_CASES:
+            print(f"ph_word_schematic {bench.case_name(index)}.steer_mv at tt: bench {pairs[index][0]:.2f} mV, "
+                  f"waveforms {pairs[index][1]:.2f} mV")
         for index in range(len(bench.CASES)):
             name = bench.case_name(index)
             figure, ours = self.figures[f"{name}.steer_mv"], self.ours[index]["steer_mv"]
@@ -114,6 +122,8 @@ class WordBench(unittest.TestCase):
         for index in bench.NAMED_CASES:
             label = bench.CASES[index].label
             figure, ours = self.figures[f"{label}.resolve_ps"], self.ours[index]
+            lead = "\n" if index == bench.NAMED_CASES[0] else ""
+            print(f"{lead}ph_word_schematic {label}.resolve_ps at tt: bench {figure:.2f} ps, waveforms {ours['resolve_ps']:.2f} ps")
             with self.subTest(evaluation=label):
                 self.assertLess(abs(figure - ours["resolve_ps"]), TIME_PS, f"bench {figure:.2f} ps, waveforms {ours['resolve_ps']:.2f} ps")
                 self.assert_refused(2 * figure, ours["resolve_ps"], TIME_PS, "a doubled resolution")
@@ -123,6 +133,9 @@ class WordBench(unittest.TestCase):
         for index in bench.NAMED_CASES:
             label = bench.CASES[index].label
             figure, ours = self.figures[f"{label}.clk_to_output_ps"], self.ours[index]
+            lead = "\n" if index == bench.NAMED_CASES[0] else ""
+            print(f"{lead}ph_word_schematic {label}.clk_to_output_ps at tt: bench {figure:.2f} ps, "
+                  f"waveforms {ours['clk_to_output_ps']:.2f} ps")
             with self.subTest(evaluation=label):
                 self.assertLess(abs(figure - ours["clk_to_output_ps"]), TIME_PS,
                                 f"bench {figure:.2f} ps, waveforms {ours['clk_to_output_ps']:.2f} ps")

@@ -152,20 +152,33 @@ class SearchHold(unittest.TestCase):
         match = self.values[f"{copy}_match"]
         return match is not None and match - self.clock <= (1 + PUSHOUT) * self.reference
 
+    def result(self, copy, gap):
+        match = self.values[f"{copy}_match"]
+        shown = "never rises" if match is None else f"rises {(match - self.clock) * 1e12:.1f} ps after CLK"
+        return (f"SL7 rising {gap * 1e3:.1f} ps after CLK: MATCH {shown} against {self.reference * 1e12:.1f} ps undisturbed, "
+                f"MISS peaks at {self.values[f'{copy}_miss'] * 1e3:.1f} mV")
+
     def test_reference_matches(self):
         self.assertLess(self.values["reference_miss"], RAIL_SHARE * VDD)
 
     def test_matches_in_time_a_margin_after_the_hold(self):
         delay = (self.values["passing_match"] - self.clock) * 1e12
         limit = (1 + PUSHOUT) * self.reference * 1e12
+        print(f"\ncam_word SL7 hold of a rise, both slews 0.01 ns: Liberty {self.hold * 1e3:.1f} ps")
+        print(self.result("passing", self.passing))
         self.assertTrue(self.in_time("passing"), f"SL7 {self.passing * 1e3:.1f} ps after CLK: MATCH {delay:.1f} ps, limit {limit:.1f} ps")
         self.assertLess(self.values["passing_miss"], RAIL_SHARE * VDD)
 
     def test_fails_or_pushes_out_a_margin_short_of_it(self):
+        print(f"\ncam_word SL7 hold of a rise, both slews 0.01 ns: Liberty {self.hold * 1e3:.1f} ps")
+        print(self.result("failing", self.failing))
         wrong = self.values["failing_miss"] > RAIL_SHARE * VDD
         self.assertTrue(wrong or not self.in_time("failing"), f"SL7 {self.failing * 1e3:.1f} ps after CLK left the evaluation undisturbed")
 
     def test_doubled_or_other_edge_hold_is_refused(self):
+        print(f"\ncam_word SL7 hold of a rise: Liberty {self.hold * 1e3:.1f} ps, doubled {2 * self.hold * 1e3:.1f} ps, "
+              f"deck failing at {self.failing * 1e3:.1f} ps and passing at {self.passing * 1e3:.1f} ps")
+        print(f"cam_word SL7 hold of a fall: Liberty {self.other * 1e3:.1f} ps")
         self.assertTrue(bracketed(self.hold, self.failing, self.passing))
         self.assertFalse(bracketed(2 * self.hold, self.failing, self.passing))
         self.assertFalse(bracketed(self.other, self.failing, self.passing))
@@ -191,11 +204,22 @@ class WriteSetupHold(unittest.TestCase):
         values = measures(text, [f"{copy}_{node}" for copy in copies for node in ("x0", "x1", "x2", "x3")])
         cls.bits = {copy: stored(values, copy) for copy in copies}
 
+    def show(self, kind):
+        figure = self.figures[kind]["rise"]
+        print(f"\ncam_word BL0 {kind} of a rise to the WL fall, WL slew 1 ns, BL slew 0.01 ns: Liberty {figure * 1e3:.1f} ps")
+        for copy, gap in zip(("failing", "passing"), self.gaps[kind]):
+            bit = self.bits[f"{kind}_{copy}"]
+            after = gap if kind == "hold" else -gap
+            print(f"BL0 rising {abs(after) * 1e3:.1f} ps {'after' if after >= 0 else 'before'} WL falls: "
+                  f"bit 0 {'ends off its rails' if bit is None else f'ends at {bit}'}")
+
     def test_setup_writes_a_margin_inside_and_not_outside(self):
+        self.show("setup")
         self.assertEqual(self.bits["setup_passing"], 1, f"BL0 rising {self.gaps['setup'][1] * 1e3:.1f} ps before WL")
         self.assertNotEqual(self.bits["setup_failing"], 1, f"BL0 rising {self.gaps['setup'][0] * 1e3:.1f} ps before WL")
 
     def test_hold_keeps_a_margin_inside_and_not_outside(self):
+        self.show("hold")
         self.assertEqual(self.bits["hold_passing"], 0, f"BL0 rising {self.gaps['hold'][1] * 1e3:.1f} ps after WL")
         self.assertNotEqual(self.bits["hold_failing"], 0, f"BL0 rising {self.gaps['hold'][0] * 1e3:.1f} ps after WL")
 
@@ -203,6 +227,10 @@ class WriteSetupHold(unittest.TestCase):
         for kind in ("setup", "hold"):
             failing, passing = self.gaps[kind]
             figure, other = self.figures[kind]["rise"], self.figures[kind]["fall"]
+            lead = "\n" if kind == "setup" else ""
+            print(f"{lead}cam_word BL0 {kind} of a rise: Liberty {figure * 1e3:.1f} ps, doubled {2 * figure * 1e3:.1f} ps, "
+                  f"deck failing at {failing * 1e3:.1f} ps and passing at {passing * 1e3:.1f} ps")
+            print(f"cam_word BL0 {kind} of a fall: Liberty {other * 1e3:.1f} ps")
             self.assertTrue(bracketed(figure, failing, passing))
             self.assertFalse(bracketed(2 * figure, failing, passing), f"a doubled {kind}")
             self.assertFalse(bracketed(other, failing, passing), f"the {kind} of a fall")
@@ -210,6 +238,10 @@ class WriteSetupHold(unittest.TestCase):
     def test_setup_and_hold_are_not_swapped(self):
         setup_failing, setup_passing = self.gaps["setup"]
         hold_failing, hold_passing = self.gaps["hold"]
+        print(f"\ncam_word BL0 setup of a rise: Liberty {self.figures['setup']['rise'] * 1e3:.1f} ps, "
+              f"hold deck failing at {hold_failing * 1e3:.1f} ps and passing at {hold_passing * 1e3:.1f} ps")
+        print(f"cam_word BL0 hold of a rise: Liberty {self.figures['hold']['rise'] * 1e3:.1f} ps, "
+              f"setup deck failing at {setup_failing * 1e3:.1f} ps and passing at {setup_passing * 1e3:.1f} ps")
         self.assertFalse(bracketed(self.figures["hold"]["rise"], setup_failing, setup_passing))
         self.assertFalse(bracketed(self.figures["setup"]["rise"], hold_failing, hold_passing))
 
@@ -229,13 +261,23 @@ class WordLinePulse(unittest.TestCase):
         values = measures(text, [f"{copy}_bit{bit}_{node}" for copy in copies for bit in range(8) for node in ("x0", "x1", "x2", "x3")])
         cls.words = {copy: [stored(values, f"{copy}_bit{bit}") for bit in range(8)] for copy in copies}
 
+    def show(self, copy, width):
+        held = "".join("x" if bit is None else str(bit) for bit in self.words[copy])
+        print(f"\ncam_word WL high pulse, WL slew 0.01 ns: Liberty {self.width * 1e3:.1f} ps")
+        print(f"a WL pulse of {width * 1e3:.1f} ps leaves bits 0 to 7 at {held}, against 01010101 written (x off its rails)")
+
     def test_a_longer_pulse_writes_every_bit(self):
+        self.show("passing", self.passing)
         self.assertEqual(self.words["passing"], [0, 1] * 4, f"a WL pulse of {self.passing * 1e3:.1f} ps")
 
     def test_a_shorter_pulse_misses_a_bit(self):
+        self.show("failing", self.failing)
         self.assertNotEqual(self.words["failing"], [0, 1] * 4, f"a WL pulse of {self.failing * 1e3:.1f} ps")
 
     def test_doubled_or_other_slew_pulse_is_refused(self):
+        print(f"\ncam_word WL high pulse, WL slew 0.01 ns: Liberty {self.width * 1e3:.1f} ps, doubled {2 * self.width * 1e3:.1f} ps, "
+              f"deck failing at {self.failing * 1e3:.1f} ps and passing at {self.passing * 1e3:.1f} ps")
+        print(f"cam_word WL high pulse, WL slew 1 ns: Liberty {self.other * 1e3:.1f} ps")
         self.assertTrue(bracketed(self.width, self.failing, self.passing))
         self.assertFalse(bracketed(2 * self.width, self.failing, self.passing))
         self.assertFalse(bracketed(self.other, self.failing, self.passing))

@@ -59,6 +59,10 @@ class WriteTime(unittest.TestCase):
         delays = write_delays(folder / "waves")
         figure = bench.measure(TT, SCHEMATIC, folder / "bench")["write_delay"]
         ours = delays["write1_x0"]
+        print(f"\ncam_bit write time, X0 rising on the write of a 1 at tt: bench {figure * 1e12:.2f} ps, waveforms {ours * 1e12:.2f} ps")
+        print(f"cam_bit X1 falling on the write of a 1 at tt: waveforms {delays['write1_x1'] * 1e12:.2f} ps")
+        print(f"cam_bit X0 falling on the write of a 0 at tt: waveforms {delays['write0_x0'] * 1e12:.2f} ps")
+        print(f"cam_bit X1 rising on the write of a 0 at tt: waveforms {delays['write0_x1'] * 1e12:.2f} ps")
         self.assertLess(abs(figure / ours - 1), TOLERANCE, f"bench {figure * 1e12:.2f} ps, waveforms {ours * 1e12:.2f} ps")
 
         # Doubled figure and other edges

@@ -52,22 +52,34 @@ class WriteEnd(unittest.TestCase):
         self.assertAlmostEqual(self.clock * 1e9, CLOCK, places=4)
 
     def test_undisturbed_searches_evaluate_right(self):
+        for search, output, lead in (("miss", "MISS", "\n"), ("match", "MATCH", "")):
+            delay = self.delay("reference", search)
+            shown = "never rises" if delay is None else f"rises {delay * 1e12:.1f} ps after CLK"
+            print(f"{lead}cam_word undisturbed {search}: {output} {shown}, the other output peaks at "
+                  f"{self.values[f'reference_{search}_stray'] * 1e3:.1f} mV")
         for search in SEARCHES:
             with self.subTest(search=search):
                 self.assertIsNotNone(self.delay("reference", search))
                 self.assertLess(self.values[f"reference_{search}_stray"], RAIL_SHARE * VDD)
 
     def test_both_searches_hold_with_the_gap_a_margin_longer(self):
+        print(f"\ncam_word least WL fall to CLK rise, both slews 0.01 ns: Liberty {self.limit * 1e3:.1f} ps")
+        print(f"WL falling {self.passing * 1e3:.1f} ps before CLK: {self.described('passing')}")
         for search in SEARCHES:
             with self.subTest(search=search):
                 self.assertTrue(self.evaluates("passing", search),
                                 f"WL {self.passing * 1e3:.1f} ps before CLK: {self.described('passing')}")
 
     def test_a_search_fails_or_pushes_out_with_the_gap_a_margin_shorter(self):
+        print(f"\ncam_word least WL fall to CLK rise, both slews 0.01 ns: Liberty {self.limit * 1e3:.1f} ps")
+        print(f"WL falling {self.failing * 1e3:.1f} ps before CLK: {self.described('failing')}")
         self.assertFalse(all(self.evaluates("failing", search) for search in SEARCHES),
                          f"WL {self.failing * 1e3:.1f} ps before CLK left both searches undisturbed: {self.described('failing')}")
 
     def test_doubled_or_other_slew_limit_is_refused(self):
+        print(f"\ncam_word least WL fall to CLK rise, both slews 0.01 ns: Liberty {self.limit * 1e3:.1f} ps, "
+              f"doubled {2 * self.limit * 1e3:.1f} ps, deck failing at {self.failing * 1e3:.1f} ps and passing at {self.passing * 1e3:.1f} ps")
+        print(f"cam_word least WL fall to CLK rise, WL slew 1 ns: Liberty {self.other * 1e3:.1f} ps")
         self.assertTrue(bracketed(self.limit, self.failing, self.passing))
         self.assertFalse(bracketed(2 * self.limit, self.failing, self.passing))
         self.assertFalse(bracketed(self.other, self.failing, self.passing))
