@@ -691,3 +691,63 @@ the committed cells pass the kit's DRC.
      - low
      - None yet. The committed sources keep an order that routes.
      - The ``layouts`` stage of ``make check``.
+
+Findings of the word's search walk and of the second methods
+------------------------------------------------------------
+
+A random search walk on the extracted ``cam_word``, with writes in the
+CLK low phase that the Liberty file allowed, found the first two. The
+third came out when each kind of figure that signoff does not simulate
+again was held against a second method.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 7 23 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - X1
+     - A write that ends just before CLK rises turns a miss into MATCH
+     - The fall of WL pulls MLR below VSS through the 31.96 fF between
+       their lines. At ss a one-bit mismatch after a write whose WL fell
+       0.275 ns or less before CLK rose read MATCH, and at tt 0.175 ns.
+       The Liberty file stated only a WL pulse, and ``legal`` forbids
+       only WL and CLK high together.
+     - high
+     - The word's Liberty states the least time from WL falling to CLK
+       rising, bisected at tt and ss like the other constraints, and the
+       Verilog model carries it as a ``$setup``. ``ph_word`` runs a
+       far-end mismatch and a full match, each after a write that ends at
+       that time.
+     - ``ph_word`` evaluations 19 and 20 at tt and ss and in the samples
+       of ``ph_margin`` (``signoff`` stage of ``.ci/run``), and the
+       second deck ``tests/char/test_write_end_crosscheck.py``. Shielded
+       lines take WL off MLR in a later drawing, and the case must still
+       pass then.
+   * - X2
+     - Masked searches after a MATCH result steer least
+     - With all eight bits masked directly after a MATCH result, the
+       word steered 256 mV at ss against 297 mV for the bench's first full
+       match, and about 3 to 4 mV less for each masked bit. The bench had
+       no masked search and printed the steering of two evaluations only.
+     - medium
+     - The case list holds a search with bits 4 to 7 masked and one with
+       all eight masked, each after a MATCH result, and the bench prints
+       ``steer_mv`` for every evaluation and the least of them.
+     - ``ph_word`` at tt and ss and in 30 samples at each corner
+       (``cam_word`` notes).
+   * - X3
+     - The FO4 bench measured its stage after an unloaded edge
+     - The shaping stage drove the measured stage and three copies with
+       nothing on their outputs, from an ideal ramp. Against a chain in
+       which every stage drives four, the fall of ``inv_x1`` at tt came
+       out 13% slow and the mean delay 7% slow.
+     - low
+     - Two stages shape the ramp, and every node of the chain drives four
+       inputs that each drive four more.
+     - ``tests/char/test_fo4_crosscheck.py``, within 3% on rise, fall,
+       delay and energy.

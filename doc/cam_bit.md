@@ -78,7 +78,7 @@ These are the figures that `python3 benches/cam_bit_write.py` printed in the `be
 | Write time (ps) | 53.2 | 77.8 |
 | Wrong results | 0 | 0 |
 
-The write takes under 80 ps at ss against a WL pulse of 1 ns. On a match ML loses about 18 mV, and MLR about 22 mV, both far inside the 10% band.
+The write takes under 80 ps at ss against a WL pulse of 1 ns. `tests/char/test_write_crosscheck.py` finds the write time in the saved waveforms of a deck of its own: at 7692cba it printed 53.19 ps against the bench's 53.20 ps at tt, while the other three edges (X1 on the write of a 1, X0 and X1 on the write of a 0) take 31.00, 30.91 and 55.18 ps, all outside its 2%. On a match ML loses about 18 mV, and MLR about 22 mV, both far inside the 10% band.
 
 ## Layout
 

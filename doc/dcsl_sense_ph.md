@@ -82,21 +82,24 @@ How the sizes were chosen:
 - WL, BL and BLB write the stored word before the first evaluation, a 1 in bits 0, 2, 4 and 6 and a 0 in the others. The bits start from the complement, so the write flips every one.
 - SL and SLB change with 100 ps ramps at the end of each falling CLK edge, to the key of the next evaluation.
 - MATCH and MISS each carry 5 fF, a match latch input and its wire.
-- The case list is a full match, a one-bit mismatch at each of the eight positions, a full mismatch, the two alternating patterns (bits 0, 2, 4, 6 and bits 1, 3, 5, 7 mismatching), then a full mismatch followed by a full match, and the far-end one-bit mismatch followed by a full match.
+- The case list is a full match, a one-bit mismatch at each of the eight positions, a full mismatch, the two alternating patterns (bits 0, 2, 4, 6 and bits 1, 3, 5, 7 mismatching), then a full mismatch followed by a full match, and the far-end one-bit mismatch followed by a full match. Two masked searches follow that match, bits 4 to 7 masked and then all eight, each directly after a MATCH result. Last come a far-end one-bit mismatch and a full match, each directly after a write of the stored word whose WL falls at the least time before CLK rises that the word's Liberty states at the bench's edges. Twenty evaluations in all.
 - An evaluation is wrong when MATCH or MISS lies more than 10% of VDD from its expected rail at the end of evaluation, where CLK starts to fall.
-- `steer_mv` is OUT less OUTB when ENL crosses VDD/2, signed towards the right answer. `resolve_ps` runs from ENL at VDD/2 to OUT and OUTB lying VDD/2 apart, and is negative where they part before ENL. Both are printed for the first full match and for the far-end one-bit mismatch, which follows the one-bit mismatch at bit 6.
+- `steer_mv` is OUT less OUTB when ENL crosses VDD/2, signed towards the right answer. It is printed for every evaluation, `e01_full_match.steer_mv` to `e20_write_then_full_match.steer_mv`, with the least as `steer_mv_min` and its evaluation as `steer_mv_min_evaluation`. `resolve_ps` runs from ENL at VDD/2 to OUT and OUTB lying VDD/2 apart, and is negative where they part before ENL. It and `clk_to_output_ps` are printed for the first full match and for the far-end one-bit mismatch that follows the one-bit mismatch at bit 6.
 - `ph_paths` is a DC operating point in the same ngspice run. OUT and OUTB are held at VDD, ENL at VSS, CLK high, and the far bit mismatches with every other search pair active. The currents drawn from OUT and OUTB are the mismatch path (T5, T9 and one compare stack) and the reference path (T8, T11 and the reference stack).
+- `tests/char/test_word_bench_crosscheck.py` runs the bench's deck once at tt with its waveforms saved and finds each instant in them apart from ngspice's measures. At 7692cba every `steer_mv` of the twenty evaluations, and `resolve_ps` and `clk_to_output_ps` of the two named ones, agreed with the bench within 0.001 mV or ps, while a doubled figure, the other sign, ENL's fall and the other output lay outside.
 - The deck finds its operating point by gmin stepping (`.option noopiter`). The direct attempt met a singular matrix at an inner node of a kit device in some samples, which the bench counts as a failed run.
 
 The clock has a 0.05 ns slew (20% to 80%), a high phase of 2.0 ns and a low phase of 1.0 ns, 50% to 50%.
 
 `--gate-netlist PATH` runs another netlist of the gate in the word, such as the one `signoff extract` writes, in place of the schematic. The bench connects it by port name, so its ports may come in any order, but they must be CLK, ML, MLR, MATCH, MISS, VDD and VSS with none missing and none added. The netlist must also keep the nets OUT, OUTB, ENT and ENL, which the deck probes. The latch offset still comes from the schematic. The path study rewrites the schematic's named devices, so with another netlist the bench leaves it out and refuses `--samples`. The report names the gate netlist that ran.
 
+`--write-end NS` writes before the evaluations that follow a write with WL falling NS ns before CLK rises, in place of the time that the word's Liberty states.
+
 `--offset DEVICE=MV` raises the gate of one named device of the schematic by MV millivolts through a source in series, which acts on an NMOS as a threshold lower by that much. It runs without path study and samples.
 
 ## Results at tt and ss
 
-From `python3 benches/ph_word_schematic.py --samples 30 --sample-corners tt ss --jobs 6` at eafb333, nominal devices.
+From `python3 benches/ph_word_schematic.py --samples 30 --sample-corners tt ss --jobs 6` at eafb333, nominal devices. That commit's case list held the sixteen evaluations before the masked searches and the writes. The offset and slew studies below ran the same sixteen.
 
 | Figure | tt | ss |
 |---|---|---|
@@ -114,6 +117,18 @@ From `python3 benches/ph_word_schematic.py --samples 30 --sample-corners tt ss -
 
 The far-end one-bit mismatch has parted its outputs by VDD/2 before ENL at both corners. The full match is the slower case at both corners, and parts after ENL.
 
+With the whole case list of twenty evaluations, `python3 benches/ph_word_schematic.py --jobs 2` at 7692cba printed the same figures for the first sixteen and these for the rest, with no wrong evaluation at either corner.
+
+| Figure | tt | ss |
+|---|---|---|
+| `write_end_ps`, the least WL to CLK time that the Liberty states at the bench's edges | 289.2 | 418.0 |
+| `e17_masked_far_half.steer_mv` | 416.41 | 229.83 |
+| `e18_masked_all.steer_mv` | 374.61 | 215.21 |
+| `e19_write_then_miss_bit7.steer_mv` | 827.36 | 789.50 |
+| `e20_write_then_full_match.steer_mv` | 523.47 | 368.43 |
+| `steer_mv_min`, at evaluation 18 | 374.61 | 215.21 |
+| `cpu_s`, one run | 52.1 | 50.1 |
+
 ## Path currents
 
 From the same run.
@@ -124,13 +139,13 @@ From the same run.
 | `ph_paths.reference_ua` | 46.14 | 23.02 |
 | `ph_paths.ratio` | 1.88 | 2.01 |
 
-Both ratios lie inside the window of 1.8 to 2.2. The six-finger paths pass more current than the two-finger paths of the second sizing (78.91 uA at tt), and the reference is 0.26 um long against 0.29 um before, to keep the ratio near the middle.
+Both ratios lie inside the window of 1.8 to 2.2. A second deck, `tests/char/test_paths_crosscheck.py`, holds OUT and OUTB the same way and reads the two currents through zero-volt sources between T9 and ML and between T11 and MLR. At 7692cba it printed 86.774 and 46.137 uA and a ratio of 1.8808 at tt, the bench's figures, and a doubled current or the paths swapped lie far outside its 1%. The six-finger paths pass more current than the two-finger paths of the second sizing (78.91 uA at tt), and the reference is 0.26 um long against 0.29 um before, to keep the ratio near the middle.
 
 ## Latch offset and steered difference
 
 We take the latch offset from the kit's Pelgrom coefficients, the threshold mismatch parameters of its mismatch model file: 3.9 mV um for `sg13_lv_nmos` and 2.2 mV um for `sg13_lv_pmos`, divided by the square root of W L m. Each pair contributes the root sum of squares of its two devices, and we add the NMOS pair T6, T7 and the PMOS pair T2, T3 in full. That bounds the offset from above, since each pair's share of the decision is less than one.
 
-The bench prints `latch_sigma_mv = 9.78`, which does not depend on the corner, so four sigma is 39.12 mV. Both cases steer far more than that at both corners.
+The bench prints `latch_sigma_mv = 9.78`, which does not depend on the corner, so four sigma is 39.12 mV. `tests/char/test_latch_crosscheck.py` measures the same pairs in one operating point of 400 copies of each, diode-connected at equal currents on the kit's mismatch section at tt with seed 1. At 7692cba it printed 7.18 mV for T6 and T7 against 7.65 mV from the coefficients, and 6.04 mV for T2 and T3 against 6.10 mV. The sample sigma of 400 copies lies within 11.6% of the true one at 99.9% confidence, and both pairs fall inside that band. Both cases steer far more than that at both corners.
 
 The latch pairs are not the only offset that counts, since the decision starts before ENL (see Phases). We raised the gate of one device at a time with `--offset` and looked for the smallest offset that turns the full match, the case that a stronger T5 or T9 harms. The second sizing ran on its own schematic (`git show 47123d5:cells/dcsl_sense_ph/dcsl_sense_ph.spice`) at its own phases, `--high 1.4 --low 0.6`.
 
@@ -227,11 +242,12 @@ signoff's `drc`, `lvs`, `pex`, `lef` and `original` pass for the gate in `make c
 
 ## Extracted gate in the word
 
-The `word` stage of `make check` runs `benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice`, the word of eight `cam_bit` schematics with the extracted gate in place of its schematic. It runs without mismatch samples and path study, as the word bench section explains. The figures are those that the `word` stage of `.ci/run` printed at af37a6e.
+The `word` stage of `make check` runs `benches/ph_word_schematic.py --gate-netlist build/extracted/dcsl_sense_ph.spice`, the word of eight `cam_bit` schematics with the extracted gate in place of its schematic. It runs without mismatch samples and path study, as the word bench section explains. The figures are those that the `word` stage of `.ci/run` printed at 7692cba, with the twenty evaluations of the case list.
 
 | Figure | tt | ss |
 |---|---|---|
-| `wrong`, 16 evaluations | 0 | 0 |
+| `wrong`, 20 evaluations | 0 | 0 |
+| `steer_mv_min`, at evaluation 18 (all eight bits masked) | 491.13 | 316.92 |
 | `ent_to_enl_ps` | 628.84 | 1066.07 |
 | `full_match.steer_mv` | 520.44 | 345.81 |
 | `full_match.resolve_ps` | 33.85 | 104.66 |
@@ -240,7 +256,7 @@ The `word` stage of `make check` runs `benches/ph_word_schematic.py --gate-netli
 | `miss_bit7.resolve_ps` | -103.38 | -167.93 |
 | `miss_bit7.clk_to_output_ps`, CLK to MISS | 692.45 | 1151.76 |
 
-The wiring slows the generator, so ENL trails ENT by 51 ps more at tt and 104 ps more at ss than in the schematic. The full match steers more than with the schematic gate. OUT of the drawn gate is the heavier output (see Layout), which the net-order trial of finding G2 showed to favour the full match.
+The first sixteen evaluations give the same figures as before the masked searches and the writes joined the list. The search with all eight bits masked steers least at both corners, and the two searches after a write steer as much as the same searches without one. The wiring slows the generator, so ENL trails ENT by 51 ps more at tt and 104 ps more at ss than in the schematic. The full match steers more than with the schematic gate. OUT of the drawn gate is the heavier output (see Layout), which the net-order trial of finding G2 showed to favour the full match.
 
 We ran the extracted gate at the slower CLK slews once, without mismatch samples, each command at eafb333 on the gate that the `extract` stage of `.ci/run` wrote there.
 

@@ -7,8 +7,8 @@ This document holds measured figures of the CISLA library against the kit's own 
 We compare our inverter with the kit's smallest inverter in a fan-out-of-four chain. Both cells come from their extracted netlists, so each carries the wiring capacitance of its own layout.
 
 - Each cell has its own chain, and one ngspice run a corner holds both chains.
-- An ideal 40 ps ramp drives a shaping inverter loaded by four copies of the cell. One of these copies is the measured stage.
-- The measured stage drives four copies, and each of them drives four more, so its load shows realistic Miller coupling.
+- An ideal 40 ps ramp drives two shaping stages of the cell, and the second drives the measured stage.
+- Every node of the chain drives four copies, and each of them drives four more, so the measured stage sees the edge of a long FO4 chain on its input and its load shows realistic Miller coupling.
 - Delay runs from 50% of the stage's input to 50% of its output. We give the mean of the output fall and the output rise.
 - The measured stage has a VDD source of its own. Energy is the charge drawn from it over one period, one output rise and one output fall, times VDD.
 - Area is the LEF size of each cell.
@@ -17,20 +17,22 @@ The corners are those of the sign-off limits, tt at 1.2 V and 25 C, and ss at 1.
 
 | Cell | Delay at tt (ps) | Energy at tt (fJ) | Delay at ss (ps) | Energy at ss (fJ) | Area (um2) |
 |---|---|---|---|---|---|
-| inv_x1 | 73.06 | 23.65 | 115.81 | 18.69 | 9.6768 |
-| sg13g2_inv_1 | 64.18 | 21.38 | 101.41 | 16.83 | 5.4432 |
-| Ratio, ours over the kit's | 1.138 | 1.106 | 1.142 | 1.110 | 1.778 |
+| inv_x1 | 68.12 | 23.52 | 108.45 | 18.58 | 9.6768 |
+| sg13g2_inv_1 | 59.95 | 21.27 | 95.13 | 16.74 | 5.4432 |
+| Ratio, ours over the kit's | 1.136 | 1.106 | 1.140 | 1.110 | 1.778 |
 
 | Corner | Cell | Output fall (ps) | Output rise (ps) |
 |---|---|---|---|
-| tt | inv_x1 | 77.16 | 68.97 |
-| tt | sg13g2_inv_1 | 67.71 | 60.65 |
-| ss | inv_x1 | 121.78 | 109.85 |
-| ss | sg13g2_inv_1 | 106.46 | 96.35 |
+| tt | inv_x1 | 68.23 | 68.01 |
+| tt | sg13g2_inv_1 | 60.48 | 59.42 |
+| ss | inv_x1 | 108.86 | 108.04 |
+| ss | sg13g2_inv_1 | 96.12 | 94.14 |
 
-Our inverter is about 14% slower and draws about 11% more energy a cycle, on 1.78 times the area. Both cells pull their output low through the same 0.74 um NMOS, yet our fall is as much slower as our rise. That points at the larger wiring capacitance of our taller cell more than at its 1.06 um PMOS against the kit's 1.12 um. The area follows from our 12-track template, 5.04 um high against the kit's 3.78 um, and from our four sites, 1.92 um wide against the kit's 1.44 um.
+Our inverter is about 14% slower and draws about 11% more energy a cycle, on 1.78 times the area. In a chain that drives four everywhere, rise and fall of each cell lie within 2% of each other. Both cells pull their output low through the same 0.74 um NMOS, yet our fall is as much slower as our rise, which points at the larger wiring capacitance of our taller cell more than at its 1.06 um PMOS against the kit's 1.12 um. The area follows from our 12-track template, 5.04 um high against the kit's 3.78 um, and from our four sites, 1.92 um wide against the kit's 1.44 um.
 
-The figures are those that `python3 benches/fo4.py` printed in the `compare` stage of `.ci/run` at af37a6e.
+An earlier bench drove the measured stage from a shaping stage whose other three loads had nothing on their outputs, and gave 77.16 ps for the fall of `inv_x1` at tt in the `compare` stage of `.ci/run` at af37a6e, 13% over the chain above (finding X3 of the review table). The ratios to the kit's cell hardly moved.
+
+The figures are those that `python3 benches/fo4.py` printed in the `compare` stage of `.ci/run` at 7692cba. `tests/char/test_fo4_crosscheck.py` runs a chain of its own at tt, written apart from the bench, and at 7692cba printed 68.02 ps rise, 68.23 ps fall, 68.13 ps delay and 23.52 fJ for `inv_x1`, each within 0.1% of the bench. Rise and fall agree too closely for a swap of the two to move a figure, so the test holds the delay against the one of the same edge sense, two stages on, instead.
 
 ## CI on two cores
 
