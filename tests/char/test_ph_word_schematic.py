@@ -18,13 +18,14 @@ REORDERED = planted.patched(CASES / "reordered_ports.patch", Path(PLANTED.name) 
 TT = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25}
 VDD = TT["vdd"]
 MARGIN = bench.TOLERANCE * VDD
+WRITE_END_NS = bench.write_end_ns(TT)
 
 
 def clean_values(vdd=VDD):
     """MATCH and MISS of every evaluation on the rails they should reach."""
     values = {}
-    for index, (_, key) in enumerate(bench.CASES):
-        match = key == bench.STORED
+    for index, case in enumerate(bench.CASES):
+        match = case.match
         values[f"case{index}_match"] = vdd if match else 0.0
         values[f"case{index}_miss"] = 0.0 if match else vdd
     return values
@@ -71,8 +72,10 @@ def run_values(vdd=VDD):
     """Every value of a clean run of the word, without the path currents."""
     values = clean_values(vdd)
     values.update({"ent_to_enl": 2.4e-10, "ml_max": 0.25, "mlr_max": 0.22})
-    for index in bench.STEER_CASES:
-        values.update({f"case{index}_steer": 0.1, f"case{index}_resolve": 1e-10, f"case{index}_delay": 5e-10})
+    for index, case in enumerate(bench.CASES):
+        values[f"case{index}_steer"] = 0.1 if case.match else -0.1
+    for index in bench.NAMED_CASES:
+        values.update({f"case{index}_resolve": 1e-10, f"case{index}_delay": 5e-10})
     return values
 
 
@@ -90,9 +93,20 @@ class Figures(unittest.TestCase):
             bench.figures(self.values(80e-6, 0.0), VDD)
 
     def test_steer_counts_toward_the_expected_result(self):
-        result = bench.figures(self.values(80e-6, 40e-6), VDD)
-        self.assertAlmostEqual(result["full_match.steer_mv"], 100.0)
-        self.assertAlmostEqual(result["miss_bit7.steer_mv"], -100.0)
+        values = self.values(80e-6, 40e-6)
+        values["case0_steer"], values["case8_steer"] = 0.1, 0.1
+        result = bench.figures(values, VDD)
+        self.assertAlmostEqual(result["e01_full_match.steer_mv"], 100.0)
+        self.assertAlmostEqual(result["e09_miss_bit7.steer_mv"], -100.0)
+
+    def test_least_steer_over_the_evaluations(self):
+        for early, late in ((0.03, 0.05), (0.05, 0.03)):
+            with self.subTest(early=early, late=late):
+                values = self.values(80e-6, 40e-6)
+                values["case0_steer"], values["case19_steer"] = early, late
+                result = bench.figures(values, VDD)
+                self.assertAlmostEqual(result["steer_mv_min"], 1e3 * min(early, late))
+                self.assertEqual(result["steer_mv_min_evaluation"], 1 if early < late else 20)
 
 
 class LatchOffset(unittest.TestCase):
@@ -118,7 +132,7 @@ class Inputs(unittest.TestCase):
 
 class GateNetlist(unittest.TestCase):
     def instance(self, gate):
-        text, _ = bench.deck(TT, gate, BIT_SCHEMATIC, bench.Clock(bench.NOMINAL_SLEW_NS))
+        text, _ = bench.deck(TT, gate, BIT_SCHEMATIC, bench.Clock(bench.NOMINAL_SLEW_NS, write_end_ns=WRITE_END_NS))
         return [line for line in text.splitlines() if line.startswith("xsense ")]
 
     def test_schematic_order(self):
@@ -166,7 +180,7 @@ class GateNetlist(unittest.TestCase):
 class Deck(unittest.TestCase):
     def test_path_deck_is_sourced_by_its_full_path(self):
         # ngspice runs in the run folder, so a path relative to the project would not be found there
-        text, _ = bench.deck(TT, SCHEMATIC, BIT_SCHEMATIC, bench.Clock(bench.NOMINAL_SLEW_NS),
+        text, _ = bench.deck(TT, SCHEMATIC, BIT_SCHEMATIC, bench.Clock(bench.NOMINAL_SLEW_NS, write_end_ns=WRITE_END_NS),
                              paths=Path("build/bench/relative/paths.sp"))
         sourced = [line for line in text.splitlines() if line.startswith("source ")]
         self.assertEqual(sourced, [f"source {Path('build/bench/relative/paths.sp').resolve()}"])
@@ -297,7 +311,7 @@ class Simulation(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             swapped = planted.patched(CASES / "swapped_outputs.patch", Path(folder) / "source")
             values, _ = bench.measure(TT, swapped, BIT_SCHEMATIC,
-                                      bench.Clock(bench.NOMINAL_SLEW_NS), ngspice.prepare(folder))
+                                      bench.Clock(bench.NOMINAL_SLEW_NS, write_end_ns=WRITE_END_NS), ngspice.prepare(folder))
         wrong = bench.wrong_evaluations(values, VDD)
         self.assertEqual(len(wrong), len(bench.CASES))
         self.assertTrue(all("MATCH" in line and "MISS" in line for line in wrong), wrong)
