@@ -264,15 +264,16 @@ def write_end_ns(corner, folder=ROOT / "lib"):
 class Clock:
     """With hold_ns, CLK stays high for that long after the end of each evaluation. write_end_ns is the time from
     WL falling to CLK rising, both at 50%, of a write that ends just before an evaluation."""
-    def __init__(self, slew_ns, high_ns=HIGH_NS, low_ns=LOW_NS, hold_ns=0.0, write_end_ns=None):
+    def __init__(self, slew_ns, high_ns=HIGH_NS, low_ns=LOW_NS, hold_ns=0.0, write_end_ns=None, cases=CASES):
         self.write_end = write_end_ns
+        self.cases = cases
         self.ramp = slew_ns / SLEW_SHARE
         widen = self.ramp - NOMINAL_SLEW_NS / SLEW_SHARE
         self.high = high_ns + widen
         self.low = low_ns + widen
         self.hold = hold_ns
         period = self.high + self.hold + self.low
-        self.rises = [FIRST_RISE_NS + i * period for i in range(len(CASES))]
+        self.rises = [FIRST_RISE_NS + i * period for i in range(len(cases))]
         self.end = self.rises[-1] + period
 
     def fall(self, index):
@@ -311,7 +312,7 @@ def search_events(clock, bit):
     """SL and SLB of one bit: both low through the write, then each key from the end of the
     previous falling CLK edge."""
     sl, slb = [(0.0, 0)], [(0.0, 0)]
-    for index, case in enumerate(CASES):
+    for index, case in enumerate(clock.cases):
         start = FIRST_KEY_NS if index == 0 else clock.fall(index - 1) + clock.ramp / 2
         levels = case.lines(bit)
         sl.append((start, levels[0]))
@@ -323,7 +324,7 @@ def write_events(clock):
     """WL of the first write, then a pulse in the low phase before each evaluation that follows a write,
     falling write_end before CLK rises. Each edge is a ramp of RAMP_NS that starts at its event."""
     events = [(0.0, 0), (WL_RISE_NS, 1), (WL_FALL_NS, 0)]
-    for index, case in enumerate(CASES):
+    for index, case in enumerate(clock.cases):
         if not case.after_write:
             continue
         if clock.write_end is None or index == 0:
@@ -423,14 +424,14 @@ def start_levels(vdd, storage):
     return ".ic " + " ".join(levels)
 
 
-def evaluation_lines(clock, vdd, probe):
-    """The measures of every evaluation and their names. probe(net) names a net of the gate (OUT,
-    OUTB, ENT, ENL) or a line (ML, MLR) in the deck."""
+def evaluation_lines(clock, vdd, probe, timed=NAMED_CASES):
+    """The measures of every evaluation and their names, with the resolution and the delay of the timed
+    evaluations. probe(net) names a net of the gate (OUT, OUTB, ENT, ENL) or a line (ML, MLR) in the deck."""
     middle = vdd / 2
     lines = [f"bsteer steer 0 v=v({probe('out')})-v({probe('outb')})", "bapart apart 0 v=abs(v(steer))",
              "bdecided decided 0 v=max(v(match),v(miss))"]
     names = []
-    for index in range(len(CASES)):
+    for index in range(len(clock.cases)):
         for output in ("match", "miss"):
             lines.append(f".meas tran case{index}_{output} find v({output}) at={clock.sample(index):.6g}n")
             names.append(f"case{index}_{output}")
@@ -447,11 +448,11 @@ def evaluation_lines(clock, vdd, probe):
     # to the outputs lying half the supply apart either way, so that a wrong decision still gives a
     # time and leaves its count to wrong. It is negative where the paths alone split the outputs
     # before ENL. The delay runs to the first output that rises, for the same reason.
-    for index in range(len(CASES)):
+    for index in range(len(clock.cases)):
         start = clock.rises[index] - clock.ramp / 2
         lines.append(f".meas tran case{index}_steer find v(steer) when v({probe('enl')})={middle:.6g} rise=1 td={start:.6g}n")
         names.append(f"case{index}_steer")
-        if index in NAMED_CASES:
+        if index in timed:
             lines += [f".meas tran case{index}_resolve trig v({probe('enl')}) val={middle:.6g} rise=1 td={start:.6g}n "
                       f"targ v(apart) val={middle:.6g} rise=1 td={start:.6g}n",
                       f".meas tran case{index}_delay trig v(clk) val={middle:.6g} rise=1 td={start:.6g}n "
@@ -490,11 +491,11 @@ def deck(corner, gate, bit_schematic, clock, paths=None, seed=None):
 
 
 # CHECKS
-def wrong_evaluations(values, vdd):
+def wrong_evaluations(values, vdd, cases=CASES):
     """One line for each evaluation whose MATCH or MISS lies more than TOLERANCE from its expected rail."""
     margin = TOLERANCE * vdd
     wrong = []
-    for index, case in enumerate(CASES):
+    for index, case in enumerate(cases):
         label, match = case.label, case.match
         off = []
         for output, level in (("MATCH", match), ("MISS", not match)):
