@@ -8,10 +8,10 @@ The sense latch of `dcsl_sense_ph` amplifies any difference between its two halv
 
 | Row | Figure | Limit (aF) |
 |---|---|---|
-| `ph_balance` | `ph_balance.delta_af`, OUT less OUTB | TOL_PH either way |
-| `ph_balance_coupling` | `ph_balance.coupling_af` | at most COUPLING_PH |
-| `ml_balance` | `ml_balance.delta_af`, ML less MLR | TOL_ML either way |
-| `ml_balance_coupling` | `ml_balance.coupling_af` | at most COUPLING_ML |
+| `ph_balance` | `ph_balance.delta_af`, OUT less OUTB | 742 either way |
+| `ph_balance_coupling` | `ph_balance.coupling_af` | at most 3549 |
+| `ml_balance` | `ml_balance.delta_af`, ML less MLR | 2168 either way |
+| `ml_balance_coupling` | `ml_balance.coupling_af` | at most 37444 |
 
 The drawn wiring has the same capacitance at every corner, so each bench runs once.
 
@@ -21,8 +21,41 @@ The drawn wiring has the same capacitance at every corner, so each bench runs on
 
 The tolerance of a difference is a quarter of the least failing step over both nets and both corners. The limit on the coupling is a quarter of the least failing coupling, the coupling that the netlist already has plus the failing step.
 
-RESULTS
+From `python3 study/balance_steps.py --jobs 4` at 22b553c, on the `cam_word` that `signoff extract` writes from that commit's layouts. Each figure is the least failing step of its bisection, and the reason names the evaluation that failed it.
+
+| Step | Failing at tt (fF) | Failing at ss (fF) | What failed |
+|---|---|---|---|
+| on OUT | 2.969 | 3.125 | the far-end mismatch 20% slower |
+| on OUTB | 3.984 | 4.180 | the full match 20% slower |
+| between OUT and OUTB | 12.773 | 12.461 | the far-end mismatch 20% slower |
+| on ML | 8.906 | 9.141 | the full match 20% slower |
+| on MLR | 8.672 | 9.492 | the far-end mismatch 20% slower |
+| between ML and MLR | 155.16 | 118.59 | the far-end mismatch 20% slower |
+
+The study printed:
+
+| Figure | Value (aF) |
+|---|---|
+| `ph_balance.delta_af`, a quarter of 2.969 fF | 742 |
+| `ph_balance.coupling_existing_af`, in the extracted word | 1737 |
+| `ph_balance.coupling_af`, a quarter of 1737 aF and 12.461 fF | 3549 |
+| `ml_balance.delta_af`, a quarter of 8.672 fF | 2168 |
+| `ml_balance.coupling_existing_af` | 31182 |
+| `ml_balance.coupling_af`, a quarter of 31182 aF and 118.59 fF | 37444 |
+
+Extra capacitance on OUT slows the far-end mismatch, whose OUT must fall, and extra capacitance on OUTB slows the full match, as finding S1 of the review table said. No step made an evaluation read wrong before it slowed it by a fifth. On the lines it is the other way round, since a heavier ML holds ML up, which helps the mismatch and slows the match. A capacitance between ML and MLR slows the race only at over a hundred femtofarads, since it couples the two lines in the common mode the race ignores until they part.
 
 ## Where the drawn cells stand
 
-DRAWN
+The `balance` benches printed these figures in the `signoff` stage of `.ci/run` at ISSUE8TIP, whose drawings are the study's.
+
+| Row | Figure (aF) | Limit (aF) | Met |
+|---|---|---|---|
+| `ph_balance` | 1368.3 (OUT 10384.4, OUTB 9016.1) | 742 either way | no |
+| `ph_balance_coupling` | 1736.8 | at most 3549 | yes |
+| `ml_balance` | 1229.6 (ML 71540, MLR 70310) | 2168 either way | yes |
+| `ml_balance_coupling` | 31182 | at most 37444 | yes |
+
+The sense gate of this drawing fails its balance. The router wired the core net by net, and OUT came out 1.37 fF heavier than OUTB, nearly half the step that slows the far-end mismatch by a fifth. `cisla:spec:ph_balance` stands on the pending list until the gate is drawn with its core mirrored. The two stub faults, `output_stub` and `output_stub_b`, need a gate that passes the row before a stub can fail it, so they come with that drawing.
+
+The lines pass both rows, but the coupling between them passes only because its limit is set on the same side-by-side lines. With ML and MLR each between VSS lines, the study runs again on that word, and a fault that puts them on neighbouring tracks must then fail `ml_balance`.
