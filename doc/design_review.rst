@@ -159,14 +159,13 @@ the closed vertical budget of its section "Budgets that closed" as row T.
 Second review of the plan
 -------------------------
 
-These cases came from reading the plan and the specification, with nothing
-simulated. We checked each by working the circuit through against the
-plan's sections "DCSL sense gates" and "The CAM bit" and against
-"Differential Current Switch Logic: A Low Power DCVS Logic Family",
-section "Differential Current Switch Logic". All five hold. Each belongs to
-a part not built yet, so the fix column gives the rule that part must
-follow and the test column the check it brings and its key on the pending
-list.
+These cases came from reading the plan and the specification. We worked
+each one by reasoning about the circuit against the plan's sections "DCSL
+sense gates" and "The CAM bit" and against "Differential Current Switch
+Logic: A Low Power DCVS Logic Family", section "Differential Current
+Switch Logic", and simulated none of them. All five hold. The fix column
+gives the rule the part must follow, and the test column the check it
+brings, or its key on the pending list where the part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -235,8 +234,12 @@ list.
        mismatch, at the shortest CLK low and high phases the Liberty file
        allows. The converse, a one-bit mismatch right after the full
        match, is already the list's second case.
-     - Not built yet. Comes with the ``ph_word`` bench, and ``pl_word``
-       repeats it. Pending ``unbuilt:case:match_after_mismatch``.
+     - ``ph_word`` runs a full match directly after a full mismatch and
+       directly after the far-end one-bit mismatch, at the 2.0 ns high and
+       1.0 ns low phases that the word's Liberty states, on the extracted
+       ``cam_word`` at tt and ss and in the 30 samples of ``ph_margin``
+       (``signoff`` stage of ``.ci/run``). ``pl_word`` repeats it with
+       ``dcsl_sense_pl``, pending ``cisla:spec:pl_eval``.
    * - S5
      - Neighbouring DICE nodes of opposite polarity
      - Holds. With the PMOS of each node gated by the node before it and
@@ -254,8 +257,8 @@ list.
      - ``cam_bit`` puts X0 and X3 in the left strips and X1 and X2 in
        the right ones. ``cisla spacing`` in ``make check`` gives 9.154 um
        and more for all four pairs, and
-       ``SpacingCheck.KlayoutAgreesOnCamBit`` measures the same on the GDS
-       with KLayout.
+       ``SpacingCheck.KlayoutAgreesOnCamBitAndSenseGate`` measures the
+       same on the GDS with KLayout.
 
 Review of the template
 ----------------------
@@ -403,13 +406,15 @@ and LVS matched 480 devices.
        gave 51.9 and 52.5 fF in the same word. The cam_bit notes state
        it.
      - In part. ``cam_word`` draws the line and each ``cam_bit`` ties it
-       down. The extracted word gives 67.10 fF on ML and 65.96 fF on MLR
-       (``cam_word`` notes, ``make check``). ``ml_balance`` is not built
+       down. The word that the ``extract`` stage of ``.ci/run`` wrote at
+       af37a6e gives 71.54 fF on ML and 70.31 fF on MLR, 31.18 fF of it
+       between the two (``cam_word`` notes). ``ml_balance`` is not built
        yet.
    * - C2
      - Search lines couple unequally to ML and MLR
-     - In the extracted cell SL couples 0.116 fF to ML and 0.026 fF to
-       MLR, since SL's Metal1 and column landing lie near the ML risers.
+     - In the extracted cell SL couples 0.126 fF to ML and 0.040 fF to
+       MLR (``extract`` stage of ``.ci/run`` at af37a6e), since SL's
+       Metal1 and column landing lie near the ML risers.
        The notes claimed equal charge from a search line.
      - medium
      - Search lines move only while the clamp holds both lines, which
@@ -489,7 +494,8 @@ the ``ph_word`` bench on the extracted word.
      - Test or run
    * - W1
      - A write just before a search turns a miss into MATCH
-     - MLR couples 30.06 fF to the WL line beside it, ML only 0.56 fF.
+     - MLR couples 31.96 fF to the WL line beside it (the word of the
+       ``extract`` stage of ``.ci/run`` at af37a6e), ML only 0.55 fF.
        With 0.30 um clamps, a WL edge that ends 0.5 ns before CLK rises
        at tt, or 1.0 ns at ss, left MLR near -0.4 V and the far-end
        miss read MATCH. The ``ph_word`` lockout writes gave 4 wrong
@@ -560,8 +566,9 @@ the ``ph_word`` bench on the extracted word.
    * - W9
      - The lines carry almost four times the estimated capacitance
      - The schematic word took 18.3 fF a line from the kit's RC fit for
-       Metal3. The extracted word has 67.10 fF on ML and 65.96 fF on
-       MLR, most of it to the neighbouring lines 0.22 um away.
+       Metal3. The extracted word has 71.54 fF on ML and 70.31 fF on
+       MLR (``extract`` stage of ``.ci/run`` at af37a6e), most of it to
+       the neighbouring lines 0.22 um away.
      - high
      - The wider clamps of W1, the six-finger paths and longer delay
        chain of G1, and phases of 2.0 ns high and 1.0 ns low (G3). The
@@ -684,3 +691,63 @@ the committed cells pass the kit's DRC.
      - low
      - None yet. The committed sources keep an order that routes.
      - The ``layouts`` stage of ``make check``.
+
+Findings of the word's search walk and of the second methods
+------------------------------------------------------------
+
+A random search walk on the extracted ``cam_word``, with writes in the
+CLK low phase that the Liberty file allowed, found the first two. The
+third came out when each kind of figure that signoff does not simulate
+again was held against a second method.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 7 23 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - X1
+     - A write that ends just before CLK rises turns a miss into MATCH
+     - The fall of WL pulls MLR below VSS through the 31.96 fF between
+       their lines. At ss a one-bit mismatch after a write whose WL fell
+       0.275 ns or less before CLK rose read MATCH, and at tt 0.175 ns.
+       The Liberty file stated only a WL pulse, and ``legal`` forbids
+       only WL and CLK high together.
+     - high
+     - The word's Liberty states the least time from WL falling to CLK
+       rising, bisected at tt and ss like the other constraints, and the
+       Verilog model carries it as a ``$setup``. ``ph_word`` runs a
+       far-end mismatch and a full match, each after a write that ends at
+       that time.
+     - ``ph_word`` evaluations 19 and 20 at tt and ss and in the samples
+       of ``ph_margin`` (``signoff`` stage of ``.ci/run``), and the
+       second deck ``tests/char/test_write_end_crosscheck.py``. Shielded
+       lines take WL off MLR in a later drawing, and the case must still
+       pass then.
+   * - X2
+     - Masked searches after a MATCH result steer least
+     - With all eight bits masked directly after a MATCH result, the
+       word steered 256 mV at ss against 297 mV for the bench's first full
+       match, and about 3 to 4 mV less for each masked bit. The bench had
+       no masked search and printed the steering of two evaluations only.
+     - medium
+     - The case list holds a search with bits 4 to 7 masked and one with
+       all eight masked, each after a MATCH result, and the bench prints
+       ``steer_mv`` for every evaluation and the least of them.
+     - ``ph_word`` at tt and ss and in 30 samples at each corner
+       (``cam_word`` notes).
+   * - X3
+     - The FO4 bench measured its stage after an unloaded edge
+     - The shaping stage drove the measured stage and three copies with
+       nothing on their outputs, from an ideal ramp. Against a chain in
+       which every stage drives four, the fall of ``inv_x1`` at tt came
+       out 13% slow and the mean delay 7% slow.
+     - low
+     - Two stages shape the ramp, and every node of the chain drives four
+       inputs that each drive four more.
+     - ``tests/char/test_fo4_crosscheck.py``, within 3% on rise, fall,
+       delay and energy.
