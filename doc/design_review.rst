@@ -97,7 +97,8 @@ the closed vertical budget of its section "Budgets that closed" as row T.
        1068 ps at ss, and the full match steers 397.9 and 297.2 mV
        against four latch sigmas of 39.1 mV. No sample of 30 decides
        wrongly at tt or ss (``cam_word`` notes), nor on the schematic
-       word (``dcsl_sense_ph`` notes). ``ml_balance`` is not built yet.
+       word (``dcsl_sense_ph`` notes). ``ml_balance`` bounds ML less MLR
+       within 2168 aF and the coupling between them (balance notes).
    * - 6
      - Clamp overlaps the enabled tree on slow CLK edges
      - With the clamp on CLKB and the tree and latch foot on CLK, at ss
@@ -127,9 +128,13 @@ the closed vertical budget of its section "Budgets that closed" as row T.
        imbalance, and plant a stub on each output. The plan's section
        "Balance of OUT and OUTB" names the harmed cases the wrong way round
        (S1).
-     - Not built yet. Comes with the balance check and its study in
-       the design notes at tt and ss, and the faults ``output_stub`` and
-       ``output_stub_b``, each failing ``spec:ph_balance``.
+     - In part. The balance study steps each output and both lines at tt
+       and ss and sets ``ph_balance`` to 742 aF either way, from the
+       2.969 fF on OUT that slows the far-end mismatch by a fifth (balance
+       notes). The drawn gate misses it, OUT 1368 aF heavier, pending
+       ``cisla:spec:ph_balance``. The stub faults need a gate that passes
+       the row, pending ``unbuilt:fault:output_stub`` and
+       ``unbuilt:fault:output_stub_b``.
    * - 8
      - Critical charge undefined without strike times
      - A DICE node gating the data device of a matching bit's active
@@ -190,8 +195,11 @@ brings, or its key on the pending list where the part is not built yet.
        one-bit mismatch at tt and ss. The tolerance is a quarter of the
        smallest imbalance that fails either case. The study states that
        the plan's sentence naming the harmed case is wrong.
-     - Not built yet. Comes with the balance check and its study in
-       the design notes. Pending ``unbuilt:case:balance_both_cases``.
+     - The balance study runs the full match and the far-end one-bit
+       mismatch at every step on each net, at tt and ss
+       (``study/balance_steps.py``, balance notes). A step on OUT first
+       slows the mismatch and a step on OUTB first slows the full match,
+       as this row says.
    * - S2
      - No row fails when one strike flips the stored bit
      - Holds. A ``cam_bit`` whose schematic forms two ordinary latches (X0
@@ -405,11 +413,11 @@ and LVS matched 480 devices.
      - The word draws a VSS line on the Metal3 track at 1.68 um, which
        gave 51.9 and 52.5 fF in the same word. The cam_bit notes state
        it.
-     - In part. ``cam_word`` draws the line and each ``cam_bit`` ties it
-       down. The word that the ``extract`` stage of ``.ci/run`` wrote at
+     - ``cam_word`` draws the line and each ``cam_bit`` ties it down.
+       The word that the ``extract`` stage of ``.ci/run`` wrote at
        af37a6e gives 71.54 fF on ML and 70.31 fF on MLR, 31.18 fF of it
-       between the two (``cam_word`` notes). ``ml_balance`` is not built
-       yet.
+       between the two (``cam_word`` notes), and ``ml_balance`` holds
+       the 1230 aF between them within 2168 aF (balance notes).
    * - C2
      - Search lines couple unequally to ML and MLR
      - In the extracted cell SL couples 0.126 fF to ML and 0.040 fF to
@@ -420,8 +428,10 @@ and LVS matched 480 devices.
      - Search lines move only while the clamp holds both lines, which
        removes that charge. The notes now say so. Coupling terms belong in
        the ML balance check.
-     - Not built yet. Comes with ``ml_balance`` and the lock-out case of
-       ``ph_word``.
+     - ``ml_balance`` sums every capacitor on ML and on MLR, the search
+       lines' included, and the lock-out window of ``ph_word`` toggles
+       every search line during evaluation (balance and ``cam_word``
+       notes).
    * - C3
      - DICE pairs not as far apart as the cell allows
      - The PMOS of X0 and the NMOS of X1 lay 8.216 um apart, while
@@ -553,8 +563,8 @@ the ``ph_word`` bench on the extracted word.
      - ENT couples more to ML than to MLR over the gate
      - 0.751 fF to ML against 0.350 fF to MLR in the word.
      - low
-     - None yet. It counts in the ML and MLR balance check.
-     - Pending ``unbuilt:row:ml_balance``.
+     - None needed. It counts in the ML and MLR balance check.
+     - ``ml_balance`` in the ``signoff`` stage of ``.ci/run``.
    * - W8
      - Rows on a shared VSS rail have WL lines 0.84 um apart
      - In an eight-row stack each inner WL couples 9.2 fF to its
@@ -626,9 +636,9 @@ once at tt.
        as mirror images. The source keeps the order that steered the
        full match most, 397.9 mV at tt, with OUT 1.37 fF heavier than
        OUTB.
-     - Pending ``miss:dcsl_sense_ph:route_order_balance``, and the
-       balance check ``ph_balance`` with its study
-       (``unbuilt:row:ph_balance``).
+     - Pending ``miss:dcsl_sense_ph:route_order_balance``, and
+       ``cisla:spec:ph_balance``, which the balance study sets to 742 aF
+       either way and the drawn gate misses (balance notes).
    * - G3
      - A one-bit miss after a miss turns at ss
      - With a low phase of 0.6 ns (``--low 0.6``), the schematic word

@@ -30,7 +30,8 @@ On a fresh Debian machine with the kit and `signoff` present, these two commands
 | `lef/` | committed LEF of each cell and of `cisla_site` |
 | `lib/`, `verilog/` | committed Liberty at tt and ss, and each cell's Verilog model with its delays, both generated |
 | `char/` | the characteriser, the Liberty and Verilog writers, and the list of cells with their table indices |
-| `benches/` | ngspice benches |
+| `benches/` | ngspice benches, and the balance benches that read an extracted netlist |
+| `study/` | studies whose figures set limits, such as the balance tolerances |
 | `flow/` | the OpenROAD platform of the template, assembled in `build/flow`, and the routed `row_block` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, their input cases and the readback scripts |

@@ -95,4 +95,4 @@ The Liberty of the word at tt and ss, its Verilog delays and how they are measur
 
 - The router is not extended to Metal3. The tiler draws the row lines as straight wires over the row, which is all that one word needs.
 - ML and MLR keep WL and VSS as neighbours at 0.22 um. `cam_bit` did not route with a quiet line between WL and MLR or with the lines 0.84 um apart, in any of the orders tried.
-- ML carries 1.23 fF more than MLR, and the balance check `ml_balance` with its study is not built yet.
+- ML carries 1.23 fF more than MLR, within the 2.17 fF that `ml_balance` allows, and 31.18 fF lies between the two lines (balance notes).

@@ -289,7 +289,7 @@ The first sizing chose its low phase of 0.6 ns on lines of 18.3 fF, where the fa
 
 ## Open points
 
-- The margin of the full match depends on how the router wires the two halves (finding G2). We keep the best net order of a trial of 13, and the balance check with its study is not built yet.
+- The margin of the full match depends on how the router wires the two halves (finding G2). We keep the best net order of a trial of 13. OUT is 1368 aF heavier than OUTB, past the 742 aF that `ph_balance` allows (balance notes).
 - The ENT to ENL delay is about 0.6 ns at tt and 1.0 ns at ss, far above the plan's estimate of 200 to 300 ps, and the phases are 2.0 ns high and 1.0 ns low.
 - At ss the full match of one schematic sample steers 35.88 mV, under four latch sigmas, though it decides right.
 - The cell is 80 sites wide, against 61 for the second sizing, mostly for the six-finger tree strips.
