@@ -47,7 +47,7 @@ Extra capacitance on OUT slows the far-end mismatch, whose OUT must fall, and ex
 
 ## Where the drawn cells stand
 
-The `balance` benches printed these figures in the `signoff` stage of `.ci/run` at ISSUE8TIP, whose drawings are the study's.
+The `balance` benches printed these figures in the `signoff` stage of `.ci/run` at 39ab77b, whose drawings are the study's.
 
 | Row | Figure (aF) | Limit (aF) | Met |
 |---|---|---|---|
