@@ -36,19 +36,26 @@ The figures are those that `python3 benches/fo4.py` printed in the `compare` sta
 
 ## CI on two cores
 
-We ran `.ci/run` on a clean clone of commit 1d41f87, held to two cores by `taskset -c 0,1`, with an empty HOME, under bash's `time`. Other jobs ran on the other six cores of the machine. It passed (177 passed, 0 failed) in 2972 s, 49.5 minutes, inside the 60 minutes that CI has on a machine of 2 cores. Its processes took 5724 s of CPU, 95.4 core-minutes, 96% of the two cores over the run. A first run of the same commit the same way took 2849 s, and its CPU time was not taken. These are figures, not a gate.
+We ran `.ci/run` on clean clones held to two cores by `taskset -c 0,1`, with an empty HOME, under bash's `time`. Other jobs ran on the other six cores of the machine. Both runs passed, inside the 60 minutes that CI has on a machine of 2 cores. These are figures, not a gate. A first run of 1d41f87 the same way took 2849 s, and its CPU time was not taken.
 
-| Stage | Wall time (s) |
-|---|---|
-| build | 39.8 |
-| tables, layouts, extract | 10.0 |
-| characterise | 431.5 |
-| compare | 11.6 |
-| block | 40.8 |
-| spacing, bench, output spacing | 10.4 |
-| word | 52.8 |
-| unit | 90.1 |
-| signoff | 2283.8 |
-| whole run | 2972 |
+| Commit | Tests passed | Wall time (s) | CPU (core-minutes) |
+|---|---|---|---|
+| 1d41f87 | 177 | 2972 | 95.4 |
+| 232c203, with the write-to-search cases and masked searches | 186 | 3455 | 110.9 |
 
-The characteriser made 56 ngspice runs, 14.29 core-minutes of the 40 that the budget gives characterisation, against 13.82 that it predicted beforehand from `char/costs.csv`. The signoff stage took 38 minutes of the run's 49.5. Its 32 runs of `ph_word` on the extracted word, nominal at tt and ss and in the 30 samples of `ph_margin` at tt, took 49.2 core-minutes, as their logs under `build/signoff/cisla/spec/ph_word` give, about half of the whole run's CPU.
+| Stage | 1d41f87 (s) | 232c203 (s) |
+|---|---|---|
+| build | 39.8 | 36.6 |
+| tables, layouts, extract | 10.0 | 9.8 |
+| characterise | 431.5 | 544.9 |
+| compare | 11.6 | 18.1 |
+| block | 40.8 | 38.9 |
+| spacing, bench, output spacing | 10.4 | 10.5 |
+| word | 52.8 | 53.0 |
+| unit | 90.1 | 217.0 |
+| signoff | 2283.8 | 2525.1 |
+| whole run | 2972 | 3455 |
+
+At 232c203 the run came within 2.4 minutes of the hour. The longer case list of the word bench added to both the characterisation and the signoff stage, and the unit stage runs the crosschecks that came with them, which simulate.
+
+At 1d41f87 the characteriser made 56 ngspice runs, 14.29 core-minutes of the 40 that the budget gives characterisation, against 13.82 that it predicted beforehand from `char/costs.csv`. The signoff stage took 38 minutes of the run's 49.5. Its 32 runs of `ph_word` on the extracted word, nominal at tt and ss and in the 30 samples of `ph_margin` at tt, took 49.2 core-minutes, as their logs under `build/signoff/cisla/spec/ph_word` give, about half of the whole run's CPU.
