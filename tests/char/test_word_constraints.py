@@ -3,12 +3,14 @@ import re
 import unittest
 from pathlib import Path
 
+import characterise
 import liberty
 import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CASES = ROOT / "tests" / "cases" / "char"
 NETLIST = ROOT / "build" / "extracted" / "cam_word.spice"
+LIMITS = ROOT / "signoff" / "cisla.limits.toml"
 TYPICAL = ROOT / "lib" / "cisla_tt_1p20V_25C.lib"
 FOLDER = ROOT / "build" / "char" / "constraints"
 VDD = 1.2
@@ -24,9 +26,22 @@ WL_FALL = 1.233333
 PULSE_RISE = 0.1
 
 
+# CORNERS
+def corner(name):
+    """A corner of the locked limits, with its name, process, vdd and temp."""
+    found = {entry["name"]: entry for entry in ngspice.read_corners(LIMITS)}
+    if name not in found:
+        raise LookupError(f"{LIMITS} has no corner {name}")
+    return found[name]
+
+
+def liberty_file(at):
+    return ROOT / "lib" / f"cisla_{characterise.corner_label(at)}.lib"
+
+
 # LIBERTY
-def word_cell():
-    library = liberty.read(TYPICAL.read_text())
+def word_cell(path=TYPICAL):
+    library = liberty.read(Path(path).read_text())
     return next(group for group in liberty.groups(library, "cell") if group["arguments"] == ["cam_word"])
 
 
@@ -73,20 +88,24 @@ def ramp(middle, slew):
     return f"{middle - half:.6f}n", f"{middle + half:.6f}n"
 
 
-def run(name, edges):
+def run(name, edges, at=None):
     """Runs a deck of tests/cases/char with each PREFIX_START and PREFIX_END filled from edges, a
-    {prefix: (50% time in ns, slew in ns)}. Returns (its output, the CPU seconds)."""
+    {prefix: (50% time in ns, slew in ns)}. A deck run at a corner also takes its model SECTION,
+    TEMPERATURE, SUPPLY and HALF the supply. Returns (its output, the CPU seconds)."""
     if not NETLIST.exists():
         raise FileNotFoundError(f"{NETLIST} is missing; make views writes it")
     deck = (CASES / f"{name}.sp").read_text()
     filled = {"KIT": os.environ.get("PDK_ROOT", ""), "NETLIST": str(NETLIST)}
+    if at is not None:
+        filled |= {"SECTION": f"mos_{at['process']}", "TEMPERATURE": f"{at['temp']:g}", "SUPPLY": f"{at['vdd']:g}",
+                   "HALF": f"{at['vdd'] / 2:g}"}
     for prefix, (middle, slew) in edges.items():
         filled[f"{prefix}_START"], filled[f"{prefix}_END"] = ramp(middle, slew)
     for key, value in filled.items():
         deck, count = re.subn(rf"\b{key}\b", value, deck)
         if not count:
             raise KeyError(f"{name}.sp has no {key}")
-    return ngspice.run(FOLDER / name, name, deck)
+    return ngspice.run(FOLDER / (name if at is None else f"{name}_{at['name']}"), name, deck)
 
 
 def measures(text, names, may_fail=()):
@@ -112,12 +131,12 @@ def measures(text, names, may_fail=()):
     return {name: found[name] for name in names}
 
 
-def stored(values, prefix):
+def stored(values, prefix, vdd=VDD):
     """The bit that four DICE nodes hold, X0 and X2 its value and X1 and X3 its complement, or None
     where a node lies off its rail."""
     true = [values[f"{prefix}_x0"], values[f"{prefix}_x2"]]
     false = [values[f"{prefix}_x1"], values[f"{prefix}_x3"]]
-    high, low = (1 - RAIL_SHARE) * VDD, RAIL_SHARE * VDD
+    high, low = (1 - RAIL_SHARE) * vdd, RAIL_SHARE * vdd
     if all(v > high for v in true) and all(v < low for v in false):
         return 1
     if all(v < low for v in true) and all(v > high for v in false):
