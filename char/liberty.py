@@ -160,9 +160,12 @@ def word_group(cell, result):
     lines += ["      timing () {", '        related_pin : "WL";', "        timing_type : min_pulse_width;",
               *pulse("rise_constraint", f"{name}_pulse", lines_slews, result["pulse"]), "      }"]
 
-    # The fall of WL ends a write, and must come the least write-to-search time before CLK rises
+    # The fall of WL ends a write, and must come the least write-to-search time before CLK rises. Its rise
+    # starts one, and must wait until the evaluation under way has cut its tree off.
     lines += ["      timing () {", '        related_pin : "CLK";', "        timing_type : setup_rising;"]
     lines += table("fall_constraint", f"{name}_search", clocks, lines_slews, result["write_end"], 8)
+    lines += ["      }", "      timing () {", '        related_pin : "CLK";', "        timing_type : hold_rising;"]
+    lines += table("rise_constraint", f"{name}_search", clocks, lines_slews, result["write_start"], 8)
     lines += ["      }", "    }"]
 
     # WRITE DATA

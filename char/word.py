@@ -19,7 +19,7 @@ FAR_SHARE = 0.02
 MOST_STEPS = 10
 OUTPUTS = ("MATCH", "MISS")
 SEARCH_KINDS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
-STAGES = ("search", "tables", "write_end", "write", "static")  # longest first
+STAGES = ("search", "key", "tables", "write_end", "write", "write_start", "static")  # longest first
 
 
 class WordError(Exception):
@@ -533,6 +533,13 @@ def steps_for(span):
 
 
 # SEARCH CONSTRAINTS
+# Each subject moves around the CLK rise. SL and SLB move one line with every other bit agreeing, and KEY
+# moves every line at once with each bit's SL and SLB swapping. A rise kind turns the key of a match into
+# that of a miss and a fall kind turns it back.
+SUBJECTS = ("SL", "SLB", "KEY")
+STAGE_SUBJECTS = {"search": ("SL", "SLB"), "key": ("KEY",)}
+
+
 def search_pins(stored):
     """The far bit's SL, the far bit storing 0, and the SLB of the farthest bit that stores 1, so that each misses when high."""
     far = len(stored) - 1
@@ -542,29 +549,48 @@ def search_pins(stored):
     return {"SL": (f"SL{far}", far), "SLB": (f"SLB{near}", near)}
 
 
-def search_trial(cell, name, pin, bit, kind, gap, clock_slew, line_slew, stop_after, quick):
-    """One evaluation with the tested pin moving gap ns before (setup) or after (hold) the CLK rise.
+def subject_name(stored, subject):
+    return "the whole key" if subject == "KEY" else search_pins(stored)[subject][0]
 
-    A rise of the pin adds a mismatch and a fall removes one. Every other bit agrees with the key, and the
-    tested bit's other search line is low. Returns the trial and the time of CLK at 50%."""
+
+def levels(stored, subject, output):
+    """(SL, SLB) of each bit in the undisturbed search that raises the output. A single line leaves its bit
+    masked for a match, and the whole key differs in every bit for a miss."""
+    if subject == "KEY":
+        return keys(stored, "match" if output == "MATCH" else "miss_all")
+    _, bit = search_pins(stored)[subject]
+    found = keys(stored, "match")
+    found[bit] = (0, 0) if output == "MATCH" else ((1, 0) if subject == "SL" else (0, 1))
+    return found
+
+
+def move_trial(cell, name, subject, kind, gap, clock_slew, line_slew, stop_after, quick):
+    """One evaluation with the subject moving gap ns before (setup) or after (hold) the CLK rise, both at 50%.
+
+    Returns the trial and the time of CLK at 50%."""
     stored = cell["stored"]
-    drives = {"WL": still(0), **data_drives(stored)}
-    for b, (value, complement) in enumerate((value, 1 - value) for value in stored):
-        levels = (0, 0) if b == bit else (value, complement)
-        drives[f"SL{b}"], drives[f"SLB{b}"] = still(levels[0]), still(levels[1])
-    clock = START_NS + ramp(clock_slew) + ramp(line_slew) + abs(gap) + ramp(quick)
     rising = kind.endswith("rise")
+    before = levels(stored, subject, "MATCH" if rising else "MISS")
+    after = levels(stored, subject, "MISS" if rising else "MATCH")
+    clock = START_NS + ramp(clock_slew) + ramp(line_slew) + abs(gap) + ramp(quick)
     middle = clock - gap if kind.startswith("setup") else clock + gap
-    drives[pin] = Drive(0 if rising else 1, [(middle, line_slew)])
+    drives = {"WL": still(0), **data_drives(stored)}
+    for bit, (start, end) in enumerate(zip(before, after)):
+        for line, level, new in zip(("SL", "SLB"), start, end):
+            drives[f"{line}{bit}"] = Drive(level, [(middle, line_slew)] if new != level else [])
     drives["CLK"] = Drive(0, [(clock, clock_slew)])
     return Trial(name, drives, {output: cell["loads_pf"][0] for output in OUTPUTS}, clock + stop_after), clock
 
 
-def reference_trial(cell, name, pin, bit, level, clock_slew, stop_after, quick):
-    """The same evaluation with the tested pin held at a level from the start."""
-    trial, clock = search_trial(cell, name, pin, bit, "setup_rise", 0.0, clock_slew, quick, stop_after, quick)
-    trial.drives[pin] = still(level)
-    return trial, clock
+def reference_trial(cell, name, subject, output, clock_slew, stop_after, quick):
+    """The undisturbed evaluation that raises the output, its CLK where a trial at no gap has it."""
+    stored = cell["stored"]
+    drives = {"WL": still(0), **data_drives(stored)}
+    for bit, (sl, slb) in enumerate(levels(stored, subject, output)):
+        drives[f"SL{bit}"], drives[f"SLB{bit}"] = still(sl), still(slb)
+    clock = START_NS + ramp(clock_slew) + 2 * ramp(quick)
+    drives["CLK"] = Drive(0, [(clock, clock_slew)])
+    return Trial(name, drives, {output: cell["loads_pf"][0] for output in OUTPUTS}, clock + stop_after), clock
 
 
 def expected(kind):
@@ -582,23 +608,23 @@ def judge(waves, clock, output, reference, allowance, vdd, stop):
     return stray < 0.1 * vdd
 
 
-def search_stage(cell, corner, folder):
+def search_stage(cell, corner, folder, subjects):
     bench = Bench(cell, corner, folder, TRIAL_OPTIONS)
     stored, vdd, pushout = cell["stored"], corner["vdd"], cell["pushout"]
     slews, lines = cell["clock_slews_ns"], cell["line_slews_ns"]
     quick = lines[0]
-    pins = search_pins(stored)
     probes = ["v(clk)", "v(match)", "v(miss)"]
     conditions = bench.storage(stored)
     settle = cell["settle_ns"]
+    tasks = [(subject, kind) for subject in subjects for kind in SEARCH_KINDS]
 
     # Undisturbed delays, at the first and the last CLK slew
     references, trials, clocks = {}, [], {}
-    for line, (pin, bit) in pins.items():
+    for subject in subjects:
         for k, clock_slew in ((0, slews[0]), (1, slews[-1])):
-            for level, output in ((0, "MATCH"), (1, "MISS")):
-                name = f"reference_{line}_{k}_{output.lower()}"
-                trial, clocks[name] = reference_trial(cell, name, pin, bit, level, clock_slew, settle, quick)
+            for output in OUTPUTS:
+                name = f"reference_{subject}_{k}_{output.lower()}"
+                trial, clocks[name] = reference_trial(cell, name, subject, output, clock_slew, settle, quick)
                 trials.append(trial)
     waves = bench.run("reference", trials, probes, conditions)
     for name, clock in clocks.items():
@@ -608,82 +634,99 @@ def search_stage(cell, corner, folder):
             raise WordError(f"{name.replace('_', ' ')}: {output} does not rise after CLK")
         references[name] = crossed - clock
 
-    def reference(line, k, kind):
-        return references[f"reference_{line}_{k}_{expected(kind).lower()}"]
+    def reference(subject, k, kind):
+        return references[f"reference_{subject}_{k}_{expected(kind).lower()}"]
 
     # A slow CLK edge only delays the gate's own phases, so every CLK slew allows the same push-out, a share
     # of the delay at the first
-    def allowance(line, kind):
-        return pushout * reference(line, 0, kind)
+    def allowance(subject, kind):
+        return pushout * reference(subject, 0, kind)
 
-    # Bisection of every kind on SL and SLB at both line slews, at the first CLK slew
+    def trial_for(name, subject, kind, gap, k, j):
+        stop_after = reference(subject, k, kind) + allowance(subject, kind) + 0.05
+        trial, clock = move_trial(cell, name, subject, kind, gap, slews[-1 if k else 0], lines[-1 if j else 0], stop_after, quick)
+        return trial, (clock, expected(kind), reference(subject, k, kind), allowance(subject, kind), trial.stop)
+
+    # Bisection of every task at both line slews, at the first CLK slew
     searches = {}
-    for line, j in (("SL", 0), ("SL", 1), ("SLB", 0), ("SLB", 1)):
-        line_slew = lines[-1 if j else 0]
-        for kind in SEARCH_KINDS:
-            half = reference(line, 0, kind) + ramp(line_slew) + BRACKET_NS
-            searches[line, kind, j] = Bisection(f"{kind} of {pins[line][0]} at line slew {line_slew:g} ns", -half, half, steps_for(2 * half))
+    for subject, kind in tasks:
+        for j in (0, 1):
+            line_slew = lines[-1 if j else 0]
+            half = reference(subject, 0, kind) + ramp(line_slew) + BRACKET_NS
+            searches[subject, kind, j] = Bisection(f"{kind} of {subject_name(stored, subject)} at line slew {line_slew:g} ns",
+                                                   -half, half, steps_for(2 * half))
     round_number = 0
     while not all(search.done for search in searches.values()):
         round_number += 1
-        trials, clocks, names = [], {}, {}
-        for (line, kind, j), search in searches.items():
-            if search.done:
-                continue
-            name = f"{line}_{kind}_{j}"
-            stop_after = reference(line, 0, kind) + allowance(line, kind) + 0.05
-            trial, clocks[name] = search_trial(cell, name, *pins[line], kind, search.probe(), slews[0], lines[-1 if j else 0], stop_after, quick)
-            trials.append(trial)
-            names[name] = (search, expected(kind), reference(line, 0, kind), allowance(line, kind), trial.stop)
+        trials, judged = [], {}
+        for key, search in searches.items():
+            if not search.done:
+                trial, figures = trial_for("_".join(map(str, key)), *key[:2], search.probe(), 0, key[2])
+                trials.append(trial)
+                judged[trial.name] = (search, figures)
         waves = bench.run(f"round{round_number}", trials, probes, conditions)
-        for name, (search, output, undisturbed, allowed, stop) in names.items():
-            search.record(judge(waves[name], clocks[name], output, undisturbed, allowed, vdd, stop))
+        for name, (search, (clock, output, undisturbed, allowed, stop)) in judged.items():
+            search.record(judge(waves[name], clock, output, undisturbed, allowed, vdd, stop))
     base = {key: search.result() for key, search in searches.items()}
 
-    # The CLK slew moves every kind by the change in the gate's own delay. Each figure so found at the last CLK
+    # The CLK slew moves every task by the change in the gate's own delay. Each figure so found at the last CLK
     # slew must pass, and fail a margin short of it.
-    shift = {kind: reference("SL", 1, kind) - reference("SL", 0, kind) for kind in SEARCH_KINDS}
-    checks, trials, clocks = {}, [], {}
-    for kind in SEARCH_KINDS:
+    shift = {(subject, kind): reference(subject, 1, kind) - reference(subject, 0, kind) for subject, kind in tasks}
+    checks, trials = {}, []
+    for subject, kind in tasks:
         sign = -1 if kind.startswith("setup") else 1
-        for line in pins:
-            name, k = f"{kind} of {pins[line][0]} at CLK slew {slews[-1]:g} ns", 1
-            predicted, clock_slew, line_slew = base[line, kind, 0] + sign * shift[kind], slews[-1], lines[0]
-            margin = check_margin(predicted)
-            for wanted, gap in ((True, predicted + margin), (False, predicted - margin)):
-                label = f"{name}, {'passing' if wanted else 'failing'} at {gap * 1e3:.1f} ps"
-                stop_after = reference(line, k, kind) + allowance(line, kind) + 0.05
-                trial, clocks[label] = search_trial(cell, f"check{len(trials)}", *pins[line], kind, gap, clock_slew, line_slew, stop_after, quick)
-                trials.append(trial)
-                checks[label] = (trial.name, wanted, expected(kind), reference(line, k, kind), allowance(line, kind), trial.stop)
+        predicted = base[subject, kind, 0] + sign * shift[subject, kind]
+        margin = check_margin(predicted)
+        for wanted, gap in ((True, predicted + margin), (False, predicted - margin)):
+            label = (f"{kind} of {subject_name(stored, subject)} at CLK slew {slews[-1]:g} ns, "
+                     f"{'passing' if wanted else 'failing'} at {gap * 1e3:.1f} ps")
+            trial, figures = trial_for(f"check{len(trials)}", subject, kind, gap, 1, 0)
+            trials.append(trial)
+            checks[label] = (trial.name, wanted, figures)
     waves = bench.run("check", trials, probes, conditions)
-    wrong = [label for label, (name, wanted, output, undisturbed, allowed, stop) in checks.items()
-             if judge(waves[name], clocks[label], output, undisturbed, allowed, vdd, stop) != wanted]
+    wrong = [label for label, (name, wanted, (clock, output, undisturbed, allowed, stop)) in checks.items()
+             if judge(waves[name], clock, output, undisturbed, allowed, vdd, stop) != wanted]
     if wrong:
-        found = ", ".join(f"{line} {kind} {j}: {value * 1e3:.1f} ps" for (line, kind, j), value in base.items())
+        found = ", ".join(f"{subject} {kind} {j}: {value * 1e3:.1f} ps" for (subject, kind, j), value in base.items())
         raise WordError(f"the search limits do not carry over, not {'; not '.join(wrong)} (bisected {found})")
-    return {"base": {f"{line}_{kind}_{j}": value for (line, kind, j), value in base.items()}, "shift": shift,
+    return {"base": {f"{subject}_{kind}_{j}": value for (subject, kind, j), value in base.items()},
+            "shift": {f"{subject}_{kind}": value for (subject, kind), value in shift.items()},
             "seconds": bench.seconds, "runs": bench.runs}
 
 
 def search_tables(raw, cell, delays):
-    """Each kind of SL and of SLB over CLK slew and line slew.
+    """Each subject's kinds over CLK slew and line slew.
 
-    The search stage checks its figures at the last CLK slew, and the rise delay at the first load gives the
+    The search stages check their figures at the last CLK slew, and the rise delay at the first load gives the
     shape of the change in between. The two must agree on the change at the last slew."""
     slews = cell["clock_slews_ns"]
     found = {}
-    for kind in SEARCH_KINDS:
-        rises = [row[0] for row in delays[expected(kind), "rise", "delay"]]
-        change, checked = rises[-1] - rises[0], raw["shift"][kind]
-        if abs(change - checked) > max(0.05 * abs(checked), 0.01):
-            raise WordError(f"{kind}: the rise delay tables move by {change * 1e3:.1f} ps from the first to the last CLK slew, "
-                            f"and the search references by {checked * 1e3:.1f} ps")
-        sign = -1 if kind.startswith("setup") else 1
-        for line in ("SL", "SLB"):
-            found[line, kind] = [[raw["base"][f"{line}_{kind}_{j}"] + sign * checked * (rises[i] - rises[0]) / change for j in (0, 1)]
-                                 for i in range(len(slews))]
+    for subject in SUBJECTS:
+        for kind in SEARCH_KINDS:
+            rises = [row[0] for row in delays[expected(kind), "rise", "delay"]]
+            change, checked = rises[-1] - rises[0], raw["shift"][f"{subject}_{kind}"]
+            if abs(change - checked) > max(0.05 * abs(checked), 0.01):
+                raise WordError(f"{subject} {kind}: the rise delay tables move by {change * 1e3:.1f} ps from the first to the last "
+                                f"CLK slew, and the search references by {checked * 1e3:.1f} ps")
+            sign = -1 if kind.startswith("setup") else 1
+            found[subject, kind] = [[raw["base"][f"{subject}_{kind}_{j}"] + sign * checked * (rises[i] - rises[0]) / change
+                                     for j in (0, 1)] for i in range(len(slews))]
     return found
+
+
+def latest(*tables):
+    return [[max(values) for values in zip(*rows)] for rows in zip(*tables)]
+
+
+def bounds(found):
+    """The setup and hold of each line, the latest of its own figure and of the whole key moving either way, as
+    a key change moves rises and falls at once."""
+    search = {}
+    for line in ("SL", "SLB"):
+        for kind in SEARCH_KINDS:
+            step = kind.split("_")[0]
+            search[line, kind] = latest(found[line, kind], found["KEY", f"{step}_rise"], found["KEY", f"{step}_fall"])
+    return search
 
 
 # WRITE CONSTRAINTS
@@ -922,32 +965,127 @@ def write_end_table(found, slews):
     return table
 
 
+# WRITE DURING EVALUATION
+# A write that starts while the word evaluates flips the stored bits under the tree, and the fall of WL that
+# ends it pulls the lines, until the latch has resolved and T5 and T8 have cut the tree off. Whether such a
+# write passes is not monotone in its timing, as a short pulse may end before the outputs swing and a longer
+# one as they do, so the least time is not bisected. WL may rise once the undisturbed full match and full
+# mismatch have settled, with the push-out that other pins may add, and its ramp may start no earlier. A
+# write of the complement word from there must leave both evaluations right, with WL held high and with
+# pulses of each width, at the first and the last CLK slew and both WL slews.
+WRITE_START_CASES = (("match", "MATCH"), ("miss_all", "MISS"))
+WRITE_START_WIDTHS_NS = (0.1, 0.3, 0.6)  # WL high beyond its ramp
+WRITE_START_TAIL_NS = 0.3
+
+
+def write_start_trial(cell, name, case, gap, clock_slew, wl_slew, width, stop_after, quick):
+    """One evaluation under its key with a write of the complement word whose WL rises gap ns after CLK, both
+    at 50%. WL stays high where width is None. Returns the trial and the time of CLK at 50%."""
+    stored = cell["stored"]
+    drives = data_drives([1 - value for value in stored])
+    for bit, (sl, slb) in enumerate(keys(stored, case)):
+        drives[f"SL{bit}"], drives[f"SLB{bit}"] = still(sl), still(slb)
+    clock = START_NS + ramp(clock_slew) + ramp(quick)
+    rise = clock + gap
+    edges = [(rise, wl_slew)] if width is None else [(rise, wl_slew), (rise + ramp(wl_slew) + width, wl_slew)]
+    drives["WL"] = Drive(0, edges)
+    drives["CLK"] = Drive(0, [(clock, clock_slew)])
+    return Trial(name, drives, {output: cell["loads_pf"][0] for output in OUTPUTS}, clock + stop_after), clock
+
+
+def settled_times(waves, clock, output, vdd, pushout):
+    """(the delay, the time by which the output has settled with the push-out on top) from CLK, or None."""
+    middle = waves.crossing(f"v({output.lower()})", vdd / 2, True, clock)
+    end = waves.crossing(f"v({output.lower()})", (1 - SETTLED) * vdd, True, clock)
+    if middle is None or end is None:
+        return None
+    return middle - clock, end - clock + pushout * (middle - clock)
+
+
+def keeps(waves, clock, output, reference, allowance, vdd, stop):
+    """Whether the evaluation is right and in time, and its output still high at the end."""
+    return judge(waves, clock, output, reference, allowance, vdd, stop) and waves.at(f"v({output.lower()})", stop) > 0.9 * vdd
+
+
+def write_start_stage(cell, corner, folder):
+    bench = Bench(cell, corner, folder, TRIAL_OPTIONS)
+    vdd, pushout, settle = corner["vdd"], cell["pushout"], cell["settle_ns"]
+    slews, lines = cell["clock_slews_ns"], cell["line_slews_ns"]
+    quick = lines[0]
+    probes = ["v(clk)", "v(match)", "v(miss)"]
+    conditions = bench.storage(cell["stored"])
+
+    # Settling of the undisturbed searches at every CLK slew
+    trials, clocks = [], {}
+    for k, slew in enumerate(slews):
+        for case, output in WRITE_START_CASES:
+            name = f"settle_{k}_{case}"
+            trial, clocks[name] = reference_trial(cell, name, "KEY", output, slew, settle, quick)
+            trials.append(trial)
+    waves = bench.run("settle", trials, probes, conditions)
+    delays, locked = {}, []
+    for k, slew in enumerate(slews):
+        times = []
+        for case, output in WRITE_START_CASES:
+            name = f"settle_{k}_{case}"
+            found = settled_times(waves[name], clocks[name], output, vdd, pushout)
+            if found is None:
+                raise WordError(f"{output} does not settle after CLK at CLK slew {slew:g} ns without a write ({case})")
+            delays[k, case], end = found
+            times.append(end)
+        locked.append(max(times))
+    table = [[locked[k] + ramp(line) / 2 for line in lines] for k in range(len(slews))]
+
+    # Writes from the stated time, at the first and the last CLK slew
+    trials, judged = [], {}
+    for k in (0, len(slews) - 1):
+        for j, line in enumerate(lines):
+            stop_after = table[k][j] + 2 * ramp(line) + max(WRITE_START_WIDTHS_NS) + WRITE_START_TAIL_NS
+            for case, output in WRITE_START_CASES:
+                for width in (None, *WRITE_START_WIDTHS_NS):
+                    shown = "WL held high" if width is None else f"WL high {width * 1e3:.0f} ps beyond its ramp"
+                    label = f"{case} at CLK slew {slews[k]:g} ns, WL slew {line:g} ns, {shown}"
+                    trial, clock = write_start_trial(cell, f"check{len(trials)}", case, table[k][j], slews[k], line, width, stop_after, quick)
+                    trials.append(trial)
+                    judged[label] = (trial.name, clock, output, delays[k, case], trial.stop)
+    waves = bench.run("check", trials, probes, conditions)
+    wrong = [label for label, (name, clock, output, delay, stop) in judged.items()
+             if not keeps(waves[name], clock, output, delay, pushout * delay, vdd, stop)]
+    if wrong:
+        raise WordError(f"a write from the stated least time after the CLK rise disturbs the {'; the '.join(wrong)}")
+    return {"table": table, "seconds": bench.seconds, "runs": bench.runs}
+
+
 # STAGES
 def run_stage(stage, cell, corner, folder, netlist_ports):
     """A stage's figures, also kept as figures.json in its folder for a reader."""
     if sorted(netlist_ports) != sorted(ports(cell["bits"])):
         raise WordError(f"{cell['netlist']}: {cell['name']} has ports {' '.join(netlist_ports)}, not {' '.join(ports(cell['bits']))} in any order")
-    runner = {"tables": tables_stage, "static": static_stage, "search": search_stage, "write": write_stage,
-              "write_end": write_end_stage}[stage]
-    found = runner(cell, corner, Path(folder) / stage)
+    if stage in STAGE_SUBJECTS:
+        found = search_stage(cell, corner, Path(folder) / stage, STAGE_SUBJECTS[stage])
+    else:
+        runner = {"tables": tables_stage, "static": static_stage, "write": write_stage, "write_end": write_end_stage,
+                  "write_start": write_start_stage}[stage]
+        found = runner(cell, corner, Path(folder) / stage)
     (Path(folder) / stage / "figures.json").write_text(json.dumps(found, indent=1, default=str) + "\n")
     return found
 
 
 def assemble(cell, corner, stages):
-    """The Liberty figures of the word at one corner from its four stages."""
+    """The Liberty figures of the word at one corner from its stages."""
     missing = [stage for stage in STAGES if stage not in stages]
     if missing:
         raise WordError(f"{cell['name']} at {corner['name']} lacks the stage {', '.join(missing)}")
     leakage = stages["static"]["leakage"]
     mean = sum(watts for _, watts in leakage) / len(leakage)
+    constrained = {part: {key: value for stage in STAGE_SUBJECTS for key, value in stages[stage][part].items()} for part in ("base", "shift")}
     try:
         tables = compose(stages["tables"], cell, corner["vdd"], mean)
-        search = search_tables(stages["search"], cell, tables)
+        search = bounds(search_tables(constrained, cell, tables))
     except WordError as error:
         raise WordError(f"{cell['name']} at {corner['name']}: {error}") from None
     return {"kind": "word", "cell": cell["name"], "corner": corner["name"], "inputs": inputs(cell["bits"]), "outputs": list(OUTPUTS),
             "leakage": leakage, "capacitance": stages["static"]["capacitance"], "tables": tables,
-            "search": search, "write": write_tables(stages["write"]), "write_end": stages["write_end"]["table"],
+            "search": search, "write_start": stages["write_start"]["table"], "write": write_tables(stages["write"]), "write_end": stages["write_end"]["table"],
             "pulse": stages["write"]["pulse"], "seconds": sum(stages[stage]["seconds"] for stage in STAGES),
             "runs": sum(stages[stage]["runs"] for stage in STAGES)}

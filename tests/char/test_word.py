@@ -263,81 +263,171 @@ class SearchTables(unittest.TestCase):
     def setUp(self):
         self.cell = description()
         self.delays = {(output, "rise", "delay"): [[0.5, 0.6], [0.9, 1.0]] for output in word.OUTPUTS}
-        base = {f"{line}_{kind}_{j}": 0.1 * (j + 1) for line in ("SL", "SLB") for kind in word.SEARCH_KINDS for j in (0, 1)}
-        self.raw = {"base": base, "shift": {kind: 0.4 for kind in word.SEARCH_KINDS}}
+        tasks = [(subject, kind) for subject in word.SUBJECTS for kind in word.SEARCH_KINDS]
+        base = {f"{subject}_{kind}_{j}": 0.1 * (j + 1) for subject, kind in tasks for j in (0, 1)}
+        self.raw = {"base": base, "shift": {f"{subject}_{kind}": 0.4 for subject, kind in tasks}}
 
     def test_setup_falls_and_hold_rises_with_the_clock_slew(self):
         found = word.search_tables(self.raw, self.cell, self.delays)
         self.assertAlmostEqual(found["SL", "setup_rise"][1][0], 0.1 - 0.4)
         self.assertAlmostEqual(found["SLB", "hold_fall"][1][1], 0.2 + 0.4)
         self.assertAlmostEqual(found["SL", "hold_rise"][0][1], 0.2)
+        self.assertAlmostEqual(found["KEY", "hold_fall"][1][0], 0.1 + 0.4)
 
     def test_shift_apart_from_the_delay_tables_fails(self):
-        self.raw["shift"]["hold_fall"] = 0.4 * 1.06
-        with self.assertRaisesRegex(word.WordError, "hold_fall"):
+        self.raw["shift"]["KEY_hold_fall"] = 0.4 * 1.06
+        with self.assertRaisesRegex(word.WordError, "^KEY hold_fall"):
             word.search_tables(self.raw, self.cell, self.delays)
-        self.raw["shift"]["hold_fall"] = 0.4 * 1.04
+        self.raw["shift"]["KEY_hold_fall"] = 0.4 * 1.04
         word.search_tables(self.raw, self.cell, self.delays)
 
     def test_share_just_inside_passes_and_just_past_fails_either_way(self):
         for shift, passes in ((0.4210, True), (0.4211, False), (0.3810, True), (0.3809, False)):
-            self.raw["shift"]["setup_fall"] = shift
+            self.raw["shift"]["SL_setup_fall"] = shift
             with self.subTest(shift=shift):
                 if passes:
                     word.search_tables(self.raw, self.cell, self.delays)
                 else:
-                    with self.assertRaisesRegex(word.WordError, "^setup_fall: "):
+                    with self.assertRaisesRegex(word.WordError, "^SL setup_fall: "):
                         word.search_tables(self.raw, self.cell, self.delays)
 
     def test_floor_just_inside_passes_and_just_past_fails_either_way(self):
         self.delays = {(output, "rise", "delay"): [[0.5, 0.6], [0.6, 0.7]] for output in word.OUTPUTS}
-        self.raw["shift"] = {kind: 0.1 for kind in word.SEARCH_KINDS}
+        self.raw["shift"] = {key: 0.1 for key in self.raw["shift"]}
         for shift, passes in ((0.1099, True), (0.1101, False), (0.0901, True), (0.0899, False)):
-            self.raw["shift"]["hold_rise"] = shift
+            self.raw["shift"]["KEY_hold_rise"] = shift
             with self.subTest(shift=shift):
                 if passes:
                     word.search_tables(self.raw, self.cell, self.delays)
                 else:
-                    with self.assertRaisesRegex(word.WordError, "^hold_rise: "):
+                    with self.assertRaisesRegex(word.WordError, "^KEY hold_rise: "):
                         word.search_tables(self.raw, self.cell, self.delays)
+
+    def test_missing_subject_fails(self):
+        del self.raw["shift"]["KEY_hold_fall"]
+        with self.assertRaises(KeyError):
+            word.search_tables(self.raw, self.cell, self.delays)
+
+
+class Bounds(unittest.TestCase):
+    """Each line's figure is the latest of its own and the whole key's of the same step, entry by entry."""
+
+    def tables(self, line, key_rise, key_fall):
+        found = {(subject, kind): [[0.0, 0.0], [0.0, 0.0]] for subject in word.SUBJECTS for kind in word.SEARCH_KINDS}
+        found["SL", "hold_rise"] = line
+        found["KEY", "hold_rise"], found["KEY", "hold_fall"] = key_rise, key_fall
+        return found
+
+    def test_latest_in_both_orders(self):
+        one, other = [[0.3, 0.1], [0.2, 0.6]], [[0.2, 0.4], [0.5, 0.1]]
+        for first, second in ((one, other), (other, one)):
+            with self.subTest(first=first):
+                search = word.bounds(self.tables(first, second, [[0.0, 0.0], [0.0, 0.0]]))
+                self.assertEqual(search["SL", "hold_rise"], [[0.3, 0.4], [0.5, 0.6]])
+
+    def test_key_of_either_direction_bounds_both_edges(self):
+        key = [[0.7, 0.0], [0.0, 0.0]]
+        search = word.bounds(self.tables([[0.1, 0.1], [0.1, 0.1]], [[0.0, 0.0], [0.0, 0.0]], key))
+        self.assertEqual(search["SLB", "hold_rise"][0][0], 0.7)
+        self.assertEqual(search["SL", "hold_fall"][0][0], 0.7)
+        self.assertEqual(search["SL", "setup_rise"][0][0], 0.0)
+
+    def test_missing_key_table_fails(self):
+        found = self.tables([[0.0]], [[0.0]], [[0.0]])
+        del found["KEY", "setup_fall"]
+        with self.assertRaises(KeyError):
+            word.bounds(found)
+
+
+class Subjects(unittest.TestCase):
+    def setUp(self):
+        self.cell = description()
+
+    def moving(self, trial):
+        return {pin: drive for pin, drive in trial.drives.items() if pin != "CLK" and drive.edges}
+
+    def test_a_line_moves_alone_with_its_bit_masked_for_the_match(self):
+        trial, clock = word.move_trial(self.cell, "probe", "SLB", "hold_fall", 0.3, 0.01, 0.01, 1.0, 0.01)
+        self.assertEqual(list(self.moving(trial)), ["SLB6"])
+        self.assertEqual(trial.drives["SLB6"].level, 1)
+        self.assertEqual((trial.drives["SL6"].level, trial.drives["SL5"].level, trial.drives["SLB5"].level), (0, 0, 1))
+        self.assertAlmostEqual(trial.drives["SLB6"].edges[0][0] - clock, 0.3)
+
+    def test_the_whole_key_swaps_every_bit_from_match_to_miss(self):
+        trial, clock = word.move_trial(self.cell, "probe", "KEY", "setup_rise", 0.2, 0.01, 1.0, 1.0, 0.01)
+        moving = self.moving(trial)
+        self.assertEqual(len(moving), 16)
+        self.assertEqual({drive.edges[0] for drive in moving.values()}, {(clock - 0.2, 1.0)})
+        for bit, value in enumerate(self.cell["stored"]):
+            self.assertEqual((trial.drives[f"SL{bit}"].level, trial.drives[f"SLB{bit}"].level), (value, 1 - value))
+
+    def test_the_whole_key_turns_back_to_the_match(self):
+        trial, clock = word.move_trial(self.cell, "probe", "KEY", "hold_fall", 0.2, 0.01, 0.01, 1.0, 0.01)
+        for bit, value in enumerate(self.cell["stored"]):
+            self.assertEqual((trial.drives[f"SL{bit}"].level, trial.drives[f"SLB{bit}"].level), (1 - value, value))
+            self.assertEqual(trial.drives[f"SL{bit}"].edges, [(clock + 0.2, 0.01)])
+
+    def test_references_hold_the_key_of_their_result(self):
+        trial, _ = word.reference_trial(self.cell, "probe", "KEY", "MISS", 0.01, 1.0, 0.01)
+        self.assertEqual(self.moving(trial), {})
+        self.assertEqual([trial.drives[f"SL{bit}"].level for bit in range(8)], [1 - value for value in self.cell["stored"]])
+        trial, _ = word.reference_trial(self.cell, "probe", "SL", "MISS", 0.01, 1.0, 0.01)
+        self.assertEqual((trial.drives["SL7"].level, trial.drives["SLB7"].level, trial.drives["SL6"].level), (1, 0, 1))
+
+    def test_unknown_subject_fails(self):
+        with self.assertRaises(KeyError):
+            word.move_trial(self.cell, "probe", "BL", "hold_rise", 0.4, 0.01, 0.01, 1.0, 0.01)
 
 
 # MODEL WORD
 KIND_OF_EDGE = {(True, "MISS"): "setup_rise", (False, "MATCH"): "setup_fall", (True, "MATCH"): "hold_rise", (False, "MISS"): "hold_fall"}
+TASKS = [(subject, kind) for subject in word.SUBJECTS for kind in word.SEARCH_KINDS]
 
 
 class ModelWord:
     """Stands in for ngspice with a word whose limits are sharp. Its output rises a fixed delay after CLK at
-    each CLK slew, and a search passes when its gap reaches the limit of its line, kind, CLK slew and line slew."""
+    each CLK slew, and a trial passes when its gap reaches the limit of its subject, kind, CLK slew and line slew."""
 
     def __init__(self, cell, delays, first, last):
         self.cell, self.delays, self.first, self.last = cell, delays, first, last
 
-    def limit(self, line, kind, k, j):
+    def limit(self, subject, kind, k, j):
         if k == 0:
-            return self.first[line, kind] + 0.03 * j
+            return self.first[subject, kind] + 0.03 * j
         if j != 0:
             raise AssertionError("the checks run at the first line slew only")
-        return self.last[line, kind]
+        return self.last[subject, kind]
 
     def run(self, name, trials, *settings):
         return {trial.name: ModelWaves(self, trial) for trial in trials}
 
     def judge(self, waves, clock, output, reference, allowance, vdd, stop):
+        """The subject is the whole key where more than one line moves, else the line that moves. The far
+        bit's SL rises in every rise kind of a key change, as the far bit stores 0."""
         trial = waves.trial
-        (pin,) = [pin for pin, drive in trial.drives.items() if pin != "CLK" and drive.edges]
+        moving = [pin for pin, drive in trial.drives.items() if pin != "CLK" and drive.edges]
+        if len(moving) > 1:
+            subject, pin = "KEY", f"SL{self.cell['bits'] - 1}"
+        else:
+            (pin,) = moving
+            subject = "SLB" if pin.startswith("SLB") else "SL"
         (middle, line_slew), = trial.drives[pin].edges
         kind = KIND_OF_EDGE[trial.drives[pin].level == 0, output]
         gap = clock - middle if kind.startswith("setup") else middle - clock
-        line = "SLB" if pin.startswith("SLB") else "SL"
         k = self.cell["clock_slews_ns"].index(trial.drives["CLK"].edges[0][1])
         j = self.cell["line_slews_ns"].index(line_slew)
-        return gap >= self.limit(line, kind, k, j)
+        return gap >= self.limit(subject, kind, k, j)
 
     def search(self):
+        """Both stages' figures, gathered as assemble gathers them."""
+        found = {"base": {}, "shift": {}}
         with mock.patch.object(word.Bench, "run", lambda bench, *args, **kwargs: self.run(*args, **kwargs)), \
                 mock.patch.object(word, "judge", self.judge):
-            return word.search_stage(self.cell, TT, "unused")
+            for subjects in word.STAGE_SUBJECTS.values():
+                stage = word.search_stage(self.cell, TT, "unused", subjects)
+                for part in found:
+                    found[part] |= stage[part]
+        return found
 
 
 class ModelWaves:
@@ -357,11 +447,13 @@ class CarryOver(unittest.TestCase):
         self.cell = description()
         self.delays = [0.5, 0.7]
         first = {"setup_rise": 0.05, "setup_fall": -0.12, "hold_rise": 0.3, "hold_fall": 0.004}
-        self.first = {(line, kind): value + (0.01 if line == "SLB" else 0.0) for line in ("SL", "SLB") for kind, value in first.items()}
-        exact = {(line, kind): value + self.sign(kind) * 0.2 for (line, kind), value in self.first.items()}
+        offsets = {"SL": 0.0, "SLB": 0.01, "KEY": 0.04}
+        self.first = {(subject, kind): first[kind] + offsets[subject] for subject, kind in TASKS}
+        exact = {(subject, kind): value + self.sign(kind) * 0.2 for (subject, kind), value in self.first.items()}
         found = ModelWord(self.cell, self.delays, self.first, exact).search()
         self.shift = found["shift"]
-        self.predicted = {(line, kind): found["base"][f"{line}_{kind}_0"] + self.sign(kind) * self.shift[kind] for line, kind in self.first}
+        self.predicted = {(subject, kind): found["base"][f"{subject}_{kind}_0"] + self.sign(kind) * self.shift[f"{subject}_{kind}"]
+                          for subject, kind in TASKS}
 
     def sign(self, kind):
         return -1 if kind.startswith("setup") else 1
@@ -373,8 +465,9 @@ class CarryOver(unittest.TestCase):
                 for key, value in self.predicted.items()}
 
     def test_shift_and_bisection_follow_the_model(self):
-        for kind in word.SEARCH_KINDS:
-            self.assertAlmostEqual(self.shift[kind], 0.2)
+        self.assertEqual(sorted(self.shift), sorted(f"{subject}_{kind}" for subject, kind in TASKS))
+        for value in self.shift.values():
+            self.assertAlmostEqual(value, 0.2)
         for key, value in self.predicted.items():
             exact = self.first[key] + self.sign(key[1]) * 0.2
             self.assertGreaterEqual(value, exact - 1e-12)
@@ -388,20 +481,95 @@ class CarryOver(unittest.TestCase):
                 ModelWord(self.cell, self.delays, self.first, self.last(side, -side * 1e-4)).search()
 
     def test_limit_just_past_the_passing_check_fails(self):
-        for line, kind in self.predicted:
-            with self.subTest(line=line, kind=kind):
-                model = ModelWord(self.cell, self.delays, self.first, self.last(1, 1e-4, (line, kind)))
-                pin = word.search_pins(self.cell["stored"])[line][0]
-                with self.assertRaisesRegex(word.WordError, f"do not carry over, not {kind} of {pin} at CLK slew 2.5 ns, passing at "):
+        for subject, kind in self.predicted:
+            with self.subTest(subject=subject, kind=kind):
+                model = ModelWord(self.cell, self.delays, self.first, self.last(1, 1e-4, (subject, kind)))
+                name = word.subject_name(self.cell["stored"], subject)
+                with self.assertRaisesRegex(word.WordError, f"do not carry over, not {kind} of {name} at CLK slew 2.5 ns, passing at "):
                     model.search()
 
     def test_limit_just_past_the_failing_check_fails(self):
-        for line, kind in self.predicted:
-            with self.subTest(line=line, kind=kind):
-                model = ModelWord(self.cell, self.delays, self.first, self.last(-1, -1e-4, (line, kind)))
-                pin = word.search_pins(self.cell["stored"])[line][0]
-                with self.assertRaisesRegex(word.WordError, f"do not carry over, not {kind} of {pin} at CLK slew 2.5 ns, failing at "):
+        for subject, kind in self.predicted:
+            with self.subTest(subject=subject, kind=kind):
+                model = ModelWord(self.cell, self.delays, self.first, self.last(-1, -1e-4, (subject, kind)))
+                name = word.subject_name(self.cell["stored"], subject)
+                with self.assertRaisesRegex(word.WordError, f"do not carry over, not {kind} of {name} at CLK slew 2.5 ns, failing at "):
                     model.search()
+
+
+def settling(delay, settled, output="MATCH", clock=1.0):
+    """An output that crosses 50% delay ns after CLK and 98% settled ns after it."""
+    name = f"v({output.lower()})"
+    return waves({"time": [0.0, clock, clock + delay, clock + settled, clock + 5.0], name: [0.0, 0.0, VDD / 2, 0.98 * VDD, VDD]})
+
+
+class WriteStart(unittest.TestCase):
+    def test_settled_time_carries_the_push_out(self):
+        delay, end = word.settled_times(settling(0.5, 0.7), 1.0, "MATCH", VDD, 0.1)
+        self.assertAlmostEqual(delay, 0.5)
+        self.assertAlmostEqual(end, 0.7 + 0.05)
+
+    def test_output_short_of_its_rail_has_no_settled_time(self):
+        short = waves({"time": [0.0, 1.0, 1.5, 6.0], "v(match)": [0.0, 0.0, 0.6, 0.97 * VDD]})
+        self.assertIsNone(word.settled_times(short, 1.0, "MATCH", VDD, 0.1))
+
+    def test_write_follows_the_gap_and_stores_the_complement(self):
+        cell = description()
+        trial, clock = word.write_start_trial(cell, "probe", "miss_all", 1.2, 0.01, 1.0, 0.3, 3.0, 0.01)
+        self.assertEqual(trial.drives["WL"].edges, [(clock + 1.2, 1.0), (clock + 1.2 + word.ramp(1.0) + 0.3, 1.0)])
+        self.assertEqual([trial.drives[f"BL{bit}"].level for bit in range(8)], [1 - value for value in cell["stored"]])
+        self.assertEqual([trial.drives[f"SL{bit}"].level for bit in range(8)], [1 - value for value in cell["stored"]])
+        held, _ = word.write_start_trial(cell, "probe", "match", 1.2, 0.01, 0.01, None, 3.0, 0.01)
+        self.assertEqual(held.drives["WL"].edges, [(clock + 1.2, 0.01)])
+        self.assertEqual([held.drives[f"SL{bit}"].level for bit in range(8)], cell["stored"])
+
+    def test_output_that_drops_after_rising_fails(self):
+        dropped = waves({"time": [0.0, 1.0, 1.45, 1.55, 2.0, 2.1, 5.0], "v(match)": [0.0, 0.0, 0.0, VDD, VDD, 0.89 * VDD, 0.89 * VDD],
+                         "v(miss)": [0.0] * 7})
+        self.assertFalse(word.keeps(dropped, 1.0, "MATCH", 0.5, 0.05, VDD, 5.0))
+        kept = waves({"time": [0.0, 1.0, 1.45, 1.55, 2.0, 2.1, 5.0], "v(match)": [0.0, 0.0, 0.0, VDD, VDD, 0.91 * VDD, 0.91 * VDD],
+                      "v(miss)": [0.0] * 7})
+        self.assertTrue(word.keeps(kept, 1.0, "MATCH", 0.5, 0.05, VDD, 5.0))
+
+
+class WriteStartStage(unittest.TestCase):
+    """A stand-in for ngspice whose searches settle at fixed times and whose writes disturb an evaluation
+    when WL rises before a given time after CLK."""
+
+    def setUp(self):
+        self.cell = description()
+
+    def stage(self, match_settles, miss_settles, safe):
+        def run(bench, name, trials, *settings):
+            found = {}
+            for trial in trials:
+                (clock, _), = trial.drives["CLK"].edges
+                output = "MATCH" if trial.drives["SL7"].level == 0 else "MISS"
+                settled = match_settles if output == "MATCH" else miss_settles
+                edges = trial.drives["WL"].edges
+                columns = {"time": [0.0, clock, clock + 0.5, clock + settled, clock + 9.0]}
+                high = [0.0, 0.0, VDD / 2, 0.98 * VDD, VDD]
+                if edges and edges[0][0] - clock < safe:
+                    high = [0.0] * 5
+                columns["v(" + output.lower() + ")"] = high
+                columns["v(" + ("miss" if output == "MATCH" else "match") + ")"] = [0.0] * 5
+                found[trial.name] = waves(columns)
+            return found
+
+        with mock.patch.object(word.Bench, "run", run):
+            return word.write_start_stage(self.cell, TT, "unused")
+
+    def test_stated_time_is_the_later_settling_with_half_the_ramp(self):
+        for match_settles, miss_settles in ((0.8, 0.6), (0.6, 0.8)):
+            with self.subTest(match_settles=match_settles):
+                table = self.stage(match_settles, miss_settles, 0.0)["table"]
+                self.assertAlmostEqual(table[0][0], 0.8 + 0.05 + word.ramp(0.01) / 2)
+                self.assertAlmostEqual(table[1][1], 0.8 + 0.05 + word.ramp(1.0) / 2)
+
+    def test_write_that_disturbs_from_the_stated_time_fails(self):
+        self.stage(0.8, 0.6, 0.8 + 0.05 + word.ramp(0.01) / 2 - 1e-4)
+        with self.assertRaisesRegex(word.WordError, "disturbs the match at CLK slew 0.01 ns, WL slew 0.01 ns, WL held high"):
+            self.stage(0.8, 0.6, 0.8 + 0.05 + word.ramp(0.01) / 2 + 1e-4)
 
 
 class WriteEnd(unittest.TestCase):
@@ -526,7 +694,7 @@ class Description(unittest.TestCase):
             word.search_pins([1, 0, 1, 0, 1, 0, 1, 1])
 
     def test_missing_stage_fails(self):
-        with self.assertRaisesRegex(word.WordError, "lacks the stage write"):
+        with self.assertRaisesRegex(word.WordError, "lacks the stage key, write_end, write"):
             word.assemble(description(), TT, {"tables": {}, "static": {}, "search": {}})
 
 
@@ -539,8 +707,9 @@ def word_result(cell):
               for line in ("SL", "SLB") for k, kind in enumerate(word.SEARCH_KINDS)}
     write = {kind: [[(1 + k) * 0.01 + 0.001 * j for j in range(len(lines))] for _ in lines] for k, kind in enumerate(word.SEARCH_KINDS)}
     write_end = [[0.2 + 0.01 * i, 0.25 + 0.01 * i] for i in range(len(clocks))]
+    write_start = [[0.8 + 0.1 * i, 1.6 + 0.1 * i] for i in range(len(clocks))]
     return {"kind": "word", "leakage": [("!CLK", 2e-9), ("!CLK", 4e-9), ("CLK", 3e-9)], "tables": tables, "search": search,
-            "write": write, "write_end": write_end, "pulse": [0.06, 0.7],
+            "write": write, "write_end": write_end, "write_start": write_start, "pulse": [0.06, 0.7],
             "capacitance": {pin: (0.005, 0.004) for pin in word.inputs(cell["bits"])}}
 
 
@@ -574,12 +743,19 @@ class Library(unittest.TestCase):
 
     def test_word_line_falls_the_write_end_before_clock_rises(self):
         timing = [group for group in liberty.groups(self.pins["WL"], "timing") if group["attributes"]["related_pin"] == ["CLK"]]
-        self.assertEqual(len(timing), 1)
-        self.assertEqual(timing[0]["attributes"]["timing_type"], ["setup_rising"])
+        self.assertEqual([group["attributes"]["timing_type"] for group in timing], [["setup_rising"], ["hold_rising"]])
         self.assertEqual(liberty.groups(timing[0], "rise_constraint"), [])
         values = liberty.values(liberty.groups(timing[0], "fall_constraint")[0])
         self.assertAlmostEqual(values[1][0], 0.21)
         self.assertAlmostEqual(values[0][1], 0.25)
+
+    def test_word_line_rises_the_write_start_after_clock_rises(self):
+        timing = [group for group in liberty.groups(self.pins["WL"], "timing") if group["attributes"]["timing_type"] == ["hold_rising"]]
+        self.assertEqual(timing[0]["attributes"]["related_pin"], ["CLK"])
+        self.assertEqual(liberty.groups(timing[0], "fall_constraint"), [])
+        values = liberty.values(liberty.groups(timing[0], "rise_constraint")[0])
+        self.assertAlmostEqual(values[1][0], 0.9)
+        self.assertAlmostEqual(values[0][1], 1.6)
 
     def test_outputs_switch_on_each_clock_edge(self):
         kinds = [group["attributes"]["timing_type"][0] for group in liberty.groups(self.pins["MISS"], "timing")]

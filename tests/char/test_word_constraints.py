@@ -150,18 +150,19 @@ def bracketed(figure, failing, passing):
     return failing < figure <= passing
 
 
-class SearchHold(unittest.TestCase):
-    """The hold of a rise of SL7 after the CLK rise, both slews 0.01 ns. SL7 rising adds a mismatch at bit 7,
-    which stores 0, so the evaluation must still show the match of the key before it."""
+class KeyHold(unittest.TestCase):
+    """The hold of a rise of SL7 after the CLK rise, both slews 0.01 ns, which the whole key sets there: every
+    bit's SL and SLB swap after CLK, turning the matching key into one that differs in every bit, so the
+    evaluation must still show the match of the key before it."""
 
     @classmethod
     def setUpClass(cls):
         cell = word_cell()
         cls.hold = constraint(cell, "SL7", "hold_rising", "CLK", "rise", QUICK, QUICK)
-        cls.other = constraint(cell, "SL7", "hold_rising", "CLK", "fall", QUICK, QUICK)
+        cls.setup = constraint(cell, "SL7", "setup_rising", "CLK", "rise", QUICK, QUICK)
         cls.passing, cls.failing = cls.hold + MARGIN, cls.hold - MARGIN
         edges = {"PASS": (SEARCH_CLOCK + cls.passing, QUICK), "FAIL": (SEARCH_CLOCK + cls.failing, QUICK)}
-        text, cls.seconds = run("cam_word_search_hold", edges)
+        text, cls.seconds = run("cam_word_key_hold", edges)
         names = ["clock", "reference_match", "reference_miss", "passing_match", "passing_miss", "failing_match", "failing_miss"]
         cls.values = measures(text, names, may_fail=("failing_match",))
         cls.clock = cls.values["clock"]
@@ -174,7 +175,7 @@ class SearchHold(unittest.TestCase):
     def result(self, copy, gap):
         match = self.values[f"{copy}_match"]
         shown = "never rises" if match is None else f"rises {(match - self.clock) * 1e12:.1f} ps after CLK"
-        return (f"SL7 rising {gap * 1e3:.1f} ps after CLK: MATCH {shown} against {self.reference * 1e12:.1f} ps undisturbed, "
+        return (f"the key moving {gap * 1e3:.1f} ps after CLK: MATCH {shown} against {self.reference * 1e12:.1f} ps undisturbed, "
                 f"MISS peaks at {self.values[f'{copy}_miss'] * 1e3:.1f} mV")
 
     def test_reference_matches(self):
@@ -185,22 +186,25 @@ class SearchHold(unittest.TestCase):
         limit = (1 + PUSHOUT) * self.reference * 1e12
         print(f"\ncam_word SL7 hold of a rise, both slews 0.01 ns: Liberty {self.hold * 1e3:.1f} ps")
         print(self.result("passing", self.passing))
-        self.assertTrue(self.in_time("passing"), f"SL7 {self.passing * 1e3:.1f} ps after CLK: MATCH {delay:.1f} ps, limit {limit:.1f} ps")
+        self.assertTrue(self.in_time("passing"), f"the key {self.passing * 1e3:.1f} ps after CLK: MATCH {delay:.1f} ps, limit {limit:.1f} ps")
         self.assertLess(self.values["passing_miss"], RAIL_SHARE * VDD)
 
     def test_fails_or_pushes_out_a_margin_short_of_it(self):
         print(f"\ncam_word SL7 hold of a rise, both slews 0.01 ns: Liberty {self.hold * 1e3:.1f} ps")
         print(self.result("failing", self.failing))
         wrong = self.values["failing_miss"] > RAIL_SHARE * VDD
-        self.assertTrue(wrong or not self.in_time("failing"), f"SL7 {self.failing * 1e3:.1f} ps after CLK left the evaluation undisturbed")
+        self.assertTrue(wrong or not self.in_time("failing"), f"the key {self.failing * 1e3:.1f} ps after CLK left the evaluation undisturbed")
 
-    def test_doubled_or_other_edge_hold_is_refused(self):
+    def test_doubled_or_setup_figure_is_refused(self):
+        """The whole key sets the hold of both edges here, so a swap of rise and fall cannot move the figure,
+        and the setup stands in for a swapped figure."""
         print(f"\ncam_word SL7 hold of a rise: Liberty {self.hold * 1e3:.1f} ps, doubled {2 * self.hold * 1e3:.1f} ps, "
               f"deck failing at {self.failing * 1e3:.1f} ps and passing at {self.passing * 1e3:.1f} ps")
-        print(f"cam_word SL7 hold of a fall: Liberty {self.other * 1e3:.1f} ps")
+        print(f"cam_word SL7 setup of a rise: Liberty {self.setup * 1e3:.1f} ps")
         self.assertTrue(bracketed(self.hold, self.failing, self.passing))
         self.assertFalse(bracketed(2 * self.hold, self.failing, self.passing))
-        self.assertFalse(bracketed(self.other, self.failing, self.passing))
+        self.assertFalse(bracketed(self.setup, self.failing, self.passing))
+        self.assertFalse(bracketed(-self.setup, self.failing, self.passing))
 
 
 class WriteSetupHold(unittest.TestCase):
@@ -300,6 +304,97 @@ class WordLinePulse(unittest.TestCase):
         self.assertTrue(bracketed(self.width, self.failing, self.passing))
         self.assertFalse(bracketed(2 * self.width, self.failing, self.passing))
         self.assertFalse(bracketed(self.other, self.failing, self.passing))
+
+
+class LateMoves:
+    """The full match of the word 0x72 with the whole key moving after the CLK rise, or a write of the
+    complement word starting then, each at the least time that the corner's Liberty allows, all slews
+    0.01 ns. Every pin moves at once and each meets its own limit, so the key moves at the latest hold of
+    its edges and settles at the earliest setup. The evaluation must still show the full match."""
+
+    CORNER = None
+    STORED = [(0x72 >> bit) & 1 for bit in range(8)]
+    COPIES = ("key_hold", "key_setup", "write")
+    DATA_LEAD = 0.1
+    WRITE_WIDTH = 0.6
+
+    @classmethod
+    def setUpClass(cls):
+        cls.at = corner(cls.CORNER)
+        cls.vdd = cls.at["vdd"]
+        cell = word_cell(liberty_file(cls.at))
+        cls.hold = max(constraint(cell, pin, "hold_rising", "CLK", edge, QUICK, QUICK) for pin, edge in cls.moves("match", "miss"))
+        cls.setup = min(-constraint(cell, pin, "setup_rising", "CLK", edge, QUICK, QUICK) for pin, edge in cls.moves("miss", "match"))
+        cls.write_after = cls.word_line_hold(cell)
+        write = SEARCH_CLOCK + (cls.write_after or 0.0)
+        edges = {"KEY_HOLD": (SEARCH_CLOCK + cls.hold, QUICK), "KEY_SETUP": (SEARCH_CLOCK + cls.setup, QUICK),
+                 "DATA": (write - cls.DATA_LEAD, QUICK), "WRITE": (write, QUICK), "WRITE_FALL": (write + cls.WRITE_WIDTH, QUICK)}
+        text, cls.seconds = run("cam_word_late_moves", edges, cls.at)
+        names = ["clock"] + [f"{copy}_{output}" for copy in ("reference", *cls.COPIES) for output in ("match", "miss")]
+        cls.values = measures(text, names, may_fail=tuple(f"{copy}_match" for copy in cls.COPIES))
+        cls.clock = cls.values["clock"]
+        cls.reference = cls.values["reference_match"] - cls.clock
+
+    @classmethod
+    def moves(cls, before, after):
+        """(pin, edge) of every search line that moves from one key to the other, match or miss."""
+        found = []
+        for bit, value in enumerate(cls.STORED):
+            levels = {"match": (value, 1 - value), "miss": (1 - value, value)}
+            for line, start, end in zip(("SL", "SLB"), levels[before], levels[after]):
+                if start != end:
+                    found.append((f"{line}{bit}", "rise" if end else "fall"))
+        return found
+
+    @staticmethod
+    def word_line_hold(cell):
+        """The least time from the CLK rise to WL rising, or None where the Liberty states none."""
+        group = next(group for group in liberty.groups(cell, "pin") if group["arguments"] == ["WL"])
+        found = [entry for entry in liberty.groups(group, "timing")
+                 if entry["attributes"]["timing_type"] == ["hold_rising"] and entry["attributes"]["related_pin"] == ["CLK"]]
+        if not found:
+            return None
+        return grid_value(liberty.groups(found[0], "rise_constraint")[0], QUICK, QUICK)
+
+    def result(self, copy):
+        match = self.values[f"{copy}_match"]
+        shown = "never rises" if match is None else f"rises {(match - self.clock) * 1e12:.1f} ps after CLK"
+        return (f"MATCH {shown} against {self.reference * 1e12:.1f} ps undisturbed, "
+                f"MISS peaks at {self.values[f'{copy}_miss'] * 1e3:.1f} mV")
+
+    def evaluates(self, copy):
+        match = self.values[f"{copy}_match"]
+        in_time = match is not None and match - self.clock <= (1 + PUSHOUT) * self.reference
+        return in_time and self.values[f"{copy}_miss"] < RAIL_SHARE * self.vdd
+
+    def test_reference_matches(self):
+        print(f"\ncam_word full match of 0x72 at {self.CORNER}: {self.result('reference')}")
+        self.assertLess(self.values["reference_miss"], RAIL_SHARE * self.vdd)
+
+    def test_whole_key_turning_to_a_miss_at_the_hold(self):
+        print(f"\ncam_word at {self.CORNER}: every search line moves {self.hold * 1e3:.1f} ps after CLK, the latest hold of its edges")
+        print(self.result("key_hold"))
+        self.assertTrue(self.evaluates("key_hold"), self.result("key_hold"))
+
+    def test_whole_key_settling_on_the_match_at_the_setup(self):
+        print(f"\ncam_word at {self.CORNER}: every search line moves {self.setup * 1e3:.1f} ps after CLK, the earliest setup of its edges")
+        print(self.result("key_setup"))
+        self.assertTrue(self.evaluates("key_setup"), self.result("key_setup"))
+
+    def test_write_of_the_complement_word_at_the_least_time_after_clock(self):
+        stated = "states none" if self.write_after is None else f"{self.write_after * 1e3:.1f} ps"
+        print(f"\ncam_word at {self.CORNER}: WL rises to write the complement word, least time after CLK {stated}")
+        print(self.result("write"))
+        self.assertIsNotNone(self.write_after, "the Liberty states no least time from the CLK rise to WL rising")
+        self.assertTrue(self.evaluates("write"), self.result("write"))
+
+
+class LateMovesTypical(LateMoves, unittest.TestCase):
+    CORNER = "tt"
+
+
+class LateMovesSlow(LateMoves, unittest.TestCase):
+    CORNER = "ss"
 
 
 if __name__ == "__main__":
