@@ -708,7 +708,8 @@ Findings of the word's search walk and of the second methods
 A random search walk on the extracted ``cam_word``, with writes in the
 CLK low phase that the Liberty file allowed, found the first two. The
 third came out when each kind of figure that signoff does not simulate
-again was held against a second method.
+again was held against a second method. The rest came from runs of the
+extracted word against the Liberty file's figures and the Verilog model.
 
 .. list-table::
    :header-rows: 1
@@ -761,3 +762,10 @@ again was held against a second method.
        inputs that each drive four more.
      - ``tests/char/test_fo4_crosscheck.py``, within 3% on rise, fall,
        delay and energy.
+   * - X4
+     - Late key or write breaks a match
+     - The whole key at the stated hold or setup, or WL rising with CLK,
+       read a full match as MISS.
+     - high
+     - Whole-key limits and a stated write start
+     - ``LateMoves``, tt and ss

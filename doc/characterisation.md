@@ -36,23 +36,25 @@ Slews run from 0.01 to 1 ns and loads from 1 to 75 fF, five points each on a rou
 - Each bit is a latch that WL opens, with BL as its data (`latch (BITn, BITn_N)`). The result is a flip-flop on the rise of CLK, `MISSED`, whose next state is true when some bit has SL high and stores 0, or SLB high and stores 1.
 - MATCH is `CLK&!MISSED` and MISS is `CLK&MISSED`, so both read 0 while CLK is low, as the precharge makes them. OpenSTA reads a next state before it makes the latches' names, so the flip-flop reads the bits through internal pins `STOREDn`, each with the function `BITn`.
 - MATCH and MISS rise on the rise of CLK (`rising_edge`) and return to 0 on its fall (`falling_edge`). A timing analysis then sees the precharge as launched by CLK, and times the hold of the match latch against it.
-- SL and SLB carry setup and hold to the rise of CLK, BL and BLB to the fall of WL. WL has a shortest high pulse, and its fall, which ends a write, carries a setup to the rise of CLK: the least time from the end of a write to the next evaluation. CLK has the phases that the word bench states, 2.0 ns high and 1.0 ns low between 50% points at a slew of 0.05 ns, each widened at a slower slew by its longer ramp, as the bench's slew study ran them. These are taken from the bench, not simulated here.
+- SL and SLB carry setup and hold to the rise of CLK, BL and BLB to the fall of WL. WL has a shortest high pulse. Its fall, which ends a write, carries a setup to the rise of CLK, the least time from the end of a write to the next evaluation. Its rise carries a hold to the rise of CLK, the least time after it at which a write may start while the word evaluates. CLK has the phases that the word bench states, 2.0 ns high and 1.0 ns low between 50% points at a slew of 0.05 ns, each widened at a slower slew by its longer ramp, as the bench's slew study ran them. These are taken from the bench, not simulated here.
 - OpenSTA reads the files with no warning, and Yosys reads them with and without `-lib`.
 - The CLK slews reach 1.3 ns, the largest that `dcsl_sense_ph` states. At 1.4 ns the rise transition of MATCH at ss into 75 fF ran 593.2 ps, against 580.5 ps from the sum of the slew and load runs, 2.2% apart and past the 2% that a table entry may take (`python3 char/characterise.py` on a copy of the description with 1.4 ns as its last CLK slew).
 
 The word's `specify` block stays in `cells/cam_word/cam_word.v`, which signoff reads as its model, and `char/verilog.py` checks that block against the one it would write. The slow corner's delays all lie above the centre of the typical tables, so the writer takes the nearest delay that every corner's table holds, here the least of the ss table. A cell whose corners share no delay stops the writer.
 
-The block also carries a timing check for each setup and hold of the Liberty file: a `$setuphold` where an edge has both, and a lone `$setup` for WL's fall before CLK's rise, whose limit must not be negative. A simulation's edges take no time, so each limit is the typical table's value at its quickest edges, moved to the nearest value that every corner's table holds. Most therefore take the ss figure.
+The block also carries a timing check for each setup and hold of the Liberty file: a `$setuphold` where an edge has both, a lone `$setup` for WL's fall before CLK's rise and a lone `$hold` for WL's rise after it, whose limits must not be negative. A simulation's edges take no time, so each limit is the typical table's value at its quickest edges, moved to the nearest value that every corner's table holds. Most therefore take the ss figure.
 
 ### Runs
 
-Each corner has five stages, each a task of the pool with its runs under `build/char/CORNER/cam_word/STAGE`. A run of several trials is one ngspice process with a transient for each, the sources changed between them with `alter`. Every trial stores the word 0x55, bit 0 a 1, through initial conditions on the DICE nodes, and each stage leaves its figures in `figures.json`.
+Each corner has seven stages, each a task of the pool with its runs under `build/char/CORNER/cam_word/STAGE`. A run of several trials is one ngspice process with a transient for each, the sources changed between them with `alter`. Every trial stores the word 0x55, bit 0 a 1, through initial conditions on the DICE nodes, and each stage leaves its figures in `figures.json`.
 
 | Stage | ngspice runs | What they hold |
 |---|---|---|
 | `tables` | 2 | every CLK slew at the first load, then every load at the first CLK slew and the last slew at the last load |
-| `search` | 12 | the undisturbed evaluations, one run for each halving of all the searches, and the checks at the last CLK slew |
+| `search` | 12 | the undisturbed evaluations, one run for each halving of all the searches of SL7 and SLB6, and the checks at the last CLK slew |
+| `key` | 12 | the same for the whole key |
 | `write` | 10 | one run for each halving of all the write searches |
+| `write_start` | 2 | the undisturbed full match and full mismatch at every CLK slew, then the writes from the stated time |
 | `write_end` | 12 | the undisturbed evaluations, the trials at the floor, one run for each halving, and the checks between the first and the last CLK slew |
 | `static` | 2 | each input's edges one input at a time, then the leakage states |
 
@@ -65,10 +67,12 @@ The constraint trials only tell a pass from a failure, so they run with `reltol=
 | Delay and transition of MATCH and MISS | as for the row cells, the slowest of three searches that raise the output, with every bit mismatching, with only the far bit mismatching and every other bit agreeing, and with every bit masked. The evaluations follow one another in that order |
 | Table entry | the figure at its CLK slew and the first load, plus the change that its load makes at the first CLK slew. The load only reaches the output inverters, which OUT and OUTB drive alike whatever the CLK edge. The last slew at the last load is also run as it stands, and the sum must lie within 2% or 2 ps of it, under half of what signoff's `arcs` allows |
 | Internal energy of a CLK edge | as for the row cells, over that edge's half of the evaluation |
-| Setup and hold of SL and SLB | the gap between the 50% points of the search line and of CLK at which the evaluation is late by a tenth of its undisturbed delay at the first CLK slew, or wrong. A rise of the line adds a mismatch and a fall removes one. SL7, bit 7 storing 0, and SLB6, bit 6 storing 1, are searched with every other bit agreeing, at both line slews and the first CLK slew. Every SL pin takes SL7's figures and every SLB pin SLB6's, as the bits differ only in their wiring capacitance |
+| Setup and hold of SL and SLB | the gap between the 50% points of the search lines and of CLK at which the evaluation is late by a tenth of its undisturbed delay at the first CLK slew, or wrong. A rise of a line adds a mismatch and a fall removes one. SL7, bit 7 storing 0, and SLB6, bit 6 storing 1, each move alone with every other bit agreeing. The whole key moves too, every bit's SL and SLB swapping at once, from the matching key to every bit differing and back. All run at both line slews and the first CLK slew |
+| Figure of a pin | the latest of its own line's figure and of the whole key's two directions at the same step, for each edge. A key change moves rising and falling lines together, each checked against its own limit, so every limit must bound it. Every SL pin takes SL7's own figures and every SLB pin SLB6's, as the bits differ only in their wiring capacitance |
 | Their change with CLK slew | a slow CLK edge only delays the gate's own phases, so each limit moves by the change of the undisturbed delay. The rise delay tables give its shape and the undisturbed evaluations its size at the last slew, which must agree within 5% or 10 ps. At the last slew each limit must pass 5% (at least 10 ps) past its figure and fail as far short of it |
 | Setup and hold of BL and BLB | the gap between the 50% points of the pair and of WL's fall at which the bit is still written (setup) or still keeps what was written (hold), its four DICE nodes within 10% of their rails. A rise of BL writes a 1, a rise of BLB a 0 |
 | WL pulse | the shortest high pulse between its 50% points that writes every bit |
+| WL rise after CLK rise | the time from CLK's 50% point at which the undisturbed full match and full mismatch have both settled within 2% of their rails, plus a tenth of their delay for the push-out that other pins may add, and half WL's ramp, so that the ramp starts no earlier. A write of the complement word from there, with WL held high and with pulses of 0.1, 0.3 and 0.6 ns beyond the ramp, must leave both evaluations right, in time and still high at the end, at the first and the last CLK slew and both WL slews, or the run stops |
 | WL fall to CLK rise | the gap between the 50% points of WL's fall and of CLK's rise, after a write of the stored word with a pulse 0.4 ns longer than WL's ramp, at which a far-end one-bit mismatch and a full match both evaluate right and within a tenth of their undisturbed delays. The word line's fall pulls MLR below VSS, and the clamp must restore it before CLK releases it. It is bisected at the first and the last CLK slew at both WL slews, and it cannot lie below the floor where WL has fallen as CLK starts to rise, which `legal` demands anyway: where the trials pass at the floor, the floor is the figure. Between the two CLK slews the table is linear in CLK slew, and a check run at each inner slew must pass at the value it states |
 | Search for a limit | bisection between a failing and a passing gap, down to 5 ps and at most ten halvings. The figure is the passing end, and a search that never meets both a pass and a failure stops the run |
 | Pin capacitance | as for the row cells, each input moving alone with CLK low, WL low and every bit masked |
@@ -85,17 +89,20 @@ From the committed Liberty, which `make update-views` wrote and signoff's `rebui
 | CLK to MATCH rise, 0.01 ns and 1 fF (ps) | 829.6 | 1439.3 |
 | CLK to MISS rise, 0.01 ns and 1 fF (ps) | 577.9 | 970.2 |
 | CLK to MISS fall, 0.01 ns and 1 fF (ps) | 269.5 | 420.8 |
-| SL7 setup, rise and fall, 0.01 ns slews (ps) | -212, -230 | -338, -371 |
-| SL7 hold, rise and fall, 0.01 ns slews (ps) | 312, 414 | 543, 686 |
+| SL7 setup, rise and fall, 0.01 ns slews (ps) | -184, -184 | -296, -296 |
+| SL7 hold, rise and fall, 0.01 ns slews (ps) | 545, 545 | 962, 962 |
 | BL0 setup, rise and fall, 0.01 ns slews (ps) | 55, 51 | 84, 77 |
 | BL0 hold, rise and fall, 0.01 ns slews (ps) | -51, -47 | -80, -73 |
 | WL pulse, 0.01 and 1 ns slews (ps) | 60, 747 | 95, 893 |
 | WL fall to CLK rise, CLK slew 0.01 ns, WL slews 0.01 and 1 ns (ps) | 251, 845 | 385, 904 |
 | WL fall to CLK rise, CLK slew 1.3 ns, WL slews 0.01 and 1 ns (ps) | 1092, 1917 | 1092, 1917 |
+| CLK rise to WL rise, CLK slew 0.01 ns, WL slews 0.01 and 1 ns (ps) | 984, 1809 | 1687, 2512 |
 | Capacitance of CLK, WL, BL0, SL0 and SLB0 (fF) | 5.3, 78.9, 7.1, 5.7, 3.6 | 5.1, 77.7, 7.2, 5.6, 3.5 |
 | Leakage, CLK low and high (nW) | 2.40, 3.59 | 10.37, 12.73 |
 
-At tt the search lines must be steady from about 212 ps to about 310 ps after the CLK rise for a rise, and to about 410 ps for a fall, a window around ENT and the time the lines take to part, so the setup is negative. A slow line moves the window, since a search device conducts fully only near VDD. At a line slew of 1 ns the setup of a rise at tt is 328 ps. The write samples BL about 50 ps before WL's 50% fall at quick slews, so setup and hold nearly cancel. A slow WL closes the write well before its 50% point, as the access devices lose the fight with the latch once WL falls below about 80% of VDD.
+At tt and the quickest slews the search lines must be steady from 184 ps to 545 ps after the CLK rise, a window around ENT and the time the tree takes to be cut off, so the setup is negative. The whole key sets both ends for either edge. One line moving alone with every other bit agreeing needs only 212 to 312 ps for a rise and 230 to 414 ps for a fall, as the `search` stage's `figures.json` of the same run gives. A slow line moves the window, since a search device conducts fully only near VDD. At a line slew of 1 ns the setup of a rise at tt is 328 ps, SL7's own figure. The write samples BL about 50 ps before WL's 50% fall at quick slews, so setup and hold nearly cancel. A slow WL closes the write well before its 50% point, as the access devices lose the fight with the latch once WL falls below about 80% of VDD.
+
+A write may start 984 ps after the CLK rise at tt and 1687 ps at ss with quick edges, once both results have settled. We state that time rather than bisect it. A write that starts earlier flips the stored bits under the tree, and then whether the evaluation survives depends on where WL's fall lands, early or late in the swing of the outputs, so pass and fail alternate along the write's start.
 
 A write that ends with a quick WL edge must end 251 ps before CLK rises at tt and 385 ps at ss. A slow WL edge or a slow CLK edge is held only by the floor, the time at which the two ramps no longer overlap, since the clamp then restores MLR before it lets go: at a WL slew of 1 ns the limit lies 3 ps above its floor at tt and 62 ps above at ss, and at a CLK slew of 1.3 ns it is the floor itself. The word bench writes at the least time the Liberty file states for its own edges, 289 ps at tt and 418 ps at ss (its CLK slew of 0.05 ns and a WL ramp of 50 ps).
 
@@ -130,16 +137,25 @@ The delays must agree within 2%, while rise and fall differ by 10%, so a swapped
 | MISS `cell_fall` at 0.2 ns, 12 fF | 378.0 ps | 375.3 ps |
 | SL7 setup of a rise, CLK slew 0.01 ns, SL slew 1 ns | 328.2 ps | MISS 624.1 ps after CLK with SL7 10 ps earlier, inside a tenth over the undisturbed 573.5 ps, and 635.5 ps with SL7 20 ps later |
 
-The delays must agree within 2%, while rise and fall differ by half. The setup must hold 10 ps above its figure and fail 20 ps below it, and both a doubled setup and the setup of SL7's fall (-575.0 ps) lie far outside that band.
+The delays must agree within 2%, while rise and fall differ by half. The setup must hold 10 ps above its figure and fail 20 ps below it, and both a doubled setup and the setup of SL7's fall (141.2 ps) lie far outside that band.
 
-The word's other constraints have second decks of their own, each one ngspice run on the extracted `cam_word` at tt with the limit read from the committed typical Liberty and a margin of 10 ps either side of it. `tests/char/test_word_constraints.py` holds the hold of a search line, the setup and hold of a write and the WL pulse (decks `cam_word_search_hold.sp`, `cam_word_write.sp` and `cam_word_pulse.sp` in `tests/cases/char`), and `tests/char/test_write_end_crosscheck.py` the least time from WL falling to CLK rising (`cam_word_write_end.sp`). The figures are what `python3 -m unittest -v` of each printed at 7692cba.
+The word's other constraints have second decks of their own, each one ngspice run on the extracted `cam_word` at tt with the limit read from the committed typical Liberty and a margin of 10 ps either side of it. `tests/char/test_word_constraints.py` holds the hold of a search line, the setup and hold of a write and the WL pulse (decks `cam_word_key_hold.sp`, `cam_word_write.sp` and `cam_word_pulse.sp` in `tests/cases/char`), and `tests/char/test_write_end_crosscheck.py` the least time from WL falling to CLK rising (`cam_word_write_end.sp`). The figures are what `python3 -m unittest -v` of each printed at 79eff53.
 
 | Figure, quickest slews but where named | Liberty | 10 ps inside it | 10 ps outside it |
 |---|---|---|---|
-| SL7 hold of a rise | 312.0 ps | MATCH 871.4 ps after CLK against 830.5 ps undisturbed, MISS under 12 mV | MATCH never rises, MISS reaches 1.2 V |
+| SL7 hold of a rise, the whole key moving | 544.5 ps | MATCH 751.5 ps after CLK against 830.5 ps undisturbed, MISS under 14 mV | MATCH 813.2 ps, but MISS reaches 1.2 V |
 | BL0 setup of a rise, WL slew 1 ns | 459.8 ps | bit 0 written | bit 0 not written |
 | BL0 hold of a rise, WL slew 1 ns | -456.1 ps | bit 0 keeps its 1 | bit 0 loses it |
 | WL pulse | 59.6 ps | every bit written | no bit written |
 | WL fall to CLK rise | 251.0 ps | far-end miss 624.1 ps against 572.8 ps, full match 726.1 ps against 830.6 ps | far-end miss 641.4 ps, more than a tenth late |
 
-Each test also holds its comparison against the doubled limit and the limit of the other edge or slew (414.1 ps for the hold of SL7's fall, 437.7 and -434.0 ps for BL0's fall, 747.4 ps for the pulse at a 1 ns slew, 844.8 ps for WL's fall at a 1 ns slew), and every one of them lies outside its band. The write samples the data at one instant, so setup and hold of BL0 nearly cancel, and the test of each refuses the other's figure too. At the quickest slews rise and fall of BL0 differ by 3.6 ps, less than any margin could tell apart, so the write's decks run at a WL slew of 1 ns, where they differ by 22 ps.
+Each test also holds its comparison against the doubled limit and the limit of the other edge or slew (437.7 and -434.0 ps for BL0's fall, 747.4 ps for the pulse at a 1 ns slew, 844.8 ps for WL's fall at a 1 ns slew), and every one of them lies outside its band. The whole key sets the hold of both edges of SL7 at the quickest slews, so a swap of the two cannot move that figure, and its test refuses the setup (-184.2 ps) instead. The write samples the data at one instant, so setup and hold of BL0 nearly cancel, and the test of each refuses the other's figure too. At the quickest slews rise and fall of BL0 differ by 3.6 ps, less than any margin could tell apart, so the write's decks run at a WL slew of 1 ns, where they differ by 22 ps.
+
+The same file holds a deck at tt and ss, `cam_word_late_moves.sp`, in which every pin that moves meets its own limit at once. It stores 0x72, apart from the characteriser's 0x55, and runs a full match four times with quick edges. Once undisturbed, once with every search line swapping at the latest hold of its edges, once with every search line settling on the match at the earliest setup, and once with a write of the complement word whose WL rises at the least time after CLK and falls 0.6 ns later. Each must raise MATCH within a tenth over the undisturbed delay with MISS under a tenth of VDD. The figures are what `python3 -m unittest -v tests/char/test_word_constraints.py` printed at 79eff53.
+
+| Case, time after the CLK rise | tt | ss |
+|---|---|---|
+| undisturbed full match, MATCH (ps) | 831.5 | 1444.6 |
+| whole key turning to a miss at 544.5 and 961.5 ps, MATCH (ps) and MISS peak (mV) | 772.1, 56.2 | 1374.7, 57.0 |
+| whole key settling on the match at 184.2 and 295.6 ps, MATCH (ps) and MISS peak (mV) | 893.7, 6.8 | 1575.6, 29.7 |
+| write from 983.6 and 1686.8 ps, MATCH (ps) and MISS peak (mV) | 831.5, 7.5 | 1444.6, 8.4 |
