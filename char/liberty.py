@@ -103,7 +103,7 @@ def word_templates(cell):
             ("lu_table_template", "write", "related_pin_transition", "constrained_pin_transition", lines, lines)):
         found += [f"  {kind} ({name}_{template}) {{", f"    variable_1 : {first};", f"    variable_2 : {second};",
                   f'    index_1 ("{one}");', f'    index_2 ("{two}");', "  }"]
-    for template, index in (("pulse", lines), ("clock_pulse", clocks)):
+    for template, index in (("pulse", row(cell["pulse_slews_ns"])), ("clock_pulse", clocks)):
         found += [f"  lu_table_template ({name}_{template}) {{", "    variable_1 : related_pin_transition;", f'    index_1 ("{index}");', "  }"]
     return found
 
@@ -156,9 +156,12 @@ def word_group(cell, result):
     lines += ["      timing () {", '        related_pin : "CLK";', "        timing_type : min_pulse_width;",
               *pulse("rise_constraint", f"{name}_clock_pulse", clocks, high), *pulse("fall_constraint", f"{name}_clock_pulse", clocks, low),
               "      }", "    }"]
+    pulses = cell["pulse_slews_ns"]
+    if len(result["pulse"]) != len(pulses):
+        raise LibertyError(f"{name}: {len(result['pulse'])} WL pulse widths for the {len(pulses)} pulse slews")
     lines += pin_head("WL", capacitance["WL"], lines_slews, clock=True)
     lines += ["      timing () {", '        related_pin : "WL";', "        timing_type : min_pulse_width;",
-              *pulse("rise_constraint", f"{name}_pulse", lines_slews, result["pulse"]), "      }"]
+              *pulse("rise_constraint", f"{name}_pulse", pulses, result["pulse"]), "      }"]
 
     # The fall of WL ends a write, and must come the least write-to-search time before CLK rises
     lines += ["      timing () {", '        related_pin : "CLK";', "        timing_type : setup_rising;"]

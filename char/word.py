@@ -38,10 +38,14 @@ def inputs(bits):
 
 def check(cell, path):
     name = cell.get("name", "?")
-    for key in ("clock_slews_ns", "line_slews_ns", "loads_pf"):
+    for key in ("clock_slews_ns", "line_slews_ns", "pulse_slews_ns", "loads_pf"):
         values = cell.get(key)
-        if not values or len(values) < 2 or any(v <= 0 for v in values) or sorted(set(values)) != list(values):
+        if (not isinstance(values, list) or len(values) < 2 or not all(isinstance(v, (int, float)) and v > 0 for v in values)
+                or sorted(set(values)) != values):
             raise WordError(f"{path}: {name}.{key} must rise through two or more positive values")
+    pulses, lines = cell["pulse_slews_ns"], cell["line_slews_ns"]
+    if (pulses[0], pulses[-1]) != (lines[0], lines[-1]):
+        raise WordError(f"{path}: {name}.pulse_slews_ns must start and end where line_slews_ns does")
     for key in ("high_ns", "low_ns", "phase_slew_ns", "settle_ns", "pushout"):
         if not cell.get(key, 0) > 0:
             raise WordError(f"{path}: {name}.{key} must be positive")
@@ -754,6 +758,9 @@ def stored_levels(waves, cell, bits, time, vdd):
 
 def write_stage(cell, corner, folder):
     bench = Bench(cell, corner, folder, TRIAL_OPTIONS)
+    # Pulse trials run apart at the full tolerance, as reltol=1e-3 shortens the least pulse by a few ps, about
+    # the table's margin between its slews
+    pulses = Bench(cell, corner, folder)
     vdd, bits = corner["vdd"], cell["bits"]
     lines = cell["line_slews_ns"]
     quick = lines[0]
@@ -766,8 +773,19 @@ def write_stage(cell, corner, folder):
             half = ramp(wl_slew) + ramp(lines[-1 if j else 0]) + BRACKET_NS
             searches[kind, j, k] = Bisection(f"{kind} of BL to WL at WL slew {wl_slew:g} ns, BL slew {lines[-1 if j else 0]:g} ns",
                                              -half, half, steps_for(2 * half))
+
+    # Pulse at each slew and at each midpoint
+    points = cell["pulse_slews_ns"]
+    between = middles(points)
+    pulse_slews = points + between
+    for k, wl_slew in enumerate(pulse_slews):
         longest = ramp(wl_slew) + 1.0
         searches["pulse", k] = Bisection(f"WL pulse width at WL slew {wl_slew:g} ns", 0.0, longest, steps_for(longest))
+
+    def written(waves, stop):
+        levels = stored_levels(waves, cell, bits, stop, vdd)
+        return all(level == 1 - value for level, value in zip(levels, start))
+
     round_number = 0
     while not all(search.done for search in searches.values()):
         round_number += 1
@@ -779,22 +797,44 @@ def write_stage(cell, corner, folder):
                 trial = write_trial(cell, f"write{k}", wl_slew, gaps, quick)
                 trials.append(trial)
                 tasks[trial.name] = (group, trial.stop)
-            if not searches["pulse", k].done:
-                trial = pulse_trial(cell, f"pulse{k}", wl_slew, searches["pulse", k].probe(), quick)
-                trials.append(trial)
-                tasks[trial.name] = ([searches["pulse", k]], trial.stop)
-        waves = bench.run(f"round{round_number}", trials, probes, conditions)
-        for name, (group, stop) in tasks.items():
-            levels = stored_levels(waves[name], cell, bits, stop, vdd)
-            if name.startswith("pulse"):
-                group[0].record(all(level == 1 - value for level, value in zip(levels, start)))
-            else:
+        pulse_trials = {k: pulse_trial(cell, f"pulse{k}", wl_slew, searches["pulse", k].probe(), quick)
+                        for k, wl_slew in enumerate(pulse_slews) if not searches["pulse", k].done}
+        if trials:
+            waves = bench.run(f"round{round_number}", trials, probes, conditions)
+            for name, (group, stop) in tasks.items():
+                levels = stored_levels(waves[name], cell, bits, stop, vdd)
                 for search, (kind, _), level in zip(group, WRITE_TASKS, levels):
                     if not search.done:
                         search.record(level == write_value(kind))
+        if pulse_trials:
+            waves = pulses.run(f"pulse{round_number}", list(pulse_trials.values()), probes, conditions)
+            for k, trial in pulse_trials.items():
+                searches["pulse", k].record(written(waves[trial.name], trial.stop))
     setup_hold = {f"{kind}_{j}_{k}": searches[kind, j, k].result() for kind, j in WRITE_TASKS for k in (0, 1)}
-    pulse = [searches["pulse", k].result() for k in (0, 1)]
-    return {"setup_hold": setup_hold, "pulse": pulse, "seconds": bench.seconds, "runs": bench.runs}
+    found = [searches["pulse", k].result() for k in range(len(pulse_slews))]
+    table = pulse_table(found[:len(points)], found[len(points):])
+
+    # Between the pulse slews the table is read linearly, and the pulse it gives at each midpoint must write
+    stated = middles(table)
+    trials = [pulse_trial(cell, f"middle{k}", wl_slew, width, quick) for k, (wl_slew, width) in enumerate(zip(between, stated))]
+    waves = pulses.run("middle", trials, probes, conditions)
+    failed = [k for k, trial in enumerate(trials) if not written(waves[trial.name], trial.stop)]
+    if failed:
+        shown = ", ".join(f"{stated[k] * 1e3:.1f} ps at WL slew {between[k]:g} ns" for k in failed)
+        raise WordError(f"the WL pulse interpolated between the pulse slews does not write every bit at {shown}")
+    return {"setup_hold": setup_hold, "pulse": table, "pulse_bisected": found, "seconds": bench.seconds + pulses.seconds,
+            "runs": bench.runs + pulses.runs}
+
+
+def middles(values):
+    return [(first + second) / 2 for first, second in zip(values, values[1:])]
+
+
+def pulse_table(widths, between):
+    """The pulse at each slew, raised where the pulse bisected at the midpoint to a neighbour exceeds their mean,
+    so that the table read linearly gives a pulse that writes there."""
+    short = [max(0.0, middle - (fast + slow) / 2) for fast, slow, middle in zip(widths, widths[1:], between)]
+    return [width + max(short[max(k - 1, 0):k + 1]) for k, width in enumerate(widths)]
 
 
 def write_tables(raw):

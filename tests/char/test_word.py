@@ -16,7 +16,8 @@ VDD = 1.2
 
 def description():
     return {"name": "probe_word", "kind": "search_word", "bits": 8, "clock_slews_ns": [0.01, 2.5], "line_slews_ns": [0.01, 1.0],
-            "loads_pf": [0.001, 0.075], "high_ns": 1.1, "low_ns": 0.6, "phase_slew_ns": 0.05, "settle_ns": 2.0, "pushout": 0.1,
+            "pulse_slews_ns": [0.01, 0.3, 1.0], "loads_pf": [0.001, 0.075], "high_ns": 1.1, "low_ns": 0.6, "phase_slew_ns": 0.05,
+            "settle_ns": 2.0, "pushout": 0.1,
             "stored": [1, 0, 1, 0, 1, 0, 1, 0], "stored_nodes": ["xbit{bit}_x0"], "complement_nodes": ["xbit{bit}_x1"],
             "miss_low_node": "xsense_out", "match_low_node": "xsense_outb", "area": 100.0, "netlist": "probe.spice"}
 
@@ -500,6 +501,93 @@ class Storage(unittest.TestCase):
         self.assertEqual(levels, [1, 1, 1, None, 1, 0, 1, 1])
 
 
+# WORD LINE PULSE
+class PulseWord:
+    """Stands in for ngspice with a word whose writes are sharp. A write task's bit takes its value when the gap
+    reaches the task's limit, and every bit flips when the WL pulse reaches the width needed at its slew. A check
+    at a midpoint needs extra beyond the pulse it is given."""
+
+    LIMITS = {"setup_rise": 0.05, "setup_fall": 0.04, "hold_rise": -0.04, "hold_fall": -0.03}
+
+    def __init__(self, needed, extra=0.0):
+        self.needed, self.extra = needed, extra
+        self.checked = {}
+
+    def run(self, name, trials, probes, *settings):
+        return {trial.name: self.waves(trial, probes) for trial in trials}
+
+    def waves(self, trial, probes):
+        (rise, slew), (fall, _) = trial.drives["WL"].edges
+        if trial.name.startswith("write"):
+            levels = []
+            for bit, (kind, _) in enumerate(word.WRITE_TASKS):
+                (middle, _), = trial.drives[f"BL{bit}"].edges
+                gap = fall - middle if kind.startswith("setup") else middle - fall
+                levels.append(word.write_value(kind) if gap >= self.LIMITS[kind] else 1 - word.write_value(kind))
+        else:
+            needed = self.needed(slew)
+            if trial.name.startswith("middle"):
+                self.checked[round(slew, 9)] = fall - rise
+                needed = fall - rise + self.extra
+            flips = fall - rise >= needed
+            levels = [trial.drives[f"{'BL' if flips else 'BLB'}{bit}"].level for bit in range(8)]
+        columns = {"time": [0.0, trial.stop * 1e-9]}
+        for bit, level in enumerate(levels):
+            columns[f"v(x0.xbit{bit}_x0)"] = [VDD * level] * 2
+            columns[f"v(x0.xbit{bit}_x1)"] = [VDD * (1 - level)] * 2
+        return waves(columns)
+
+    def write(self, cell):
+        with mock.patch.object(word.Bench, "run", lambda bench, *args, **kwargs: self.run(*args, **kwargs)):
+            return word.write_stage(cell, TT, "unused")
+
+
+def bent(slew):
+    """A least pulse that bends over with the WL slew, as the word's does past its quickest edges."""
+    return 0.05 + 0.9 * slew - 0.25 * slew ** 2
+
+
+class WordLinePulse(unittest.TestCase):
+    def setUp(self):
+        self.cell = description()
+
+    def test_table_read_linearly_reaches_the_pulse_needed_at_each_midpoint(self):
+        found = PulseWord(bent).write(self.cell)
+        slews, table, bisected = self.cell["pulse_slews_ns"], found["pulse"], found["pulse_bisected"]
+        for k, middle in enumerate(word.middles(slews)):
+            self.assertGreaterEqual((table[k] + table[k + 1]) / 2, bent(middle))
+            self.assertLess((bisected[k] + bisected[k + 1]) / 2, bent(middle), "a bent pulse falls short of a straight line")
+        for slew, width in zip(slews, bisected):
+            self.assertGreaterEqual(width, bent(slew))
+            self.assertLess(width - bent(slew), word.RESOLUTION_NS)
+
+    def test_midpoint_just_short_of_writing_stops_the_run(self):
+        model = PulseWord(bent, extra=1e-6)
+        with self.assertRaisesRegex(word.WordError, r"does not write every bit at \d+\.\d ps at WL slew 0\.155 ns, \d+\.\d ps at WL slew 0\.65 ns"):
+            model.write(self.cell)
+        self.assertEqual(sorted(model.checked), [0.155, 0.65])
+
+    def test_midpoint_just_inside_passes(self):
+        PulseWord(bent, extra=-1e-6).write(self.cell)
+
+    def test_setup_and_hold_keep_the_line_slews(self):
+        found = PulseWord(bent).write(self.cell)
+        self.assertEqual(len(found["setup_hold"]), 2 * len(word.WRITE_TASKS))
+        self.assertEqual(len(found["pulse"]), 3)
+        self.assertEqual(len(found["pulse_bisected"]), 5)
+
+    def test_raise_takes_the_larger_shortfall_of_either_neighbour_in_both_orders(self):
+        widths = [0.1, 0.3, 0.4]
+        for between, expected in (([0.22, 0.36], [0.12, 0.32, 0.41]), ([0.21, 0.37], [0.11, 0.32, 0.42])):
+            with self.subTest(between=between):
+                table = word.pulse_table(widths, between)
+                for value, wanted in zip(table, expected):
+                    self.assertAlmostEqual(value, wanted)
+
+    def test_pulse_above_the_straight_line_stands(self):
+        self.assertEqual(word.pulse_table([0.1, 0.3, 0.4], [0.19, 0.35]), [0.1, 0.3, 0.4])
+
+
 class Description(unittest.TestCase):
     def test_the_probe_passes(self):
         word.check(description(), "probe.toml")
@@ -511,6 +599,16 @@ class Description(unittest.TestCase):
             cell = description() | {key: value}
             with self.subTest(key=key), self.assertRaisesRegex(word.WordError, message):
                 word.check(cell, "probe.toml")
+
+    def test_garbled_or_unsorted_pulse_slews_fail(self):
+        for value in ([0.01, 1.0, 0.3], [0.01, 0.3, 0.3, 1.0], [0.01, "0.3", 1.0], [0.01, -0.3, 1.0], [1.0], 0.3, None):
+            with self.subTest(value=value), self.assertRaisesRegex(word.WordError, "pulse_slews_ns must rise"):
+                word.check(description() | {"pulse_slews_ns": value}, "probe.toml")
+
+    def test_pulse_slews_short_of_the_line_slews_fail(self):
+        for value in ([0.01, 0.3], [0.02, 0.3, 1.0], [0.005, 0.3, 1.0], [0.01, 0.3, 1.2]):
+            with self.subTest(value=value), self.assertRaisesRegex(word.WordError, "start and end where line_slews_ns does"):
+                word.check(description() | {"pulse_slews_ns": value}, "probe.toml")
 
     def test_unknown_kind_fails(self):
         with self.assertRaisesRegex(characterise.CharacterisationError, "only search_word"):
@@ -540,15 +638,15 @@ def word_result(cell):
     write = {kind: [[(1 + k) * 0.01 + 0.001 * j for j in range(len(lines))] for _ in lines] for k, kind in enumerate(word.SEARCH_KINDS)}
     write_end = [[0.2 + 0.01 * i, 0.25 + 0.01 * i] for i in range(len(clocks))]
     return {"kind": "word", "leakage": [("!CLK", 2e-9), ("!CLK", 4e-9), ("CLK", 3e-9)], "tables": tables, "search": search,
-            "write": write, "write_end": write_end, "pulse": [0.06, 0.7],
+            "write": write, "write_end": write_end, "pulse": [0.06, 0.3, 0.7],
             "capacitance": {pin: (0.005, 0.004) for pin in word.inputs(cell["bits"])}}
 
 
 class Library(unittest.TestCase):
     def setUp(self):
         self.cell = description()
-        text = liberty.write("probe", TT, "tt_1p20V_25C", [self.cell], {"probe_word": word_result(self.cell)})
-        library = liberty.read(text)
+        self.text = liberty.write("probe", TT, "tt_1p20V_25C", [self.cell], {"probe_word": word_result(self.cell)})
+        library = liberty.read(self.text)
         self.group = liberty.groups(library, "cell")[0]
         self.pins = {pin["arguments"][0]: pin for pin in liberty.groups(self.group, "pin")}
 
@@ -599,6 +697,20 @@ class Library(unittest.TestCase):
         self.assertAlmostEqual(high[0], 1.1)
         self.assertAlmostEqual(high[1], 1.1 + (2.5 - 0.05) / 0.6, places=5)
         self.assertAlmostEqual(low[1] - low[0], high[1] - high[0], places=5)
+
+    def test_word_line_pulse_runs_over_its_own_slews(self):
+        timing = next(group for group in liberty.groups(self.pins["WL"], "timing") if group["attributes"]["timing_type"] == ["min_pulse_width"])
+        high = liberty.groups(timing, "rise_constraint")[0]
+        self.assertEqual(high["attributes"]["index_1"], ["0.01, 0.3, 1"])
+        self.assertEqual(liberty.values(high), [[0.06, 0.3, 0.7]])
+        template = next(group for group in liberty.groups(liberty.read(self.text), "lu_table_template") if group["arguments"] == ["probe_word_pulse"])
+        self.assertEqual(template["attributes"]["index_1"], ["0.01, 0.3, 1"])
+        self.assertEqual(self.pins["WL"]["attributes"]["max_transition"], ["1"])
+
+    def test_pulse_widths_that_miss_the_slews_fail(self):
+        result = word_result(self.cell) | {"pulse": [0.06, 0.7]}
+        with self.assertRaisesRegex(liberty.LibertyError, "2 WL pulse widths for the 3 pulse slews"):
+            liberty.write("probe", TT, "tt_1p20V_25C", [self.cell], {"probe_word": result})
 
     def test_missing_result_fails(self):
         with self.assertRaisesRegex(liberty.LibertyError, "no characterisation"):

@@ -24,6 +24,10 @@ MARGIN = 0.010
 SEARCH_CLOCK = 0.2
 WL_FALL = 1.233333
 PULSE_RISE = 0.1
+PULSE_FALLS = (1.5, 4.0)
+DATA_LEAD = 0.3
+LONGEST_PULSE = 1.0
+BETWEEN = 0.2
 
 
 # CORNERS
@@ -79,6 +83,20 @@ def wl_pulses(cell):
     if len(high) != 1 or liberty.groups(group, "fall_constraint"):
         raise LookupError("WL must state one high pulse and no low pulse")
     return high[0]
+
+
+def interpolated(group, slew):
+    """A one-dimensional table's value at a slew, linear between the neighbouring index points as a timing
+    analysis reads it."""
+    index = [float(value) for value in group["attributes"]["index_1"][0].split(",")]
+    (values,) = liberty.values(group)
+    if len(index) != len(values) or len(index) < 2 or sorted(index) != index:
+        raise LookupError(f"index_1 ({index}) and values ({values}) do not make a table")
+    if not index[0] <= slew <= index[-1]:
+        raise LookupError(f"{slew} ns lies outside index_1 ({index})")
+    k = max(position for position in range(len(index) - 1) if index[position] <= slew)
+    share = (slew - index[k]) / (index[k + 1] - index[k])
+    return values[k] + share * (values[k + 1] - values[k])
 
 
 # DECKS
@@ -300,6 +318,84 @@ class WordLinePulse(unittest.TestCase):
         self.assertTrue(bracketed(self.width, self.failing, self.passing))
         self.assertFalse(bracketed(2 * self.width, self.failing, self.passing))
         self.assertFalse(bracketed(self.other, self.failing, self.passing))
+
+
+class TableReading(unittest.TestCase):
+    def table(self, index, values):
+        return {"kind": "rise_constraint", "arguments": ["t"], "groups": [],
+                "attributes": {"index_1": [", ".join(map(str, index))], "values": [", ".join(map(str, values))]}}
+
+    def test_linear_between_neighbours_and_exact_on_points(self):
+        table = self.table([0.01, 0.1, 1.0], [0.06, 0.2, 0.8])
+        self.assertAlmostEqual(interpolated(table, 0.1), 0.2)
+        self.assertAlmostEqual(interpolated(table, 0.55), 0.5)
+        self.assertAlmostEqual(interpolated(table, 0.055), 0.13)
+        self.assertAlmostEqual(interpolated(table, 1.0), 0.8)
+
+    def test_slew_outside_the_index_fails(self):
+        with self.assertRaisesRegex(LookupError, "outside"):
+            interpolated(self.table([0.01, 1.0], [0.06, 0.8]), 1.01)
+
+    def test_garbled_table_fails(self):
+        for index, values in (([1.0, 0.01], [0.8, 0.06]), ([0.01, 1.0], [0.06]), ([0.01], [0.06])):
+            with self.subTest(index=index), self.assertRaisesRegex(LookupError, "do not make a table"):
+                interpolated(self.table(index, values), 0.5)
+
+
+class PulseBetweenSlews:
+    """The shortest WL high pulse at a WL slew of 0.2 ns, between the index points of the table, read from the
+    table as a timing analysis reads it. The pulse writes the complement of the stored word and then the word
+    again, each bit's data set 0.3 ns before WL rises, and each write must take every bit."""
+
+    at = None
+
+    @classmethod
+    def setUpClass(cls):
+        cls.corner = corner(cls.at)
+        cls.vdd = cls.corner["vdd"]
+        table = wl_pulses(word_cell(liberty_file(cls.corner)))
+        cls.index = table["attributes"]["index_1"][0]
+        cls.width = interpolated(table, BETWEEN)
+        if not 0 < cls.width <= LONGEST_PULSE:
+            raise ValueError(f"a WL pulse of {cls.width * 1e3:.1f} ps does not fit the deck's times")
+        first, second = PULSE_FALLS
+        edges = {"FIRST_RISE": (first - cls.width, BETWEEN), "FIRST_FALL": (first, BETWEEN),
+                 "DATA": (second - cls.width - DATA_LEAD, QUICK),
+                 "SECOND_RISE": (second - cls.width, BETWEEN), "SECOND_FALL": (second, BETWEEN)}
+        text, cls.seconds = run("cam_word_pulse_slew", edges, at=cls.corner)
+        writes = ("first", "second")
+        names = [f"{write}_{mark}" for write in writes for mark in ("rise", "fall", "peak")]
+        names += [f"{write}_bit{bit}_{node}" for write in writes for bit in range(8) for node in ("x0", "x1", "x2", "x3")]
+        cls.values = measures(text, names)
+        cls.words = {write: [stored(cls.values, f"{write}_bit{bit}", cls.vdd) for bit in range(8)] for write in writes}
+
+    def show(self, write, wanted):
+        held = "".join("x" if bit is None else str(bit) for bit in self.words[write])
+        pulse = (self.values[f"{write}_fall"] - self.values[f"{write}_rise"]) * 1e12
+        if write == "first":
+            print(f"\ncam_word WL high pulse at {self.at}, WL slew {BETWEEN:g} ns: Liberty {self.width * 1e3:.1f} ps "
+                  f"between its index points {self.index} ns")
+        print(f"the {write} write, a pulse of {pulse:.1f} ps at 50% peaking at {self.values[f'{write}_peak']:.3f} V, "
+              f"leaves bits 0 to 7 at {held}, against {wanted} written (x off its rails)")
+
+    def test_the_deck_pulses_at_the_stated_width(self):
+        for write in ("first", "second"):
+            pulse = self.values[f"{write}_fall"] - self.values[f"{write}_rise"]
+            self.assertAlmostEqual(pulse * 1e9, self.width, delta=0.001, msg=f"the {write} WL pulse")
+
+    def test_each_write_takes_every_bit_at_the_stated_pulse(self):
+        self.show("first", "01010101")
+        self.show("second", "10101010")
+        self.assertEqual(self.words["first"], [0, 1] * 4, f"the complement, a WL pulse of {self.width * 1e3:.1f} ps at {self.at}")
+        self.assertEqual(self.words["second"], [1, 0] * 4, f"the word again, a WL pulse of {self.width * 1e3:.1f} ps at {self.at}")
+
+
+class PulseBetweenSlewsTypical(PulseBetweenSlews, unittest.TestCase):
+    at = "tt"
+
+
+class PulseBetweenSlewsSlow(PulseBetweenSlews, unittest.TestCase):
+    at = "ss"
 
 
 if __name__ == "__main__":

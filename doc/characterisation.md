@@ -52,11 +52,11 @@ Each corner has five stages, each a task of the pool with its runs under `build/
 |---|---|---|
 | `tables` | 2 | every CLK slew at the first load, then every load at the first CLK slew and the last slew at the last load |
 | `search` | 12 | the undisturbed evaluations, one run for each halving of all the searches, and the checks at the last CLK slew |
-| `write` | 10 | one run for each halving of all the write searches |
+| `write` | 21 | for each halving, one run of the setup and hold searches and one of the pulse searches, then the checks of the pulse between its slews |
 | `write_end` | 12 | the undisturbed evaluations, the trials at the floor, one run for each halving, and the checks between the first and the last CLK slew |
 | `static` | 2 | each input's edges one input at a time, then the leakage states |
 
-The constraint trials only tell a pass from a failure, so they run with `reltol=1e-3`, which halves their cost.
+The constraint trials only tell a pass from a failure, so they run with `reltol=1e-3`, which halves their cost. The WL pulse trials run at `reltol=1e-4` all the same, as the looser tolerance shortens the least pulse by about 3 ps at ss and a WL slew of 0.2 ns, as much as the table's margin between its slews.
 
 ### Definitions
 
@@ -68,7 +68,7 @@ The constraint trials only tell a pass from a failure, so they run with `reltol=
 | Setup and hold of SL and SLB | the gap between the 50% points of the search line and of CLK at which the evaluation is late by a tenth of its undisturbed delay at the first CLK slew, or wrong. A rise of the line adds a mismatch and a fall removes one. SL7, bit 7 storing 0, and SLB6, bit 6 storing 1, are searched with every other bit agreeing, at both line slews and the first CLK slew. Every SL pin takes SL7's figures and every SLB pin SLB6's, as the bits differ only in their wiring capacitance |
 | Their change with CLK slew | a slow CLK edge only delays the gate's own phases, so each limit moves by the change of the undisturbed delay. The rise delay tables give its shape and the undisturbed evaluations its size at the last slew, which must agree within 5% or 10 ps. At the last slew each limit must pass 5% (at least 10 ps) past its figure and fail as far short of it |
 | Setup and hold of BL and BLB | the gap between the 50% points of the pair and of WL's fall at which the bit is still written (setup) or still keeps what was written (hold), its four DICE nodes within 10% of their rails. A rise of BL writes a 1, a rise of BLB a 0 |
-| WL pulse | the shortest high pulse between its 50% points that writes every bit |
+| WL pulse | the shortest high pulse between its 50% points that writes every bit, each bit's data the opposite of what it holds. It is bisected at each WL slew of `pulse_slews_ns`, 0.01, 0.1, 0.3 and 1 ns, and at the midpoints between them. A pulse shorter than its ramp peaks below VDD, so past a WL slew of about 0.1 ns the width bends over, and a straight line between two slews falls about 2% short of it at their midpoint. Each slew's figure is raised by the larger shortfall at the midpoints beside it, which keeps the table within 5% of the bisected widths, and the pulse that the table then gives at each midpoint must write every bit or the run stops. WL's `max_transition` stays at the last line slew |
 | WL fall to CLK rise | the gap between the 50% points of WL's fall and of CLK's rise, after a write of the stored word with a pulse 0.4 ns longer than WL's ramp, at which a far-end one-bit mismatch and a full match both evaluate right and within a tenth of their undisturbed delays. The word line's fall pulls MLR below VSS, and the clamp must restore it before CLK releases it. It is bisected at the first and the last CLK slew at both WL slews, and it cannot lie below the floor where WL has fallen as CLK starts to rise, which `legal` demands anyway: where the trials pass at the floor, the floor is the figure. Between the two CLK slews the table is linear in CLK slew, and a check run at each inner slew must pass at the value it states |
 | Search for a limit | bisection between a failing and a passing gap, down to 5 ps and at most ten halvings. The figure is the passing end, and a search that never meets both a pass and a failure stops the run |
 | Pin capacitance | as for the row cells, each input moving alone with CLK low, WL low and every bit masked |
@@ -143,3 +143,5 @@ The word's other constraints have second decks of their own, each one ngspice ru
 | WL fall to CLK rise | 251.0 ps | far-end miss 624.1 ps against 572.8 ps, full match 726.1 ps against 830.6 ps | far-end miss 641.4 ps, more than a tenth late |
 
 Each test also holds its comparison against the doubled limit and the limit of the other edge or slew (414.1 ps for the hold of SL7's fall, 437.7 and -434.0 ps for BL0's fall, 747.4 ps for the pulse at a 1 ns slew, 844.8 ps for WL's fall at a 1 ns slew), and every one of them lies outside its band. The write samples the data at one instant, so setup and hold of BL0 nearly cancel, and the test of each refuses the other's figure too. At the quickest slews rise and fall of BL0 differ by 3.6 ps, less than any margin could tell apart, so the write's decks run at a WL slew of 1 ns, where they differ by 22 ps.
+
+The pulse between the table's index points has a deck of its own, `cam_word_pulse_slew.sp`, which `PulseBetweenSlewsTypical` and `PulseBetweenSlewsSlow` in `tests/char/test_word_constraints.py` run at tt and at ss, each against its own corner's Liberty. WL has a slew of 0.2 ns, and the pulse is the width that the table gives there read linearly between its neighbouring index points, as a timing analysis reads it. The pulse writes the complement of the stored word and then the word again, each bit's data set 0.3 ns before WL rises, and each write must leave every DICE node within 10% of its rail 1 ns after WL falls.
