@@ -769,3 +769,10 @@ extracted word against the Liberty file's figures and the Verilog model.
      - high
      - Whole-key limits and a stated write start
      - ``LateMoves``, tt and ss
+   * - X5
+     - WL pulse short between its slews
+     - At a 0.2 ns WL slew the interpolated 191.6 ps (tt) and 248.4 ps
+       (ss) wrote no bit.
+     - high
+     - Four pulse slews, midpoints bisected and checked
+     - ``PulseBetweenSlews``, tt and ss

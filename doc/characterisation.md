@@ -46,7 +46,7 @@ The block also carries a timing check for each setup and hold of the Liberty fil
 
 ### Runs
 
-Each corner has seven stages, each a task of the pool with its runs under `build/char/CORNER/cam_word/STAGE`. A run of several trials is one ngspice process with a transient for each, the sources changed between them with `alter`. Every trial stores the word 0x55, bit 0 a 1, through initial conditions on the DICE nodes, and each stage leaves its figures in `figures.json`.
+Each corner has seven stages, each a task of the pool with its runs under `build/char/CORNER/cam_word/STAGE`. A run of several trials is one ngspice process with a transient for each, the sources changed between them with `alter`. Every trial stores the word 0x55, bit 0 a 1, through initial conditions on the DICE nodes, but in the `write` stage each bit starts at the opposite of what its task writes, and each stage leaves its figures in `figures.json`.
 
 | Stage | ngspice runs | What they hold |
 |---|---|---|
@@ -93,7 +93,7 @@ From the committed Liberty, which `make update-views` wrote and signoff's `rebui
 | SL7 hold, rise and fall, 0.01 ns slews (ps) | 545, 545 | 962, 962 |
 | BL0 setup, rise and fall, 0.01 ns slews (ps) | 55, 51 | 84, 77 |
 | BL0 hold, rise and fall, 0.01 ns slews (ps) | -51, -47 | -80, -73 |
-| WL pulse, 0.01 and 1 ns slews (ps) | 60, 747 | 95, 893 |
+| WL pulse, 0.01, 0.1, 0.3 and 1 ns slews (ps) | 60, 154, 321, 761 | 95, 194, 392, 910 |
 | WL fall to CLK rise, CLK slew 0.01 ns, WL slews 0.01 and 1 ns (ps) | 251, 845 | 385, 904 |
 | WL fall to CLK rise, CLK slew 1.3 ns, WL slews 0.01 and 1 ns (ps) | 1092, 1917 | 1092, 1917 |
 | CLK rise to WL rise, CLK slew 0.01 ns, WL slews 0.01 and 1 ns (ps) | 984, 1809 | 1687, 2512 |
@@ -149,9 +149,9 @@ The word's other constraints have second decks of their own, each one ngspice ru
 | WL pulse | 59.6 ps | every bit written | no bit written |
 | WL fall to CLK rise | 251.0 ps | far-end miss 624.1 ps against 572.8 ps, full match 726.1 ps against 830.6 ps | far-end miss 641.4 ps, more than a tenth late |
 
-Each test also holds its comparison against the doubled limit and the limit of the other edge or slew (437.7 and -434.0 ps for BL0's fall, 747.4 ps for the pulse at a 1 ns slew, 844.8 ps for WL's fall at a 1 ns slew), and every one of them lies outside its band. The whole key sets the hold of both edges of SL7 at the quickest slews, so a swap of the two cannot move that figure, and its test refuses the setup (-184.2 ps) instead. The write samples the data at one instant, so setup and hold of BL0 nearly cancel, and the test of each refuses the other's figure too. At the quickest slews rise and fall of BL0 differ by 3.6 ps, less than any margin could tell apart, so the write's decks run at a WL slew of 1 ns, where they differ by 22 ps.
+Each test also holds its comparison against the doubled limit and the limit of the other edge or slew (437.7 and -434.0 ps for BL0's fall, 760.9 ps for the pulse at a 1 ns slew, 844.8 ps for WL's fall at a 1 ns slew), and every one of them lies outside its band. The whole key sets the hold of both edges of SL7 at the quickest slews, so a swap of the two cannot move that figure, and its test refuses the setup (-184.2 ps) instead. The write samples the data at one instant, so setup and hold of BL0 nearly cancel, and the test of each refuses the other's figure too. At the quickest slews rise and fall of BL0 differ by 3.6 ps, less than any margin could tell apart, so the write's decks run at a WL slew of 1 ns, where they differ by 22 ps.
 
-The pulse between the table's index points has a deck of its own, `cam_word_pulse_slew.sp`, which `PulseBetweenSlewsTypical` and `PulseBetweenSlewsSlow` in `tests/char/test_word_constraints.py` run at tt and at ss, each against its own corner's Liberty. WL has a slew of 0.2 ns, and the pulse is the width that the table gives there read linearly between its neighbouring index points, as a timing analysis reads it. The pulse writes the complement of the stored word and then the word again, each bit's data set 0.3 ns before WL rises, and each write must leave every DICE node within 10% of its rail 1 ns after WL falls.
+The pulse between the table's index points has a deck of its own, `cam_word_pulse_slew.sp`, which `PulseBetweenSlewsTypical` and `PulseBetweenSlewsSlow` in `tests/char/test_word_constraints.py` run at tt and at ss, each against its own corner's Liberty. WL has a slew of 0.2 ns, and the pulse is the width that the table gives there read linearly between its neighbouring index points, as a timing analysis reads it. The pulse writes the complement of the stored word and then the word again, each bit's data set 0.3 ns before WL rises, and each write must leave every DICE node within 10% of its rail 1 ns after WL falls. Against the table of the two slews 0.01 and 1 ns, 191.6 ps at tt and 248.4 ps at ss wrote no bit. Against the committed table the pulse is 237.9 ps at tt and 292.8 ps at ss, peaks at 1.018 and 1.011 V, and both writes take every bit, as `python3 -m unittest -v tests/char/test_word_constraints.py` printed at the commit that brought the table.
 
 The same file holds a deck at tt and ss, `cam_word_late_moves.sp`, in which every pin that moves meets its own limit at once. It stores 0x72, apart from the characteriser's 0x55, and runs a full match four times with quick edges. Once undisturbed, once with every search line swapping at the latest hold of its edges, once with every search line settling on the match at the earliest setup, and once with a write of the complement word whose WL rises at the least time after CLK and falls 0.6 ns later. Each must raise MATCH within a tenth over the undisturbed delay with MISS under a tenth of VDD. The figures are what `python3 -m unittest -v tests/char/test_word_constraints.py` printed at 79eff53.
 
