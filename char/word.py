@@ -2,7 +2,9 @@ import bisect
 import json
 import math
 from pathlib import Path
+from typing import NamedTuple
 
+import liberty
 import ngspice
 
 RAMP_PER_SLEW = 1 / 0.6  # a straight ramp whose 20 to 80% time is the slew
@@ -243,7 +245,8 @@ def keys(stored, case):
     raise WordError(f"no search named {case}")
 
 
-CASES = {"miss_all": "MISS", "miss_one": "MISS", "match_masked": "MATCH"}
+# The searches that raise each output, with the result each gives
+CASES = {"miss_all": "MISS", "miss_one": "MISS", "match_masked": "MATCH", "match": "MATCH"}
 
 
 def still(level):
@@ -258,48 +261,89 @@ def data_drives(stored):
 
 
 # TABLES
-def timeline(slews, cases, settle, quick):
-    """(case, slew, key time, rise start, fall start, end) of each evaluation in order, in ns."""
-    found, time = [], START_NS
-    for slew in slews:
-        for case in cases:
-            rise = time + KEY_LEAD_NS + ramp(quick)
-            fall = rise + ramp(slew) + settle
-            end = fall + ramp(slew) + settle
-            found.append((case, slew, time, rise, fall, end))
-            time = end
+class Evaluation(NamedTuple):
+    """One search of a run, its times in ns. after is the result of the search before it, or None for a lead."""
+    case: str
+    after: str | None
+    slew: float
+    key: float
+    rise: float
+    fall: float
+    end: float
+
+
+def search_order(cases):
+    """The searches in run order, a lead and then every search once after a MISS and once after a MATCH.
+
+    A search takes the run from the result before it to its own, so the order is an Euler circuit through the
+    two results. The lead is the circuit's last search, which leaves the result that the circuit starts from."""
+    left = {output: list(cases) for output in OUTPUTS}
+    stack, circuit = [(CASES[cases[-1]], None)], []
+    while stack:
+        result = stack[-1][0]
+        if left[result]:
+            case = left[result].pop(0)
+            stack.append((CASES[case], case))
+        else:
+            circuit.append(stack.pop()[1])
+    order = [case for case in reversed(circuit) if case is not None]
+    order.insert(0, order[-1])
+    wanted = sorted((result, case) for result in OUTPUTS for case in cases)
+    if sorted((CASES[before], case) for before, case in zip(order, order[1:])) != wanted:
+        raise WordError(f"the searches {', '.join(cases)} cannot each follow a MISS and a MATCH once in one run")
+    return order
+
+
+def timeline(clocks, order, quick):
+    """The evaluations of each (CLK slew, high phase, low phase) in turn, each phase between 50% points.
+
+    An evaluation's rise window runs from the start of the CLK rise to the start of its fall, and its fall
+    window from there to where the next key moves, so the two windows fill its CLK period."""
+    found, key = [], START_NS
+    for slew, high, low in clocks:
+        for k, case in enumerate(order):
+            rise = key + KEY_LEAD_NS + ramp(quick)
+            fall = rise + high
+            end = fall + low - KEY_LEAD_NS - ramp(quick)
+            found.append(Evaluation(case, CASES[order[k - 1]] if k else None, slew, key, rise, fall, end))
+            key = end
     return found
 
 
 def cycle_drives(bits, stored, plan, quick):
-    drives = {"CLK": Drive(0, [edge for _, slew, _, rise, fall, _ in plan for edge in ((rise + ramp(slew) / 2, slew), (fall + ramp(slew) / 2, slew))]),
-              "WL": still(0), **data_drives(stored)}
+    clock = [edge for run in plan for edge in ((run.rise + ramp(run.slew) / 2, run.slew), (run.fall + ramp(run.slew) / 2, run.slew))]
+    drives = {"CLK": Drive(0, clock), "WL": still(0), **data_drives(stored)}
     for bit in range(bits):
         for position, line in enumerate(("SL", "SLB")):
-            levels = [keys(stored, case)[bit][position] for case, *_ in plan]
-            edges = [(plan[k][2] + ramp(quick) / 2, quick) for k in range(1, len(plan)) if levels[k] != levels[k - 1]]
+            levels = [keys(stored, run.case)[bit][position] for run in plan]
+            edges = [(plan[k].key + ramp(quick) / 2, quick) for k in range(1, len(plan)) if levels[k] != levels[k - 1]]
             drives[f"{line}{bit}"] = Drive(levels[0], edges)
     return drives
 
 
-def cycle_figures(waves, plan, vdd, settle, load):
-    """Delay, transition and charges of both edges of each evaluation, checked to switch the right output and settle."""
+def cycle_figures(waves, plan, vdd, load):
+    """Delay, transition and charges of both edges of each evaluation, checked to switch the right output and
+    settle within the CLK phase of that edge. A fall must settle before the next key moves."""
     found = []
-    for case, slew, _, rise, fall, end in plan:
-        output = CASES[case]
+    for run in plan:
+        output = CASES[run.case]
         other = next(name for name in OUTPUTS if name != output)
-        figures = {"case": case, "slew": slew}
-        for edge_name, start, stop, rising in (("rise", rise, fall, True), ("fall", fall, end, False)):
-            label = f"{output} {edge_name} after CLK at slew {slew:g} ns and load {load:g} pF in {case}"
+        figures = {"case": run.case, "after": run.after, "slew": run.slew}
+        history = f"after {run.after}" if run.after else "as the lead"
+        for edge_name, start, stop, rising, phase in (("rise", run.rise, run.fall, True, "high phase"),
+                                                      ("fall", run.fall, run.end, False, "low phase before the next key")):
+            label = f"{output} {edge_name} after CLK at slew {run.slew:g} ns and load {load:g} pF in {run.case} {history}"
+            window = f"the {stop - start:.4g} ns {phase}"
             measured = edge(waves, f"v({output.lower()})", vdd, rising, start, stop)
             if measured is None:
-                raise WordError(f"{label}: the output does not switch within settle_ns = {settle:g}")
+                raise WordError(f"{label}: the output does not switch within {window}")
             middle, transition = measured
             rail = vdd if rising else 0.0
             ends = (waves.at(f"v({output.lower()})", stop), waves.at(f"v({other.lower()})", stop))
             if abs(ends[0] - rail) > SETTLED * vdd or abs(ends[1]) > SETTLED * vdd:
-                raise WordError(f"{label}: the outputs have not settled within settle_ns = {settle:g}")
-            clock = start + ramp(slew) / 2
+                raise WordError(f"{label}: the outputs have not settled within {window}, {output} at {ends[0] / vdd:.1%} "
+                                f"and {other} at {ends[1] / vdd:.1%} of VDD")
+            clock = start + ramp(run.slew) / 2
             figures[edge_name] = {"delay": middle - clock, "transition": transition, "window": stop - start,
                                   "supplied": -waves.integral("i(vvdd)", start, stop),
                                   "returned": waves.integral("i(vvss)", start, stop)}
@@ -310,25 +354,25 @@ def cycle_figures(waves, plan, vdd, settle, load):
 def tables_stage(cell, corner, folder):
     bench = Bench(cell, corner, folder)
     bits, stored, quick = cell["bits"], cell["stored"], cell["line_slews_ns"][0]
-    slews, loads, settle = cell["clock_slews_ns"], cell["loads_pf"], cell["settle_ns"]
-    cases = list(CASES)
+    slews, loads = cell["clock_slews_ns"], cell["loads_pf"]
+    clocks = list(zip(slews, *liberty.clock_phases(cell)))
+    order = search_order(list(CASES))
     probes = ["v(clk)", "v(match)", "v(miss)", "i(vvdd)", "i(vvss)"]
     conditions = bench.storage(stored)
 
     def trial(name, plan, load):
-        stop = plan[-1][-1]
-        return Trial(name, cycle_drives(bits, stored, plan, quick), {output: load for output in OUTPUTS}, stop)
+        return Trial(name, cycle_drives(bits, stored, plan, quick), {output: load for output in OUTPUTS}, plan[-1].end)
 
-    along_slews = timeline(slews, cases, settle, quick)
+    along_slews = timeline(clocks, order, quick)
     waves = bench.run("slews", [trial("slews", along_slews, loads[0])], probes, conditions)
-    by_slew = cycle_figures(waves["slews"], along_slews, bench.vdd, settle, loads[0])
+    by_slew = cycle_figures(waves["slews"], along_slews, bench.vdd, loads[0])
 
-    along_loads = timeline(slews[:1], cases, settle, quick)
+    along_loads, at_far = timeline(clocks[:1], order, quick), timeline(clocks[-1:], order, quick)
     trials = [trial(f"load{k}", along_loads, load) for k, load in enumerate(loads)]
-    trials.append(trial("far", timeline(slews[-1:], cases, settle, quick), loads[-1]))
+    trials.append(trial("far", at_far, loads[-1]))
     waves = bench.run("loads", trials, probes, conditions)
-    by_load = [cycle_figures(waves[f"load{k}"], along_loads, bench.vdd, settle, load) for k, load in enumerate(loads)]
-    far = cycle_figures(waves["far"], timeline(slews[-1:], cases, settle, quick), bench.vdd, settle, loads[-1])
+    by_load = [cycle_figures(waves[f"load{k}"], along_loads, bench.vdd, load) for k, load in enumerate(loads)]
+    far = cycle_figures(waves["far"], at_far, bench.vdd, loads[-1])
     return {"by_slew": by_slew, "by_load": by_load, "far": far, "seconds": bench.seconds, "runs": bench.runs}
 
 
@@ -338,46 +382,51 @@ def internal_energy(figures, load_pf, vdd, leakage):
 
 
 def compose(raw, cell, vdd, leakage):
-    """Delay, transition and energy tables of each output edge, each the slowest of the searches that switch it.
+    """Delay, transition and energy tables of each output edge, each the slowest of the searches that raise the
+    output, after a MISS and after a MATCH.
 
-    The load only reaches the output inverters, which OUT and OUTB drive the same way whatever the CLK edge, so
-    each entry is its slew's figure at the first load plus the change that the load makes at the first slew."""
+    The load only reaches the output inverters, so each entry is its slew's figure at the first load plus the
+    change that the load makes at the first slew, both after the same result."""
     slews, loads = cell["clock_slews_ns"], cell["loads_pf"]
-    cases = list(CASES)
 
     def figure(row, edge_name, kind, load):
         if kind == "energy":
             return internal_energy(row[edge_name], load, vdd, leakage) * 1e12
         return row[edge_name][kind]
 
-    def at_slew(i, case):
-        return raw["by_slew"][i * len(cases) + cases.index(case)]
+    def find(rows, slew, case, after, where):
+        found = [row for row in rows if row["slew"] == slew and row["case"] == case and row["after"] == after]
+        if len(found) != 1:
+            raise WordError(f"the {where} run holds {len(found)} evaluations of {case} after {after} at slew {slew:g} ns, not one")
+        return found[0]
 
-    def at_load(j, case):
-        return raw["by_load"][j][cases.index(case)]
-
-    def entry(i, j, case, edge_name, kind):
-        return (figure(at_slew(i, case), edge_name, kind, loads[0]) + figure(at_load(j, case), edge_name, kind, loads[j])
-                - figure(at_load(0, case), edge_name, kind, loads[0]))
+    def entry(i, j, case, after, edge_name, kind):
+        at_slew = find(raw["by_slew"], slews[i], case, after, "slew")
+        at_load, at_first = (find(raw["by_load"][k], slews[0], case, after, f"load {loads[k]:g} pF") for k in (j, 0))
+        return (figure(at_slew, edge_name, kind, loads[0]) + figure(at_load, edge_name, kind, loads[j])
+                - figure(at_first, edge_name, kind, loads[0]))
 
     tables = {}
     for output in OUTPUTS:
-        switching = [case for case in cases if CASES[case] == output]
+        raising = [(case, after) for case in CASES if CASES[case] == output for after in OUTPUTS]
         for edge_name in ("rise", "fall"):
             for kind in ("delay", "transition", "energy"):
-                tables[output, edge_name, kind] = [[max(entry(i, j, case, edge_name, kind) for case in switching)
+                tables[output, edge_name, kind] = [[max(entry(i, j, *key, edge_name, kind) for key in raising)
                                                     for j in range(len(loads))] for i in range(len(slews))]
 
     # The far corner of the tables, run as it stands, holds the sum to account. Its bound is under half of what
     # signoff allows between a table and ngspice.
     for row in raw["far"]:
+        if row["after"] is None:
+            continue
         for edge_name in ("rise", "fall"):
             for kind in ("delay", "transition"):
-                summed = entry(len(slews) - 1, len(loads) - 1, row["case"], edge_name, kind)
+                summed = entry(len(slews) - 1, len(loads) - 1, row["case"], row["after"], edge_name, kind)
                 direct = row[edge_name][kind]
                 if abs(summed - direct) > max(FAR_SHARE * direct, 0.002):
-                    raise WordError(f"{CASES[row['case']]} {edge_name} {kind} at slew {slews[-1]:g} ns and load {loads[-1]:g} pF is "
-                                    f"{direct * 1e3:.1f} ps, and the sum of the slew and load runs gives {summed * 1e3:.1f} ps")
+                    raise WordError(f"{CASES[row['case']]} {edge_name} {kind} in {row['case']} after {row['after']} at slew {slews[-1]:g} ns "
+                                    f"and load {loads[-1]:g} pF is {direct * 1e3:.1f} ps, and the sum of the slew and load runs gives "
+                                    f"{summed * 1e3:.1f} ps")
     return tables
 
 

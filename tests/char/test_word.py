@@ -184,13 +184,13 @@ class Judging(unittest.TestCase):
 def cycle_waves(plan, output="MISS", rise_delay=0.5, fall_delay=0.2, final_rise=VDD, final_fall=0.0):
     """Waveforms of a run of evaluations, each switching the given output with straight 0.1 ns edges."""
     time, out, other = [0.0], [0.0], [0.0]
-    for _, slew, _, rise, fall, end in plan:
-        for start, delay, level in ((rise, rise_delay, final_rise), (fall, fall_delay, final_fall)):
-            middle = start + word.ramp(slew) / 2 + delay
+    for run in plan:
+        for start, delay, level in ((run.rise, rise_delay, final_rise), (run.fall, fall_delay, final_fall)):
+            middle = start + word.ramp(run.slew) / 2 + delay
             time += [middle - 0.05, middle + 0.05]
             out += [out[-1], level]
             other += [0.0, 0.0]
-    time.append(plan[-1][-1] + 1.0)
+    time.append(plan[-1].end + 1.0)
     out.append(out[-1])
     other.append(0.0)
     names = {"MISS": "v(miss)", "MATCH": "v(match)"}
@@ -200,58 +200,162 @@ def cycle_waves(plan, output="MISS", rise_delay=0.5, fall_delay=0.2, final_rise=
 
 class Cycles(unittest.TestCase):
     def setUp(self):
-        self.plan = word.timeline([0.05], ["miss_one"], 2.0, 0.01)
+        self.plan = word.timeline([(0.05, 2.0, 1.0)], ["miss_one"], 0.01)
 
     def test_delay_from_clock_middle_to_output_middle(self):
-        figures = word.cycle_figures(cycle_waves(self.plan), self.plan, VDD, 2.0, 0.001)[0]
+        figures = word.cycle_figures(cycle_waves(self.plan), self.plan, VDD, 0.001)[0]
         self.assertAlmostEqual(figures["rise"]["delay"], 0.5)
         self.assertAlmostEqual(figures["fall"]["delay"], 0.2)
         self.assertAlmostEqual(figures["rise"]["transition"], 0.06)
         self.assertAlmostEqual(figures["rise"]["supplied"], 1e-6 * figures["rise"]["window"] * 1e-9)
 
     def test_output_just_inside_its_rail_passes_and_just_past_fails(self):
-        word.cycle_figures(cycle_waves(self.plan, final_rise=VDD * 0.981), self.plan, VDD, 2.0, 0.001)
+        word.cycle_figures(cycle_waves(self.plan, final_rise=VDD * 0.981), self.plan, VDD, 0.001)
         with self.assertRaisesRegex(word.WordError, "not settled"):
-            word.cycle_figures(cycle_waves(self.plan, final_rise=VDD * 0.979), self.plan, VDD, 2.0, 0.001)
+            word.cycle_figures(cycle_waves(self.plan, final_rise=VDD * 0.979), self.plan, VDD, 0.001)
+
+    def test_rise_settling_just_inside_the_high_phase_passes_and_just_past_fails(self):
+        # The rise window ends at the start of the CLK fall, half a ramp short of its 50% point, and each
+        # 0.1 ns edge of these waves is within 2% of its rail 2 ps before its end
+        settled = 2.0 - word.ramp(0.05) / 2 - 0.05 + 0.002
+        word.cycle_figures(cycle_waves(self.plan, rise_delay=settled - 0.0005), self.plan, VDD, 0.001)
+        with self.assertRaisesRegex(word.WordError, "not settled within the 2 ns high phase, MISS at 97.5% and MATCH at 0.0% of VDD"):
+            word.cycle_figures(cycle_waves(self.plan, rise_delay=settled + 0.0005), self.plan, VDD, 0.001)
+
+    def test_fall_settling_just_before_the_next_key_passes_and_just_past_fails(self):
+        settled = 1.0 - word.KEY_LEAD_NS - word.ramp(0.01) - word.ramp(0.05) / 2 - 0.05 + 0.002
+        word.cycle_figures(cycle_waves(self.plan, fall_delay=settled - 0.0005), self.plan, VDD, 0.001)
+        with self.assertRaisesRegex(word.WordError, "not settled within the 0.7833 ns low phase before the next key, MISS at 2.5%"):
+            word.cycle_figures(cycle_waves(self.plan, fall_delay=settled + 0.0005), self.plan, VDD, 0.001)
 
     def test_wrong_output_fails(self):
         with self.assertRaisesRegex(word.WordError, "does not switch"):
-            word.cycle_figures(cycle_waves(self.plan, output="MATCH"), self.plan, VDD, 2.0, 0.001)
+            word.cycle_figures(cycle_waves(self.plan, output="MATCH"), self.plan, VDD, 0.001)
+
+
+class Plan(unittest.TestCase):
+    def setUp(self):
+        self.cell = description()
+        self.order = word.search_order(list(word.CASES))
+        self.clocks = list(zip(self.cell["clock_slews_ns"], *liberty.clock_phases(self.cell)))
+
+    def test_every_raising_search_follows_each_result_once(self):
+        pairs = [(word.CASES[before], case) for before, case in zip(self.order, self.order[1:])]
+        self.assertEqual(sorted(pairs), sorted((result, case) for result in word.OUTPUTS for case in word.CASES))
+        self.assertIn(("MISS", "match"), pairs)
+
+    def test_searches_that_cannot_each_follow_both_results_fail(self):
+        with self.assertRaisesRegex(word.WordError, "cannot each follow a MISS and a MATCH"):
+            word.search_order(["miss_all", "miss_one", "match"])
+
+    def test_each_clock_slew_starts_with_a_lead(self):
+        plan = word.timeline(self.clocks, self.order, 0.01)
+        self.assertEqual(len(plan), len(self.clocks) * (1 + 2 * len(word.CASES)))
+        for k, run in enumerate(plan):
+            with self.subTest(k=k):
+                position = k % len(self.order)
+                self.assertEqual(run.case, self.order[position])
+                self.assertEqual(run.after, word.CASES[plan[k - 1].case] if position else None)
+
+    def test_clock_keeps_the_stated_phases_at_each_slew(self):
+        plan = word.timeline(self.clocks, self.order, 0.01)
+        edges = word.cycle_drives(8, self.cell["stored"], plan, 0.01)["CLK"].edges
+        middles = [middle for middle, _ in edges]
+        for k, run in enumerate(plan):
+            high, low = next((high, low) for slew, high, low in self.clocks if slew == run.slew)
+            with self.subTest(k=k):
+                self.assertAlmostEqual(middles[2 * k + 1] - middles[2 * k], high)
+                if k + 1 < len(plan) and plan[k + 1].slew == run.slew:
+                    self.assertAlmostEqual(middles[2 * k + 2] - middles[2 * k + 1], low)
+
+    def test_key_moves_between_the_clock_fall_and_rise(self):
+        plan = word.timeline(self.clocks, self.order, 0.01)
+        for before, run in zip(plan, plan[1:]):
+            with self.subTest(case=run.case, slew=run.slew):
+                self.assertGreater(run.key, before.fall + word.ramp(before.slew))
+                self.assertLess(run.key + word.ramp(0.01), run.rise)
+
+    def test_stage_drives_clock_at_the_stated_phases(self):
+        cell = description() | {"high_ns": 1.7, "low_ns": 0.9}
+        seen = []
+
+        def stop(bench, name, trials, *settings, **options):
+            seen.extend(trials)
+            raise word.WordError("stopped")
+
+        with mock.patch.object(word.Bench, "run", stop), self.assertRaisesRegex(word.WordError, "stopped"):
+            word.tables_stage(cell, TT, "unused")
+        highs, lows = liberty.clock_phases(cell)
+        middles = [middle for middle, _ in seen[0].drives["CLK"].edges]
+        per_slew = 2 * len(self.order)
+        for i, slew in enumerate(cell["clock_slews_ns"]):
+            with self.subTest(slew=slew):
+                first = middles[i * per_slew:(i + 1) * per_slew]
+                self.assertAlmostEqual(first[1] - first[0], highs[i])
+                self.assertAlmostEqual(first[2] - first[1], lows[i])
 
 
 def raw_tables(cell, delays, far_offset=0.0):
-    """Stage figures whose delays follow a table per case, transitions 0.05 ns and energies nil."""
-    def row(case, i, j):
-        figures = {"case": case, "slew": cell["clock_slews_ns"][i]}
+    """Stage figures of every search after each result, delays from a table for each (search, result before),
+    transitions 0.05 ns and energies nil. Each run starts with a lead whose delays of 9 ns must count nowhere."""
+    slews = cell["clock_slews_ns"]
+
+    def row(case, after, i, j):
+        figures = {"case": case, "after": after, "slew": slews[i]}
         for edge_name in ("rise", "fall"):
-            figures[edge_name] = {"delay": delays[case][i][j], "transition": 0.05, "window": 1.0, "supplied": 0.0, "returned": 0.0}
+            delay = 9.0 if after is None else delays[case, after][i][j]
+            figures[edge_name] = {"delay": delay, "transition": 0.05, "window": 1.0, "supplied": 0.0, "returned": 0.0}
         return figures
 
-    cases = list(word.CASES)
-    far = [row(case, -1, -1) for case in cases]
-    for figures in far:
+    def run(i, j):
+        return [row("match", None, i, j)] + [row(case, after, i, j) for case, after in delays]
+
+    far = run(-1, -1)
+    for figures in far[1:]:
         figures["rise"]["delay"] += far_offset
-    return {"by_slew": [row(case, i, 0) for i in range(2) for case in cases],
-            "by_load": [[row(case, 0, j) for case in cases] for j in range(2)], "far": far}
+    return {"by_slew": run(0, 0) + run(1, 0), "by_load": [run(0, j) for j in range(2)], "far": far}
 
 
 class Compose(unittest.TestCase):
     def setUp(self):
         self.cell = description()
-        self.delays = {"miss_all": [[0.3, 0.4], [0.7, 0.8]], "miss_one": [[0.5, 0.6], [0.9, 1.0]], "match_masked": [[0.55, 0.65], [0.95, 1.05]]}
+        grids = {"miss_all": [[0.3, 0.4], [0.7, 0.8]], "miss_one": [[0.5, 0.6], [0.9, 1.0]],
+                 "match_masked": [[0.55, 0.65], [0.95, 1.05]], "match": [[0.5, 0.6], [0.9, 1.0]]}
+        self.delays = {(case, after): [[value - 0.01 * (after == "MISS") for value in line] for line in grid]
+                       for case, grid in grids.items() for after in word.OUTPUTS}
 
-    def test_worst_of_the_cases_in_both_orders(self):
-        tables = word.compose(raw_tables(self.cell, self.delays), self.cell, VDD, 0.0)
-        self.assertAlmostEqual(tables["MISS", "rise", "delay"][1][1], 1.0)
-        self.delays["miss_all"], self.delays["miss_one"] = self.delays["miss_one"], self.delays["miss_all"]
-        tables = word.compose(raw_tables(self.cell, self.delays), self.cell, VDD, 0.0)
-        self.assertAlmostEqual(tables["MISS", "rise", "delay"][1][1], 1.0)
-        self.assertAlmostEqual(tables["MATCH", "rise", "delay"][0][1], 0.65)
+    def compose(self):
+        return word.compose(raw_tables(self.cell, self.delays), self.cell, VDD, 0.0)
+
+    def test_worst_of_the_searches_in_both_orders(self):
+        self.assertAlmostEqual(self.compose()["MISS", "rise", "delay"][1][1], 1.0)
+        for after in word.OUTPUTS:
+            self.delays["miss_all", after], self.delays["miss_one", after] = self.delays["miss_one", after], self.delays["miss_all", after]
+        self.assertAlmostEqual(self.compose()["MISS", "rise", "delay"][1][1], 1.0)
+        self.assertAlmostEqual(self.compose()["MATCH", "rise", "delay"][0][1], 0.65)
+
+    def test_worst_of_the_results_before_in_both_orders(self):
+        self.delays["match", "MISS"] = [[0.6, 0.7], [1.0, 1.1]]
+        self.assertAlmostEqual(self.compose()["MATCH", "rise", "delay"][1][1], 1.1)
+        self.assertAlmostEqual(self.compose()["MATCH", "fall", "delay"][0][0], 0.6)
+        self.delays["match", "MISS"], self.delays["match", "MATCH"] = self.delays["match", "MATCH"], self.delays["match", "MISS"]
+        self.assertAlmostEqual(self.compose()["MATCH", "rise", "delay"][1][1], 1.1)
+        self.assertAlmostEqual(self.compose()["MATCH", "fall", "delay"][0][0], 0.6)
+
+    def test_missing_or_doubled_evaluation_fails(self):
+        raw = raw_tables(self.cell, self.delays)
+        raw["by_load"][1] = [row for row in raw["by_load"][1] if (row["case"], row["after"]) != ("match", "MISS")]
+        with self.assertRaisesRegex(word.WordError, "load 0.075 pF run holds 0 evaluations of match after MISS"):
+            word.compose(raw, self.cell, VDD, 0.0)
+        raw = raw_tables(self.cell, self.delays)
+        raw["by_slew"].append(raw["by_slew"][-1])
+        with self.assertRaisesRegex(word.WordError, "slew run holds 2 evaluations"):
+            word.compose(raw, self.cell, VDD, 0.0)
 
     def test_far_corner_just_inside_passes_and_just_past_fails(self):
-        word.compose(raw_tables(self.cell, self.delays, far_offset=0.0162), self.cell, VDD, 0.0)
+        word.compose(raw_tables(self.cell, self.delays, far_offset=0.0161), self.cell, VDD, 0.0)
         with self.assertRaisesRegex(word.WordError, "sum of the slew and load runs"):
-            word.compose(raw_tables(self.cell, self.delays, far_offset=0.0165), self.cell, VDD, 0.0)
+            word.compose(raw_tables(self.cell, self.delays, far_offset=0.0164), self.cell, VDD, 0.0)
 
     def test_energy_leaves_out_the_load_and_the_leakage(self):
         figures = {"supplied": 2e-13, "returned": 1e-13, "window": 2.0}

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import liberty
 import ngspice
+import test_word_constraints as constraints
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 DECK = ROOT / "tests" / "cases" / "char" / "cam_word_point.sp"
@@ -103,6 +104,102 @@ class SecondDeck(unittest.TestCase):
         band = PASS_MARGIN + FAIL_MARGIN
         self.assertGreater(abs(setup), band, "a doubled setup would pass")
         self.assertGreater(abs(setup - other), band, "a setup of the other edge would pass")
+
+
+# FULL MATCH AFTER A MISS
+CLOCK_SLEW = 0.01
+LOADS = {"a": 0.001, "b": 0.012}
+FIRST_RISE = 0.5
+DECK_END = 8.0  # where the deck's transient stops, in ns
+EXCESS_SHARE, EXCESS_FLOOR = 0.05, 0.002
+RAIL_SHARE = 0.1
+
+
+def bound(table):
+    """The most a deck may give against a table that is the worst over the states of an arc."""
+    return table + max(EXCESS_SHARE * table, EXCESS_FLOOR)
+
+
+class MatchAfterMiss:
+    """A full match with every bit searched, directly after a far-bit miss, CLK at the shortest phases that the
+    corner's Liberty states at a CLK slew of 0.01 ns. MATCH's rise into 1 and 12 fF must not exceed the
+    Liberty's rise_transition and cell_rise at that point by more than 5% or 2 ps."""
+
+    CORNER = None
+
+    @classmethod
+    def setUpClass(cls):
+        cls.at = constraints.corner(cls.CORNER)
+        cell = constraints.word_cell(constraints.liberty_file(cls.at))
+        pulses = constraints.timing(cell, "CLK", "min_pulse_width", "CLK")
+        cls.high = constraints.grid_value(liberty.groups(pulses, "rise_constraint")[0], CLOCK_SLEW)
+        cls.low = constraints.grid_value(liberty.groups(pulses, "fall_constraint")[0], CLOCK_SLEW)
+        rising = constraints.timing(cell, "MATCH", "rising_edge", "CLK")
+        cls.tables = {(kind, copy): constraints.grid_value(liberty.groups(rising, kind)[0], CLOCK_SLEW, load)
+                      for kind in ("cell_rise", "rise_transition") for copy, load in LOADS.items()}
+
+        # Edges at the stated phases
+        second = FIRST_RISE + cls.high + cls.low
+        cls.edges = {"RISE1": (FIRST_RISE, CLOCK_SLEW), "FALL1": (FIRST_RISE + cls.high, CLOCK_SLEW),
+                     "KEY": (FIRST_RISE + cls.high + cls.low / 2, CLOCK_SLEW), "RISE2": (second, CLOCK_SLEW),
+                     "FALL2": (second + cls.high, CLOCK_SLEW)}
+        if second + cls.high + CLOCK_SLEW * RAMP_NS > DECK_END:
+            raise ValueError(f"CLK phases of {cls.high} and {cls.low} ns run past the deck's {DECK_END} ns")
+        text, _ = constraints.run("cam_word_match_after_miss", cls.edges, at=cls.at)
+        names = ["clock_rise", "first_fall", "second_fall"]
+        names += [f"{figure}_{copy}" for copy in LOADS for figure in ("first_miss", "first_match", "second_miss", "low", "half", "high")]
+        cls.values = constraints.measures(text, names, may_fail=tuple(f"high_{copy}" for copy in LOADS))
+
+    def figures(self, copy):
+        """(delay, transition) of MATCH's second rise in ns, or a failure where it never reached 80%."""
+        high = self.values[f"high_{copy}"]
+        self.assertIsNotNone(high, f"MATCH into {LOADS[copy] * 1e3:g} fF never reaches 80% at {self.CORNER}")
+        self.assertLess(high, self.values["second_fall"], f"MATCH into {LOADS[copy] * 1e3:g} fF reaches 80% after CLK falls")
+        return (self.values[f"half_{copy}"] - self.values["clock_rise"]) * 1e9, (high - self.values[f"low_{copy}"]) * 1e9
+
+    def compare(self, kind, position):
+        print(f"\ncam_word full match after a far-bit miss at {self.CORNER}, CLK {self.high:.3g} ns high and {self.low:.3g} ns low:")
+        for copy, load in LOADS.items():
+            figure, table = self.figures(copy)[position], self.tables[kind, copy]
+            print(f"MATCH {kind} at {CLOCK_SLEW:g} ns, {load * 1e3:g} fF: Liberty {table * 1e3:.1f} ps, deck {figure * 1e3:.1f} ps, "
+                  f"bound {bound(table) * 1e3:.1f} ps")
+        for copy, load in LOADS.items():
+            figure, table = self.figures(copy)[position], self.tables[kind, copy]
+            with self.subTest(load=load):
+                self.assertLessEqual(figure, bound(table), f"{kind} into {load * 1e3:g} fF at {self.CORNER}")
+
+    def test_first_search_misses_and_second_matches(self):
+        supply = self.at["vdd"]
+        for copy in LOADS:
+            with self.subTest(copy=copy):
+                self.assertLess(self.values[f"first_miss_{copy}"], self.values["first_fall"])
+                self.assertLess(self.values[f"first_match_{copy}"], RAIL_SHARE * supply)
+                self.assertLess(self.values[f"second_miss_{copy}"], RAIL_SHARE * supply)
+
+    def test_rise_transition_within_the_table(self):
+        self.compare("rise_transition", 1)
+
+    def test_delay_within_the_table(self):
+        self.compare("cell_rise", 0)
+
+
+class Bound(unittest.TestCase):
+    def test_a_twentieth_over_the_table_just_passes(self):
+        self.assertAlmostEqual(bound(0.1), 0.105)
+        self.assertLessEqual(0.1049, bound(0.1))
+        self.assertGreater(0.1051, bound(0.1))
+
+    def test_two_picoseconds_over_a_short_table_just_pass(self):
+        self.assertAlmostEqual(bound(0.03), 0.032)
+        self.assertGreater(0.0321, bound(0.03))
+
+
+class MatchAfterMissTypical(MatchAfterMiss, unittest.TestCase):
+    CORNER = "tt"
+
+
+class MatchAfterMissSlow(MatchAfterMiss, unittest.TestCase):
+    CORNER = "ss"
 
 
 if __name__ == "__main__":

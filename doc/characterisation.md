@@ -36,7 +36,7 @@ Slews run from 0.01 to 1 ns and loads from 1 to 75 fF, five points each on a rou
 - Each bit is a latch that WL opens, with BL as its data (`latch (BITn, BITn_N)`). The result is a flip-flop on the rise of CLK, `MISSED`, whose next state is true when some bit has SL high and stores 0, or SLB high and stores 1.
 - MATCH is `CLK&!MISSED` and MISS is `CLK&MISSED`, so both read 0 while CLK is low, as the precharge makes them. OpenSTA reads a next state before it makes the latches' names, so the flip-flop reads the bits through internal pins `STOREDn`, each with the function `BITn`.
 - MATCH and MISS rise on the rise of CLK (`rising_edge`) and return to 0 on its fall (`falling_edge`). A timing analysis then sees the precharge as launched by CLK, and times the hold of the match latch against it.
-- SL and SLB carry setup and hold to the rise of CLK, BL and BLB to the fall of WL. WL has a shortest high pulse, and its fall, which ends a write, carries a setup to the rise of CLK: the least time from the end of a write to the next evaluation. CLK has the phases that the word bench states, 2.0 ns high and 1.0 ns low between 50% points at a slew of 0.05 ns, each widened at a slower slew by its longer ramp, as the bench's slew study ran them. These are taken from the bench, not simulated here.
+- SL and SLB carry setup and hold to the rise of CLK, BL and BLB to the fall of WL. WL has a shortest high pulse, and its fall, which ends a write, carries a setup to the rise of CLK: the least time from the end of a write to the next evaluation. CLK has the phases that the word bench states, 2.0 ns high and 1.0 ns low between 50% points at a slew of 0.05 ns, each widened at a slower slew by its longer ramp, as the bench's slew study ran them. We take them from the bench rather than search for them, and the runs of the delay tables keep to them.
 - OpenSTA reads the files with no warning, and Yosys reads them with and without `-lib`.
 - The CLK slews reach 1.3 ns, the largest that `dcsl_sense_ph` states. At 1.4 ns the rise transition of MATCH at ss into 75 fF ran 593.2 ps, against 580.5 ps from the sum of the slew and load runs, 2.2% apart and past the 2% that a table entry may take (`python3 char/characterise.py` on a copy of the description with 1.4 ns as its last CLK slew).
 
@@ -50,7 +50,7 @@ Each corner has five stages, each a task of the pool with its runs under `build/
 
 | Stage | ngspice runs | What they hold |
 |---|---|---|
-| `tables` | 2 | every CLK slew at the first load, then every load at the first CLK slew and the last slew at the last load |
+| `tables` | 2 | every CLK slew at the first load, then every load at the first CLK slew and the last slew at the last load. Each holds nine evaluations a CLK slew at the shortest phases, a lead and then each of the four searches once after a MISS and once after a MATCH |
 | `search` | 12 | the undisturbed evaluations, one run for each halving of all the searches, and the checks at the last CLK slew |
 | `write` | 10 | one run for each halving of all the write searches |
 | `write_end` | 12 | the undisturbed evaluations, the trials at the floor, one run for each halving, and the checks between the first and the last CLK slew |
@@ -62,8 +62,8 @@ The constraint trials only tell a pass from a failure, so they run with `reltol=
 
 | Figure | How it is measured |
 |---|---|
-| Delay and transition of MATCH and MISS | as for the row cells, the slowest of three searches that raise the output, with every bit mismatching, with only the far bit mismatching and every other bit agreeing, and with every bit masked. The evaluations follow one another in that order |
-| Table entry | the figure at its CLK slew and the first load, plus the change that its load makes at the first CLK slew. The load only reaches the output inverters, which OUT and OUTB drive alike whatever the CLK edge. The last slew at the last load is also run as it stands, and the sum must lie within 2% or 2 ps of it, under half of what signoff's `arcs` allows |
+| Delay and transition of MATCH and MISS | as for the row cells, the slowest of the searches that raise the output, each run directly after a MISS and directly after a MATCH. MISS rises with every bit mismatching and with only the far bit mismatching, MATCH with every bit agreeing and with every bit masked. CLK keeps the shortest phases at each CLK slew, and the key finishes moving 0.2 ns before CLK starts to rise. An output must settle within 2% of its rail before CLK starts to fall, and again before the next key moves |
+| Table entry | for each search and result before it, the figure at its CLK slew and the first load, plus the change that its load makes at the first CLK slew, and then the slowest of them. The load only reaches the output inverters, which OUT and OUTB drive alike whatever the CLK edge. The last slew at the last load is also run as it stands, and the sum must lie within 2% or 2 ps of it, under half of what signoff's `arcs` allows |
 | Internal energy of a CLK edge | as for the row cells, over that edge's half of the evaluation |
 | Setup and hold of SL and SLB | the gap between the 50% points of the search line and of CLK at which the evaluation is late by a tenth of its undisturbed delay at the first CLK slew, or wrong. A rise of the line adds a mismatch and a fall removes one. SL7, bit 7 storing 0, and SLB6, bit 6 storing 1, are searched with every other bit agreeing, at both line slews and the first CLK slew. Every SL pin takes SL7's figures and every SLB pin SLB6's, as the bits differ only in their wiring capacitance |
 | Their change with CLK slew | a slow CLK edge only delays the gate's own phases, so each limit moves by the change of the undisturbed delay. The rise delay tables give its shape and the undisturbed evaluations its size at the last slew, which must agree within 5% or 10 ps. At the last slew each limit must pass 5% (at least 10 ps) past its figure and fail as far short of it |
@@ -131,6 +131,8 @@ The delays must agree within 2%, while rise and fall differ by 10%, so a swapped
 | SL7 setup of a rise, CLK slew 0.01 ns, SL slew 1 ns | 328.2 ps | MISS 624.1 ps after CLK with SL7 10 ps earlier, inside a tenth over the undisturbed 573.5 ps, and 635.5 ps with SL7 20 ps later |
 
 The delays must agree within 2%, while rise and fall differ by half. The setup must hold 10 ps above its figure and fail 20 ps below it, and both a doubled setup and the setup of SL7's fall (-575.0 ps) lie far outside that band.
+
+The same file runs `tests/cases/char/cam_word_match_after_miss.sp` at tt and at ss, two copies of the word that store 0xB2 and drive 1 and 12 fF. CLK runs the shortest phases that the corner's Liberty states at a slew of 0.01 ns. The first search misses on bit 7 alone and the second agrees on every bit. Each table is the worst over the searches, so MATCH's rise transition and delay on the second search may exceed the Liberty's by no more than 5% or 2 ps.
 
 The word's other constraints have second decks of their own, each one ngspice run on the extracted `cam_word` at tt with the limit read from the committed typical Liberty and a margin of 10 ps either side of it. `tests/char/test_word_constraints.py` holds the hold of a search line, the setup and hold of a write and the WL pulse (decks `cam_word_search_hold.sp`, `cam_word_write.sp` and `cam_word_pulse.sp` in `tests/cases/char`), and `tests/char/test_write_end_crosscheck.py` the least time from WL falling to CLK rising (`cam_word_write_end.sp`). The figures are what `python3 -m unittest -v` of each printed at 7692cba.
 
