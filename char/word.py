@@ -21,7 +21,7 @@ FAR_SHARE = 0.02
 MOST_STEPS = 10
 OUTPUTS = ("MATCH", "MISS")
 SEARCH_KINDS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
-STAGES = ("search", "key", "tables", "write_end", "write", "write_start", "static")  # longest first
+STAGES = ("rises", "search", "key", "tables", "write_end", "write", "write_start", "static")  # longest first
 
 
 class WordError(Exception):
@@ -160,10 +160,13 @@ def edge(waves, name, vdd, rising, start, stop):
 
 # DECKS
 class Trial:
-    """One transient from the operating point, with each input's drive, each output's load in pF and its end in ns."""
+    """One transient from the operating point, with each input's drive, each output's load in pF and its end in ns.
 
-    def __init__(self, name, drives, loads, stop):
-        self.name, self.drives, self.loads, self.stop = name, drives, loads, stop
+    With connect, a drive that is high while the loads hang on the outputs, each load is drained to VSS while
+    it is low."""
+
+    def __init__(self, name, drives, loads, stop, connect=None):
+        self.name, self.drives, self.loads, self.stop, self.connect = name, drives, loads, stop, connect
 
 
 class Bench:
@@ -199,8 +202,17 @@ class Bench:
                  f"vvdd vdd 0 {self.vdd}", "vvss vss 0 0"]
         for pin in inputs(self.bits):
             lines.append(f"v{self.node(pin)} {self.node(pin)} 0 pwl({first.drives[pin].pwl(self.vdd)})")
+        switched = first.connect is not None
         for output in OUTPUTS:
-            lines.append(f"cload_{self.node(output)} {self.node(output)} 0 {first.loads[output]}p")
+            node = self.node(output)
+            if switched:
+                lines += [f"cload_{node} load_{node} 0 {first.loads[output]}p", f"sload_{node} {node} load_{node} connect 0 load_switch",
+                          f"sdrain_{node} load_{node} 0 drain 0 load_switch"]
+            else:
+                lines.append(f"cload_{node} {node} 0 {first.loads[output]}p")
+        if switched:
+            lines += [f"vconnect connect 0 pwl({first.connect.pwl(self.vdd)})", f"vdrain drain 0 pwl({self.drain(first).pwl(self.vdd)})",
+                      f".model load_switch sw vt={self.vdd / 2:.6g} vh=0 ron=1 roff=1e12"]
         if conditions:
             lines.append(".ic " + " ".join(conditions))
         lines += [".option noinit", ".control", "set wr_singlescale", "set wr_vecnames"]
@@ -213,9 +225,17 @@ class Bench:
             for output in OUTPUTS:
                 if trial.loads[output] != standing.loads[output]:
                     lines.append(f"alter cload_{self.node(output)} = {trial.loads[output] * 1e-12:.6g}")
+            if (trial.connect is None) != (first.connect is None):
+                raise WordError(f"{trial.name}: the trials of one run must all switch their loads, or none")
+            if switched and trial.connect.pwl(self.vdd) != standing.connect.pwl(self.vdd):
+                lines += [f"alter @vconnect[pwl] = [ {trial.connect.pwl(self.vdd)} ]", f"alter @vdrain[pwl] = [ {self.drain(trial).pwl(self.vdd)} ]"]
             lines += [f"tran 10p {trial.stop:.9g}n 0 {tmax}n", f"wrdata {trial.name}.txt {' '.join(probes)}", "destroy all"]
             standing = trial
         return lines + [f"echo {ngspice.END_MARK}", "quit", ".endc", ".end"]
+
+    @staticmethod
+    def drain(trial):
+        return Drive(1 - trial.connect.level, trial.connect.edges)
 
     def run(self, name, trials, probes, conditions=(), tmax=0.05):
         """{trial name: Waves}."""
@@ -325,8 +345,8 @@ def cycle_drives(bits, stored, plan, quick):
     return drives
 
 
-def cycle_figures(waves, plan, vdd, load):
-    """Delay, transition and charges of both edges of each evaluation, checked to switch the right output and
+def cycle_figures(waves, plan, vdd, load, edges=("rise", "fall")):
+    """Delay, transition and charges of the given edges of each evaluation, checked to switch the right output and
     settle within the CLK phase of that edge. A fall must settle before the next key moves."""
     found = []
     for run in plan:
@@ -334,8 +354,8 @@ def cycle_figures(waves, plan, vdd, load):
         other = next(name for name in OUTPUTS if name != output)
         figures = {"case": run.case, "after": run.after, "slew": run.slew}
         history = f"after {run.after}" if run.after else "as the lead"
-        for edge_name, start, stop, rising, phase in (("rise", run.rise, run.fall, True, "high phase"),
-                                                      ("fall", run.fall, run.end, False, "low phase before the next key")):
+        windows = (("rise", run.rise, run.fall, True, "high phase"), ("fall", run.fall, run.end, False, "low phase before the next key"))
+        for edge_name, start, stop, rising, phase in (window for window in windows if window[0] in edges):
             label = f"{output} {edge_name} after CLK at slew {run.slew:g} ns and load {load:g} pF in {run.case} {history}"
             window = f"the {stop - start:.4g} ns {phase}"
             measured = edge(waves, f"v({output.lower()})", vdd, rising, start, stop)
@@ -355,23 +375,30 @@ def cycle_figures(waves, plan, vdd, load):
     return found
 
 
+def settling(slew, settle, quick):
+    """(CLK slew, high phase, low phase) long enough for every edge into every load to settle."""
+    return slew, ramp(slew) + settle, ramp(slew) + settle + KEY_LEAD_NS + ramp(quick)
+
+
 def tables_stage(cell, corner, folder):
+    """Every edge at the first load and the stated phases, each search after a MISS and after a MATCH, and the
+    change that the load makes to each edge of each search at the first CLK slew with settling phases."""
     bench = Bench(cell, corner, folder)
     bits, stored, quick = cell["bits"], cell["stored"], cell["line_slews_ns"][0]
-    slews, loads = cell["clock_slews_ns"], cell["loads_pf"]
-    clocks = list(zip(slews, *liberty.clock_phases(cell)))
-    order = search_order(list(CASES))
+    slews, loads, settle = cell["clock_slews_ns"], cell["loads_pf"], cell["settle_ns"]
     probes = ["v(clk)", "v(match)", "v(miss)", "i(vvdd)", "i(vvss)"]
     conditions = bench.storage(stored)
 
     def trial(name, plan, load):
         return Trial(name, cycle_drives(bits, stored, plan, quick), {output: load for output in OUTPUTS}, plan[-1].end)
 
-    along_slews = timeline(clocks, order, quick)
+    stated = list(zip(slews, *liberty.clock_phases(cell)))
+    along_slews = timeline(stated, search_order(list(CASES)), quick)
     waves = bench.run("slews", [trial("slews", along_slews, loads[0])], probes, conditions)
     by_slew = cycle_figures(waves["slews"], along_slews, bench.vdd, loads[0])
 
-    along_loads, at_far = timeline(clocks[:1], order, quick), timeline(clocks[-1:], order, quick)
+    along_loads = timeline([settling(slews[0], settle, quick)], list(CASES), quick)
+    at_far = timeline([settling(slews[-1], settle, quick)], list(CASES), quick)
     trials = [trial(f"load{k}", along_loads, load) for k, load in enumerate(loads)]
     trials.append(trial("far", at_far, loads[-1]))
     waves = bench.run("loads", trials, probes, conditions)
@@ -380,17 +407,48 @@ def tables_stage(cell, corner, folder):
     return {"by_slew": by_slew, "by_load": by_load, "far": far, "seconds": bench.seconds, "runs": bench.runs}
 
 
+def rises_stage(cell, corner, folder):
+    """The rise of each search after a MISS and after a MATCH at every CLK slew and load, the low phase before it
+    the stated one.
+
+    A rise into a large load at ss cannot settle within the stated high phase, nor the fall before it within the
+    stated low phase. So the high phase grows with the load to the settling time, and the load hangs on the
+    outputs only while CLK is high and is drained while it is low, so that each rise starts from VSS. The load
+    only reaches the output inverters, and OUT and OUTB still see the stated low phase."""
+    bench = Bench(cell, corner, folder)
+    bits, stored, quick = cell["bits"], cell["stored"], cell["line_slews_ns"][0]
+    slews, loads, settle = cell["clock_slews_ns"], cell["loads_pf"], cell["settle_ns"]
+    probes = ["v(clk)", "v(match)", "v(miss)", "i(vvdd)", "i(vvss)"]
+    conditions = bench.storage(stored)
+    order = search_order(list(CASES))
+    highs, lows = liberty.clock_phases(cell)
+    found = []
+    for i, slew in enumerate(slews):
+        trials, plans = [], []
+        for j, load in enumerate(loads):
+            high = highs[i] + (settle - cell["high_ns"]) * load / loads[-1]
+            plan = timeline([(slew, high, lows[i])], order, quick)
+            connect = Drive(0, [edge for run in plan for edge in ((run.rise - KEY_LEAD_NS / 2, quick), (run.fall + ramp(slew) / 2, quick))])
+            trials.append(Trial(f"load{j}", cycle_drives(bits, stored, plan, quick), {output: load for output in OUTPUTS}, plan[-1].end, connect))
+            plans.append(plan)
+        waves = bench.run(f"slew{i}", trials, probes, conditions)
+        found.append([[row for row in cycle_figures(waves[f"load{j}"], plan, bench.vdd, load, edges=("rise",)) if row["after"]]
+                      for j, (load, plan) in enumerate(zip(loads, plans))])
+    return {"rises": found, "seconds": bench.seconds, "runs": bench.runs}
+
+
 def internal_energy(figures, load_pf, vdd, leakage):
     """VDD times the mean of the charge VDD gives and VSS takes back, less half the load's C VDD squared and the leakage."""
     return vdd * (figures["supplied"] + figures["returned"]) / 2 - load_pf * 1e-12 * vdd ** 2 / 2 - leakage * figures["window"] * 1e-9
 
 
-def compose(raw, cell, vdd, leakage):
+def compose(raw, rises, cell, vdd, leakage):
     """Delay, transition and energy tables of each output edge, each the slowest of the searches that raise the
     output, after a MISS and after a MATCH.
 
-    The load only reaches the output inverters, so each entry is its slew's figure at the first load plus the
-    change that the load makes at the first slew, both after the same result."""
+    A rise entry is run as it stands, after each result and the stated low phase. A fall entry is its slew's
+    figure at the first load and the stated phases, plus the change that its load makes to the same search at
+    the first slew, as a fall comes from a settled output whatever came before."""
     slews, loads = cell["clock_slews_ns"], cell["loads_pf"]
 
     def figure(row, edge_name, kind, load):
@@ -399,38 +457,55 @@ def compose(raw, cell, vdd, leakage):
         return row[edge_name][kind]
 
     def find(rows, slew, case, after, where):
-        found = [row for row in rows if row["slew"] == slew and row["case"] == case and row["after"] == after]
+        found = [row for row in rows if row["slew"] == slew and row["case"] == case and after in (row["after"], any)]
         if len(found) != 1:
-            raise WordError(f"the {where} run holds {len(found)} evaluations of {case} after {after} at slew {slew:g} ns, not one")
+            shown = "" if after is any else f" after {after}"
+            raise WordError(f"the {where} run holds {len(found)} evaluations of {case}{shown} at slew {slew:g} ns, not one")
         return found[0]
 
-    def entry(i, j, case, after, edge_name, kind):
+    def fall(i, j, case, after, kind):
         at_slew = find(raw["by_slew"], slews[i], case, after, "slew")
-        at_load, at_first = (find(raw["by_load"][k], slews[0], case, after, f"load {loads[k]:g} pF") for k in (j, 0))
-        return (figure(at_slew, edge_name, kind, loads[0]) + figure(at_load, edge_name, kind, loads[j])
-                - figure(at_first, edge_name, kind, loads[0]))
+        at_load, at_first = (find(raw["by_load"][k], slews[0], case, any, f"load {loads[k]:g} pF") for k in (j, 0))
+        return figure(at_slew, "fall", kind, loads[0]) + figure(at_load, "fall", kind, loads[j]) - figure(at_first, "fall", kind, loads[0])
+
+    def rise(i, j, case, after, kind):
+        return figure(find(rises["rises"][i][j], slews[i], case, after, f"rise at load {loads[j]:g} pF"), "rise", kind, loads[j])
 
     tables = {}
     for output in OUTPUTS:
-        raising = [(case, after) for case in CASES if CASES[case] == output for after in OUTPUTS]
-        for edge_name in ("rise", "fall"):
-            for kind in ("delay", "transition", "energy"):
-                tables[output, edge_name, kind] = [[max(entry(i, j, *key, edge_name, kind) for key in raising)
-                                                    for j in range(len(loads))] for i in range(len(slews))]
+        raising = [case for case in CASES if CASES[case] == output]
+        for kind in ("delay", "transition", "energy"):
+            tables[output, "rise", kind] = [[max(rise(i, j, case, after, kind) for case in raising for after in OUTPUTS)
+                                             for j in range(len(loads))] for i in range(len(slews))]
+            tables[output, "fall", kind] = [[max(fall(i, j, case, after, kind) for case in raising for after in OUTPUTS)
+                                             for j in range(len(loads))] for i in range(len(slews))]
 
-    # The far corner of the tables, run as it stands, holds the sum to account. Its bound is under half of what
-    # signoff allows between a table and ngspice.
-    for row in raw["far"]:
-        if row["after"] is None:
-            continue
-        for edge_name in ("rise", "fall"):
+    def near(figure, bound):
+        return abs(figure - bound) <= max(FAR_SHARE * bound, 0.002)
+
+    # The far corner of the fall tables, run as it stands, holds the sum to account. Its bound is under half of
+    # what signoff allows between a table and ngspice.
+    for case, output in CASES.items():
+        direct = find(raw["far"], slews[-1], case, any, "far")
+        for after in OUTPUTS:
             for kind in ("delay", "transition"):
-                summed = entry(len(slews) - 1, len(loads) - 1, row["case"], row["after"], edge_name, kind)
-                direct = row[edge_name][kind]
-                if abs(summed - direct) > max(FAR_SHARE * direct, 0.002):
-                    raise WordError(f"{CASES[row['case']]} {edge_name} {kind} in {row['case']} after {row['after']} at slew {slews[-1]:g} ns "
-                                    f"and load {loads[-1]:g} pF is {direct * 1e3:.1f} ps, and the sum of the slew and load runs gives "
-                                    f"{summed * 1e3:.1f} ps")
+                summed = fall(len(slews) - 1, len(loads) - 1, case, after, kind)
+                if not near(summed, direct["fall"][kind]):
+                    raise WordError(f"{output} fall {kind} in {case} at slew {slews[-1]:g} ns and load {loads[-1]:g} pF is "
+                                    f"{direct['fall'][kind] * 1e3:.1f} ps, and the sum of the slew and load runs gives "
+                                    f"{summed * 1e3:.1f} ps after {after}")
+
+    # Every rise of the other stage, at the stated phases or with settling phases, must lie within the table
+    measured = [(row, slews.index(row["slew"]), 0, "at the stated phases") for row in raw["by_slew"] if row["after"]]
+    measured += [(row, 0, j, "with settling phases") for j, rows in enumerate(raw["by_load"]) for row in rows]
+    measured += [(row, len(slews) - 1, len(loads) - 1, "with settling phases") for row in raw["far"]]
+    for row, i, j, how in measured:
+        output = CASES[row["case"]]
+        for kind in ("delay", "transition"):
+            table = tables[output, "rise", kind][i][j]
+            if row["rise"][kind] > table and not near(row["rise"][kind], table):
+                raise WordError(f"{output} rise {kind} in {row['case']} after {row['after']} at slew {slews[i]:g} ns and load "
+                                f"{loads[j]:g} pF is {row['rise'][kind] * 1e3:.1f} ps {how}, over the {table * 1e3:.1f} ps of its table")
     return tables
 
 
@@ -747,20 +822,20 @@ def search_stage(cell, corner, folder, subjects):
             "seconds": bench.seconds, "runs": bench.runs}
 
 
-def search_tables(raw, cell, delays):
+def search_tables(raw, cell, undisturbed):
     """Each subject's kinds over CLK slew and line slew.
 
-    The search stages check their figures at the last CLK slew, and the rise delay at the first load gives the
-    shape of the change in between. The two must agree on the change at the last slew."""
+    The search stages check their figures at the last CLK slew, and the undisturbed full match and full mismatch
+    at every CLK slew give the shape of the change in between. The two must agree on the change at the last slew."""
     slews = cell["clock_slews_ns"]
     found = {}
     for subject in SUBJECTS:
         for kind in SEARCH_KINDS:
-            rises = [row[0] for row in delays[expected(kind), "rise", "delay"]]
+            rises = undisturbed[expected(kind)]
             change, checked = rises[-1] - rises[0], raw["shift"][f"{subject}_{kind}"]
             if abs(change - checked) > max(0.05 * abs(checked), 0.01):
-                raise WordError(f"{subject} {kind}: the rise delay tables move by {change * 1e3:.1f} ps from the first to the last "
-                                f"CLK slew, and the search references by {checked * 1e3:.1f} ps")
+                raise WordError(f"{subject} {kind}: the undisturbed evaluations move by {change * 1e3:.1f} ps from the first to the "
+                                f"last CLK slew, and the search references by {checked * 1e3:.1f} ps")
             sign = -1 if kind.startswith("setup") else 1
             found[subject, kind] = [[raw["base"][f"{subject}_{kind}_{j}"] + sign * checked * (rises[i] - rises[0]) / change
                                      for j in (0, 1)] for i in range(len(slews))]
@@ -1104,7 +1179,7 @@ def write_start_stage(cell, corner, folder):
     probes = ["v(clk)", "v(match)", "v(miss)"]
     conditions = bench.storage(cell["stored"])
 
-    # Settling of the undisturbed searches at every CLK slew
+    # Undisturbed searches at every CLK slew, which also shape the search limits between the first and the last
     trials, clocks = [], {}
     for k, slew in enumerate(slews):
         for case, output in WRITE_START_CASES:
@@ -1142,7 +1217,8 @@ def write_start_stage(cell, corner, folder):
              if not keeps(waves[name], clock, output, delay, pushout * delay, vdd, stop)]
     if wrong:
         raise WordError(f"a write from the stated least time after the CLK rise disturbs the {'; the '.join(wrong)}")
-    return {"table": table, "seconds": bench.seconds, "runs": bench.runs}
+    undisturbed = {output: [delays[k, case] for k in range(len(slews))] for case, output in WRITE_START_CASES}
+    return {"table": table, "undisturbed": undisturbed, "seconds": bench.seconds, "runs": bench.runs}
 
 
 # STAGES
@@ -1153,8 +1229,8 @@ def run_stage(stage, cell, corner, folder, netlist_ports):
     if stage in STAGE_SUBJECTS:
         found = search_stage(cell, corner, Path(folder) / stage, STAGE_SUBJECTS[stage])
     else:
-        runner = {"tables": tables_stage, "static": static_stage, "write": write_stage, "write_end": write_end_stage,
-                  "write_start": write_start_stage}[stage]
+        runner = {"tables": tables_stage, "rises": rises_stage, "static": static_stage, "write": write_stage,
+                  "write_end": write_end_stage, "write_start": write_start_stage}[stage]
         found = runner(cell, corner, Path(folder) / stage)
     (Path(folder) / stage / "figures.json").write_text(json.dumps(found, indent=1, default=str) + "\n")
     return found
@@ -1169,8 +1245,8 @@ def assemble(cell, corner, stages):
     mean = sum(watts for _, watts in leakage) / len(leakage)
     constrained = {part: {key: value for stage in STAGE_SUBJECTS for key, value in stages[stage][part].items()} for part in ("base", "shift")}
     try:
-        tables = compose(stages["tables"], cell, corner["vdd"], mean)
-        search = bounds(search_tables(constrained, cell, tables))
+        tables = compose(stages["tables"], stages["rises"], cell, corner["vdd"], mean)
+        search = bounds(search_tables(constrained, cell, stages["write_start"]["undisturbed"]))
     except WordError as error:
         raise WordError(f"{cell['name']} at {corner['name']}: {error}") from None
     return {"kind": "word", "cell": cell["name"], "corner": corner["name"], "inputs": inputs(cell["bits"]), "outputs": list(OUTPUTS),

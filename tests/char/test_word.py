@@ -296,67 +296,182 @@ class Plan(unittest.TestCase):
                 self.assertAlmostEqual(first[2] - first[1], lows[i])
 
 
-def raw_tables(cell, delays, far_offset=0.0):
-    """Stage figures of every search after each result, delays from a table for each (search, result before),
-    transitions 0.05 ns and energies nil. Each run starts with a lead whose delays of 9 ns must count nowhere."""
-    slews = cell["clock_slews_ns"]
+class Rises(unittest.TestCase):
+    def setUp(self):
+        self.cell = description()
+        self.seen = []
 
-    def row(case, after, i, j):
-        figures = {"case": case, "after": after, "slew": slews[i]}
-        for edge_name in ("rise", "fall"):
-            delay = 9.0 if after is None else delays[case, after][i][j]
+        def stop(bench, name, trials, *settings, **options):
+            self.seen.extend(trials)
+            raise word.WordError("stopped")
+
+        with mock.patch.object(word.Bench, "run", stop), self.assertRaisesRegex(word.WordError, "stopped"):
+            word.rises_stage(self.cell, TT, "unused")
+
+    def test_high_phase_grows_with_the_load_and_the_low_phase_is_stated(self):
+        highs, lows = liberty.clock_phases(self.cell)
+        self.assertEqual(len(self.seen), len(self.cell["loads_pf"]))
+        for trial, load in zip(self.seen, self.cell["loads_pf"]):
+            middles = [middle for middle, _ in trial.drives["CLK"].edges]
+            with self.subTest(load=load):
+                high = highs[0] + (self.cell["settle_ns"] - self.cell["high_ns"]) * load / self.cell["loads_pf"][-1]
+                self.assertAlmostEqual(middles[1] - middles[0], high)
+                self.assertAlmostEqual(middles[2] - middles[1], lows[0])
+
+    def test_loads_hang_on_the_outputs_only_while_clock_is_high(self):
+        trial = self.seen[-1]
+        clock = trial.drives["CLK"].edges
+        connect = [middle for middle, _ in trial.connect.edges]
+        self.assertEqual(len(connect), len(clock))
+        for (rise, _), (fall, slew), on, off in zip(clock[::2], clock[1::2], connect[::2], connect[1::2]):
+            self.assertLess(on, rise - word.ramp(slew) / 2)
+            self.assertAlmostEqual(off, fall)
+
+    def test_rises_are_judged_without_the_falls_in_the_short_low_phase(self):
+        plan = word.timeline([(0.05, 2.0, 0.3)], ["miss_one", "miss_one"], 0.01)
+        found = word.cycle_figures(cycle_waves(plan, fall_delay=0.25), plan, VDD, 0.001, edges=("rise",))
+        self.assertEqual([sorted(row) for row in found], [["after", "case", "rise", "slew"]] * 2)
+        with self.assertRaisesRegex(word.WordError, "MISS fall after CLK .* does not switch within"):
+            word.cycle_figures(cycle_waves(plan, fall_delay=0.25), plan, VDD, 0.001)
+
+
+class SwitchedLoads(unittest.TestCase):
+    def setUp(self):
+        self.cell = description() | {"netlist": "probe.spice"}
+        self.bench = word.Bench(self.cell, TT, "unused")
+        drives = {pin: word.still(0) for pin in word.inputs(8)}
+        self.trials = [word.Trial(name, drives, {output: load for output in word.OUTPUTS}, 5.0, word.Drive(0, [(edge, 0.01), (edge + 1.0, 0.01)]))
+                       for name, load, edge in (("first", 0.001, 1.0), ("second", 0.075, 1.5))]
+
+    def lines(self, trials):
+        with mock.patch.object(ngspice, "header", lambda corner, options: []):
+            return self.bench.lines(trials, ["v(match)"], [], 0.05)
+
+    def test_each_load_hangs_on_a_switch_and_drains_through_another(self):
+        lines = self.lines(self.trials)
+        self.assertIn("sload_match match load_match connect 0 load_switch", lines)
+        self.assertIn("sdrain_miss load_miss 0 drain 0 load_switch", lines)
+        drain = next(line for line in lines if line.startswith("vdrain"))
+        self.assertTrue(drain.startswith("vdrain drain 0 pwl(0.000000000e+00 1.2"))
+        self.assertTrue(any(line.startswith("alter @vconnect[pwl]") for line in lines))
+        self.assertIn("alter cload_miss = 7.5e-14", lines)
+
+    def test_a_run_that_switches_only_some_loads_fails(self):
+        self.trials[1].connect = None
+        with self.assertRaisesRegex(word.WordError, "second: the trials of one run must all switch their loads"):
+            self.lines(self.trials)
+
+
+def edge_row(case, after, slew, rise, fall):
+    figures = {"case": case, "after": after, "slew": slew}
+    for edge_name, delay in (("rise", rise), ("fall", fall)):
+        if delay is not None:
             figures[edge_name] = {"delay": delay, "transition": 0.05, "window": 1.0, "supplied": 0.0, "returned": 0.0}
-        return figures
+    return figures
 
-    def run(i, j):
-        return [row("match", None, i, j)] + [row(case, after, i, j) for case, after in delays]
 
-    far = run(-1, -1)
-    for figures in far[1:]:
-        figures["rise"]["delay"] += far_offset
-    return {"by_slew": run(0, 0) + run(1, 0), "by_load": [run(0, j) for j in range(2)], "far": far}
+def raw_tables(cell, slew_delays, load_delays, rise_delays, far_offset=0.0):
+    """Stage figures with transitions of 0.05 ns and energies nil. slew_delays gives each (search, result
+    before) at each CLK slew and the first load, after a lead whose delays of 9 ns must count nowhere, and
+    load_delays each search at each load and the first slew, for both edges. The far run gives each search the
+    sum of the two for its result before after a MATCH, moved by far_offset. rise_delays gives each search's
+    rise after a MISS at each CLK slew and load, 0.2 ns over the other runs' rises, and after a MATCH 5 ps later."""
+    slews, cases = cell["clock_slews_ns"], list(word.CASES)
+
+    def settling(slew, delays):
+        return [edge_row(case, word.CASES[cases[k - 1]] if k else None, slew, delays[case], delays[case]) for k, case in enumerate(cases)]
+
+    by_slew = [found for i, slew in enumerate(slews) for found in
+               [edge_row("match", None, slew, 9.0, 9.0)] + [edge_row(case, after, slew, grid[i], grid[i]) for (case, after), grid in slew_delays.items()]]
+    by_load = [settling(slews[0], {case: grid[j] for case, grid in load_delays.items()}) for j in range(len(cell["loads_pf"]))]
+    far = settling(slews[-1], {case: slew_delays[case, "MATCH"][-1] + grid[-1] - grid[0] + far_offset for case, grid in load_delays.items()})
+    for row in far:
+        row["rise"]["delay"] = 0.0
+    rises = [[[edge_row(case, after, slew, grid[i][j] + 0.005 * (after == "MATCH"), None) for case, grid in rise_delays.items()
+               for after in word.OUTPUTS] for j in range(len(cell["loads_pf"]))] for i, slew in enumerate(slews)]
+    return {"by_slew": by_slew, "by_load": by_load, "far": far}, {"rises": rises}
 
 
 class Compose(unittest.TestCase):
+    """The search before a MISS is 10 ps slower at the first CLK slew and no slower at the last, where the low
+    phase is long."""
+
     def setUp(self):
         self.cell = description()
-        grids = {"miss_all": [[0.3, 0.4], [0.7, 0.8]], "miss_one": [[0.5, 0.6], [0.9, 1.0]],
-                 "match_masked": [[0.55, 0.65], [0.95, 1.05]], "match": [[0.5, 0.6], [0.9, 1.0]]}
-        self.delays = {(case, after): [[value - 0.01 * (after == "MISS") for value in line] for line in grid]
-                       for case, grid in grids.items() for after in word.OUTPUTS}
+        slews = {"miss_all": [0.3, 0.7], "miss_one": [0.5, 0.9], "match_masked": [0.55, 0.95], "match": [0.5, 0.9]}
+        self.slew_delays = {(case, after): [grid[0] + 0.01 * (after == "MISS"), grid[1]] for case, grid in slews.items() for after in word.OUTPUTS}
+        self.load_delays = {"miss_all": [0.3, 0.4], "miss_one": [0.5, 0.6], "match_masked": [0.55, 0.65], "match": [0.5, 0.62]}
+        self.rise_delays = {case: [[value + 0.2 for value in (grid[0], grid[0] + 0.1)], [value + 0.2 for value in (grid[1], grid[1] + 0.1)]]
+                            for case, grid in slews.items()}
 
-    def compose(self):
-        return word.compose(raw_tables(self.cell, self.delays), self.cell, VDD, 0.0)
+    def raw(self, far_offset=0.0):
+        return raw_tables(self.cell, self.slew_delays, self.load_delays, self.rise_delays, far_offset)
 
-    def test_worst_of_the_searches_in_both_orders(self):
-        self.assertAlmostEqual(self.compose()["MISS", "rise", "delay"][1][1], 1.0)
-        for after in word.OUTPUTS:
-            self.delays["miss_all", after], self.delays["miss_one", after] = self.delays["miss_one", after], self.delays["miss_all", after]
-        self.assertAlmostEqual(self.compose()["MISS", "rise", "delay"][1][1], 1.0)
-        self.assertAlmostEqual(self.compose()["MATCH", "rise", "delay"][0][1], 0.65)
+    def compose(self, far_offset=0.0):
+        return word.compose(*self.raw(far_offset), self.cell, VDD, 0.0)
 
-    def test_worst_of_the_results_before_in_both_orders(self):
-        self.delays["match", "MISS"] = [[0.6, 0.7], [1.0, 1.1]]
-        self.assertAlmostEqual(self.compose()["MATCH", "rise", "delay"][1][1], 1.1)
-        self.assertAlmostEqual(self.compose()["MATCH", "fall", "delay"][0][0], 0.6)
-        self.delays["match", "MISS"], self.delays["match", "MATCH"] = self.delays["match", "MATCH"], self.delays["match", "MISS"]
-        self.assertAlmostEqual(self.compose()["MATCH", "rise", "delay"][1][1], 1.1)
-        self.assertAlmostEqual(self.compose()["MATCH", "fall", "delay"][0][0], 0.6)
+    def test_rise_is_the_slowest_search_in_both_orders(self):
+        self.assertAlmostEqual(self.compose()["MISS", "rise", "delay"][1][1], 1.205)
+        self.rise_delays["miss_all"], self.rise_delays["miss_one"] = self.rise_delays["miss_one"], self.rise_delays["miss_all"]
+        self.assertAlmostEqual(self.compose()["MISS", "rise", "delay"][1][1], 1.205)
+        self.assertAlmostEqual(self.compose()["MATCH", "rise", "delay"][0][0], 0.755)
+
+    def test_rise_is_the_slowest_result_before_in_both_orders(self):
+        raw, rises = self.raw()
+        for rows in (row for grid in rises["rises"] for row in grid):
+            for row in rows:
+                if row["after"] == "MISS":
+                    row["rise"]["delay"] += 0.01
+        self.assertAlmostEqual(word.compose(raw, rises, self.cell, VDD, 0.0)["MATCH", "rise", "delay"][0][0], 0.76)
+
+    def test_fall_is_the_slowest_search_and_result_before_in_both_orders(self):
+        self.assertAlmostEqual(self.compose()["MISS", "fall", "delay"][1][1], 1.0)
+        self.assertAlmostEqual(self.compose()["MATCH", "fall", "delay"][0][0], 0.56)
+        for case in word.CASES:
+            pair = self.slew_delays[case, "MISS"][0], self.slew_delays[case, "MATCH"][0]
+            self.slew_delays[case, "MATCH"][0], self.slew_delays[case, "MISS"][0] = pair
+        self.assertAlmostEqual(self.compose()["MATCH", "fall", "delay"][0][0], 0.56)
+
+    def test_each_search_takes_the_change_of_its_own_load(self):
+        self.load_delays["match"] = [0.5, 0.7]
+        self.assertAlmostEqual(self.compose()["MATCH", "fall", "delay"][0][1], 0.71)
 
     def test_missing_or_doubled_evaluation_fails(self):
-        raw = raw_tables(self.cell, self.delays)
-        raw["by_load"][1] = [row for row in raw["by_load"][1] if (row["case"], row["after"]) != ("match", "MISS")]
-        with self.assertRaisesRegex(word.WordError, "load 0.075 pF run holds 0 evaluations of match after MISS"):
-            word.compose(raw, self.cell, VDD, 0.0)
-        raw = raw_tables(self.cell, self.delays)
+        raw, rises = self.raw()
+        raw["by_load"][1] = [row for row in raw["by_load"][1] if row["case"] != "match"]
+        with self.assertRaisesRegex(word.WordError, "load 0.075 pF run holds 0 evaluations of match at"):
+            word.compose(raw, rises, self.cell, VDD, 0.0)
+        raw, rises = self.raw()
         raw["by_slew"].append(raw["by_slew"][-1])
         with self.assertRaisesRegex(word.WordError, "slew run holds 2 evaluations"):
-            word.compose(raw, self.cell, VDD, 0.0)
+            word.compose(raw, rises, self.cell, VDD, 0.0)
+        raw, rises = self.raw()
+        rises["rises"][0][1].pop()
+        with self.assertRaisesRegex(word.WordError, "rise at load 0.075 pF run holds 0 evaluations of match after M"):
+            word.compose(raw, rises, self.cell, VDD, 0.0)
 
     def test_far_corner_just_inside_passes_and_just_past_fails(self):
-        word.compose(raw_tables(self.cell, self.delays, far_offset=0.0161), self.cell, VDD, 0.0)
+        self.compose(far_offset=0.0161)
         with self.assertRaisesRegex(word.WordError, "sum of the slew and load runs"):
-            word.compose(raw_tables(self.cell, self.delays, far_offset=0.0164), self.cell, VDD, 0.0)
+            self.compose(far_offset=0.0164)
+        self.compose(far_offset=-0.0156)
+        with self.assertRaisesRegex(word.WordError, "sum of the slew and load runs"):
+            self.compose(far_offset=-0.0158)
+
+    def test_rise_of_another_run_just_over_its_table_passes_and_past_it_fails(self):
+        """The table of MATCH rising at the first slew and load is 0.755 ns, and 2% of it is 0.0151 ns."""
+        for where in ("by_slew", "by_load"):
+            for extra, passes in ((0.0150, True), (0.0152, False)):
+                with self.subTest(where=where, extra=extra):
+                    raw, rises = self.raw()
+                    rows = raw["by_slew"] if where == "by_slew" else raw["by_load"][0]
+                    row = next(row for row in rows if row["case"] == "match" and row["slew"] == 0.01 and row["after"] is not None)
+                    row["rise"]["delay"] = 0.755 + extra
+                    if passes:
+                        word.compose(raw, rises, self.cell, VDD, 0.0)
+                    else:
+                        with self.assertRaisesRegex(word.WordError, "MATCH rise delay in match after .* over the 755.0 ps of its table"):
+                            word.compose(raw, rises, self.cell, VDD, 0.0)
 
     def test_energy_leaves_out_the_load_and_the_leakage(self):
         figures = {"supplied": 2e-13, "returned": 1e-13, "window": 2.0}
@@ -367,7 +482,7 @@ class Compose(unittest.TestCase):
 class SearchTables(unittest.TestCase):
     def setUp(self):
         self.cell = description()
-        self.delays = {(output, "rise", "delay"): [[0.5, 0.6], [0.9, 1.0]] for output in word.OUTPUTS}
+        self.delays = {output: [0.5, 0.9] for output in word.OUTPUTS}
         tasks = [(subject, kind) for subject in word.SUBJECTS for kind in word.SEARCH_KINDS]
         base = {f"{subject}_{kind}_{j}": 0.1 * (j + 1) for subject, kind in tasks for j in (0, 1)}
         self.raw = {"base": base, "shift": {f"{subject}_{kind}": 0.4 for subject, kind in tasks}}
@@ -397,7 +512,7 @@ class SearchTables(unittest.TestCase):
                         word.search_tables(self.raw, self.cell, self.delays)
 
     def test_floor_just_inside_passes_and_just_past_fails_either_way(self):
-        self.delays = {(output, "rise", "delay"): [[0.5, 0.6], [0.6, 0.7]] for output in word.OUTPUTS}
+        self.delays = {output: [0.5, 0.6] for output in word.OUTPUTS}
         self.raw["shift"] = {key: 0.1 for key in self.raw["shift"]}
         for shift, passes in ((0.1099, True), (0.1101, False), (0.0901, True), (0.0899, False)):
             self.raw["shift"]["KEY_hold_rise"] = shift
@@ -667,8 +782,11 @@ class WriteStartStage(unittest.TestCase):
     def test_stated_time_is_the_later_settling_with_half_the_ramp(self):
         for match_settles, miss_settles in ((0.8, 0.6), (0.6, 0.8)):
             with self.subTest(match_settles=match_settles):
-                table = self.stage(match_settles, miss_settles, 0.0)["table"]
+                found = self.stage(match_settles, miss_settles, 0.0)
+                table = found["table"]
                 self.assertAlmostEqual(table[0][0], 0.8 + 0.05 + word.ramp(0.01) / 2)
+                for output in word.OUTPUTS:
+                    self.assertEqual([round(delay, 9) for delay in found["undisturbed"][output]], [0.5, 0.5])
                 self.assertAlmostEqual(table[1][1], 0.8 + 0.05 + word.ramp(1.0) / 2)
 
     def test_write_that_disturbs_from_the_stated_time_fails(self):
@@ -896,7 +1014,7 @@ class Description(unittest.TestCase):
             word.search_pins([1, 0, 1, 0, 1, 0, 1, 1])
 
     def test_missing_stage_fails(self):
-        with self.assertRaisesRegex(word.WordError, "lacks the stage key, write_end, write"):
+        with self.assertRaisesRegex(word.WordError, "lacks the stage rises, key, write_end, write, write_start"):
             word.assemble(description(), TT, {"tables": {}, "static": {}, "search": {}})
 
 

@@ -125,12 +125,12 @@ class MatchAfterMiss:
     corner's Liberty states at a CLK slew of 0.01 ns. MATCH's rise into 1 and 12 fF must not exceed the
     Liberty's rise_transition and cell_rise at that point by more than 5% or 2 ps."""
 
-    CORNER = None
+    at = None
 
     @classmethod
     def setUpClass(cls):
-        cls.at = constraints.corner(cls.CORNER)
-        cell = constraints.word_cell(constraints.liberty_file(cls.at))
+        cls.corner = constraints.corner(cls.at)
+        cell = constraints.word_cell(constraints.liberty_file(cls.corner))
         pulses = constraints.timing(cell, "CLK", "min_pulse_width", "CLK")
         cls.high = constraints.grid_value(liberty.groups(pulses, "rise_constraint")[0], CLOCK_SLEW)
         cls.low = constraints.grid_value(liberty.groups(pulses, "fall_constraint")[0], CLOCK_SLEW)
@@ -145,7 +145,7 @@ class MatchAfterMiss:
                      "FALL2": (second + cls.high, CLOCK_SLEW)}
         if second + cls.high + CLOCK_SLEW * RAMP_NS > DECK_END:
             raise ValueError(f"CLK phases of {cls.high} and {cls.low} ns run past the deck's {DECK_END} ns")
-        text, _ = constraints.run("cam_word_match_after_miss", cls.edges, at=cls.at)
+        text, _ = constraints.run("cam_word_match_after_miss", cls.edges, at=cls.corner)
         names = ["clock_rise", "first_fall", "second_fall"]
         names += [f"{figure}_{copy}" for copy in LOADS for figure in ("first_miss", "first_match", "second_miss", "low", "half", "high")]
         cls.values = constraints.measures(text, names, may_fail=tuple(f"high_{copy}" for copy in LOADS))
@@ -153,12 +153,12 @@ class MatchAfterMiss:
     def figures(self, copy):
         """(delay, transition) of MATCH's second rise in ns, or a failure where it never reached 80%."""
         high = self.values[f"high_{copy}"]
-        self.assertIsNotNone(high, f"MATCH into {LOADS[copy] * 1e3:g} fF never reaches 80% at {self.CORNER}")
+        self.assertIsNotNone(high, f"MATCH into {LOADS[copy] * 1e3:g} fF never reaches 80% at {self.at}")
         self.assertLess(high, self.values["second_fall"], f"MATCH into {LOADS[copy] * 1e3:g} fF reaches 80% after CLK falls")
         return (self.values[f"half_{copy}"] - self.values["clock_rise"]) * 1e9, (high - self.values[f"low_{copy}"]) * 1e9
 
     def compare(self, kind, position):
-        print(f"\ncam_word full match after a far-bit miss at {self.CORNER}, CLK {self.high:.3g} ns high and {self.low:.3g} ns low:")
+        print(f"\ncam_word full match after a far-bit miss at {self.at}, CLK {self.high:.3g} ns high and {self.low:.3g} ns low:")
         for copy, load in LOADS.items():
             figure, table = self.figures(copy)[position], self.tables[kind, copy]
             print(f"MATCH {kind} at {CLOCK_SLEW:g} ns, {load * 1e3:g} fF: Liberty {table * 1e3:.1f} ps, deck {figure * 1e3:.1f} ps, "
@@ -166,10 +166,10 @@ class MatchAfterMiss:
         for copy, load in LOADS.items():
             figure, table = self.figures(copy)[position], self.tables[kind, copy]
             with self.subTest(load=load):
-                self.assertLessEqual(figure, bound(table), f"{kind} into {load * 1e3:g} fF at {self.CORNER}")
+                self.assertLessEqual(figure, bound(table), f"{kind} into {load * 1e3:g} fF at {self.at}")
 
     def test_first_search_misses_and_second_matches(self):
-        supply = self.at["vdd"]
+        supply = self.corner["vdd"]
         for copy in LOADS:
             with self.subTest(copy=copy):
                 self.assertLess(self.values[f"first_miss_{copy}"], self.values["first_fall"])
@@ -195,11 +195,11 @@ class Bound(unittest.TestCase):
 
 
 class MatchAfterMissTypical(MatchAfterMiss, unittest.TestCase):
-    CORNER = "tt"
+    at = "tt"
 
 
 class MatchAfterMissSlow(MatchAfterMiss, unittest.TestCase):
-    CORNER = "ss"
+    at = "ss"
 
 
 if __name__ == "__main__":

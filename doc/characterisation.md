@@ -46,11 +46,12 @@ The block also carries a timing check for each setup and hold of the Liberty fil
 
 ### Runs
 
-Each corner has seven stages, each a task of the pool with its runs under `build/char/CORNER/cam_word/STAGE`. A run of several trials is one ngspice process with a transient for each, the sources changed between them with `alter`. Every trial stores the word 0x55, bit 0 a 1, through initial conditions on the DICE nodes, and each stage leaves its figures in `figures.json`.
+Each corner has eight stages, each a task of the pool with its runs under `build/char/CORNER/cam_word/STAGE`. A run of several trials is one ngspice process with a transient for each, the sources changed between them with `alter`. Every trial stores the word 0x55, bit 0 a 1, through initial conditions on the DICE nodes, and each stage leaves its figures in `figures.json`.
 
 | Stage | ngspice runs | What they hold |
 |---|---|---|
-| `tables` | 2 | every CLK slew at the first load, then every load at the first CLK slew and the last slew at the last load. Each holds nine evaluations a CLK slew at the shortest phases, a lead and then each of the four searches once after a MISS and once after a MATCH |
+| `rises` | 5 | one for each CLK slew and every load, nine evaluations a load, a lead and then each of the four searches once after a MISS and once after a MATCH |
+| `tables` | 2 | every CLK slew at the first load and the shortest phases, nine evaluations a slew, a lead and then each of the four searches once after a MISS and once after a MATCH. Then every load at the first CLK slew and the last slew at the last load, each of the four searches once with phases that let every edge settle |
 | `search` | 12 | the undisturbed evaluations, one run for each halving of all the searches of SL7 and SLB6, and the checks at the last CLK slew |
 | `key` | 12 | the same for the whole key |
 | `write` | 21 | for each halving, one run of the setup and hold searches and one of the pulse searches, then the checks of the pulse between its slews |
@@ -64,12 +65,14 @@ The constraint trials only tell a pass from a failure, so they run with `reltol=
 
 | Figure | How it is measured |
 |---|---|
-| Delay and transition of MATCH and MISS | as for the row cells, the slowest of the searches that raise the output, each run directly after a MISS and directly after a MATCH. MISS rises with every bit mismatching and with only the far bit mismatching, MATCH with every bit agreeing and with every bit masked. CLK keeps the shortest phases at each CLK slew, and the key finishes moving 0.2 ns before CLK starts to rise. An output must settle within 2% of its rail before CLK starts to fall, and again before the next key moves |
-| Table entry | for each search and result before it, the figure at its CLK slew and the first load, plus the change that its load makes at the first CLK slew, and then the slowest of them. The load only reaches the output inverters, which OUT and OUTB drive alike whatever the CLK edge. The last slew at the last load is also run as it stands, and the sum must lie within 2% or 2 ps of it, under half of what signoff's `arcs` allows |
+| Delay and transition of MATCH and MISS | as for the row cells, the slowest of the searches that raise the output, each directly after a MISS and directly after a MATCH at the stated low phase. MISS rises with every bit mismatching and with only the far bit mismatching, MATCH with every bit agreeing and with every bit masked. The key finishes moving 0.2 ns before CLK starts to rise, and an output must settle within 2% of its rail before CLK starts to fall, and a fall before the next key moves. The precharge has not fully restored OUT and OUTB when the next evaluation starts, so each search rises more slowly than after a long low phase, MATCH most after a MISS and MISS most after a MISS |
+| Rise entry | run as it stands at its CLK slew and load. Into 30 fF and more at ss a rise cannot settle within the stated high phase, nor the fall before it within the stated low phase, so the high phase grows in proportion to the load up to 1.0 ns longer than stated at the last load, and the load hangs on the outputs through switches only while CLK is high and is drained while it is low. Each rise then starts from VSS, and OUT and OUTB, which the load does not reach, still see the stated low phase. The slowing after a result grows with the load at tt and shrinks with it at ss, so no sum of a slew run and a load run holds it |
+| Fall entry | for each search and result before it, the figure at its CLK slew and the first load at the stated phases, plus the change that its load makes to the same search at the first CLK slew with phases that let every edge settle, and then the slowest of them. A fall starts from a settled output whatever came before, and the load only reaches the output inverters. The last slew at the last load is also run as it stands, and each sum must lie within 2% or 2 ps of it, under half of what signoff's `arcs` allows |
+| Rises of the other runs | every rise that the `tables` stage measures, after the same result at the stated phases or with settling phases, must lie under its table entry or within 2% or 2 ps of it, or the run stops |
 | Internal energy of a CLK edge | as for the row cells, over that edge's half of the evaluation |
 | Setup and hold of SL and SLB | the gap between the 50% points of the search lines and of CLK at which the evaluation is late by a tenth of its undisturbed delay at the first CLK slew, or wrong. A rise of a line adds a mismatch and a fall removes one. SL7, bit 7 storing 0, and SLB6, bit 6 storing 1, each move alone with every other bit agreeing. The whole key moves too, every bit's SL and SLB swapping at once, from the matching key to every bit differing and back. All run at both line slews and the first CLK slew |
 | Figure of a pin | the latest of its own line's figure and of the whole key's two directions at the same step, for each edge. A key change moves rising and falling lines together, each checked against its own limit, so every limit must bound it. Every SL pin takes SL7's own figures and every SLB pin SLB6's, as the bits differ only in their wiring capacitance |
-| Their change with CLK slew | a slow CLK edge only delays the gate's own phases, so each limit moves by the change of the undisturbed delay. The rise delay tables give its shape and the undisturbed evaluations its size at the last slew, which must agree within 5% or 10 ps. At the last slew each limit must pass 5% (at least 10 ps) past its figure and fail as far short of it |
+| Their change with CLK slew | a slow CLK edge only delays the gate's own phases, so each limit moves by the change of the undisturbed delay. The undisturbed full match and full mismatch of the `write_start` stage, run at every CLK slew, give its shape, and each limit's own undisturbed evaluations its size at the last slew, which must agree within 5% or 10 ps. At the last slew each limit must pass 5% (at least 10 ps) past its figure and fail as far short of it |
 | Setup and hold of BL and BLB | the gap between the 50% points of the pair and of WL's fall at which the bit is still written (setup) or still keeps what was written (hold), its four DICE nodes within 10% of their rails. A rise of BL writes a 1, a rise of BLB a 0 |
 | WL pulse | the shortest high pulse between its 50% points that writes every bit, each bit's data the opposite of what it holds. It is bisected at each WL slew of `pulse_slews_ns`, 0.01, 0.1, 0.3 and 1 ns, and at the midpoints between them. A pulse shorter than its ramp peaks below VDD, so past a WL slew of about 0.1 ns the width bends over, and a straight line between two slews falls about 2% short of it at their midpoint. Each slew's figure is raised by the larger shortfall at the midpoints beside it, which keeps the table within 5% of the bisected widths, and the pulse that the table then gives at each midpoint must write every bit or the run stops. WL's `max_transition` stays at the last line slew |
 | WL rise after CLK rise | the time from CLK's 50% point at which the undisturbed full match and full mismatch have both settled within 2% of their rails, plus a tenth of their delay for the push-out that other pins may add, and half WL's ramp, so that the ramp starts no earlier. A write of the complement word from there, with WL held high and with pulses of 0.1, 0.3 and 0.6 ns beyond the ramp, must leave both evaluations right, in time and still high at the end, at the first and the last CLK slew and both WL slews, or the run stops |
