@@ -55,9 +55,12 @@ def arcs(cell):
     return [(related, output, path["rise"], path["fall"]) for (related, output), path in found.items()]
 
 
-def shared_value(wanted, ranges, what):
-    """The wanted value, or the nearest value that every corner's table holds."""
+def shared_value(wanted, ranges, typical, what):
+    """The wanted value, or the nearest value that every corner's table holds. Where the corners hold none in
+    common, the value of the typical table nearest to the gap between them."""
     low, high = max(low for low, _ in ranges), min(high for _, high in ranges)
+    if low > high:
+        wanted, (low, high) = (low + high) / 2, typical
     value = min(max(round(wanted, 3), math.ceil(low * 1000) / 1000), math.floor(high * 1000) / 1000)
     if not low <= value <= high:
         raise VerilogError(f"{what} share no value")
@@ -98,7 +101,7 @@ def timing_checks(name, typical, corners):
                     raise VerilogError(f"{name}: {label} has no {step} of {pin} to {related}")
                 ranges.append(table_range(other[step]))
             quickest = liberty.values(group)[0][0]
-            limits[step] = shared_value(quickest, ranges, f"{name}: the corners' {step} tables of {pin} {edge} to {related}")
+            limits[step] = shared_value(quickest, ranges, table_range(group), f"{name}: the corners' {step} tables of {pin} {edge} to {related}")
         data = f"{'posedge' if edge == 'rise' else 'negedge'} {pin}"
         clock = f"{'posedge' if clock_edge == 'rising' else 'negedge'} {related}"
         if len(limits) == 2:
@@ -127,7 +130,7 @@ def specify_block(name, typical, corners):
                 if not matching:
                     raise VerilogError(f"{name}: {label} has no arc from {related} to {output}")
                 ranges.append(table_range(matching[0][2 if edge == "cell_rise" else 3]))
-            value = shared_value(centre(group), ranges, f"{name}: the corners' {edge} tables from {related} to {output}")
+            value = shared_value(centre(group), ranges, table_range(group), f"{name}: the corners' {edge} tables from {related} to {output}")
             delays.append(f"{value:.3f}")
         lines.append(f"        ({related} => {output}) = ({delays[0]}, {delays[1]});")
     lines += timing_checks(name, typical, corners)

@@ -776,3 +776,10 @@ extracted word against the Liberty file's figures and the Verilog model.
      - high
      - Four pulse slews, midpoints bisected and checked
      - ``PulseBetweenSlews``, tt and ss
+   * - X6
+     - MATCH rise slower after a miss
+     - A full match after a far-bit miss rose 13% slower at tt and 59% at
+       ss than stated.
+     - medium
+     - Rises run after each result
+     - ``MatchAfterMiss``, tt and ss

@@ -69,8 +69,8 @@ module cam_word (
     // Kept here for signoff, which reads this model, and checked by char/verilog.py against the Liberty files.
     // Each timing check takes the Liberty value at the quickest edges that every corner's table holds.
     specify
-        (CLK => MATCH) = (1.440, 0.419);
-        (CLK => MISS) = (0.971, 0.421);
+        (CLK => MATCH) = (1.443, 0.418);
+        (CLK => MISS) = (1.000, 0.421);
         $setup(negedge WL, posedge CLK, 0.386);
         $hold(posedge CLK, posedge WL, 1.687);
         $setuphold(negedge WL, posedge BL0, 0.084, -0.081);

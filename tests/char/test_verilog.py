@@ -53,12 +53,18 @@ class Specify(unittest.TestCase):
         typical = LIBRARY.replace("RISE_LOW", "0.04").replace("RISE_MID", "0.08")
         self.assertIn("(A => Y) = (0.080, 0.050);", self.generate(typical, SLOW.replace("RISE_LOW", "0.08")))
 
-    def test_corners_that_share_no_delay_fail(self):
+    def test_corners_that_share_no_delay_take_the_typical_edge_nearest_the_gap(self):
         typical = LIBRARY.replace("RISE_LOW", "0.04").replace("RISE_MID", "0.08")
-        slow = SLOW.replace('"RISE_LOW, 0.10, 0.11", "0.12, 0.13, 0.14"', '"0.201, 0.21, 0.22", "0.23, 0.24, 0.25"')
-        slow = slow.replace('"0.10, 0.11, 0.20"', '"0.26, 0.27, 0.28"')
-        with self.assertRaisesRegex(verilog.VerilogError, "share no value"):
-            self.generate(typical, slow)
+        for slow_low, wanted in (("0.199", "0.199"), ("0.2011", "0.200")):
+            with self.subTest(slow_low=slow_low):
+                slow = SLOW.replace('"RISE_LOW, 0.10, 0.11", "0.12, 0.13, 0.14"', f'"{slow_low}, 0.21, 0.22", "0.23, 0.24, 0.25"')
+                slow = slow.replace('"0.10, 0.11, 0.20"', '"0.26, 0.27, 0.28"')
+                self.assertIn(f"(A => Y) = ({wanted}, 0.050);", self.generate(typical, slow))
+
+    def test_corners_that_share_no_delay_below_the_typical_take_its_least(self):
+        typical = LIBRARY.replace("RISE_LOW", "0.04").replace("RISE_MID", "0.08")
+        fast = LIBRARY.replace('"RISE_LOW, 0.05, 0.06", "0.07, RISE_MID, 0.09", "0.10, 0.11, 0.20"', '"0.01, 0.02, 0.02", "0.02, 0.02, 0.02", "0.02, 0.02, 0.03"')
+        self.assertIn("(A => Y) = (0.040, 0.050);", self.generate(typical, fast))
 
     def test_source_with_two_modules_fails(self):
         with self.assertRaisesRegex(verilog.VerilogError, "exactly one module"):

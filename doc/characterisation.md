@@ -40,7 +40,7 @@ Slews run from 0.01 to 1 ns and loads from 1 to 75 fF, five points each on a rou
 - OpenSTA reads the files with no warning, and Yosys reads them with and without `-lib`.
 - The CLK slews reach 1.3 ns, the largest that `dcsl_sense_ph` states. At 1.4 ns the rise transition of MATCH at ss into 75 fF ran 593.2 ps, against 580.5 ps from the sum of the slew and load runs, 2.2% apart and past the 2% that a table entry may take (`python3 char/characterise.py` on a copy of the description with 1.4 ns as its last CLK slew).
 
-The word's `specify` block stays in `cells/cam_word/cam_word.v`, which signoff reads as its model, and `char/verilog.py` checks that block against the one it would write. The slow corner's delays all lie above the centre of the typical tables, so the writer takes the nearest delay that every corner's table holds, here the least of the ss table. A cell whose corners share no delay stops the writer.
+The word's `specify` block stays in `cells/cam_word/cam_word.v`, which signoff reads as its model, and `char/verilog.py` checks that block against the one it would write. The slow corner's delays all lie above the centre of the typical tables, so the writer takes the nearest delay that every corner's table holds, here the least of the ss table. Where the corners share no delay, the writer takes the typical table's value nearest to the gap between them. MATCH's rise is such a case, the least of its ss table lying 7 ps over the most of its tt table, and takes the most of tt.
 
 The block also carries a timing check for each setup and hold of the Liberty file: a `$setuphold` where an edge has both, a lone `$setup` for WL's fall before CLK's rise and a lone `$hold` for WL's rise after it, whose limits must not be negative. A simulation's edges take no time, so each limit is the typical table's value at its quickest edges, moved to the nearest value that every corner's table holds. Most therefore take the ss figure.
 
@@ -89,9 +89,10 @@ From the committed Liberty, which `make update-views` wrote and signoff's `rebui
 
 | Figure | tt | ss |
 |---|---|---|
-| CLK to MATCH rise, 0.01 ns and 1 fF (ps) | 829.6 | 1439.3 |
-| CLK to MISS rise, 0.01 ns and 1 fF (ps) | 577.9 | 970.2 |
-| CLK to MISS fall, 0.01 ns and 1 fF (ps) | 269.5 | 420.8 |
+| CLK to MATCH rise, 0.01 ns and 1 fF (ps) | 833.1 | 1451.1 |
+| MATCH rise transition, 0.01 ns and 1 fF (ps) | 111.5 | 202.4 |
+| CLK to MISS rise, 0.01 ns and 1 fF (ps) | 585.4 | 999.8 |
+| CLK to MISS fall, 0.01 ns and 1 fF (ps) | 269.6 | 420.8 |
 | SL7 setup, rise and fall, 0.01 ns slews (ps) | -184, -184 | -296, -296 |
 | SL7 hold, rise and fall, 0.01 ns slews (ps) | 545, 545 | 962, 962 |
 | BL0 setup, rise and fall, 0.01 ns slews (ps) | 55, 51 | 84, 77 |
@@ -109,7 +110,7 @@ A write may start 984 ps after the CLK rise at tt and 1687 ps at ss with quick e
 
 A write that ends with a quick WL edge must end 251 ps before CLK rises at tt and 385 ps at ss. A slow WL edge or a slow CLK edge is held only by the floor, the time at which the two ramps no longer overlap, since the clamp then restores MLR before it lets go: at a WL slew of 1 ns the limit lies 3 ps above its floor at tt and 62 ps above at ss, and at a CLK slew of 1.3 ns it is the floor itself. The word bench writes at the least time the Liberty file states for its own edges, 289 ps at tt and 418 ps at ss (its CLK slew of 0.05 ns and a WL ramp of 50 ps).
 
-At ss MATCH reaches its 50% point 1.44 ns after CLK at the quickest slew and load, and 2.32 ns at the slowest slew into 75 fF. The word has decided well before, but a latch that captures MATCH into such a load needs a longer high phase than the 2.0 ns that the word bench states, which a timing analysis sees from the delay tables.
+At ss MATCH reaches its 50% point 1.45 ns after CLK at the quickest slew and load, and 2.32 ns at the slowest slew into 75 fF. The word has decided well before, but a latch that captures MATCH into such a load needs a longer high phase than the 2.0 ns that the word bench states, which a timing analysis sees from the delay tables.
 
 ### Cost
 
@@ -132,17 +133,26 @@ signoff's `logic`, `liberty` and `arcs` pass for `cam_word` at tt and ss on the 
 
 The delays must agree within 2%, while rise and fall differ by 10%, so a swapped edge fails. The energies must agree within 3 and 5%, and a doubled internal energy would be 70% off. The internal energy moves by 0.6 fJ between 1 and 75 fF, against 107 fJ of load energy, so the load's share is taken out once.
 
-`tests/char/test_word_crosscheck.py` does the same for `cam_word` with `tests/cases/char/cam_word_point.sp`, four copies of the word that store 0x55 by initial conditions and search with every bit agreeing but bit 7. One evaluates with a CLK slew of 0.2 ns into 12 fF. One holds SL7 high as the undisturbed evaluation at a CLK slew of 0.01 ns, and two move SL7 with a slew of 1 ns, 10 ps before and 20 ps after the setup that the Liberty states. The figures are what `python3 -m unittest -v tests/char/test_word_crosscheck.py` printed at eafb333.
+`tests/char/test_word_crosscheck.py` does the same for `cam_word` with `tests/cases/char/cam_word_point.sp`, four copies of the word that store 0x55 by initial conditions and search with every bit agreeing but bit 7. One evaluates with a CLK slew of 0.2 ns into 12 fF. One holds SL7 high as the undisturbed evaluation at a CLK slew of 0.01 ns, and two move SL7 with a slew of 1 ns, 10 ps before and 20 ps after the setup that the Liberty states. The figures are what `python3 -m unittest -v tests/char/test_word_crosscheck.py` printed at the commit that brought the rises stage's Liberty.
 
 | Figure | Liberty | Second deck |
 |---|---|---|
-| MISS `cell_rise` at 0.2 ns, 12 fF | 750.0 ps | 749.6 ps |
+| MISS `cell_rise` at 0.2 ns, 12 fF | 753.7 ps | 749.6 ps |
 | MISS `cell_fall` at 0.2 ns, 12 fF | 378.0 ps | 375.3 ps |
 | SL7 setup of a rise, CLK slew 0.01 ns, SL slew 1 ns | 328.2 ps | MISS 624.1 ps after CLK with SL7 10 ps earlier, inside a tenth over the undisturbed 573.5 ps, and 635.5 ps with SL7 20 ps later |
 
 The delays must agree within 2%, while rise and fall differ by half. The setup must hold 10 ps above its figure and fail 20 ps below it, and both a doubled setup and the setup of SL7's fall (141.2 ps) lie far outside that band.
 
-The same file runs `tests/cases/char/cam_word_match_after_miss.sp` at tt and at ss, two copies of the word that store 0xB2 and drive 1 and 12 fF. CLK runs the shortest phases that the corner's Liberty states at a slew of 0.01 ns. The first search misses on bit 7 alone and the second agrees on every bit. Each table is the worst over the searches, so MATCH's rise transition and delay on the second search may exceed the Liberty's by no more than 5% or 2 ps.
+The same file runs `tests/cases/char/cam_word_match_after_miss.sp` at tt and at ss, two copies of the word that store 0xB2 and drive 1 and 12 fF. CLK runs the shortest phases that the corner's Liberty states at a slew of 0.01 ns. The first search misses on bit 7 alone and the second agrees on every bit. Each table is the worst over the searches, so MATCH's rise transition and delay on the second search may exceed the Liberty's by no more than 5% or 2 ps. Against the tables of a MATCH raised only by the masked search after a long low phase, the transition ran 111.4 and 146.8 ps at tt against 98.0 and 119.0 ps stated, and 204.5 and 223.1 ps at ss against 128.5 and 179.2 ps. The same run printed:
+
+| MATCH rise at 0.01 ns | tt, 1 fF | tt, 12 fF | ss, 1 fF | ss, 12 fF |
+|---|---|---|---|---|
+| Liberty transition (ps) | 111.5 | 145.4 | 202.4 | 217.4 |
+| deck transition (ps) | 111.4 | 146.8 | 204.5 | 223.1 |
+| Liberty delay (ps) | 833.1 | 902.7 | 1451.1 | 1552.5 |
+| deck delay (ps) | 775.5 | 873.0 | 1335.9 | 1482.9 |
+
+The deck's delays lie under the tables, whose slowest MATCH is the masked search after a MATCH, while the full match after a MISS gives the slowest transition.
 
 The word's other constraints have second decks of their own, each one ngspice run on the extracted `cam_word` at tt with the limit read from the committed typical Liberty and a margin of 10 ps either side of it. `tests/char/test_word_constraints.py` holds the hold of a search line, the setup and hold of a write and the WL pulse (decks `cam_word_key_hold.sp`, `cam_word_write.sp` and `cam_word_pulse.sp` in `tests/cases/char`), and `tests/char/test_write_end_crosscheck.py` the least time from WL falling to CLK rising (`cam_word_write_end.sp`). The figures are what `python3 -m unittest -v` of each printed at 79eff53.
 
