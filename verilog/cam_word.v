@@ -52,7 +52,7 @@ module cam_word (
     generate
         for (position = 0; position < 8; position = position + 1) begin : write
             always @*
-                if (WL && !CLK)
+                if (WL)
                     stored[position] = (bit_line[position] != bit_line_b[position]) ? bit_line[position] : 1'bx;
         end
     endgenerate
@@ -60,6 +60,7 @@ module cam_word (
     // COMPARE
     wire [7:0] differs = (search & ~stored) | (search_b & stored);
 
+    // Latched at the CLK rise, so a write while CLK is high shows from the next evaluation on
     always @(posedge CLK)
         missed <= |differs;
 

@@ -4,7 +4,8 @@
 
 ## Normal operation
 
-- While CLK is low the gate precharges and clamps ML and MLR. WL high writes BL into every bit, with BLB its complement.
+- While CLK is low the gate precharges and clamps ML and MLR.
+- WL high writes BL into every bit, with BLB its complement, at either level of CLK. A write while CLK is high leaves the result under way and reaches the next search.
 - SL and SLB carry the key, SL high to search for a 1 and SLB high to search for a 0. Both low masks the bit.
 - CLK rises and the gate compares ML, one conducting stack per mismatching bit, with its reference on MLR. MATCH or MISS rises and holds until CLK falls.
 
@@ -90,6 +91,8 @@ The 30 samples at tt in the same run took 114.9 s of CPU each, 57.5 core-minutes
 ## Views
 
 The Liberty of the word at tt and ss, its Verilog delays and how they are measured are in the characterisation notes. signoff's `liberty` and `arcs` pass for the word, and its `logic` runs the 24 vectors of the word's `[[cell]]` entry. signoff does not simulate the word's setup, hold, pulse and WL to CLK constraints, which rest on the characteriser's own checks and on second decks.
+
+`legal` keeps WL low while CLK is high, so `logic` never writes during an evaluation. `tests/char/test_model_write_crosscheck.py` does, on the extracted word at tt and ss and on the committed model. The word stores 0xB2, settles on a full match and is written with 0x4D before CLK falls. Both views keep MATCH to the end of that evaluation and read MATCH on the search for 0x4D that follows.
 
 ## Open points
 
