@@ -783,3 +783,10 @@ extracted word against the Liberty file's figures and the Verilog model.
      - medium
      - Rises run after each result
      - ``MatchAfterMiss``, tt and ss
+   * - X7
+     - Model ignores a write while CLK is high
+     - After a high-phase write of 0x4D, its search read MISS in the model
+       and MATCH on the extracted word.
+     - medium
+     - The model writes whenever WL is high
+     - ``test_model_write_crosscheck.py``

@@ -5,7 +5,7 @@
 ## Normal operation
 
 - While CLK is low the gate precharges and clamps ML and MLR.
-- WL high writes BL into every bit, with BLB its complement, at either level of CLK. A write while CLK is high leaves the result under way and reaches the next search.
+- WL high writes BL into every bit, with BLB its complement, at either level of CLK. While CLK is high WL may rise only from the least time after the CLK rise that the Liberty states, once the result has settled. Such a write leaves the result under way and reaches the next search.
 - SL and SLB carry the key, SL high to search for a 1 and SLB high to search for a 0. Both low masks the bit.
 - CLK rises and the gate compares ML, one conducting stack per mismatching bit, with its reference on MLR. MATCH or MISS rises and holds until CLK falls.
 
