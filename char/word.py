@@ -897,12 +897,12 @@ def pulse_trial(cell, name, wl_slew, width, quick):
     rise = START_NS + ramp(wl_slew) / 2 + ramp(quick)
     drives = {"CLK": still(0), "WL": Drive(0, [(rise, wl_slew), (rise + width, wl_slew)])}
     drives |= {f"{line}{bit}": still(0) for line in ("SL", "SLB") for bit in range(bits)}
-    for bit, value in enumerate(write_start(cell)):
+    for bit, value in enumerate(starting_bits(cell)):
         drives[f"BL{bit}"], drives[f"BLB{bit}"] = still(1 - value), still(value)
     return Trial(name, drives, {output: cell["loads_pf"][0] for output in OUTPUTS}, rise + width + ramp(wl_slew) + 0.5)
 
 
-def write_start(cell):
+def starting_bits(cell):
     if cell["bits"] != len(WRITE_TASKS):
         raise WordError(f"the write stage runs one task on each of {len(WRITE_TASKS)} bits, and {cell['name']} has {cell['bits']}")
     return [1 - write_value(kind) for kind, _ in WRITE_TASKS]
@@ -931,7 +931,7 @@ def write_stage(cell, corner, folder):
     vdd, bits = corner["vdd"], cell["bits"]
     lines = cell["line_slews_ns"]
     quick = lines[0]
-    start = write_start(cell)
+    start = starting_bits(cell)
     probes = [f"v(x0.{pattern.format(bit=bit)})" for bit in range(bits) for pattern in cell["stored_nodes"] + cell["complement_nodes"]]
     conditions = bench.storage(start)
     searches = {}

@@ -38,7 +38,7 @@ Slews run from 0.01 to 1 ns and loads from 1 to 75 fF, five points each on a rou
 - MATCH and MISS rise on the rise of CLK (`rising_edge`) and return to 0 on its fall (`falling_edge`). A timing analysis then sees the precharge as launched by CLK, and times the hold of the match latch against it.
 - SL and SLB carry setup and hold to the rise of CLK, BL and BLB to the fall of WL. WL has a shortest high pulse. Its fall, which ends a write, carries a setup to the rise of CLK, the least time from the end of a write to the next evaluation. Its rise carries a hold to the rise of CLK, the least time after it at which a write may start while the word evaluates. CLK has the phases that the word bench states, 2.0 ns high and 1.0 ns low between 50% points at a slew of 0.05 ns, each widened at a slower slew by its longer ramp, as the bench's slew study ran them. We take them from the bench rather than search for them, and the runs of the delay tables keep to them.
 - OpenSTA reads the files with no warning, and Yosys reads them with and without `-lib`.
-- The CLK slews reach 1.3 ns, the largest that `dcsl_sense_ph` states. At 1.4 ns the rise transition of MATCH at ss into 75 fF ran 593.2 ps, against 580.5 ps from the sum of the slew and load runs, 2.2% apart and past the 2% that a table entry may take (`python3 char/characterise.py` on a copy of the description with 1.4 ns as its last CLK slew).
+- The CLK slews reach 1.3 ns, the largest that `dcsl_sense_ph` states.
 
 The word's `specify` block stays in `cells/cam_word/cam_word.v`, which signoff reads as its model, and `char/verilog.py` checks that block against the one it would write. The slow corner's delays all lie above the centre of the typical tables, so the writer takes the nearest delay that every corner's table holds, here the least of the ss table. Where the corners share no delay, the writer takes the typical table's value nearest to the gap between them. MATCH's rise is such a case, the least of its ss table lying 7 ps over the most of its tt table, and takes the most of tt.
 
@@ -114,7 +114,20 @@ At ss MATCH reaches its 50% point 1.45 ns after CLK at the quickest slew and loa
 
 ### Cost
 
-In the `characterise` stage of `.ci/run` at 7692cba, on 6 cores that other runs shared, the characteriser printed `characterisation: cam_word took 19.48 core-min in 76 ngspice runs at tt and ss`, out of 19.54 core-min for the whole library, 588.8 s of CPU at tt and 580.2 s at ss. It had predicted 19.31 core-min from the committed `char/costs.csv`. The `write_end` stage took 108.4 s at tt and 105.9 s at ss of that, in 12 runs each. The searches are sixteen at each corner of nine or ten halvings each, and every halving is a fresh evaluation of the whole word.
+In the `characterise` stage of `.ci/run` at d61c11b, on 8 cores, the characteriser printed `characterisation: cam_word took 85.80 core-min in 136 ngspice runs at tt and ss`, out of 85.88 core-min for the whole library, and the stage took 1213.4 s. It had predicted 82.41 core-min from `char/costs.csv`, which now holds that run's figures. The budget gives characterisation 40 core-min, and `signoff/pending` lists the excess.
+
+| Stage | tt (s) | ss (s) |
+|---|---|---|
+| `rises` | 1210.4 | 1169.6 |
+| `tables` | 367.3 | 351.5 |
+| `search` | 326.3 | 341.4 |
+| `write` | 210.4 | 206.4 |
+| `key` | 165.1 | 183.4 |
+| `write_end` | 151.7 | 151.6 |
+| `write_start` | 112.8 | 107.8 |
+| `static` | 45.9 | 46.6 |
+
+The `rises` stage holds 25 points at each corner, each of nine evaluations at the stated low phase, and is the longest task of the pool, so it sets the stage's time. Every halving of a search is a fresh evaluation of the whole word.
 
 ### What signoff simulates
 
@@ -133,7 +146,7 @@ signoff's `logic`, `liberty` and `arcs` pass for `cam_word` at tt and ss on the 
 
 The delays must agree within 2%, while rise and fall differ by 10%, so a swapped edge fails. The energies must agree within 3 and 5%, and a doubled internal energy would be 70% off. The internal energy moves by 0.6 fJ between 1 and 75 fF, against 107 fJ of load energy, so the load's share is taken out once.
 
-`tests/char/test_word_crosscheck.py` does the same for `cam_word` with `tests/cases/char/cam_word_point.sp`, four copies of the word that store 0x55 by initial conditions and search with every bit agreeing but bit 7. One evaluates with a CLK slew of 0.2 ns into 12 fF. One holds SL7 high as the undisturbed evaluation at a CLK slew of 0.01 ns, and two move SL7 with a slew of 1 ns, 10 ps before and 20 ps after the setup that the Liberty states. The figures are what `python3 -m unittest -v tests/char/test_word_crosscheck.py` printed at the commit that brought the rises stage's Liberty.
+`tests/char/test_word_crosscheck.py` does the same for `cam_word` with `tests/cases/char/cam_word_point.sp`, four copies of the word that store 0x55 by initial conditions and search with every bit agreeing but bit 7. One evaluates with a CLK slew of 0.2 ns into 12 fF. One holds SL7 high as the undisturbed evaluation at a CLK slew of 0.01 ns, and two move SL7 with a slew of 1 ns, 10 ps before and 20 ps after the setup that the Liberty states. The figures are what `python3 -m unittest -v tests/char/test_word_crosscheck.py` printed at d317ac4.
 
 | Figure | Liberty | Second deck |
 |---|---|---|
@@ -166,7 +179,7 @@ The word's other constraints have second decks of their own, each one ngspice ru
 
 Each test also holds its comparison against the doubled limit and the limit of the other edge or slew (437.7 and -434.0 ps for BL0's fall, 760.9 ps for the pulse at a 1 ns slew, 844.8 ps for WL's fall at a 1 ns slew), and every one of them lies outside its band. The whole key sets the hold of both edges of SL7 at the quickest slews, so a swap of the two cannot move that figure, and its test refuses the setup (-184.2 ps) instead. The write samples the data at one instant, so setup and hold of BL0 nearly cancel, and the test of each refuses the other's figure too. At the quickest slews rise and fall of BL0 differ by 3.6 ps, less than any margin could tell apart, so the write's decks run at a WL slew of 1 ns, where they differ by 22 ps.
 
-The pulse between the table's index points has a deck of its own, `cam_word_pulse_slew.sp`, which `PulseBetweenSlewsTypical` and `PulseBetweenSlewsSlow` in `tests/char/test_word_constraints.py` run at tt and at ss, each against its own corner's Liberty. WL has a slew of 0.2 ns, and the pulse is the width that the table gives there read linearly between its neighbouring index points, as a timing analysis reads it. The pulse writes the complement of the stored word and then the word again, each bit's data set 0.3 ns before WL rises, and each write must leave every DICE node within 10% of its rail 1 ns after WL falls. Against the table of the two slews 0.01 and 1 ns, 191.6 ps at tt and 248.4 ps at ss wrote no bit. Against the committed table the pulse is 237.9 ps at tt and 292.8 ps at ss, peaks at 1.018 and 1.011 V, and both writes take every bit, as `python3 -m unittest -v tests/char/test_word_constraints.py` printed at the commit that brought the table.
+The pulse between the table's index points has a deck of its own, `cam_word_pulse_slew.sp`, which `PulseBetweenSlewsTypical` and `PulseBetweenSlewsSlow` in `tests/char/test_word_constraints.py` run at tt and at ss, each against its own corner's Liberty. WL has a slew of 0.2 ns, and the pulse is the width that the table gives there read linearly between its neighbouring index points, as a timing analysis reads it. The pulse writes the complement of the stored word and then the word again, each bit's data set 0.3 ns before WL rises, and each write must leave every DICE node within 10% of its rail 1 ns after WL falls. Against the table of the two slews 0.01 and 1 ns, 191.6 ps at tt and 248.4 ps at ss wrote no bit. Against the committed table the pulse is 237.9 ps at tt and 292.8 ps at ss, peaks at 1.018 and 1.011 V, and both writes take every bit, as `python3 -m unittest -v tests/char/test_word_constraints.py` printed at e4b400f.
 
 The same file holds a deck at tt and ss, `cam_word_late_moves.sp`, in which every pin that moves meets its own limit at once. It stores 0x72, apart from the characteriser's 0x55, and runs a full match four times with quick edges. Once undisturbed, once with every search line swapping at the latest hold of its edges, once with every search line settling on the match at the earliest setup, and once with a write of the complement word whose WL rises at the least time after CLK and falls 0.6 ns later. Each must raise MATCH within a tenth over the undisturbed delay with MISS under a tenth of VDD. The figures are what `python3 -m unittest -v tests/char/test_word_constraints.py` printed at 79eff53.
 
