@@ -409,11 +409,11 @@ def main(arguments=None):
         simulated = [cell for cell in cells if "physical" not in cell]
         snapshot(simulated, Path(options.work) / "netlists")
         tasks = [(cell, corner, Path(options.work) / corner["name"] / cell["name"], stage) for corner in corners for cell in simulated
-                 for stage in (word.STAGES if cell.get("kind") == "search_word" else [None])]
+                 for stage in (word.stage_names(cell) if cell.get("kind") == "search_word" else [None])]
         print(predict(tasks, read_costs(options.costs)), flush=True)
 
         # The word's stages take longest, so they start first
-        tasks.sort(key=lambda task: (task[3] is None, word.STAGES.index(task[3]) if task[3] else 0))
+        tasks.sort(key=lambda task: (task[3] is None, word.stage_names(task[0]).index(task[3]) if task[3] else 0))
         workers = max(1, min(options.jobs, len(tasks)))
         with multiprocessing.Pool(workers) as pool:
             results = pool.map(run_task, tasks, chunksize=1)

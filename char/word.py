@@ -21,7 +21,7 @@ FAR_SHARE = 0.02
 MOST_STEPS = 10
 OUTPUTS = ("MATCH", "MISS")
 SEARCH_KINDS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
-STAGES = ("rises", "search", "key", "tables", "write_end", "write", "write_start", "static")  # longest first
+STAGES = ("tables", "search", "write", "key", "write_end", "write_start", "static")  # longest first
 
 
 class WordError(Exception):
@@ -407,9 +407,9 @@ def tables_stage(cell, corner, folder):
     return {"by_slew": by_slew, "by_load": by_load, "far": far, "seconds": bench.seconds, "runs": bench.runs}
 
 
-def rises_stage(cell, corner, folder):
-    """The rise of each search after a MISS and after a MATCH at every CLK slew and load, the low phase before it
-    the stated one.
+def rises_stage(cell, corner, folder, index):
+    """The rise of each search after a MISS and after a MATCH at one CLK slew and every load, the low phase before
+    it the stated one.
 
     A rise into a large load at ss cannot settle within the stated high phase, nor the fall before it within the
     stated low phase. So the high phase grows with the load to the settling time, and the load hangs on the
@@ -422,18 +422,16 @@ def rises_stage(cell, corner, folder):
     conditions = bench.storage(stored)
     order = search_order(list(CASES))
     highs, lows = liberty.clock_phases(cell)
-    found = []
-    for i, slew in enumerate(slews):
-        trials, plans = [], []
-        for j, load in enumerate(loads):
-            high = highs[i] + (settle - cell["high_ns"]) * load / loads[-1]
-            plan = timeline([(slew, high, lows[i])], order, quick)
-            connect = Drive(0, [edge for run in plan for edge in ((run.rise - KEY_LEAD_NS / 2, quick), (run.fall + ramp(slew) / 2, quick))])
-            trials.append(Trial(f"load{j}", cycle_drives(bits, stored, plan, quick), {output: load for output in OUTPUTS}, plan[-1].end, connect))
-            plans.append(plan)
-        waves = bench.run(f"slew{i}", trials, probes, conditions)
-        found.append([[row for row in cycle_figures(waves[f"load{j}"], plan, bench.vdd, load, edges=("rise",)) if row["after"]]
-                      for j, (load, plan) in enumerate(zip(loads, plans))])
+    slew, trials, plans = slews[index], [], []
+    for j, load in enumerate(loads):
+        high = highs[index] + (settle - cell["high_ns"]) * load / loads[-1]
+        plan = timeline([(slew, high, lows[index])], order, quick)
+        connect = Drive(0, [edge for run in plan for edge in ((run.rise - KEY_LEAD_NS / 2, quick), (run.fall + ramp(slew) / 2, quick))])
+        trials.append(Trial(f"load{j}", cycle_drives(bits, stored, plan, quick), {output: load for output in OUTPUTS}, plan[-1].end, connect))
+        plans.append(plan)
+    waves = bench.run("loads", trials, probes, conditions)
+    found = [[row for row in cycle_figures(waves[f"load{j}"], plan, bench.vdd, load, edges=("rise",)) if row["after"]]
+             for j, (load, plan) in enumerate(zip(loads, plans))]
     return {"rises": found, "seconds": bench.seconds, "runs": bench.runs}
 
 
@@ -1222,15 +1220,25 @@ def write_start_stage(cell, corner, folder):
 
 
 # STAGES
+def stage_names(cell):
+    """The word's stages, longest first. The rises run one stage a CLK slew, the slowest slew first, as they are
+    the longest of all."""
+    return [f"rises_{index}" for index in reversed(range(len(cell["clock_slews_ns"])))] + list(STAGES)
+
+
 def run_stage(stage, cell, corner, folder, netlist_ports):
     """A stage's figures, also kept as figures.json in its folder for a reader."""
     if sorted(netlist_ports) != sorted(ports(cell["bits"])):
         raise WordError(f"{cell['netlist']}: {cell['name']} has ports {' '.join(netlist_ports)}, not {' '.join(ports(cell['bits']))} in any order")
+    if stage not in stage_names(cell):
+        raise WordError(f"{cell['name']} has no stage {stage}")
     if stage in STAGE_SUBJECTS:
         found = search_stage(cell, corner, Path(folder) / stage, STAGE_SUBJECTS[stage])
+    elif stage.startswith("rises_"):
+        found = rises_stage(cell, corner, Path(folder) / stage, int(stage.removeprefix("rises_")))
     else:
-        runner = {"tables": tables_stage, "rises": rises_stage, "static": static_stage, "write": write_stage,
-                  "write_end": write_end_stage, "write_start": write_start_stage}[stage]
+        runner = {"tables": tables_stage, "static": static_stage, "write": write_stage, "write_end": write_end_stage,
+                  "write_start": write_start_stage}[stage]
         found = runner(cell, corner, Path(folder) / stage)
     (Path(folder) / stage / "figures.json").write_text(json.dumps(found, indent=1, default=str) + "\n")
     return found
@@ -1238,19 +1246,21 @@ def run_stage(stage, cell, corner, folder, netlist_ports):
 
 def assemble(cell, corner, stages):
     """The Liberty figures of the word at one corner from its stages."""
-    missing = [stage for stage in STAGES if stage not in stages]
+    names = stage_names(cell)
+    missing = [stage for stage in names if stage not in stages]
     if missing:
         raise WordError(f"{cell['name']} at {corner['name']} lacks the stage {', '.join(missing)}")
     leakage = stages["static"]["leakage"]
     mean = sum(watts for _, watts in leakage) / len(leakage)
     constrained = {part: {key: value for stage in STAGE_SUBJECTS for key, value in stages[stage][part].items()} for part in ("base", "shift")}
     try:
-        tables = compose(stages["tables"], stages["rises"], cell, corner["vdd"], mean)
+        rises = {"rises": [stages[f"rises_{index}"]["rises"] for index in range(len(cell["clock_slews_ns"]))]}
+        tables = compose(stages["tables"], rises, cell, corner["vdd"], mean)
         search = bounds(search_tables(constrained, cell, stages["write_start"]["undisturbed"]))
     except WordError as error:
         raise WordError(f"{cell['name']} at {corner['name']}: {error}") from None
     return {"kind": "word", "cell": cell["name"], "corner": corner["name"], "inputs": inputs(cell["bits"]), "outputs": list(OUTPUTS),
             "leakage": leakage, "capacitance": stages["static"]["capacitance"], "tables": tables,
             "search": search, "write_start": stages["write_start"]["table"], "write": write_tables(stages["write"]), "write_end": stages["write_end"]["table"],
-            "pulse": stages["write"]["pulse"], "seconds": sum(stages[stage]["seconds"] for stage in STAGES),
-            "runs": sum(stages[stage]["runs"] for stage in STAGES)}
+            "pulse": stages["write"]["pulse"], "seconds": sum(stages[stage]["seconds"] for stage in names),
+            "runs": sum(stages[stage]["runs"] for stage in names)}

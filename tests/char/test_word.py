@@ -305,7 +305,7 @@ class Rises(unittest.TestCase):
             raise word.WordError("stopped")
 
         with mock.patch.object(word.Bench, "run", stop), self.assertRaisesRegex(word.WordError, "stopped"):
-            word.rises_stage(self.cell, TT, "unused")
+            word.rises_stage(self.cell, TT, "unused", 0)
 
     def test_high_phase_grows_with_the_load_and_the_low_phase_is_stated(self):
         highs, lows = liberty.clock_phases(self.cell)
@@ -1003,6 +1003,14 @@ class Description(unittest.TestCase):
         with self.assertRaisesRegex(characterise.CharacterisationError, "only search_word"):
             characterise.check_cell(description() | {"kind": "dynamic"}, "probe.toml")
 
+    def test_rises_run_one_stage_a_clock_slew_the_slowest_first(self):
+        self.assertEqual(word.stage_names(description())[:3], ["rises_1", "rises_0", "tables"])
+
+    def test_unknown_stage_fails(self):
+        for stage in ("rises_2", "rises"):
+            with self.subTest(stage=stage), self.assertRaisesRegex(word.WordError, f"probe_word has no stage {stage}"):
+                word.run_stage(stage, description(), TT, "unused", word.ports(8))
+
     def test_netlist_with_other_ports_fails(self):
         ports = word.ports(8)[:-1] + ["VNW"]
         with self.assertRaisesRegex(word.WordError, "has ports"):
@@ -1013,7 +1021,7 @@ class Description(unittest.TestCase):
             word.search_pins([1, 0, 1, 0, 1, 0, 1, 1])
 
     def test_missing_stage_fails(self):
-        with self.assertRaisesRegex(word.WordError, "lacks the stage rises, key, write_end, write, write_start"):
+        with self.assertRaisesRegex(word.WordError, "lacks the stage rises_1, rises_0, write, key, write_end, write_start"):
             word.assemble(description(), TT, {"tables": {}, "static": {}, "search": {}})
 
 
@@ -1186,7 +1194,7 @@ class Snapshot(unittest.TestCase):
 class Costs(unittest.TestCase):
     def test_each_cell_and_corner_is_predicted_once(self):
         cell, corner = description(), TT
-        tasks = [(cell, corner, "unused", stage) for stage in word.STAGES]
+        tasks = [(cell, corner, "unused", stage) for stage in word.stage_names(cell)]
         self.assertIn("predicted 2.00 core-min", characterise.predict(tasks, {("probe_word", "tt"): 120.0}))
 
     def test_measured_cost_names_the_word(self):
@@ -1215,8 +1223,9 @@ class Costs(unittest.TestCase):
                 characterise.read_costs(path)
 
     def test_stages_gather_into_one_result(self):
-        stages = [{"cell": "probe_word", "corner": "tt", "stage": stage, "seconds": 1.0, "runs": 1, "raw": {}} for stage in word.STAGES[:-1]]
-        with self.assertRaisesRegex(word.WordError, f"lacks the stage {word.STAGES[-1]}"):
+        names = word.stage_names(description())
+        stages = [{"cell": "probe_word", "corner": "tt", "stage": stage, "seconds": 1.0, "runs": 1, "raw": {}} for stage in names[:-1]]
+        with self.assertRaisesRegex(word.WordError, f"lacks the stage {names[-1]}"):
             characterise.gather(stages, [description()], [TT])
 
 

@@ -46,11 +46,11 @@ The block also carries a timing check for each setup and hold of the Liberty fil
 
 ### Runs
 
-Each corner has eight stages, each a task of the pool with its runs under `build/char/CORNER/cam_word/STAGE`. A run of several trials is one ngspice process with a transient for each, the sources changed between them with `alter`. Every trial stores the word 0x55, bit 0 a 1, through initial conditions on the DICE nodes, but in the `write` stage each bit starts at the opposite of what its task writes, and each stage leaves its figures in `figures.json`.
+Each corner has twelve stages, each a task of the pool with its runs under `build/char/CORNER/cam_word/STAGE`. A run of several trials is one ngspice process with a transient for each, the sources changed between them with `alter`. Every trial stores the word 0x55, bit 0 a 1, through initial conditions on the DICE nodes, but in the `write` stage each bit starts at the opposite of what its task writes, and each stage leaves its figures in `figures.json`.
 
 | Stage | ngspice runs | What they hold |
 |---|---|---|
-| `rises` | 5 | one for each CLK slew and every load, nine evaluations a load, a lead and then each of the four searches once after a MISS and once after a MATCH |
+| `rises_0` to `rises_4` | 1 each | one stage for each CLK slew, every load, nine evaluations a load, a lead and then each of the four searches once after a MISS and once after a MATCH |
 | `tables` | 2 | every CLK slew at the first load and the shortest phases, nine evaluations a slew, a lead and then each of the four searches once after a MISS and once after a MATCH. Then every load at the first CLK slew and the last slew at the last load, each of the four searches once with phases that let every edge settle |
 | `search` | 12 | the undisturbed evaluations, one run for each halving of all the searches of SL7 and SLB6, and the checks at the last CLK slew |
 | `key` | 12 | the same for the whole key |
@@ -127,7 +127,7 @@ In the `characterise` stage of `.ci/run` at d61c11b, on 8 cores, the characteris
 | `write_start` | 112.8 | 107.8 |
 | `static` | 45.9 | 46.6 |
 
-The `rises` stage holds 25 points at each corner, each of nine evaluations at the stated low phase, and is the longest task of the pool, so it sets the stage's time. Every halving of a search is a fresh evaluation of the whole word.
+In that run the rises were one stage, 25 points at each corner, each of nine evaluations at the stated low phase, and as the longest task of the pool it set the stage's time. They now run one stage a CLK slew, the slowest slew first, so that the pool spreads them over the cores. Every halving of a search is a fresh evaluation of the whole word.
 
 ### What signoff simulates
 
