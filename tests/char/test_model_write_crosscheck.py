@@ -4,13 +4,13 @@ import unittest
 from pathlib import Path
 
 import ngspice
+from test_word_constraints import corner, corner_settings
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "tests" / "cases" / "char" / "cam_word_high_write.sp"
 BENCH = ROOT / "tests" / "cases" / "cam_word" / "cam_word_high_write_tb.v"
 MODEL = ROOT / "verilog" / "cam_word.v"
 NETLIST = ROOT / "build" / "extracted" / "cam_word.spice"
-LIMITS = ROOT / "signoff" / "cisla.limits.toml"
 FOLDER = ROOT / "build" / "char" / "crosscheck" / "high_write"
 CORNERS = ("tt", "ss")
 RAIL_SHARE = 0.1
@@ -44,12 +44,11 @@ def wave(start, *edges):
     return " ".join(points)
 
 
-def deck(corner):
-    supply = corner["vdd"]
+def deck(at):
+    supply = at["vdd"]
     data, key = FIRST_RISE + DATA_TURN, FIRST_FALL + KEY_TURN
     write = FIRST_RISE + WRITE_RISE
-    filled = {"KIT": str(ngspice.kit_root()), "NETLIST": str(NETLIST), "SECTION": f"mos_{corner['process']}",
-              "TEMPERATURE": f"{corner['temp']:g}", "SUPPLY": f"{supply:g}", "HALF": f"{supply / 2:g}",
+    filled = {"KIT": str(ngspice.kit_root()), "NETLIST": str(NETLIST), **corner_settings(at),
               "SETTLED": f"{(1 - RAIL_SHARE) * supply:g}",
               "CLOCK": wave(0, (FIRST_RISE, supply), (FIRST_FALL, 0), (SECOND_RISE, supply)),
               "WORD_LINE": wave(0, (PRELOAD_RISE, supply), (PRELOAD_FALL, 0), (write, supply), (write + WRITE_WIDTH, 0)),
@@ -74,12 +73,12 @@ def level(volts, supply):
     return "x"
 
 
-def extracted(corner):
+def extracted(at):
     """The deck's measures and {evaluation: MATCH and MISS levels} at one corner."""
-    text, _ = ngspice.run(FOLDER / corner["name"], "cam_word_high_write", deck(corner))
+    text, _ = ngspice.run(FOLDER / at["name"], "cam_word_high_write", deck(at))
     names = ["first_clock", "first_settled"] + [f"{evaluation}_{output}" for evaluation in EVALUATIONS for output in ("match", "miss")]
     values = ngspice.parse(text, names)
-    levels = {evaluation: level(values[f"{evaluation}_match"], corner["vdd"]) + level(values[f"{evaluation}_miss"], corner["vdd"])
+    levels = {evaluation: level(values[f"{evaluation}_match"], at["vdd"]) + level(values[f"{evaluation}_miss"], at["vdd"])
               for evaluation in EVALUATIONS}
     return values, levels
 
@@ -122,15 +121,11 @@ class HighPhaseWrite(unittest.TestCase):
     def setUpClass(cls):
         if not NETLIST.exists():
             raise FileNotFoundError(f"{NETLIST} is missing; make views writes it")
-        corners = {corner["name"]: corner for corner in ngspice.read_corners(LIMITS)}
-        missing = [name for name in CORNERS if name not in corners]
-        if missing:
-            raise LookupError(f"{LIMITS} has no corner {', '.join(missing)}")
-        cls.corners = {name: corners[name] for name in CORNERS}
+        cls.corners = {name: corner(name) for name in CORNERS}
         cls.model = model()
         cls.values, cls.levels = {}, {}
-        for name, corner in cls.corners.items():
-            cls.values[name], cls.levels[name] = extracted(corner)
+        for name, at in cls.corners.items():
+            cls.values[name], cls.levels[name] = extracted(at)
 
     def test_full_match_settles_before_the_data_turns(self):
         print()

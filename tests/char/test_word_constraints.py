@@ -39,6 +39,11 @@ def corner(name):
     return found[name]
 
 
+def corner_settings(at):
+    """A deck's model SECTION, TEMPERATURE, SUPPLY and HALF the supply at a corner."""
+    return {"SECTION": f"mos_{at['process']}", "TEMPERATURE": f"{at['temp']:g}", "SUPPLY": f"{at['vdd']:g}", "HALF": f"{at['vdd'] / 2:g}"}
+
+
 def liberty_file(at):
     return ROOT / "lib" / f"cisla_{characterise.corner_label(at)}.lib"
 
@@ -115,8 +120,7 @@ def run(name, edges, at=None):
     deck = (CASES / f"{name}.sp").read_text()
     filled = {"KIT": os.environ.get("PDK_ROOT", ""), "NETLIST": str(NETLIST)}
     if at is not None:
-        filled |= {"SECTION": f"mos_{at['process']}", "TEMPERATURE": f"{at['temp']:g}", "SUPPLY": f"{at['vdd']:g}",
-                   "HALF": f"{at['vdd'] / 2:g}"}
+        filled |= corner_settings(at)
     for prefix, (middle, slew) in edges.items():
         filled[f"{prefix}_START"], filled[f"{prefix}_END"] = ramp(middle, slew)
     for key, value in filled.items():
